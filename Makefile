@@ -1,0 +1,90 @@
+# ============================================================================
+# Makefile   tables, sizing, layout and sign-off of clinch-sizer
+# ============================================================================
+
+PYTHON  ?= python3
+CLINCH  := $(PYTHON) -m clinch
+KLAYOUT ?= klayout
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+DESIGN  := designs/r2r_opamp.toml
+SIZING  := build/r2r_opamp/sizing.json
+CELLS   := r2r_input_pairs
+
+KINDS   := nmos pmos
+CORNERS := tt ss ff sf fs
+TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)_$(corner).npz))
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all tables sizing layout netlist test unit signoff lock clean
+.DELETE_ON_ERROR:
+
+all: tables sizing layout
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py
+	$(CLINCH) lut --out build/lut
+
+# ----------------------------------------------------------------------------
+# Sizing and schematic netlists
+# ----------------------------------------------------------------------------
+
+sizing: $(SIZING) $(NETLISTS)
+
+$(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py
+	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist
+
+# The committed netlists are renewed from the built ones; sign-off holds the two equal.
+netlist: $(NETLISTS)
+	cp $(NETLISTS) netlist/
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/layout/pcells.gds: $(SIZING) layout/pcells.py layout/sizing.py clinch/kit.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(SIZING) -rd out=$@
+
+build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_input_pairs.py layout/drawing.py \
+                              layout/sizing.py clinch/kit.py
+	@mkdir -p $(@D) build/layout
+	$(PYTHON) layout/r2r_input_pairs.py $(SIZING) build/layout/pcells.gds $@ \
+	  build/layout/r2r_input_pairs.groups.json
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/r2r_opamp.toml
+	signoff run signoff/sc_biquad.toml
+
+# Copies the locked files and keeps only pending rows that the lock still holds.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	@if [ -f signoff/pending ]; then \
+	  awk 'NR == FNR { if ($$0 !~ /^[[:space:]]*(#|$$)/) keep[$$1] = 1; next } \
+	       /^[[:space:]]*(#|$$)/ || ($$1 in keep) || /tool:/' \
+	    ../shared/lock/signoff/pending signoff/pending > signoff/pending.new && \
+	  mv signoff/pending.new signoff/pending; \
+	else cp ../shared/lock/signoff/pending signoff/pending; fi
+
+clean:
+	rm -rf build

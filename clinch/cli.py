@@ -1,0 +1,45 @@
+# ============================================================================
+# cli.py   the clinch command
+# ============================================================================
+
+import argparse
+import sys
+
+from . import kit
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="clinch", description="gm/ID sizing for the SG13G2 3.3 V devices")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    lut = commands.add_parser("lut", help="sweep the device tables into build/lut")
+    lut.add_argument("--out", default="build/lut")
+    lut.add_argument("--kinds", nargs="+", default=["nmos", "pmos"], choices=sorted(kit.MOS))
+    lut.add_argument("--corners", nargs="+", default=list(kit.MOS_CORNERS), choices=kit.MOS_CORNERS)
+    lut.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
+
+    size = commands.add_parser("size", help="size the devices of a design file")
+    size.add_argument("design")
+    size.add_argument("--lut", default="build/lut")
+    size.add_argument("--out", default="build")
+    size.add_argument("--netlists", default="netlist")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        if args.command == "lut":
+            from . import lut
+            lut.main(args)
+        elif args.command == "size":
+            from . import size
+            size.main(args)
+    except (kit.KitError, RuntimeError, ValueError) as error:
+        print(f"clinch {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+# ============================================================================
+# kit.py   facts of the IHP SG13G2 kit used by the tool
+# ============================================================================
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Mos:
+    kind: str
+    model: str
+    polarity: int
+    pcell: str
+    ring: str
+    l_min_um: float
+    l_max_um: float
+    finger_w_min_um: float = 0.3
+    finger_w_max_um: float = 10.0
+
+
+MOS = {
+    "nmos": Mos("nmos", "sg13_hv_nmos", +1, "nmosHV", "ptap", 0.45, 10.0),
+    "pmos": Mos("pmos", "sg13_hv_pmos", -1, "pmosHV", "ntap", 0.40, 10.0),
+}
+
+CAPACITOR = "cap_cmim"
+RESISTOR = "rppd"
+GRID_UM = 0.01
+
+
+def mos(kind):
+    try:
+        return MOS[kind]
+    except KeyError:
+        raise KitError(f"unknown device type {kind!r}; the kit's 3.3 V types are "
+                       f"{', '.join(MOS)}") from None
+
+
+def check_length(kind, l_um):
+    device = mos(kind)
+    if not device.l_min_um <= l_um <= device.l_max_um:
+        raise KitError(f"{device.model}: L = {l_um} um lies outside the model's range "
+                       f"{device.l_min_um} to {device.l_max_um} um")
+
+
+# ----------------------------------------------------------------------------
+# Model sections
+# ----------------------------------------------------------------------------
+
+MOS_LIB = "cornerMOShv.lib"
+RES_LIB = "cornerRES.lib"
+CAP_LIB = "cornerCAP.lib"
+
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+TEMPERATURES = (-40, 27, 125)
+
+
+def mos_section(process, mismatch=False):
+    if process not in MOS_CORNERS:
+        raise KitError(f"unknown hv MOS corner {process!r}; the kit has {', '.join(MOS_CORNERS)}")
+    return f"mos_{process}" + ("_mismatch" if mismatch else "")
+
+
+def res_section(corner, mismatch=False):
+    if corner not in PASSIVE_CORNERS:
+        raise KitError(f"unknown rppd corner {corner!r}; the kit has {', '.join(PASSIVE_CORNERS)}")
+    return f"res_{corner}" + ("_mismatch" if mismatch else "")
+
+
+def cap_section(corner, mismatch=False):
+    if corner not in PASSIVE_CORNERS:
+        raise KitError(f"unknown MIM corner {corner!r}; the kit has {', '.join(PASSIVE_CORNERS)}")
+    return f"cap_{corner}" + ("_mismatch" if mismatch else "")
+
+
+def model_lines(process="tt", res=None, cap=None, mismatch=False):
+    lines = [f".lib {MOS_LIB} {mos_section(process, mismatch)}"]
+    if res is not None:
+        lines.append(f".lib {RES_LIB} {res_section(res, mismatch)}")
+    if cap is not None:
+        lines.append(f".lib {CAP_LIB} {cap_section(cap, mismatch)}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Install paths
+# ----------------------------------------------------------------------------
+
+def root():
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(value) / PDK
+    if not path.is_dir():
+        raise KitError(f"the kit {PDK} is not installed under PDK_ROOT ({value})")
+    return path
+
+
+def spiceinit():
+    path = root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise KitError(f"the kit's ngspice start-up file is missing: {path}")
+    return path
+
+
+def klayout_path():
+    return root() / "libs.tech" / "klayout"

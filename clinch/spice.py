@@ -1,0 +1,129 @@
+# ============================================================================
+# spice.py   ngspice batch runs, one folder and one thread each
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# Lines that void a run even when ngspice exits with 0.
+FAULT = re.compile(
+    r"^\s*error\b|\berror:|fatal|could not find|unknown subckt|unknown model|no such vector"
+    r"|timestep too small|singular matrix|simulation\(s\) aborted|simulation interrupted"
+    r"|measure .* failed|no simulations run|gmin stepping failed|source stepping failed",
+    re.IGNORECASE)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+@dataclass
+class Run:
+    folder: Path
+    deck: Path
+    log: Path
+
+    def text(self):
+        return self.log.read_text(errors="replace")
+
+    def figures(self, names):
+        return figures(self.text(), names, self.log)
+
+    def table(self, name, columns):
+        return read_wrdata(self.folder / name, columns, self.log)
+
+
+def executable():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on PATH")
+    return path
+
+
+def run(deck, folder, name="deck"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+
+    # One thread a run, because the runs are spread over the cores.
+    init = kit.spiceinit().read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+
+    env = dict(os.environ, PDK=kit.PDK, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run([executable(), "-b", deck_path.name], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode}; see {log_path}")
+    for line in text.splitlines():
+        if FAULT.search(line):
+            raise SpiceError(f"ngspice reported '{line.strip()}'; see {log_path}")
+    return Run(folder, deck_path, log_path)
+
+
+# ----------------------------------------------------------------------------
+# Output parsing
+# ----------------------------------------------------------------------------
+
+def figures(text, names, where="output"):
+    found = {}
+    for line in text.splitlines():
+        for name in names:
+            if not re.match(rf"^\s*{re.escape(name)}\s*=", line):
+                continue
+            match = FIGURE.match(line)
+            if match is None or match.group(1) != name:
+                raise SpiceError(f"unparsed line for {name}: '{line.strip()}' in {where}")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"{name} is not a number: '{line.strip()}' in {where}") from None
+            if not np.isfinite(value):
+                raise SpiceError(f"{name} is {match.group(2)} in {where}")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"missing {', '.join(missing)} in {where}")
+    return found
+
+
+def read_wrdata(path, columns, where=None):
+    path = Path(path)
+    where = where or path
+    if not path.is_file():
+        raise SpiceError(f"missing output {path}; see {where}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise SpiceError(f"unparsed line {number} of {path}: '{line.strip()}'") from None
+    expected = 1 + columns
+    if len(header) != expected:
+        raise SpiceError(f"{path} has {len(header)} columns, expected {expected}")
+    if not rows or any(len(row) != expected for row in rows):
+        raise SpiceError(f"{path} is empty or has ragged rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path} holds a value that is not finite")
+    return data

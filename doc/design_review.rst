@@ -1,0 +1,142 @@
+.. ============================================================================
+.. design_review.rst   findings of the plan's reviews and their cover
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1 First review
+==============
+
+The plan of the op amp and the biquad was reviewed once before any design
+work, for ordinary operation, for limits and mode changes, and for budgets.
+Every finding changed the plan. The table below gives each finding with its
+failing case, its severity, the fix taken into the plan, and the test or run
+that covers it. A cover marked as planned names a part that is not built yet,
+and its row stays in signoff/pending until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - With one current switch, the NMOS tail above 2.2 V common mode draws
+       16 uA from each fold node against a 9 uA top source, so the PMOS
+       cascodes cut off and the class-AB control loses its bias.
+     - high
+     - Top and bottom summing sources are sized for the switched state, at
+       least twice the tail current plus the branch current on each side.
+     - Planned: supply, offset and loopgain benches at 0.3 and 3.0 V common
+       mode, and an operating-point test that every summing branch keeps half
+       its planned current over 0 to 3.3 V at tt, ss_wcs and ff_bcs.
+   * - DR2
+     - Below 1.1 V the NMOS pair is off and nothing replaces its tail, so the
+       input gm halves and the summing mismatch referred to the input doubles.
+     - medium
+     - A second, mirror-image current switch moves the NMOS tail into the
+       PMOS pair. The mirror ratio k is chosen from the tables.
+     - Planned: the gmcm bench over 0 to 3.3 V, and a unit test of k against a
+       hand calculation in strong and weak inversion.
+   * - DR3
+     - The reference current rises 1.75 times at ss_bcs and 125 C, and the
+       switches add the diverted tail at the common-mode ends, so the supply
+       current passes 150 uA where no bench looks.
+     - high
+     - The typical total is held to 80 uA in the worst common-mode state, and
+       the supply bench prints the current at 0.3, 1.65 and 3.0 V.
+     - Planned: supply_current at 21 points and three common modes in every
+       sign-off run.
+   * - DR4
+     - With the output pole taken as gm_out/CL, the model misses the cascode
+       output pole, so the loop keeps 58 deg with Cc halved and the cc_halved
+       fault is not caught.
+     - high
+     - The model carries the cascode output pole, the cascode-node pole, the
+       summing mirror pole and the class-AB control path, and predicts the
+       margin at Cc/2 before the fault is planted.
+     - Planned: the compensation accuracy check for both forms and at Cc/2,
+       and the fault cc_halved.
+   * - DR5
+     - M19 and M20 sized at equal current and gm/ID land within a few percent
+       in gm, so a reverted control NMOS passes the 10 % check.
+     - high
+     - The first-pass gm ratio is measured and recorded, and where it lies
+       within 10 % the fault is listed as a miss. The first pass is not
+       skewed.
+     - Planned: the gm-match check and the recorded first-pass ratio.
+   * - DR6
+     - An array in parallel with the integrating capacitors adds capacitance
+       as the code rises, so f0 falls and both trim rows fail.
+     - medium
+     - A unit is switched in while its bit is low, C = C_fixed +
+       (15 - code) C_lsb, with C_lsb at least C_fixed / 38.
+     - Planned: sc_biquad trim_up and trim_down, and a unit test of the
+       z-domain trim span at codes 0, 8 and 15.
+   * - DR7
+     - gm/ID is not monotonic in VGS below its peak (18.9 rising to 20.7 at
+       125 C), so a request of 20 has two solutions, and a request of 22 has
+       none at 125 C while np.interp still returns a value.
+     - medium
+     - Lookups use the falling side of the peak only, and a request above the
+       peak fails with the device, corner and peak value.
+     - tests/test_lut.py: a request just above the peak, one inside the
+       double-valued band at 125 C, one valid at 27 C and out of range at
+       125 C, and a point against ngspice .op.
+   * - DR8
+     - The CI time was planned on 8 cores and scaled by three for 2 cores,
+       which gives 78 minutes, more than the 60 allowed.
+     - medium
+     - CI is planned at 2 cores, faults rebuild only what their patch
+       touches, and .ci/run prints nproc and the time of each step.
+     - .ci/run prints nproc, every step's time and the total.
+   * - DR9
+     - With no filter layout, sign-off judges the sc_biquad rows on the
+       schematic only, which fails.
+     - medium
+     - The biquad benches hold the tool's switch and capacitor network
+       around two instances of the laid-out op amp until the filter has its
+       own layout.
+     - Planned: ``signoff run signoff/sc_biquad.toml`` on the extracted op
+       amp.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification raised the cases below.
+Nothing was simulated for them. Both concern parts that are not built yet, so
+each is carried as a rule of the part and named in the reason of its row in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - R2.1
+     - The reference has a stable zero-current state. A 10 us supply ramp
+       couples enough charge into the bias gates to start it without the
+       start-up branch, so a weak start-up passes the bench and the block
+       stays off on a slow supply.
+     - The startup bench also runs a 10 ms ramp and a start from the forced
+       zero-current state at a steady 3.3 V, at all 21 points, requires the
+       reference current to reach its value, and prints the longest settling
+       time.
+     - Not built yet: row r2r_opamp:spec:startup.
+   * - R2.2
+     - The binding rows run at trim code 4, but at ss_bcs and 125 C the trim
+       picks a lower code, which lowers the output gm and pole and can take
+       the phase margin under 55 deg once the block is trimmed.
+     - At each point, loopgain and swing run at code 4 and at the code that
+       the trim chooses there, the worse figure is printed, and Cc is sized
+       over both codes.
+     - Not built yet: rows r2r_opamp:spec:phase_margin and
+       sizer:trim:code_per_corner.

@@ -1,0 +1,51 @@
+# ============================================================================
+# test_spice.py   ngspice runner and output parsing
+# ============================================================================
+
+import pytest
+
+from clinch import spice
+
+
+def test_figures_parsed():
+    text = "gain = 81.5\nnoise\nugbw = 1.2e+07\n"
+    assert spice.figures(text, ["gain", "ugbw"]) == {"gain": 81.5, "ugbw": 1.2e7}
+
+
+def test_figure_missing():
+    with pytest.raises(spice.SpiceError, match="missing ugbw"):
+        spice.figures("gain = 81.5\n", ["gain", "ugbw"])
+
+
+def test_figure_garbled():
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.figures("gain = eighty\n", ["gain"])
+    with pytest.raises(spice.SpiceError, match="unparsed line"):
+        spice.figures("gain = 80 dB\n", ["gain"])
+    with pytest.raises(spice.SpiceError, match="nan"):
+        spice.figures("gain = nan\n", ["gain"])
+
+
+def test_error_in_deck_raises_with_log(tmp_path):
+    deck = "* bad deck\nxm1 d g 0 0 nokit_nmos w=1u l=1u\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match=str(tmp_path / "deck.log")):
+        spice.run(deck, tmp_path)
+
+
+def test_run_prints_figures(tmp_path):
+    deck = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+    run = spice.run(deck, tmp_path)
+    assert run.figures(["vb"])["vb"] == pytest.approx(1.5)
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_wrdata_missing_and_garbled(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing output"):
+        spice.read_wrdata(tmp_path / "none.txt", 2)
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep a b\n 0 1 2\n 1 x 3\n")
+    with pytest.raises(spice.SpiceError, match="unparsed line 3"):
+        spice.read_wrdata(path, 2)
+    path.write_text(" v-sweep a b\n 0 1 2\n 1 2\n")
+    with pytest.raises(spice.SpiceError, match="ragged"):
+        spice.read_wrdata(path, 2)

@@ -1,0 +1,43 @@
+# clinch-sizer
+
+clinch-sizer sizes analog blocks by gm/ID for the 3.3 V devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a compact rail-to-rail class-AB op amp with an NMOS and a PMOS input pair, a folded-cascode summing circuit and cascode compensation, after Hogervorst et al. (IEEE JSSC, 1994). A switched-capacitor low-pass biquad built around two copies of the op amp follows it.
+
+The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The first built cell is `r2r_input_pairs`, the two input pairs of the op amp in common-centroid rows with dummies and guard rings.
+
+## Commands
+
+Two commands serve a fresh machine, run from the project's root.
+
+| Command | Result |
+|---|---|
+| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
+| `make test` | the unit tests, then `signoff run signoff/r2r_opamp.toml` on the views just built |
+
+Other targets are `make tables`, `make sizing`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) and `make lock` (copies the locked specification from ../shared/lock and drops pending rows that the lock no longer holds). `.ci/run` installs the Python packages, builds everything from source and runs `make test`.
+
+## Requirements
+
+The project needs the tools below on PATH, with the kit installed under PDK_ROOT (default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | device sweeps and benches, with the kit's OSDI models |
+| KLayout 0.30 | the kit's PCells, run as `klayout -zz` |
+| signoff | the project's sign-off (DRC, LVS, extraction, benches over corners and mismatch) |
+| Python 3.11 with numpy, scipy, gdstk and pytest | the tool, the layout placer and the tests |
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. The specification is locked in signoff/r2r_opamp.limits.toml and signoff/sc_biquad.limits.toml, and is never edited here.
+
+## Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing |
+| designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
+| layout/ | the KLayout PCell script and the gdstk placer of each cell |
+| netlist/ | schematic netlists written by `clinch size`, committed |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | datasheets and the design review |
+| tests/ | unit tests; tests/cases holds inputs written here, with their generators |
