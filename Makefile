@@ -16,8 +16,9 @@ KINDS   := nmos pmos
 CORNERS := tt ss ff sf fs
 TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)_$(corner).npz))
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS   := $(CELLS:%=build/gds/%.gds)
+INSTALLED := build/.installed
 
 .PHONY: all tables sizing layout netlist test unit signoff lock clean
 .DELETE_ON_ERROR:
@@ -25,12 +26,23 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 all: tables sizing layout
 
 # ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+# Build isolation stays on, because the editable build needs the wheel package,
+# which a fresh virtual environment lacks.
+$(INSTALLED): pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+	@touch $@
+
+# ----------------------------------------------------------------------------
 # Device tables
 # ----------------------------------------------------------------------------
 
 tables: $(TABLES)
 
-$(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py
+$(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py | $(INSTALLED)
 	$(CLINCH) lut --out build/lut
 
 # ----------------------------------------------------------------------------
@@ -39,7 +51,7 @@ $(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py
 
 sizing: $(SIZING) $(NETLISTS)
 
-$(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py
+$(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py | $(INSTALLED)
 	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist
 
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
@@ -58,7 +70,7 @@ build/layout/pcells.gds: $(SIZING) layout/pcells.py layout/sizing.py clinch/kit.
 	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(SIZING) -rd out=$@
 
 build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_input_pairs.py layout/drawing.py \
-                              layout/sizing.py clinch/kit.py
+                              layout/sizing.py clinch/kit.py | $(INSTALLED)
 	@mkdir -p $(@D) build/layout
 	$(PYTHON) layout/r2r_input_pairs.py $(SIZING) build/layout/pcells.gds $@ \
 	  build/layout/r2r_input_pairs.groups.json
@@ -69,20 +81,35 @@ build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_inpu
 
 test: unit signoff
 
-unit:
+# The table tests read the full tables in build/lut.
+unit: $(TABLES) | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/r2r_opamp.toml
 	signoff run signoff/sc_biquad.toml
 
-# Copies the locked files and keeps only pending rows that the lock still holds.
+# Pending rows that the lock allows
+# A row stays when its key is on the locked list or matches a wildcard key
+# there (* stands for any text), or when its reason starts with 'tool:'.
+define PENDING_FILTER
+FILENAME == ARGV[1] && !/^[[:space:]]*(#|$$)/ {
+  pattern = $$1
+  gsub(/[.]/, "[.]", pattern)
+  gsub(/[*]/, ".*", pattern)
+  allowed["^" pattern "$$"] = 1
+  next
+}
+FILENAME == ARGV[1] { next }
+/^[[:space:]]*(#|$$)/ || $$2 ~ /^tool:/ { print; next }
+{ for (pattern in allowed) if ($$1 ~ pattern) { print; next } }
+endef
+export PENDING_FILTER
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	@if [ -f signoff/pending ]; then \
-	  awk 'NR == FNR { if ($$0 !~ /^[[:space:]]*(#|$$)/) keep[$$1] = 1; next } \
-	       /^[[:space:]]*(#|$$)/ || ($$1 in keep) || /tool:/' \
-	    ../shared/lock/signoff/pending signoff/pending > signoff/pending.new && \
+	  awk "$$PENDING_FILTER" ../shared/lock/signoff/pending signoff/pending > signoff/pending.new && \
 	  mv signoff/pending.new signoff/pending; \
 	else cp ../shared/lock/signoff/pending signoff/pending; fi
 

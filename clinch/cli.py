@@ -16,7 +16,7 @@ def parser():
     lut.add_argument("--out", default="build/lut")
     lut.add_argument("--kinds", nargs="+", default=["nmos", "pmos"], choices=sorted(kit.MOS))
     lut.add_argument("--corners", nargs="+", default=list(kit.MOS_CORNERS), choices=kit.MOS_CORNERS)
-    lut.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
+    lut.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core this process may use)")
 
     size = commands.add_parser("size", help="size the devices of a design file")
     size.add_argument("design")

@@ -55,6 +55,13 @@ def check_length(kind, l_um):
                        f"{device.l_min_um} to {device.l_max_um} um")
 
 
+def check_finger_width(kind, w_um):
+    device = mos(kind)
+    if not device.finger_w_min_um <= w_um <= device.finger_w_max_um:
+        raise KitError(f"{device.model}: a finger of {w_um} um lies outside the model's range "
+                       f"{device.finger_w_min_um} to {device.finger_w_max_um} um")
+
+
 # ----------------------------------------------------------------------------
 # Model sections
 # ----------------------------------------------------------------------------

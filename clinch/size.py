@@ -3,32 +3,68 @@
 # ============================================================================
 
 import json
-import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_file
 from . import kit
-from .lut import Table
+from .lut import LutError, Table
 
 
-def split(kind, w_um, units):
-    """Total width over units and fingers, each finger on the 10 nm grid."""
-    device = kit.mos(kind)
-    unit_w = w_um / units
-    fingers = max(1, math.ceil(unit_w / device.finger_w_max_um - 1e-9))
-    finger_w = round(round(unit_w / fingers / kit.GRID_UM) * kit.GRID_UM, 2)
-    if finger_w < device.finger_w_min_um:
-        raise ValueError(f"{device.model}: a finger of {finger_w:g} um is under the model's "
-                         f"{device.finger_w_min_um} um; raise the current or lower gm/ID")
-    return finger_w, fingers
+# A unit is drawn from the widest swept finger that comes within FIT of the
+# width that the gm/ID needs; a unit that no finger comes within LIMIT of fails.
+FIT = 0.10
+LIMIT = 0.25
+
+
+@dataclass
+class Fingers:
+    finger_w: float
+    count: int
+    needed_w: float
+
+    @property
+    def error(self):
+        return self.finger_w * self.count / self.needed_w - 1
+
+
+def fingers(needed):
+    """Finger width and count of a unit, from the unit width that each swept finger width needs."""
+    options = [Fingers(finger_w, max(1, round(unit_w / finger_w)), unit_w)
+               for finger_w, unit_w in needed.items()]
+    close = [option for option in options if abs(option.error) <= FIT + 1e-9]
+    if close:
+        return max(close, key=lambda option: option.finger_w)
+    return min(options, key=lambda option: abs(option.error))
+
+
+def drawn(needed, where):
+    chosen = fingers(needed)
+    if abs(chosen.error) > LIMIT + 1e-9:
+        raise ValueError(f"{where}: a unit needs W = {chosen.needed_w:.3g} um, and the nearest swept "
+                         f"finger width draws {chosen.finger_w * chosen.count:g} um "
+                         f"({chosen.error:+.0%}); change L or the current")
+    return chosen
 
 
 def size_device(device, table, temp):
-    point = table.size(device.gm_id, temp, device.l_um, device.vds, device.vsb)
-    w_um = device.id_ua * 1e-6 / point.id_w
-    finger_w, fingers_per_unit = split(device.kind, w_um, device.units)
-    ng = fingers_per_unit * device.units
-    w_drawn = round(finger_w * ng, 2)
+    where = f"device {device.name}"
+    needed, errors = {}, []
+    for finger_w in table.finger_widths:
+        try:
+            point = table.size(device.gm_id, temp, device.l_um, device.vds, device.vsb, finger_w)
+        except LutError as error:
+            errors.append(error)
+            continue
+        needed[finger_w] = device.id_ua * 1e-6 / point.id_w / device.units
+    if not needed:
+        raise LutError(f"{where}: {errors[-1]}")
+
+    chosen = drawn(needed, where)
+    ng = chosen.count * device.units
+    w_drawn = round(chosen.finger_w * ng, 2)
+    point = table.bias(device.id_ua * 1e-6 / w_drawn, temp, device.l_um, device.vds, device.vsb,
+                       chosen.finger_w)
     return {
         "type": device.kind,
         "model": kit.mos(device.kind).model,
@@ -42,10 +78,12 @@ def size_device(device, table, temp):
         "w_um": w_drawn,
         "ng": ng,
         "units": device.units,
-        "finger_w_um": finger_w,
+        "finger_w_um": chosen.finger_w,
+        "width_fit_pct": round(100 * chosen.error, 2),
         "predicted": {
             "vgs": round(point.vgs, 4),
             "id_ua": round(point.id_w * w_drawn * 1e6, 4),
+            "gm_id": round(point.gm_id, 3),
             "gm_us": round(point.id_w * w_drawn * point.gm_id * 1e6, 4),
             "gm_gds": round(point.gm_gds, 1),
             "vdsat": round(point.vdsat, 4),
@@ -111,8 +149,10 @@ def main(args):
         path.write_text(netlist(sizing, cell, args.design))
         print(f"wrote {path}")
 
-    print(f"{'device':<8}{'type':<6}{'gm/ID':>7}{'L um':>7}{'W um':>9}{'ng':>4}{'ID uA':>8}{'gm uS':>8}")
+    print(f"{'device':<8}{'type':<6}{'gm/ID':>7}{'drawn':>7}{'L um':>7}{'W um':>9}{'finger':>8}"
+          f"{'ng':>4}{'VGS V':>8}{'ID uA':>8}{'gm uS':>8}")
     for name, device in sizing["devices"].items():
-        print(f"{name:<8}{device['type']:<6}{device['gm_id']:>7g}{device['l_um']:>7g}"
-              f"{device['w_um']:>9g}{device['ng']:>4}{device['predicted']['id_ua']:>8.3f}"
-              f"{device['predicted']['gm_us']:>8.2f}")
+        predicted = device["predicted"]
+        print(f"{name:<8}{device['type']:<6}{device['gm_id']:>7g}{predicted['gm_id']:>7.2f}"
+              f"{device['l_um']:>7g}{device['w_um']:>9g}{device['finger_w_um']:>8g}{device['ng']:>4}"
+              f"{predicted['vgs']:>8.4f}{predicted['id_ua']:>8.3f}{predicted['gm_us']:>8.2f}")

@@ -140,3 +140,43 @@ signoff/pending.
        over both codes.
      - Not built yet: rows r2r_opamp:spec:phase_margin and
        sizer:trim:code_per_corner.
+
+3 Findings on the landed tables
+===============================
+
+The cases below were found after the first landing, by direct .op runs of the
+sized input devices at their predicted bias. Both were mended in the tables
+and the lookups, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - Between VSB points the lookup blended the curves at fixed VGS, where
+       the current moves exponentially with the threshold. M3 at VSB 1.0 V
+       drew 0.85 uA against 2.0 uA predicted, and M1 drew 1.45 uA.
+     - high
+     - The requested gm/ID is found on each neighbouring slice of VSB and VDS
+       first, and those points are joined by the cubic through the four
+       nearest slices. The VSB axis reaches 3.0 V.
+     - tests/test_tables.py: both types at gm/ID 18 and 10, VDS and VSB
+       midway between table points, ID and gm within 3 % of a direct .op.
+       tests/test_lut.py: the same at VSB midway between the small tables'
+       points.
+   * - T2
+     - The tables were swept at 5 um fingers while sizing drew fingers up to
+       10 um. A 9.2 um NMOS finger at L 0.8 um and gm/ID 10 drew 4.6 % less
+       than predicted.
+     - medium
+     - The tables are swept at finger widths of 1, 2, 5 and 10 um, and sizing
+       draws only those widths. The operating point is looked up at the drawn
+       current density.
+     - tests/test_tables.py at every swept finger width, from the smallest
+       (1 um) to the largest (10 um). tests/test_size.py for the choice of
+       finger and its limits.

@@ -118,6 +118,6 @@ groups[].dummies[]               row, column, box of the dummy's Activ, and net
 The sign-off LVS merges the parallel unit transistors of a device by adding
 their widths, and it does not compare ``ng``. A schematic line with the total
 width and the total finger count, such as
-``XM1 DN1 INP TAILN VSS sg13_hv_nmos w=33.16u l=3u ng=4``, therefore matches
+``XM1 DN1 INP TAILN VSS sg13_hv_nmos w=24u l=3u ng=12``, therefore matches
 the drawn units. Note that a wrong finger count in the schematic is not caught
 by LVS for the same reason.

@@ -46,10 +46,14 @@ def write(tmp_path, text):
 def test_pair_sized_from_table(small_lut, tmp_path):
     sized = size.size(design.load(write(tmp_path, PAIR.format(gm_id=18, l=1.0))), small_lut)
     device = sized["devices"]["MA"]
+    predicted = device["predicted"]
+    assert device["finger_w_um"] in (1.0, 5.0)
     assert device["ng"] % 4 == 0
-    assert device["finger_w_um"] * 100 == pytest.approx(round(device["finger_w_um"] * 100))
-    assert device["predicted"]["id_ua"] == pytest.approx(2.0, rel=0.01)
-    assert device["predicted"]["gm_us"] == pytest.approx(36.0, rel=0.01)
+    assert device["w_um"] == pytest.approx(device["finger_w_um"] * device["ng"])
+    assert abs(device["width_fit_pct"]) <= 100 * size.LIMIT
+    assert predicted["id_ua"] == pytest.approx(2.0, rel=0.01)
+    assert predicted["gm_us"] == pytest.approx(2.0 * predicted["gm_id"], rel=0.01)
+    assert predicted["gm_id"] == pytest.approx(18.0, rel=0.05)
 
 
 def test_netlist_one_line_per_device(small_lut, tmp_path):
@@ -61,11 +65,41 @@ def test_netlist_one_line_per_device(small_lut, tmp_path):
     assert " m=" not in text
 
 
-def test_split_into_fingers():
-    assert size.split("nmos", 33.16, 4) == (8.29, 1)
-    assert size.split("pmos", 46.0, 4) == (5.75, 2)
-    with pytest.raises(ValueError, match="under the model's 0.3 um"):
-        size.split("nmos", 1.0, 4)
+def test_widest_finger_within_fit():
+    chosen = size.fingers({10.0: 8.29, 5.0: 8.29, 2.0: 8.29, 1.0: 8.29})
+    assert (chosen.finger_w, chosen.count) == (2.0, 4)
+
+
+@pytest.mark.parametrize("needed, finger_w", [
+    ({5.0: 4.55, 1.0: 4.3}, 5.0),
+    ({5.0: 4.54, 1.0: 4.3}, 1.0),
+    ({1.0: 4.3, 5.0: 4.54}, 1.0),
+    ({1.0: 4.3, 5.0: 4.55}, 5.0),
+])
+def test_fit_limit_in_both_orders(needed, finger_w):
+    assert size.fingers(needed).finger_w == finger_w
+
+
+@pytest.mark.parametrize("needed, finger_w", [
+    ({5.0: 4.2, 2.0: 1.65}, 5.0),
+    ({2.0: 1.65, 5.0: 4.2}, 5.0),
+    ({5.0: 3.8, 2.0: 1.65}, 2.0),
+    ({2.0: 1.65, 5.0: 3.8}, 2.0),
+])
+def test_closest_finger_when_none_fits(needed, finger_w):
+    assert size.fingers(needed).finger_w == finger_w
+
+
+def test_drawing_limit():
+    assert size.drawn({1.0: 0.81}, "device MA").count == 1
+    with pytest.raises(ValueError, match=r"device MA: a unit needs W = 0.79 um.*\(\+27%\)"):
+        size.drawn({1.0: 0.79}, "device MA")
+
+
+def test_unit_past_the_drawing_limit(small_lut, tmp_path):
+    text = PAIR.format(gm_id=10, l=3.0).replace("id_ua = 2.0", "id_ua = 0.4")
+    with pytest.raises(ValueError, match=r"device MA: a unit needs W = .* \(\+\d+%\); change L"):
+        size.size(design.load(write(tmp_path, text)), small_lut)
 
 
 def test_gm_id_outside_table(small_lut, tmp_path):

@@ -10,12 +10,13 @@ from clinch import lut
 FOLDER = Path(__file__).parent / "lut_small"
 
 GRID = lut.Grid(
-    lengths_um = {"nmos": (1.0, 3.0), "pmos": (1.0,)},
-    temps      = (27, 125),
-    vsb        = (0.0, 1.0),
-    vds_start  = 0.05,
-    vds_step   = 0.4,
-    vds_count  = 5,
+    lengths_um       = {"nmos": (1.0, 3.0), "pmos": (1.0,)},
+    finger_widths_um = (1.0, 5.0),
+    temps            = (27, 125),
+    vsb              = (0.0, 0.5, 1.0, 1.5),
+    vds_start        = 0.05,
+    vds_step         = 0.4,
+    vds_count        = 5,
 )
 
 

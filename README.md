@@ -13,7 +13,9 @@ Two commands serve a fresh machine, run from the project's root.
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
 | `make test` | the unit tests, then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
-Other targets are `make tables`, `make sizing`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) and `make lock` (copies the locked specification from ../shared/lock and drops pending rows that the lock no longer holds). `.ci/run` installs the Python packages, builds everything from source and runs `make test`.
+Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
+
+Other targets are `make tables`, `make sizing`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
@@ -24,7 +26,7 @@ The project needs the tools below on PATH, with the kit installed under PDK_ROOT
 | ngspice 45 | device sweeps and benches, with the kit's OSDI models |
 | KLayout 0.30 | the kit's PCells, run as `klayout -zz` |
 | signoff | the project's sign-off (DRC, LVS, extraction, benches over corners and mismatch) |
-| Python 3.11 with numpy, scipy, gdstk and pytest | the tool, the layout placer and the tests |
+| Python 3.11 (`make` installs numpy, scipy, gdstk, pytest and klayout) | the tool, the layout placer and the tests |
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. The specification is locked in signoff/r2r_opamp.limits.toml and signoff/sc_biquad.limits.toml, and is never edited here.
 
@@ -39,5 +41,5 @@ The folders are listed below.
 | layout/ | the KLayout PCell script and the gdstk placer of each cell |
 | netlist/ | schematic netlists written by `clinch size`, committed |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheets and the design review |
+| doc/ | datasheets, the device tables and the design review |
 | tests/ | unit tests; tests/cases holds inputs written here, with their generators |
