@@ -114,5 +114,7 @@ needs.
 ======
 
 A full sweep is 100 ngspice runs (two types, five corners and ten lengths),
-each of 21 DC sweeps of 4389 points over four devices. The tables take about
-1 GB in build/lut.
+each of 21 DC sweeps of 4389 points over four devices. In the CI run of a
+clean clone pinned to two cores (nproc 2), ``make tables`` took 396 s. The
+tables are written without compression, which saves about 5 s a table, and
+take 1.1 GB in build/lut.
