@@ -70,23 +70,18 @@ def test_widest_finger_within_fit():
     assert (chosen.finger_w, chosen.count) == (2.0, 4)
 
 
+# Just inside and just past the 10 % fit, then two options past it, each in both orders.
 @pytest.mark.parametrize("needed, finger_w", [
     ({5.0: 4.55, 1.0: 4.3}, 5.0),
     ({5.0: 4.54, 1.0: 4.3}, 1.0),
     ({1.0: 4.3, 5.0: 4.54}, 1.0),
     ({1.0: 4.3, 5.0: 4.55}, 5.0),
-])
-def test_fit_limit_in_both_orders(needed, finger_w):
-    assert size.fingers(needed).finger_w == finger_w
-
-
-@pytest.mark.parametrize("needed, finger_w", [
     ({5.0: 4.2, 2.0: 1.65}, 5.0),
     ({2.0: 1.65, 5.0: 4.2}, 5.0),
     ({5.0: 3.8, 2.0: 1.65}, 2.0),
     ({2.0: 1.65, 5.0: 3.8}, 2.0),
 ])
-def test_closest_finger_when_none_fits(needed, finger_w):
+def test_finger_choice_in_both_orders(needed, finger_w):
     assert size.fingers(needed).finger_w == finger_w
 
 
