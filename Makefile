@@ -10,17 +10,19 @@ export PDK      := ihp-sg13g2
 
 DESIGN  := designs/r2r_opamp.toml
 SIZING  := build/r2r_opamp/sizing.json
-CELLS   := r2r_input_pairs
+CELLS   := r2r_input_pairs r2r_opamp
+LAID    := r2r_input_pairs
+CHECKS  := build/r2r_opamp/check
 
 KINDS   := nmos pmos
 CORNERS := tt ss ff sf fs
 TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)_$(corner).npz))
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS   := $(CELLS:%=build/gds/%.gds)
+LAYOUTS   := $(LAID:%=build/gds/%.gds)
 INSTALLED := build/.installed
 
-.PHONY: all tables sizing layout netlist test unit signoff lock clean
+.PHONY: all tables sizing layout netlist check-sizing check-gm-match test unit signoff lock clean
 .DELETE_ON_ERROR:
 
 all: tables sizing layout
@@ -51,12 +53,28 @@ $(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py | $(INSTALLED)
 
 sizing: $(SIZING) $(NETLISTS)
 
-$(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py | $(INSTALLED)
+$(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py clinch/control.py \
+                         clinch/op.py | $(INSTALLED)
 	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist
 
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
 netlist: $(NETLISTS)
 	cp $(NETLISTS) netlist/
+
+# ----------------------------------------------------------------------------
+# Own checks of the sizing
+# ----------------------------------------------------------------------------
+# A miss fails unless signoff/pending lists it as miss:sizing:DEVICE.
+
+check-sizing: $(CHECKS)/check_sizing.json
+check-gm-match: $(CHECKS)/check_gm_match.json
+
+$(CHECKS)/check_sizing.json: $(SIZING) build/netlist/r2r_opamp.spice clinch/check.py clinch/op.py signoff/pending
+	$(CLINCH) check-sizing --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS) \
+	  --pending signoff/pending
+
+$(CHECKS)/check_gm_match.json: $(SIZING) build/netlist/r2r_opamp.spice clinch/check.py clinch/op.py
+	$(CLINCH) check-gm-match --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS)
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -79,7 +97,7 @@ build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_inpu
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+test: unit check-sizing check-gm-match signoff
 
 # The table tests read the full tables in build/lut.
 unit: $(TABLES) | $(INSTALLED)

@@ -23,6 +23,17 @@ def parser():
     size.add_argument("--lut", default="build/lut")
     size.add_argument("--out", default="build")
     size.add_argument("--netlists", default="netlist")
+
+    checks = {"check-sizing": "compare the predicted ID and gm of every device with an ngspice .op",
+              "check-gm-match": "compare the .op gm of the class-AB control devices M19 and M20"}
+    for name, text in checks.items():
+        check = commands.add_parser(name, help=text)
+        check.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+        check.add_argument("--netlist", default="netlist/r2r_opamp.spice")
+        check.add_argument("--out", default="build/r2r_opamp/check")
+        if name == "check-sizing":
+            check.add_argument("--pending", default=None,
+                               help="a pending list whose miss:sizing:DEVICE rows hold known misses")
     return top
 
 
@@ -35,6 +46,9 @@ def main(argv=None):
         elif args.command == "size":
             from . import size
             size.main(args)
+        elif args.command in ("check-sizing", "check-gm-match"):
+            from . import check
+            return check.main(args)
     except (kit.KitError, RuntimeError, ValueError) as error:
         print(f"clinch {args.command}: {error}", file=sys.stderr)
         return 1

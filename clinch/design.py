@@ -2,6 +2,8 @@
 # design.py   design files read and checked
 # ============================================================================
 
+import ast
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,6 +19,84 @@ class DesignError(ValueError):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Expressions
+# ----------------------------------------------------------------------------
+
+# Names that an expression may take from a sized device, with their units.
+DEVICE_FIGURES = {"id": "uA", "gm": "uS", "vgs": "V", "vsb": "V", "vds": "V"}
+CONSTANTS = {"pi": math.pi}
+OPERATORS = (ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
+
+
+@dataclass(frozen=True)
+class Expression:
+    text: str
+    names: tuple
+
+    def __call__(self, lookup):
+        tree = ast.parse(self.text, mode="eval")
+        return float(_evaluate(tree.body, lookup, self.text))
+
+
+def _evaluate(node, lookup, text):
+    if isinstance(node, ast.Constant):
+        return node.value
+    if isinstance(node, ast.Name):
+        return CONSTANTS[node.id] if node.id in CONSTANTS else lookup(node.id)
+    if isinstance(node, ast.UnaryOp):
+        value = _evaluate(node.operand, lookup, text)
+        return -value if isinstance(node.op, ast.USub) else value
+    left = _evaluate(node.left, lookup, text)
+    right = _evaluate(node.right, lookup, text)
+    if isinstance(node.op, ast.Add):
+        return left + right
+    if isinstance(node.op, ast.Sub):
+        return left - right
+    if isinstance(node.op, ast.Mult):
+        return left * right
+    if isinstance(node.op, ast.Pow):
+        return left ** right
+    if right == 0:
+        raise DesignError(f"'{text}' divides by zero")
+    return left / right
+
+
+def expression(text, where, key):
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError:
+        raise DesignError(f"{where}: '{key}' is not an expression: {text!r}") from None
+    names = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Name):
+            names.append(node.id)
+        elif isinstance(node, ast.Constant):
+            if not isinstance(node.value, (int, float)) or isinstance(node.value, bool):
+                raise DesignError(f"{where}: '{key}' may hold numbers only: {text!r}")
+        elif isinstance(node, (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Load) + OPERATORS):
+            continue
+        else:
+            raise DesignError(f"{where}: '{key}' may use + - * / ** and names only: {text!r}")
+    return Expression(text, tuple(names))
+
+
+def _number(table, key, where, default=None):
+    """A float, or an expression over parameters, ratios and sized devices."""
+    if key not in table:
+        if default is not None:
+            return default
+        raise DesignError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if isinstance(value, bool):
+        raise DesignError(f"{where}: '{key}' must be a number or an expression, not {value!r}")
+    if isinstance(value, (int, float)):
+        return float(value)
+    if isinstance(value, str):
+        return expression(value, where, key)
+    raise DesignError(f"{where}: '{key}' must be a number or an expression, not {value!r}")
+
+
 @dataclass
 class Device:
     name: str
@@ -24,11 +104,51 @@ class Device:
     kind: str
     gm_id: float
     l_um: float
-    id_ua: float
-    vds: float
-    vsb: float
+    id_ua: object
+    vds: object
+    vsb: object
     nets: dict
     units: int = 1
+    gate: str = ""
+    vcm: object = None
+    code: int = 4
+    w_um: float = 0.0
+    ng: int = 1
+    finger_w: float = 0.0
+    loop: object = None
+
+
+@dataclass
+class Ratio:
+    name: str
+    device: str
+    vds: float
+    vsb: float
+
+
+@dataclass
+class Resistor:
+    name: str
+    role: str
+    w_um: float
+    r_kohm: object
+    nets: dict
+
+
+@dataclass
+class Capacitor:
+    name: str
+    role: str
+    c_pf: object
+    nets: dict
+
+
+@dataclass
+class Control:
+    first: str
+    second: str
+    vcm: object
+    cell: str
 
 
 @dataclass
@@ -57,6 +177,17 @@ class Design:
     vdd: float
     devices: dict
     cells: dict
+    parameters: dict = field(default_factory=dict)
+    ratios: dict = field(default_factory=dict)
+    resistors: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
+    control: Control = None
+
+    def element(self, name):
+        for kind in (self.devices, self.resistors, self.capacitors):
+            if name in kind:
+                return kind[name]
+        return None
 
 
 def _take(table, key, kind, where):
@@ -82,8 +213,8 @@ def _device(table, index):
         raise DesignError(f"{where} is not a table")
     name = _take(table, "name", str, where)
     where = f"device {name}"
-    _no_extra(table, ("name", "role", "type", "gm_id", "l", "id_ua", "vds", "vsb", "nets", "units"),
-              where)
+    _no_extra(table, ("name", "role", "type", "gm_id", "gate", "w", "ng", "l", "id_ua", "vds", "vsb",
+                      "vcm", "code", "nets", "units", "finger", "loop_vgs"), where)
     kind = _take(table, "type", str, where)
     try:
         kit.mos(kind)
@@ -94,10 +225,42 @@ def _device(table, index):
         kit.check_length(kind, l_um)
     except kit.KitError as error:
         raise DesignError(f"{where}: {error}") from None
-    gm_id = _take(table, "gm_id", float, where)
-    id_ua = _take(table, "id_ua", float, where)
-    if gm_id <= 0 or id_ua <= 0:
-        raise DesignError(f"{where}: gm_id and id_ua must be positive")
+
+    # A device is sized from its gm/ID, at the gate voltage of the device named by
+    # gate, or drawn at the width w that the design file gives (switches, start-up).
+    given = [key for key in ("gm_id", "gate", "w") if key in table]
+    if len(given) != 1:
+        raise DesignError(f"{where}: give exactly one of gm_id, gate and w")
+    gm_id, gate, w_um, ng = 0.0, "", 0.0, 1
+    if "gm_id" in table:
+        gm_id = _take(table, "gm_id", float, where)
+        if gm_id <= 0:
+            raise DesignError(f"{where}: gm_id must be positive")
+    elif "gate" in table:
+        gate = _take(table, "gate", str, where)
+    else:
+        w_um = _take(table, "w", float, where)
+        ng = table.get("ng", 1)
+        if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
+            raise DesignError(f"{where}: ng must be a whole number of at least 1")
+        try:
+            kit.check_finger_width(kind, w_um / ng)
+        except kit.KitError as error:
+            raise DesignError(f"{where}: {error}") from None
+    if "ng" in table and not w_um:
+        raise DesignError(f"{where}: ng goes with w only; sizing chooses the fingers")
+    # A replica names the finger width of the device that it copies.
+    finger_w = 0.0
+    if "finger" in table:
+        if w_um:
+            raise DesignError(f"{where}: finger goes with gm_id or gate; a drawn device gives ng")
+        finger_w = _take(table, "finger", float, where)
+    code = table.get("code", 4)
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
+        raise DesignError(f"{where}: code must be a trim code from 0 to 7")
+    id_ua = _number(table, "id_ua", where)
+    if isinstance(id_ua, float) and id_ua <= 0:
+        raise DesignError(f"{where}: id_ua must be positive")
     nets = _take(table, "nets", dict, where)
     if sorted(nets) != sorted(TERMINALS) or not all(isinstance(v, str) and v for v in nets.values()):
         raise DesignError(f"{where}: nets must name d, g, s and b, each once")
@@ -105,8 +268,88 @@ def _device(table, index):
     if not isinstance(units, int) or isinstance(units, bool) or units < 1:
         raise DesignError(f"{where}: units must be a whole number of at least 1")
     return Device(name=name, role=_take(table, "role", str, where), kind=kind, gm_id=gm_id,
-                  l_um=l_um, id_ua=id_ua, vds=_take(table, "vds", float, where),
-                  vsb=_take(table, "vsb", float, where), nets=dict(nets), units=units)
+                  l_um=l_um, id_ua=id_ua, vds=_number(table, "vds", where),
+                  vsb=_number(table, "vsb", where), nets=dict(nets), units=units, gate=gate,
+                  vcm=_number(table, "vcm", where, default=None) if "vcm" in table else None,
+                  code=code, w_um=w_um, ng=ng, finger_w=finger_w,
+                  loop=_number(table, "loop_vgs", where) if "loop_vgs" in table else None)
+
+
+def _two_terminal(table, index, what, value_key, nets, keys=()):
+    where = f"{what} {index + 1}"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} is not a table")
+    name = _take(table, "name", str, where)
+    where = f"{what} {name}"
+    _no_extra(table, ("name", "role", value_key, "nets") + keys, where)
+    given = _take(table, "nets", dict, where)
+    if sorted(given) != sorted(nets) or not all(isinstance(v, str) and v for v in given.values()):
+        raise DesignError(f"{where}: nets must name {', '.join(nets)}, each once")
+    return name, where, given
+
+
+def _resistor(table, index):
+    name, where, nets = _two_terminal(table, index, "resistor", "r_kohm", ("p", "n", "b"), ("w",))
+    w_um = _take(table, "w", float, where)
+    try:
+        kit.check_resistor_width(w_um)
+    except kit.KitError as error:
+        raise DesignError(f"{where}: {error}") from None
+    return Resistor(name=name, role=_take(table, "role", str, where), w_um=w_um,
+                    r_kohm=_number(table, "r_kohm", where), nets=nets)
+
+
+def _capacitor(table, index):
+    name, where, nets = _two_terminal(table, index, "capacitor", "c_pf", ("p", "n"))
+    return Capacitor(name=name, role=_take(table, "role", str, where),
+                     c_pf=_number(table, "c_pf", where), nets=nets)
+
+
+def _ratio(table, index, devices):
+    where = f"ratio {index + 1}"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} is not a table")
+    name = _take(table, "name", str, where)
+    where = f"ratio {name}"
+    _no_extra(table, ("name", "device", "vds", "vsb"), where)
+    device = _take(table, "device", str, where)
+    if device not in devices:
+        raise DesignError(f"{where}: unknown device {device}")
+    return Ratio(name=name, device=device, vds=_take(table, "vds", float, where),
+                 vsb=_take(table, "vsb", float, where))
+
+
+def _check_names(design):
+    """Every name of an expression is a constant, a parameter, a ratio or a device's figure."""
+    known = set(CONSTANTS) | set(design.parameters) | set(design.ratios)
+    for device in design.devices:
+        known |= {f"{figure}_{device}" for figure in DEVICE_FIGURES}
+    elements = [(f"device {d.name}", d, ("id_ua", "vds", "vsb", "vcm", "loop"))
+                for d in design.devices.values()]
+    elements += [(f"resistor {r.name}", r, ("r_kohm",)) for r in design.resistors.values()]
+    elements += [(f"capacitor {c.name}", c, ("c_pf",)) for c in design.capacitors.values()]
+    for where, element, keys in elements:
+        for key in keys:
+            value = getattr(element, key)
+            if isinstance(value, Expression):
+                unknown = sorted(set(value.names) - known)
+                if unknown:
+                    raise DesignError(f"{where}: '{key}' uses unknown name {', '.join(unknown)}")
+
+
+def _check_gates(devices):
+    for device in devices.values():
+        if not device.gate:
+            continue
+        where = f"device {device.name}"
+        source = devices.get(device.gate)
+        if source is None:
+            raise DesignError(f"{where}: gate names unknown device {device.gate}")
+        if source.gate:
+            raise DesignError(f"{where}: gate names {source.name}, which is itself sized by gate")
+        if (source.kind, source.nets["g"], source.nets["b"]) != (device.kind, device.nets["g"],
+                                                                 device.nets["b"]):
+            raise DesignError(f"{where}: shares no gate and bulk with {source.name} of its own type")
 
 
 def _group(table, cell, devices):
@@ -139,17 +382,57 @@ def load(path):
         raise DesignError(f"garbled design file {path}: {error}") from None
 
     where = str(path)
-    _no_extra(data, ("name", "corner", "temp", "vdd", "device", "cell"), where)
+    _no_extra(data, ("name", "corner", "temp", "vdd", "parameters", "ratio", "device", "resistor",
+                     "capacitor", "control", "cell"), where)
     corner = _take(data, "corner", str, where)
     if corner not in kit.MOS_CORNERS:
         raise DesignError(f"{where}: unknown corner {corner!r}")
 
-    devices = {}
+    parameters = {}
+    for key, value in data.get("parameters", {}).items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{where}: parameter {key} must be a number, not {value!r}")
+        parameters[key] = float(value)
+
+    elements = {}
+    devices, resistors, capacitors = {}, {}, {}
     for index, table in enumerate(_take(data, "device", list, where)):
         device = _device(table, index)
-        if device.name in devices:
-            raise DesignError(f"{where}: device {device.name} is given twice")
-        devices[device.name] = device
+        if device.name in elements:
+            raise DesignError(f"{where}: {device.name} is given twice")
+        devices[device.name] = elements[device.name] = device
+    for index, table in enumerate(data.get("resistor", [])):
+        resistor = _resistor(table, index)
+        if resistor.name in elements:
+            raise DesignError(f"{where}: {resistor.name} is given twice")
+        resistors[resistor.name] = elements[resistor.name] = resistor
+    for index, table in enumerate(data.get("capacitor", [])):
+        capacitor = _capacitor(table, index)
+        if capacitor.name in elements:
+            raise DesignError(f"{where}: {capacitor.name} is given twice")
+        capacitors[capacitor.name] = elements[capacitor.name] = capacitor
+    _check_gates(devices)
+
+    ratios = {}
+    for index, table in enumerate(data.get("ratio", [])):
+        ratio = _ratio(table, index, devices)
+        if ratio.name in ratios or ratio.name in parameters:
+            raise DesignError(f"{where}: ratio {ratio.name} is given twice")
+        ratios[ratio.name] = ratio
+
+    control = None
+    if "control" in data:
+        table = _take(data, "control", dict, where)
+        _no_extra(table, ("first", "second", "vcm", "cell"), "control")
+        control = Control(first=_take(table, "first", str, "control"),
+                          second=_take(table, "second", str, "control"),
+                          vcm=_number(table, "vcm", "control"),
+                          cell=_take(table, "cell", str, "control"))
+        for name in (control.first, control.second):
+            if name not in devices:
+                raise DesignError(f"control: unknown device {name}")
+        if devices[control.first].kind == devices[control.second].kind:
+            raise DesignError("control: the first and second devices must be of opposite types")
 
     cells = {}
     for table in _take(data, "cell", list, where):
@@ -157,17 +440,28 @@ def load(path):
         _no_extra(table, ("name", "ports", "devices", "group"), cell_where)
         name = _take(table, "name", str, cell_where)
         members = _take(table, "devices", list, cell_where)
-        unknown = [member for member in members if member not in devices]
+        unknown = [member for member in members if member not in elements]
         if unknown:
             raise DesignError(f"{cell_where}: unknown device {', '.join(map(str, unknown))}")
         ports = _take(table, "ports", list, cell_where)
-        nets = {net for member in members for net in devices[member].nets.values()}
+        nets = {net for member in members for net in elements[member].nets.values()}
         missing = [port for port in ports if port not in nets]
         if missing:
             raise DesignError(f"{cell_where}: port {', '.join(missing)} meets no device")
         groups = [_group(group, name, devices) for group in table.get("group", [])]
         cells[name] = Cell(name=name, ports=ports, devices=members, groups=groups)
 
-    return Design(path=path, name=_take(data, "name", str, where), corner=corner,
-                  temp=_take(data, "temp", float, where), vdd=_take(data, "vdd", float, where),
-                  devices=devices, cells=cells)
+    if control is not None:
+        if control.cell not in cells:
+            raise DesignError(f"control: unknown cell {control.cell}")
+        missing = [name for name in (control.first, control.second)
+                   if name not in cells[control.cell].devices]
+        if missing:
+            raise DesignError(f"control: cell {control.cell} lacks {', '.join(missing)}")
+
+    design = Design(path=path, name=_take(data, "name", str, where), corner=corner,
+                    temp=_take(data, "temp", float, where), vdd=_take(data, "vdd", float, where),
+                    devices=devices, cells=cells, parameters=parameters, ratios=ratios,
+                    resistors=resistors, capacitors=capacitors, control=control)
+    _check_names(design)
+    return design

@@ -39,6 +39,12 @@ CAPACITOR = "cap_cmim"
 RESISTOR = "rppd"
 GRID_UM = 0.01
 
+# rppd body width, and the MIM's area and edge capacitance of the kit's model card
+RESISTOR_W_MIN_UM = 0.5
+MIM_F_PER_UM2 = 1.5e-15
+MIM_F_PER_UM = 40e-18
+MIM_SIDE_MIN_UM = 1.14
+
 
 def mos(kind):
     try:
@@ -60,6 +66,11 @@ def check_finger_width(kind, w_um):
     if not device.finger_w_min_um <= w_um <= device.finger_w_max_um:
         raise KitError(f"{device.model}: a finger of {w_um} um lies outside the model's range "
                        f"{device.finger_w_min_um} to {device.finger_w_max_um} um")
+
+
+def check_resistor_width(w_um):
+    if w_um < RESISTOR_W_MIN_UM:
+        raise KitError(f"{RESISTOR}: W = {w_um} um lies under the kit's least {RESISTOR_W_MIN_UM} um")
 
 
 # ----------------------------------------------------------------------------

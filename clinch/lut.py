@@ -386,6 +386,39 @@ class Table:
         return self._point(temp, l_um, finger_w, vds, vsb,
                            lambda curves, where, place: self._at_gm_id(curves, gm_id, where, place))
 
+    def least(self, temp, l_um, finger_w, vds, vsb):
+        """The least gm/ID that every slice of a lookup there reaches on its strong side."""
+        return max(float(ratio[stop - 1]) for ratio, _, stop in
+                   (self.strong_side(curves) for curves, _, _ in self.slices(temp, l_um, finger_w, vds, vsb)))
+
+    def gate(self, vgs, temp, l_um, vds, vsb, finger_w):
+        """The operating point at a gate-source voltage, for a device that shares its gate.
+        The gm/ID whose point has that VGS is found, so that the lookup between VSB
+        slices goes at fixed gm/ID, where the current barely moves with the threshold."""
+        vgs = abs(vgs)
+        where = self.where(temp, l_um, finger_w)
+        high = self.peak(temp, l_um, finger_w, vds, vsb) * (1 - 1e-6)
+        low = self.least(temp, l_um, finger_w, vds, vsb) * (1 + 1e-6)
+        weak, strong = (self.size(value, temp, l_um, vds, vsb, finger_w) for value in (high, low))
+        if vgs < weak.vgs:
+            raise LutError(f"{where}: VGS {vgs:.4g} V lies under {weak.vgs:.4g} V, where gm/ID peaks, "
+                           f"at VDS {vds:g} V, VSB {vsb:g} V")
+        if vgs > strong.vgs:
+            raise LutError(f"{where}: VGS {vgs:.4g} V lies above the table's {strong.vgs:.4g} V "
+                           f"at VDS {vds:g} V, VSB {vsb:g} V")
+
+        # VGS falls as gm/ID rises on the strong side.
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            point = self.size(middle, temp, l_um, vds, vsb, finger_w)
+            if point.vgs > vgs:
+                low = middle
+            else:
+                high = middle
+            if high - low < 1e-7 * high:
+                break
+        return self.size(0.5 * (low + high), temp, l_um, vds, vsb, finger_w)
+
     def bias(self, id_w, temp, l_um, vds, vsb, finger_w):
         """The operating point at a current density in A/um."""
         return self._point(temp, l_um, finger_w, vds, vsb,

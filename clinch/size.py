@@ -6,8 +6,10 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import design as design_file
-from . import kit
+from . import control, kit, spice
 from .lut import LutError, Table
 
 
@@ -47,40 +49,27 @@ def drawn(needed, where):
     return chosen
 
 
-def size_device(device, table, temp):
-    where = f"device {device.name}"
-    needed, errors = {}, []
-    for finger_w in table.finger_widths:
-        try:
-            point = table.size(device.gm_id, temp, device.l_um, device.vds, device.vsb, finger_w)
-        except LutError as error:
-            errors.append(error)
-            continue
-        needed[finger_w] = device.id_ua * 1e-6 / point.id_w / device.units
-    if not needed:
-        raise LutError(f"{where}: {errors[-1]}")
-
-    chosen = drawn(needed, where)
-    ng = chosen.count * device.units
-    w_drawn = round(chosen.finger_w * ng, 2)
-    point = table.bias(device.id_ua * 1e-6 / w_drawn, temp, device.l_um, device.vds, device.vsb,
-                       chosen.finger_w)
+def record(device, point, w_drawn, chosen, values, sized_by):
+    """The sizing entry of a device, with its prediction at the drawn width."""
     return {
         "type": device.kind,
         "model": kit.mos(device.kind).model,
         "role": device.role,
         **device.nets,
-        "gm_id": device.gm_id,
+        "sized_by": sized_by,
+        "gm_id": device.gm_id or None,
         "l_um": device.l_um,
-        "id_ua": device.id_ua,
-        "vds": device.vds,
-        "vsb": device.vsb,
+        "id_ua": round(values["id_ua"], 4),
+        "vds": round(values["vds"], 4),
+        "vsb": round(values["vsb"], 4),
+        "vcm": round(values["vcm"], 4),
         "w_um": w_drawn,
-        "ng": ng,
+        "ng": chosen.count * device.units,
         "units": device.units,
         "finger_w_um": chosen.finger_w,
         "width_fit_pct": round(100 * chosen.error, 2),
-        "predicted": {
+        "code": device.code,
+        "predicted": None if point is None else {
             "vgs": round(point.vgs, 4),
             "id_ua": round(point.id_w * w_drawn * 1e6, 4),
             "gm_id": round(point.gm_id, 3),
@@ -92,23 +81,273 @@ def size_device(device, table, temp):
     }
 
 
-def size(design, lut_folder):
-    tables = {kind: Table.load(kind, design.corner, lut_folder)
-              for kind in sorted({device.kind for device in design.devices.values()})}
-    devices = {name: size_device(device, tables[device.kind], design.temp)
-               for name, device in design.devices.items()}
-    cells = {
-        name: {
-            "ports": cell.ports,
-            "devices": cell.devices,
-            "groups": [{"name": group.name, "devices": group.devices, "rows": group.rows,
-                        "ring": group.ring, "ring_net": group.ring_net} for group in cell.groups],
+def size_device(device, table, temp, values=None, gate=None):
+    """Width and prediction of one device. values holds its current, VDS, VSB and
+    common mode; gate, for a device that shares a gate, the sizing entry of that device."""
+    where = f"device {device.name}"
+    if values is None:
+        values = {"id_ua": device.id_ua, "vds": device.vds, "vsb": device.vsb, "vcm": 0.0}
+    id_a = values["id_ua"] * 1e-6
+    if id_a <= 0:
+        raise ValueError(f"{where}: its current comes out at {values['id_ua']:.4g} uA")
+    vgs = None
+    if gate is not None:
+        vgs = gate["predicted"]["vgs"] + gate["vsb"] - values["vsb"]
+
+    # A drawn device keeps its width and is not predicted: its current is set by
+    # the circuit around it (switches, start-up).
+    if device.w_um:
+        chosen = Fingers(round(device.w_um / device.ng, 2), device.ng, device.w_um)
+        return record(device, None, device.w_um, chosen, values, "drawn")
+
+    widths = table.finger_widths
+    if device.finger_w:
+        if device.finger_w not in widths:
+            raise ValueError(f"{where}: finger {device.finger_w:g} um is not a swept finger width "
+                             f"({', '.join(f'{w:g}' for w in widths)} um)")
+        widths = (device.finger_w,)
+    needed, errors = {}, []
+    for finger_w in widths:
+        try:
+            if vgs is None:
+                point = table.size(device.gm_id, temp, device.l_um, values["vds"], values["vsb"], finger_w)
+            else:
+                point = table.gate(vgs, temp, device.l_um, values["vds"], values["vsb"], finger_w)
+        except LutError as error:
+            errors.append(error)
+            continue
+        needed[finger_w] = id_a / point.id_w / device.units
+    if not needed:
+        raise LutError(f"{where}: {errors[-1]}")
+
+    # A device that shares a gate keeps the finger of that device where it fits.
+    if gate is not None and gate["finger_w_um"] in needed:
+        same = {gate["finger_w_um"]: needed[gate["finger_w_um"]]}
+        if abs(fingers(same).error) <= FIT + 1e-9:
+            needed = same
+    chosen = drawn(needed, where)
+    w_drawn = round(chosen.finger_w * chosen.count * device.units, 2)
+    if vgs is None:
+        point = table.bias(id_a / w_drawn, temp, device.l_um, values["vds"], values["vsb"],
+                           chosen.finger_w)
+        return record(device, point, w_drawn, chosen, values, "gm_id")
+    point = table.gate(vgs, temp, device.l_um, values["vds"], values["vsb"], chosen.finger_w)
+    return record(device, point, w_drawn, chosen, values, f"gate of {gate['name']}")
+
+
+# ----------------------------------------------------------------------------
+# Mirror ratio of the current switches
+# ----------------------------------------------------------------------------
+
+def ratio_for_gm(gm, current):
+    """k such that one pair at (1 + k) times its tail current gives the gm of two
+    pairs at the tail current. gm(i) is the gm of one device at drain current i,
+    and current the drain current of one device at the tail current."""
+    target = 2 * gm(current)
+    low, high = current, 16 * current
+    if gm(high) < target:
+        raise ValueError(f"the pair's gm does not double below {high / current:g} times its current")
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if gm(middle) < target:
+            low = middle
+        else:
+            high = middle
+        if high / low - 1 < 1e-9:
+            break
+    return np.sqrt(low * high) / current - 1
+
+
+def mirror_ratio(ratio, sized, tables, temp):
+    device = sized[ratio.device]
+    table = tables[device["type"]]
+
+    def gm(current):
+        point = table.bias(current / device["w_um"], temp, device["l_um"], ratio.vds, ratio.vsb,
+                           device["finger_w_um"])
+        return current * point.gm_id
+
+    return ratio_for_gm(gm, device["id_ua"] * 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+
+RESISTOR_DECK = """* rppd of {l_um:g} um
+.lib {res_lib} {section}
+.temp {temp}
+v1 a 0 1
+xr1 a 0 0 rppd w={w_um:g}u l={l_um:g}u
+.control
+op
+let r_ohm = 1 / abs(i(v1))
+print r_ohm
+.endc
+.end
+"""
+
+
+def resistance(w_um, l_um, corner, temp, folder):
+    """rppd resistance in ohm from an ngspice .op, so that the heads and contacts count."""
+    deck = RESISTOR_DECK.format(l_um=l_um, w_um=w_um, temp=temp, res_lib=kit.RES_LIB,
+                                section=kit.res_section(corner))
+    return spice.run(deck, folder / f"l{l_um:g}").figures(["r_ohm"])["r_ohm"]
+
+
+def size_resistor(resistor, r_kohm, temp, folder):
+    """Length of an rppd body for a resistance, from two ngspice points; the
+    resistance is linear in L."""
+    where = f"resistor {resistor.name}"
+    if r_kohm <= 0:
+        raise ValueError(f"{where}: its resistance comes out at {r_kohm:.4g} kOhm")
+    short, long = 10.0, 100.0
+    r_short = resistance(resistor.w_um, short, "typ", temp, folder)
+    r_long = resistance(resistor.w_um, long, "typ", temp, folder)
+    per_um = (r_long - r_short) / (long - short)
+    l_um = round(short + (r_kohm * 1e3 - r_short) / per_um, 2)
+    if l_um < resistor.w_um:
+        raise ValueError(f"{where}: {r_kohm:.4g} kOhm needs L = {l_um:g} um, under its width")
+    return {"model": kit.RESISTOR, "role": resistor.role, **resistor.nets, "w_um": resistor.w_um,
+            "l_um": l_um, "r_kohm": round(r_kohm, 4),
+            "predicted_kohm": round(resistance(resistor.w_um, l_um, "typ", temp, folder) / 1e3, 4)}
+
+
+def mim_capacitance(side_um):
+    return kit.MIM_F_PER_UM2 * side_um ** 2 + kit.MIM_F_PER_UM * 4 * side_um
+
+
+def size_capacitor(capacitor, c_pf):
+    where = f"capacitor {capacitor.name}"
+    if c_pf <= 0:
+        raise ValueError(f"{where}: its capacitance comes out at {c_pf:.4g} pF")
+
+    # A square plate: area and edge terms of the model card solved for the side.
+    a, b, c = kit.MIM_F_PER_UM2, 4 * kit.MIM_F_PER_UM, -c_pf * 1e-12
+    side = round((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a), 2)
+    side = max(side, kit.MIM_SIDE_MIN_UM)
+    return {"model": kit.CAPACITOR, "role": capacitor.role, **capacitor.nets, "w_um": side,
+            "l_um": side, "c_pf": round(c_pf, 4), "drawn_pf": round(mim_capacitance(side) * 1e12, 4)}
+
+
+# ----------------------------------------------------------------------------
+# Whole design
+# ----------------------------------------------------------------------------
+
+class Sizer:
+    def __init__(self, design, lut_folder, work):
+        self.design = design
+        self.tables = {kind: Table.load(kind, design.corner, lut_folder)
+                       for kind in sorted({device.kind for device in design.devices.values()})}
+        self.work = Path(work)
+        self.devices = {}
+        self.ratios = {}
+
+    def lookup(self, name):
+        if name in self.design.parameters:
+            return self.design.parameters[name]
+        if name in self.design.ratios:
+            if name not in self.ratios:
+                ratio = self.design.ratios[name]
+                if ratio.device not in self.devices:
+                    raise design_file.DesignError(f"ratio {name} is used before {ratio.device} is sized")
+                self.ratios[name] = mirror_ratio(ratio, self.devices, self.tables, self.design.temp)
+            return self.ratios[name]
+        figure, _, device = name.partition("_")
+        if device not in self.devices:
+            raise design_file.DesignError(f"{name} is used before {device} is sized; "
+                                          f"move {device} up in the design file")
+        entry = self.devices[device]
+        if figure in ("id", "gm"):
+            return entry["predicted"][f"{figure}_{'ua' if figure == 'id' else 'us'}"]
+        if figure == "vgs":
+            return entry["predicted"]["vgs"]
+        return entry[figure]
+
+    def value(self, value, where):
+        if isinstance(value, design_file.Expression):
+            try:
+                return value(self.lookup)
+            except design_file.DesignError as error:
+                raise design_file.DesignError(f"{where}: {error}") from None
+        return value
+
+    def loops(self):
+        """Devices whose gate voltage a translinear loop sets are predicted at the VGS of
+        that loop, at their drawn width, in place of the current that sized them."""
+        for name, device in self.design.devices.items():
+            if device.loop is None:
+                continue
+            entry = self.devices[name]
+            vgs = self.value(device.loop, f"device {name}")
+            table = self.tables[device.kind]
+            point = table.gate(vgs, self.design.temp, device.l_um, entry["vds"], entry["vsb"],
+                               entry["finger_w_um"])
+            w_um = entry["w_um"]
+            entry["loop_vgs"] = device.loop.text if hasattr(device.loop, "text") else device.loop
+            entry["predicted"] = dict(entry["predicted"], vgs=round(point.vgs, 4),
+                                      id_ua=round(point.id_w * w_um * 1e6, 4),
+                                      gm_id=round(point.gm_id, 3),
+                                      gm_us=round(point.id_w * w_um * point.gm_id * 1e6, 4),
+                                      gm_gds=round(point.gm_gds, 1), vdsat=round(point.vdsat, 4),
+                                      cgg_ff=round(point.cgg_w * w_um * 1e15, 2))
+
+    def size(self):
+        design = self.design
+        for name, device in design.devices.items():
+            where = f"device {name}"
+            values = {key: self.value(getattr(device, key), where) for key in ("id_ua", "vds", "vsb")}
+            values["vcm"] = (design.vdd / 2 if device.vcm is None else self.value(device.vcm, where))
+            gate = None
+            if device.gate:
+                if device.gate not in self.devices:
+                    raise design_file.DesignError(f"{where}: its gate device {device.gate} must come "
+                                                  f"first in the design file")
+                gate = dict(self.devices[device.gate], name=device.gate)
+            self.devices[name] = size_device(device, self.tables[device.kind], design.temp, values, gate)
+
+        self.loops()
+
+        # Ratios that no expression used are still reported.
+        for name in design.ratios:
+            self.lookup(name)
+
+        resistors = {name: size_resistor(resistor, self.value(resistor.r_kohm, f"resistor {name}"),
+                                         design.temp, self.work / "resistors" / name)
+                     for name, resistor in design.resistors.items()}
+        capacitors = {name: size_capacitor(capacitor, self.value(capacitor.c_pf, f"capacitor {name}"))
+                      for name, capacitor in design.capacitors.items()}
+        cells = {
+            name: {
+                "ports": cell.ports,
+                "devices": cell.devices,
+                "groups": [{"name": group.name, "devices": group.devices, "rows": group.rows,
+                            "ring": group.ring, "ring_net": group.ring_net} for group in cell.groups],
+            }
+            for name, cell in design.cells.items()
         }
-        for name, cell in design.cells.items()
-    }
-    return {"design": design.name, "generator": f"clinch size {design.path}",
-            "corner": design.corner, "temp": design.temp, "vdd": design.vdd,
-            "devices": devices, "cells": cells}
+        sized = {"design": design.name, "generator": f"clinch size {design.path}",
+                 "corner": design.corner, "temp": design.temp, "vdd": design.vdd,
+                 "ratios": {name: round(value, 4) for name, value in self.ratios.items()},
+                 "devices": self.devices, "resistors": resistors, "capacitors": capacitors,
+                 "cells": cells}
+        return sized
+
+
+def size(design, lut_folder, work="build/size", solve=True):
+    """The sizing of a design; with solve, the control pair is then set at the .op."""
+    sizer = Sizer(design, lut_folder, work)
+    sizing = sizer.size()
+    if solve and design.control is not None:
+        vcm = sizer.value(design.control.vcm, "control")
+        control.solve(sizing, design.control, vcm, design.control.cell,
+                      lambda sized, path: Path(path).write_text(
+                          netlist(sized, design.control.cell, design.path)),
+                      sizer.tables, Path(work) / "control")
+
+        # The loops through the control pair move with its solve.
+        sizer.loops()
+    return sizing
 
 
 # ----------------------------------------------------------------------------
@@ -126,18 +365,27 @@ def netlist(sizing, cell, source):
     lines += [f"* Written by 'clinch size {source}' from the device tables; edit the design file.", ""]
     lines.append(f".subckt {cell} {' '.join(entry['ports'])}")
     for name in entry["devices"]:
-        device = sizing["devices"][name]
-        lines.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} "
-                     f"{device['model']} w={device['w_um']:g}u l={device['l_um']:g}u ng={device['ng']}")
+        if name in sizing["devices"]:
+            device = sizing["devices"][name]
+            lines.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} "
+                         f"{device['model']} w={device['w_um']:g}u l={device['l_um']:g}u ng={device['ng']}")
+        elif name in sizing.get("resistors", {}):
+            resistor = sizing["resistors"][name]
+            lines.append(f"X{name} {resistor['p']} {resistor['n']} {resistor['b']} {resistor['model']} "
+                         f"w={resistor['w_um']:g}u l={resistor['l_um']:g}u")
+        else:
+            capacitor = sizing["capacitors"][name]
+            lines.append(f"X{name} {capacitor['p']} {capacitor['n']} {capacitor['model']} "
+                         f"w={capacitor['w_um']:g}u l={capacitor['l_um']:g}u")
     lines += [".ends", ""]
     return "\n".join(lines)
 
 
 def main(args):
     design = design_file.load(args.design)
-    sizing = size(design, args.lut)
-
     folder = Path(args.out) / design.name
+    sizing = size(design, args.lut, folder / "size")
+
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.json").write_text(json.dumps(sizing, indent=2) + "\n")
     print(f"wrote {folder / 'sizing.json'}")
@@ -150,9 +398,29 @@ def main(args):
         print(f"wrote {path}")
 
     print(f"{'device':<8}{'type':<6}{'gm/ID':>7}{'drawn':>7}{'L um':>7}{'W um':>9}{'finger':>8}"
-          f"{'ng':>4}{'VGS V':>8}{'ID uA':>8}{'gm uS':>8}")
+          f"{'ng':>4}{'VGS V':>8}{'ID uA':>8}{'gm uS':>8}  sized by")
     for name, device in sizing["devices"].items():
         predicted = device["predicted"]
-        print(f"{name:<8}{device['type']:<6}{device['gm_id']:>7g}{predicted['gm_id']:>7.2f}"
+        if predicted is None:
+            print(f"{name:<8}{device['type']:<6}{'-':>7}{'-':>7}{device['l_um']:>7g}{device['w_um']:>9g}"
+                  f"{device['finger_w_um']:>8g}{device['ng']:>4}{'-':>8}{'-':>8}{'-':>8}  drawn")
+            continue
+        asked = f"{device['gm_id']:g}" if device["gm_id"] else "-"
+        print(f"{name:<8}{device['type']:<6}{asked:>7}{predicted['gm_id']:>7.2f}"
               f"{device['l_um']:>7g}{device['w_um']:>9g}{device['finger_w_um']:>8g}{device['ng']:>4}"
-              f"{predicted['vgs']:>8.4f}{predicted['id_ua']:>8.3f}{predicted['gm_us']:>8.2f}")
+              f"{predicted['vgs']:>8.4f}{predicted['id_ua']:>8.3f}{predicted['gm_us']:>8.2f}  "
+              f"{device['sized_by']}")
+    if "control" in sizing:
+        solved = sizing["control"]
+        runs = ", ".join(f"ng {run['ng']}: {run['gm_ratio']:.3f}" for run in solved["runs"])
+        print(f"control {solved['second']}/{solved['first']} gm ratio: first pass "
+              f"{solved['first_pass']['gm_ratio']:.3f} at ng {solved['first_pass']['ng']}, final "
+              f"{solved['final']['gm_ratio']:.3f} at ng {solved['final']['ng']} ({runs})")
+    for name, value in sizing["ratios"].items():
+        print(f"ratio {name} = {value:.3f}")
+    for name, resistor in sizing["resistors"].items():
+        print(f"{name}  rppd w = {resistor['w_um']:g} um, l = {resistor['l_um']:g} um, "
+              f"{resistor['r_kohm']:.2f} kOhm asked, {resistor['predicted_kohm']:.2f} kOhm drawn")
+    for name, capacitor in sizing["capacitors"].items():
+        print(f"{name}  cap_cmim {capacitor['w_um']:g} x {capacitor['l_um']:g} um, "
+              f"{capacitor['c_pf']:.3f} pF asked, {capacitor['drawn_pf']:.3f} pF drawn")

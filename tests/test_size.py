@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from clinch import design, size
+from clinch import design, size, spice
 from clinch.lut import LutError
 
 DESIGN = Path(__file__).parents[1] / "designs" / "r2r_opamp.toml"
@@ -136,3 +136,177 @@ def test_project_design_loads():
     loaded = design.load(DESIGN)
     groups = loaded.cells["r2r_input_pairs"].groups
     assert [(group.ring, group.ring_net) for group in groups] == [("ptap", "VSS"), ("ntap", "VDD")]
+
+
+# ----------------------------------------------------------------------------
+# Mirror ratio of the current switches
+# ----------------------------------------------------------------------------
+
+def test_ratio_square_law_is_three():
+    # gm = sqrt(2 beta I): twice the gm needs four times the current
+    beta = 40e-6
+    k = size.ratio_for_gm(lambda current: (2 * beta * current) ** 0.5, 2e-6)
+    assert k == pytest.approx(3.0, rel=1e-6)
+
+
+def test_ratio_weak_inversion_is_one():
+    # gm = I / (n UT): twice the gm needs twice the current
+    k = size.ratio_for_gm(lambda current: current / (1.3 * 0.02585), 2e-6)
+    assert k == pytest.approx(1.0, rel=1e-6)
+
+
+def test_ratio_from_the_table_lies_between(small_lut, tmp_path):
+    text = PAIR.format(gm_id=18, l=1.0) + RATIO
+    sized = size.size(design.load(write(tmp_path, text)), small_lut)
+    assert 1.0 < sized["ratios"]["k"] < 3.0
+
+
+def test_ratio_that_never_doubles_fails():
+    with pytest.raises(ValueError, match="does not double"):
+        size.ratio_for_gm(lambda current: 1e-5 + current * 0, 2e-6)
+
+
+RATIO = """
+[[ratio]]
+name   = "k"
+device = "MA"
+vds    = 1.0
+vsb    = 0.5
+"""
+
+
+# ----------------------------------------------------------------------------
+# Expressions and devices that follow other devices
+# ----------------------------------------------------------------------------
+
+FOLLOWER = """
+[parameters]
+tail = 4.0
+
+[[device]]
+name  = "MB"
+role  = "mirror"
+type  = "nmos"
+gate  = "MA"
+l     = 1.0
+id_ua = "tail / 2 * id_MA / 2"
+vds   = 1.65
+vsb   = 0.0
+nets  = {d = "DB", g = "INP", s = "T", b = "VSS"}
+"""
+
+
+def follower(tmp_path, change=lambda text: text):
+    text = PAIR.format(gm_id=18, l=1.0).replace("units = 4\n", "").replace(
+        '"DA", "T", "VSS"]', '"DA", "DB", "T", "VSS"]').replace('devices = ["MA"]', 'devices = ["MA", "MB"]')
+    head, cell = text.split("[[cell]]")
+    return write(tmp_path, change(head + FOLLOWER + "\n[[cell]]" + cell))
+
+
+def test_gate_sized_copy_matches_its_reference(small_lut, tmp_path):
+    sized = size.size(design.load(follower(tmp_path)), small_lut)
+    first, second = sized["devices"]["MA"], sized["devices"]["MB"]
+    assert second["sized_by"] == "gate of MA"
+    assert second["predicted"]["vgs"] == pytest.approx(first["predicted"]["vgs"], abs=1e-4)
+    assert second["id_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert second["w_um"] == pytest.approx(first["w_um"], rel=0.1)
+
+
+def test_gate_size_moves_with_source_voltage(small_lut, tmp_path):
+    # 0.5 V more VSB leaves 0.5 V less VGS on the shared gate, so the device must widen
+    sized = size.size(design.load(follower(tmp_path, lambda text: text.replace(
+        'gate  = "MA"\nl     = 1.0\nid_ua = "tail / 2 * id_MA / 2"\nvds   = 1.65\nvsb   = 0.0',
+        'gate  = "MA"\nl     = 1.0\nid_ua = "tail / 2 * id_MA / 2"\nvds   = 1.65\nvsb   = 0.1'))),
+        small_lut)
+    first, second = sized["devices"]["MA"], sized["devices"]["MB"]
+    assert second["predicted"]["vgs"] == pytest.approx(first["predicted"]["vgs"] - 0.1, abs=1e-4)
+    assert second["w_um"] > first["w_um"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('id_MA / 2"', 'id_MC / 2"'), "unknown name id_MC"),
+    (lambda text: text.replace('"tail / 2 * id_MA / 2"', '"tail / (2 - 2)"'), "divides by zero"),
+    (lambda text: text.replace('"tail / 2 * id_MA / 2"', '"tail / "'), "is not an expression"),
+    (lambda text: text.replace('"tail / 2 * id_MA / 2"', '"max(tail, 2)"'), "may use"),
+    (lambda text: text.replace('"tail / 2 * id_MA / 2"', '"tail * \'2\'"'), "numbers only"),
+    (lambda text: text.replace('gate  = "MA"', 'gate  = "MC"'), "gate names unknown device MC"),
+    (lambda text: text.replace('g = "INP", s = "T", b = "VSS"}\n"""'[:0] + 'd = "DB", g = "INP"',
+                               'd = "DB", g = "INN"'), "shares no gate and bulk"),
+    (lambda text: text.replace('gate  = "MA"', 'gate  = "MA"\ngm_id = 12'), "exactly one of gm_id"),
+    (lambda text: text.replace('gate  = "MA"', 'gate  = "MA"\nng    = 2'), "ng goes with w only"),
+    (lambda text: text.replace('tail = 4.0', 'tail = "four"'), "parameter tail must be a number"),
+])
+def test_bad_expression_or_gate(small_lut, tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        size.size(design.load(follower(tmp_path, change)), small_lut)
+
+
+def test_finger_must_be_swept(small_lut, tmp_path):
+    path = write(tmp_path, PAIR.format(gm_id=18, l=1.0).replace("units = 4", "units = 4\nfinger = 2.0"))
+    with pytest.raises(ValueError, match="finger 2 um is not a swept finger width"):
+        size.size(design.load(path), small_lut)
+
+
+def test_finger_is_kept(small_lut, tmp_path):
+    path = write(tmp_path, PAIR.format(gm_id=18, l=1.0).replace("units = 4", "units = 4\nfinger = 1.0"))
+    assert size.size(design.load(path), small_lut)["devices"]["MA"]["finger_w_um"] == 1.0
+
+
+def test_drawn_device_is_not_predicted(small_lut, tmp_path):
+    path = write(tmp_path, PAIR.format(gm_id=18, l=1.0).replace("gm_id = 18", "w     = 3.0\nng    = 3"))
+    device = size.size(design.load(path), small_lut)["devices"]["MA"]
+    assert (device["sized_by"], device["predicted"], device["w_um"], device["ng"]) == ("drawn", None, 3.0, 12)
+
+
+def test_drawn_finger_outside_the_model_fails(tmp_path):
+    path = write(tmp_path, PAIR.format(gm_id=18, l=1.0).replace("gm_id = 18", "w     = 0.4\nng    = 2"))
+    with pytest.raises(design.DesignError, match="finger of 0.2 um lies outside"):
+        design.load(path)
+
+
+# ----------------------------------------------------------------------------
+# Control pair and passives in the design file
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('second = "M20"', 'second = "M99"'), "control: unknown device M99"),
+    (lambda text: text.replace('second = "M20"', 'second = "M21"'), "opposite types"),
+    (lambda text: text.replace('cell   = "r2r_opamp"', 'cell   = "r2r_input_pairs"'),
+     "cell r2r_input_pairs lacks M19, M20"),
+    (lambda text: text.replace('w      = 0.5', 'w      = 0.4'), "W = 0.4 um lies under"),
+    (lambda text: text.replace('c_pf = "(gm_M1', 'c_pf = "(gm_M99'), "unknown name gm_M99"),
+    (lambda text: text.replace('r_kohm = "1000', 'r_kohm = "1000 * nokit'), "unknown name nokit"),
+])
+def test_bad_project_design(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, change(DESIGN.read_text())))
+
+
+def test_resistor_against_sheet_resistance(tmp_path):
+    # rppd of the kit's typical corner: 260 ohm a square on W + 6 nm, and 35 ohm um a head
+    resistor = design.Resistor("R1", "reference", 0.5, 41.0, {"p": "A", "n": "B", "b": "VSS"})
+    sized = size.size_resistor(resistor, 41.0, 27, tmp_path)
+    hand = 260 * sized["l_um"] / (0.5 + 0.006) + 2 * 35 / 0.5
+    assert sized["predicted_kohm"] == pytest.approx(41.0, rel=0.002)
+    assert sized["predicted_kohm"] * 1e3 == pytest.approx(hand, rel=0.03)
+
+
+CAP_DECK = """* cap_cmim by an AC current
+.lib cornerCAP.lib cap_typ
+vin a 0 dc 0 ac 1
+xc1 a 0 cap_cmim w={w}u l={l}u
+.control
+ac lin 1 1meg 1meg
+let c_pf = abs(imag(i(vin))) / (2 * pi * 1e6) * 1e12
+print c_pf
+.endc
+.end
+"""
+
+
+def test_capacitor_against_ngspice(tmp_path):
+    capacitor = design.Capacitor("C1", "compensation", 0.7, {"p": "OUT", "n": "X"})
+    sized = size.size_capacitor(capacitor, 0.7)
+    measured = spice.run(CAP_DECK.format(w=sized["w_um"], l=sized["l_um"]), tmp_path).figures(["c_pf"])
+    assert sized["drawn_pf"] == pytest.approx(0.7, rel=0.01)
+    assert measured["c_pf"] == pytest.approx(sized["drawn_pf"], rel=0.02)

@@ -50,6 +50,18 @@ def test_prediction_holds_between_table_points(tables, tmp_path, kind, l_um, gm_
     assert gm == pytest.approx(point.id_w * 2 * finger_w * point.gm_id, rel=0.03)
 
 
+@pytest.mark.parametrize("vsb", VSB)
+@pytest.mark.parametrize("kind, l_um", [("nmos", 2.0), ("pmos", 2.0)])
+def test_gate_lookup_holds_between_table_points(tables, tmp_path, kind, l_um, vsb):
+    # 50 mV above the gate voltage of gm/ID 12 there, off any table point of VGS
+    vgs = tables(kind).size(12, 27, l_um, VDS, vsb, 5.0).vgs + 0.05
+    point = tables(kind).gate(vgs, 27, l_um, VDS, vsb, 5.0)
+    assert point.vgs == pytest.approx(vgs, abs=1e-4)
+    drain, gm = operating_point(tmp_path, kind, point.vgs, VDS, vsb, l_um, 10.0, 2)
+    assert drain == pytest.approx(point.id_w * 10.0, rel=0.03)
+    assert gm == pytest.approx(point.id_w * 10.0 * point.gm_id, rel=0.03)
+
+
 @pytest.mark.parametrize("kind, l_um, corner, temp, gm_id", [
     ("nmos", 3.0,  "tt", 27,  12),
     ("pmos", 1.0,  "tt", 27,  12),
@@ -65,7 +77,7 @@ def test_prediction_holds_in_triode(tables, tmp_path, kind, l_um, corner, temp, 
 
 
 def test_sized_input_pairs_against_operating_point(tables, tmp_path):
-    sized = size.size(design.load(DESIGN), TABLES)
+    sized = size.size(design.load(DESIGN), TABLES, tmp_path / "size", solve=False)
     for name in ("M1", "M2", "M3", "M4"):
         device = sized["devices"][name]
         predicted = device["predicted"]

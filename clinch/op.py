@@ -1,0 +1,164 @@
+# ============================================================================
+# op.py   operating point of the op amp in a unity follower
+# ============================================================================
+
+import math
+import re
+from pathlib import Path
+
+from . import kit, spice
+
+QUANTITIES = ("ids", "gm", "gds", "vgs", "vds", "vsb", "vth")
+TRIM_BITS  = ("T2", "T1", "T0")
+NAME       = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+def number(value, what):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is {value}")
+    return repr(value)
+
+
+def vector(name, model, quantity):
+    return f"@n.xdut.x{name.lower()}.n{model}[{quantity}]"
+
+
+def figure(name, quantity):
+    return f"{name.lower()}.{quantity}"
+
+
+def cell_nets(netlist_path, cell):
+    """The nets inside the cell, without its ports."""
+    lines = Path(netlist_path).read_text().splitlines()
+    inside, nets, ports = False, set(), None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and words[0][0] in "Xx":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+            nets.update(terminals)
+    if ports is None:
+        raise spice.SpiceError(f"{netlist_path} holds no subcircuit {cell}")
+    return sorted(nets - set(ports))
+
+
+def sources(vdd, vcm, code, ramp=None):
+    """Supplies, input and trim bits; with ramp, each rises from 0 over that time."""
+    def level(value, what):
+        value = number(value, what)
+        return f"pwl(0 0 {ramp} {value})" if ramp else value
+
+    lines = [f"vdd  VDD 0 {level(vdd, 'vdd')}",
+             "vss  VSS 0 0",
+             f"vinp INP 0 {level(vcm, 'common mode')}"]
+    for position, bit in enumerate(TRIM_BITS):
+        high = code >> (len(TRIM_BITS) - 1 - position) & 1
+        lines.append(f"v{bit.lower()}  {bit:<3} 0 {level(vdd, bit) if high else '0.0'}")
+    return lines
+
+
+def header(netlist_path, vcm, code, process, res, cap, temp, cell, what):
+    netlist = Path(netlist_path).resolve()
+    if not netlist.is_file():
+        raise spice.SpiceError(f"missing netlist {netlist}")
+    lines = [f"* {cell} {what}, unity follower at {vcm:g} V, trim code {code}, {process} {temp} C"]
+    lines += kit.model_lines(process, res, cap)
+    lines += [f'.include "{netlist}"', f".temp {number(temp, 'temperature')}", ""]
+    return lines
+
+
+def settings(sizing, vcm, code, temp):
+    vdd = float(sizing["vdd"])
+    vcm = vdd / 2 if vcm is None else float(vcm)
+    temp = sizing["temp"] if temp is None else temp
+    if not 0 <= vcm <= vdd:
+        raise ValueError(f"common mode {vcm} V lies outside the supply 0 to {vdd} V")
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to 7")
+    return vdd, vcm, temp
+
+
+# The supply ramps over RAMP and the run ends at END, in STEPS fixed steps.
+RAMP, END, STEPS = 10e-6, 50e-6, 2500
+
+
+def power_up_deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ",
+                  temp=None, cell="r2r_opamp"):
+    """The follower powered up from zero, printing every net at the end of the run."""
+    vdd, vcm, temp = settings(sizing, vcm, code, temp)
+    lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "power-up")
+
+    # Gear integration, because the trapezoidal rule stalls on the ramp at some sizes.
+    lines += [".option method=gear reltol=1e-4", ""]
+    lines += sources(vdd, vcm, code, ramp=f"{RAMP:g}")
+    lines += [f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}", "", ".control",
+              f"tran {END / STEPS:g} {END:g} uic"]
+    for net in cell_nets(netlist_path, cell) + ["OUT"]:
+        if not NAME.match(net):
+            raise ValueError(f"net {net!r} cannot name an ngspice vector")
+        lines.append(f"meas tran net.{net.lower()} find v({probe(net)}) at={END:g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def probe(net):
+    return net if net == "OUT" else f"xdut.{net}"
+
+
+def power_up(sizing, netlist_path, folder, cell="r2r_opamp", **deck_args):
+    """Node voltages of the follower after a supply ramp, which seed the .op, so that
+    it finds the state that the circuit powers up into."""
+    text = power_up_deck(sizing, netlist_path, cell=cell, **deck_args)
+    nets = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran net.")]
+    result = spice.run(text, folder, name="power_up")
+    found = spice.figures(result.text(), nets, result.log)
+    return {name.removeprefix("net."): value for name, value in found.items()}
+
+
+def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ", temp=None,
+         cell="r2r_opamp", nodeset=None):
+    vdd, vcm, temp = settings(sizing, vcm, code, temp)
+    if not sizing["devices"]:
+        raise ValueError("the sizing holds no devices")
+    lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "operating point")
+    lines += sources(vdd, vcm, code)
+
+    # INN and OUT share a net, which closes the follower.
+    lines.append(f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}")
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({probe(net.upper()).lower()})={number(value, net)}"
+                                             for net, value in sorted(nodeset.items())))
+    lines += ["", ".control", "op"]
+
+    for name, device in sizing["devices"].items():
+        if not NAME.match(name):
+            raise ValueError(f"device name {name!r} cannot name an ngspice vector")
+        for quantity in QUANTITIES:
+            lines.append(f"let {figure(name, quantity)} = "
+                         f"abs({vector(name, device['model'], quantity)})")
+            lines.append(f"print {figure(name, quantity)}")
+
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read(text, sizing, where="output"):
+    names = [figure(name, quantity) for name in sizing["devices"] for quantity in QUANTITIES]
+    found = spice.figures(text, names, where)
+    return {name: {quantity: found[figure(name, quantity)] for quantity in QUANTITIES}
+            for name in sizing["devices"]}
+
+
+def run(sizing, netlist_path, folder, seed=True, **deck_args):
+    """Device figures of the .op; with seed, the .op starts from a power-up run."""
+    folder = Path(folder)
+    nodeset = power_up(sizing, netlist_path, folder, **deck_args) if seed else None
+    result = spice.run(deck(sizing, netlist_path, nodeset=nodeset, **deck_args), folder, name="op")
+    return read(result.text(), sizing, result.log)

@@ -1,0 +1,164 @@
+# ============================================================================
+# test_op.py   follower deck and .op readings on a small mirror
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from clinch import op, spice
+
+MIRROR = Path(__file__).parent / "cases" / "op_mirror.spice"
+
+SIZING = {
+    "corner": "tt",
+    "temp": 27.0,
+    "vdd": 3.3,
+    "devices": {
+        "M1": {"type": "nmos", "model": "sg13_hv_nmos"},
+        "M2": {"type": "nmos", "model": "sg13_hv_nmos"},
+        "M3": {"type": "pmos", "model": "sg13_hv_pmos"},
+        "M5": {"type": "pmos", "model": "sg13_hv_pmos"},
+        "M6": {"type": "nmos", "model": "sg13_hv_nmos"},
+    },
+}
+
+
+@pytest.fixture(scope="module")
+def mid_code(tmp_path_factory):
+    return op.run(SIZING, MIRROR, tmp_path_factory.mktemp("op_code4"))
+
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+
+def test_deck_follower_and_trim_bits():
+    text = op.deck(SIZING, MIRROR)
+    assert text.startswith("* ")
+    assert f'.include "{MIRROR.resolve()}"' in text
+    assert ".temp 27.0" in text
+    assert "xdut VDD VSS INP OUT OUT T0 T1 T2 r2r_opamp" in text
+    assert "vinp INP 0 1.65" in text
+    assert "vt2  T2  0 3.3" in text and "vt1  T1  0 0.0" in text and "vt0  T0  0 0.0" in text
+    assert "let m1.ids = abs(@n.xdut.xm1.nsg13_hv_nmos[ids])" in text
+    assert "let m3.vth = abs(@n.xdut.xm3.nsg13_hv_pmos[vth])" in text
+
+    low_bit = op.deck(SIZING, MIRROR, code=1, vcm=0.5, temp=125)
+    assert "vt2  T2  0 0.0" in low_bit and "vt0  T0  0 3.3" in low_bit
+    assert "vinp INP 0 0.5" in low_bit and ".temp 125.0" in low_bit
+
+
+def test_deck_refuses_bad_input(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing netlist"):
+        op.deck(SIZING, tmp_path / "none.spice")
+    for code in (8, -1, 4.0):
+        with pytest.raises(ValueError, match="trim code"):
+            op.deck(SIZING, MIRROR, code=code)
+    with pytest.raises(ValueError, match="outside the supply"):
+        op.deck(SIZING, MIRROR, vcm=3.4)
+
+
+# ----------------------------------------------------------------------------
+# Output parsing
+# ----------------------------------------------------------------------------
+
+def printed(values):
+    one = {"M1": {"model": "sg13_hv_nmos"}}
+    lines = [f"m1.{quantity} = {values.get(quantity, '1.000000e-06')}" for quantity in op.QUANTITIES
+             if values.get(quantity) != "absent"]
+    return {"devices": one}, "\n".join(lines) + "\n"
+
+
+def test_read_all_quantities():
+    sizing, text = printed({"gm": "2.433375e-05"})
+    measured = op.read(text, sizing)
+    assert measured["M1"]["gm"] == 2.433375e-05
+    assert measured["M1"]["ids"] == 1e-06
+    assert set(measured["M1"]) == set(op.QUANTITIES)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"gds": "absent"}, "missing m1.gds"),
+    ({"ids": "2.0e-06 A"}, "unparsed line"),
+    ({"gm": "many"}, "not a number"),
+    ({"vth": "nan"}, "nan"),
+    ({"vgs": "inf"}, "inf"),
+])
+def test_read_garbled_or_missing_fails(values, message):
+    sizing, text = printed(values)
+    with pytest.raises(spice.SpiceError, match=message):
+        op.read(text, sizing)
+
+
+# ----------------------------------------------------------------------------
+# Real runs
+# ----------------------------------------------------------------------------
+
+def test_mirror_against_hand_figures(mid_code):
+    m1, m2, m3, m5, m6 = (mid_code[name] for name in ("M1", "M2", "M3", "M5", "M6"))
+
+    # Bias nets
+    assert m3["vgs"] == pytest.approx(3.3 - 1.65, abs=1e-6)
+    assert m1["vgs"] == pytest.approx(m1["vds"], abs=1e-6)
+    assert m2["vgs"] == pytest.approx(m1["vgs"], abs=1e-6)
+    assert m5["vds"] + m2["vds"] == pytest.approx(3.3, abs=1e-6)
+    assert m6["vgs"] == pytest.approx(3.3, abs=1e-6)
+
+    # Branch currents
+    assert 1e-6 < m1["ids"] < 1e-4
+    assert m3["ids"] == pytest.approx(m1["ids"], rel=1e-3)
+    assert m5["ids"] == pytest.approx(m2["ids"] + m6["ids"], rel=1e-3)
+    assert m2["ids"] / m1["ids"] == pytest.approx(2.0, rel=0.1)
+    assert 0.3 < m1["vth"] < 1.0 and 0.3 < m3["vth"] < 1.0
+
+
+def test_feed_current_against_sense_source(mid_code, tmp_path):
+    text = op.deck(SIZING, MIRROR).replace(
+        ".endc", "let isense = i(v.xdut.vsense)\nprint isense\n.endc")
+    sense = spice.run(text, tmp_path).figures(["isense"])["isense"]
+    assert sense > 0
+    assert mid_code["M3"]["ids"] == pytest.approx(sense, rel=1e-4)
+
+
+def test_feed_gm_against_input_step(mid_code, tmp_path):
+    step = 0.005
+    below = op.run(SIZING, MIRROR, tmp_path / "below", vcm=1.65 - step)
+    above = op.run(SIZING, MIRROR, tmp_path / "above", vcm=1.65 + step)
+    slope = (below["M3"]["ids"] - above["M3"]["ids"]) / (2 * step)
+    assert mid_code["M3"]["gm"] == pytest.approx(slope, rel=0.02)
+
+
+def test_trim_code_drives_t2(mid_code, tmp_path):
+    low = op.run(SIZING, MIRROR, tmp_path, code=3)
+    assert mid_code["M6"]["ids"] > 1e-6
+    assert low["M6"]["ids"] < 1e-9
+    assert low["M5"]["ids"] == pytest.approx(low["M2"]["ids"], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Power-up seed of the .op
+# ----------------------------------------------------------------------------
+
+def test_cell_nets_leave_out_ports():
+    nets = op.cell_nets(MIRROR, "r2r_opamp")
+    assert nets and not set(nets) & {"VDD", "VSS", "INP", "INN", "OUT", "T0", "T1", "T2"}
+
+
+def test_cell_nets_of_a_missing_cell_fail():
+    with pytest.raises(spice.SpiceError, match="holds no subcircuit nokit_cell"):
+        op.cell_nets(MIRROR, "nokit_cell")
+
+
+def test_power_up_deck_ramps_every_source():
+    text = op.power_up_deck(SIZING, MIRROR, vcm=3.0)
+    assert "vdd  VDD 0 pwl(0 0 1e-05 3.3)" in text and "vinp INP 0 pwl(0 0 1e-05 3.0)" in text
+    assert "vt2  T2  0 pwl(0 0 1e-05 3.3)" in text and "vt0  T0  0 0.0" in text
+    assert "meas tran net.out find v(OUT) at=5e-05" in text
+
+
+def test_seeded_op_equals_plain_op(tmp_path):
+    seeded = op.run(SIZING, MIRROR, tmp_path / "seeded")
+    plain = op.run(SIZING, MIRROR, tmp_path / "plain", seed=False)
+    for name in SIZING["devices"]:
+        assert seeded[name]["ids"] == pytest.approx(plain[name]["ids"], rel=1e-6)
