@@ -6,7 +6,7 @@ r2r_opamp loop gain
 * Supplies and input
 vdd    vdd  0  dc {vdd}    pwl(0 0 10u {vdd})
 vss    vss  0  0
-vin    inp  0  dc {vdd/2}  pwl(0 0 10u {vdd/2})
+vin    inp  0  dc {vdd/2}  pwl(0 0 20u 0 50u {vdd/2})
 
 * Op amp, trim code 4
 xdut   vdd vss inp inn out vss vss vdd  r2r_opamp
@@ -17,13 +17,14 @@ vprobe inn  out  dc 0  ac 1
 iprobe 0    inn  dc 0  ac 0
 
 * The nodesets are filled in from a power-up transient before any operating
-* point is solved, because a plain .op can land in a second state in which
-* both current switches conduct.
+* point is solved, so that the operating point is the state that a supply
+* ramp reaches. The input is held at 0 V through the ramp and moved to its
+* level afterwards.
 .param ns_vbn0=0  ns_vbp0=0  ns_vr=0    ns_su=0    ns_su1=0   ns_su2=0
 .param ns_vb2=0   ns_vb3=0   ns_x2=0    ns_x3=0    ns_tailn=0 ns_tailp=0
 .param ns_dn1=0   ns_dn2=0   ns_dp1=0   ns_dp2=0   ns_a=0     ns_b=0
 .param ns_l1=0    ns_l2=0    ns_vbp=0   ns_vbn=0   ns_p1=0    ns_n1=0
-.param ns_swn=0   ns_swp=0   ns_s0=0    ns_s1=0    ns_s2=0
+.param ns_swn=0   ns_swp=0   ns_s0=0    ns_s1=0    ns_s2=0    ns_vs3=0
 .nodeset v(xdut.vbn0)={ns_vbn0}  v(xdut.vbp0)={ns_vbp0}  v(xdut.vr)={ns_vr}
 .nodeset v(xdut.su)={ns_su}      v(xdut.su1)={ns_su1}    v(xdut.su2)={ns_su2}
 .nodeset v(xdut.vb2)={ns_vb2}    v(xdut.vb3)={ns_vb3}    v(xdut.x2)={ns_x2}
@@ -33,22 +34,25 @@ iprobe 0    inn  dc 0  ac 0
 .nodeset v(xdut.l1)={ns_l1}      v(xdut.l2)={ns_l2}      v(xdut.vbp)={ns_vbp}
 .nodeset v(xdut.vbn)={ns_vbn}    v(xdut.p1)={ns_p1}      v(xdut.n1)={ns_n1}
 .nodeset v(xdut.swn)={ns_swn}    v(xdut.swp)={ns_swp}    v(xdut.s0)={ns_s0}
-.nodeset v(xdut.s1)={ns_s1}      v(xdut.s2)={ns_s2}
+.nodeset v(xdut.s1)={ns_s1}      v(xdut.s2)={ns_s2}      v(xdut.vs3)={ns_vs3}
 
-* The trapezoidal rule stalls on the fold nodes during power-up.
+* Gear integration is used because the trapezoidal rule stalls on the fold
+* nodes during power-up.
 .option method=gear reltol=1e-4
 
 .control
 * power-up
-tran 100n 80u uic
+tran 50n 100u uic
 let last = length(time) - 1
-foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2
-  let level = v(xdut.$net)[last]
-  alterparam ns_$net = $&level
+foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+  let settled = v(xdut.$net)[last]
+  alterparam ns_$net = $&settled
 end
 reset
 
 * operating point
+* A current switch counts as conducting when its mirror gate (SWN, SWP) lies
+* within 0.1 V of the reference diode of its type (VBN0, VBP0).
 op
 let follower_mv = 1000 * (v(out) - v(inp))
 let switch_n = v(xdut.swn) - v(xdut.vbn0)
@@ -60,13 +64,11 @@ else
   * voltage injection
   ac dec 20 1m 1g
   let vx_v = v(inn)
-  let ip_v = -i(vprobe)
 
   * current injection
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 20 1m 1g
-  let vx_i = v(inn)
   let ip_i = -i(vprobe)
 
   * return ratio
@@ -75,9 +77,10 @@ else
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loop)
   let phase_deg = 180 / pi * cph(loop)
-  meas ac dc_gain_db find gain_db at=1m
+  meas ac gain_low find gain_db at=1m
   meas ac ugbw when gain_db=0 cross=1
   meas ac phase_ugbw find phase_deg when gain_db=0 cross=1
+  let dc_gain_db = gain_low
   let ugbw_mhz = ugbw / 1e6
   let pm_deg = 180 + phase_ugbw
   print dc_gain_db ugbw_mhz pm_deg

@@ -32,17 +32,21 @@ and its row stays in signoff/pending until that part lands.
      - high
      - Top and bottom summing sources are sized for the switched state, at
        least twice the tail current plus the branch current on each side.
-     - Planned: supply, offset and loopgain benches at 0.3 and 3.0 V common
-       mode, and an operating-point test that every summing branch keeps half
-       its planned current over 0 to 3.3 V at tt, ss_wcs and ff_bcs.
+     - tests/test_opamp.py sweeps the follower input from 0 to 3.3 V after a
+       supply ramp at tt, ss_wcs and ff_bcs, and requires at least 2 uA in
+       each of M13 to M16. The least currents seen were 5.69 uA (ff_bcs),
+       5.92 uA (tt) and 6.72 uA (ss_wcs), all in M13. The supply bench runs
+       at 0.3, 1.65 and 3.0 V (section 5 of the op amp datasheet).
    * - DR2
      - Below 1.1 V the NMOS pair is off and nothing replaces its tail, so the
        input gm halves and the summing mismatch referred to the input doubles.
      - medium
      - A second, mirror-image current switch moves the NMOS tail into the
        PMOS pair. The mirror ratio k is chosen from the tables.
-     - Planned: the gmcm bench over 0 to 3.3 V, and a unit test of k against a
-       hand calculation in strong and weak inversion.
+     - tests/test_size.py holds k against the square law (3) and an
+       exponential law (1), and one table ratio between the two. The design
+       file gives k_n = 1.87 and k_p = 1.82. The gmcm bench is not built
+       yet (a stretch row).
    * - DR3
      - The reference current rises 1.75 times at ss_bcs and 125 C, and the
        switches add the diverted tail at the common-mode ends, so the supply
@@ -50,8 +54,8 @@ and its row stays in signoff/pending until that part lands.
      - high
      - The typical total is held to 80 uA in the worst common-mode state, and
        the supply bench prints the current at 0.3, 1.65 and 3.0 V.
-     - Planned: supply_current at 21 points and three common modes in every
-       sign-off run.
+     - The supply bench prints the current at 0.3, 1.65 and 3.0 V common
+       mode at each of the 21 points of every sign-off run.
    * - DR4
      - With the output pole taken as gm_out/CL, the model misses the cascode
        output pole, so the loop keeps 58 deg with Cc halved and the cc_halved
@@ -69,7 +73,9 @@ and its row stays in signoff/pending until that part lands.
      - The first-pass gm ratio is measured and recorded, and where it lies
        within 10 % the fault is listed as a miss. The first pass is not
        skewed.
-     - Planned: the gm-match check and the recorded first-pass ratio.
+     - ``make check-gm-match`` and the first-pass ratio that ``clinch size``
+       records in the sizing file: 1.496 (M20 over M19) at tt, so the fault
+       control_nmos_unadjusted is planted, and the solve ends at 1.039.
    * - DR6
      - An array in parallel with the integrating capacitors adds capacitance
        as the code rises, so f0 falls and both trim rows fail.
@@ -180,3 +186,55 @@ and the lookups, as the table below gives.
      - tests/test_tables.py at every swept finger width, from the smallest
        (1 um) to the largest (10 um). tests/test_size.py for the choice of
        finger and its limits.
+
+4 Findings on the sized op amp
+==============================
+
+The cases below were found while the whole op amp was sized and simulated at
+tt. The table gives the fix taken, or the open row where there is none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - Each current switch feeds the other pair's tail through a mirror of
+       gain 1 + k, so the loop through M5, M9, M10, M6, M23 and M24 has a
+       gain near 3.4. With both tails starved of their pairs it held itself,
+       with the output at the rail and 151 uA of supply current. A plain .op
+       at 3.0 V common mode landed there, while a supply ramp reached the
+       follower state.
+     - high
+     - M6 takes its gate from its own reference VS3 (M54, M55), and the
+       interlock M56 pulls VS3 low while M5 conducts, so the two switches
+       never conduct together and the loop is broken.
+     - tests/test_opamp.py, a plain .op and one seeded at the old latched
+       state, at 3.0 and 0.3 V, each landing in the follower state.
+   * - S2
+     - A gate-sized device was looked up by blending the curves at fixed VGS
+       between VSB slices, the fault of T1 in another lookup.
+     - medium
+     - The lookup finds the gm/ID whose VGS is asked, and interpolates at
+       that gm/ID.
+     - tests/test_tables.py, both types at VSB midway between table points,
+       ID and gm within 3 % of a direct .op.
+   * - S3
+     - The mirror branch's floating source M21 and M22 copied the control
+       pair, but the mirror gate L2 sits 35 mV below B, so M22 took the whole
+       branch and M21 was off.
+     - medium
+     - M22 is sized at the VGS that VBN leaves above L2, so both branches
+       split evenly.
+     - ``make check-sizing``, M21 and M22 within 10 % in ID.
+   * - S4
+     - The output current is set by the translinear loops, which move with
+       the control solve, so a prediction at the 15 uA target missed by 15 %.
+     - medium
+     - M25 and M26 are predicted at the VGS of their loop, from the
+       predicted VGS of the stack devices and of the solved control pair.
+     - ``make check-sizing``, M25 and M26.

@@ -11,7 +11,7 @@ Two commands serve a fresh machine, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
-| `make test` | the unit tests, then `signoff run signoff/r2r_opamp.toml` on the views just built |
+| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
@@ -36,10 +36,11 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing |
+| clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing, the control solve and the sizing checks |
+| benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff |
 | designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
 | layout/ | the KLayout PCell script and the gdstk placer of each cell |
 | netlist/ | schematic netlists written by `clinch size`, committed |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheets, the device tables and the design review |
-| tests/ | unit tests; tests/cases holds inputs written here, with their generators |
+| tests/ | unit tests; tests/cases holds inputs written here, with their generators, and tests/faults the deliberate test bugs that sign-off plants |
