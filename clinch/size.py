@@ -15,7 +15,10 @@ from .lut import LutError, Table
 
 # A unit is drawn from the widest swept finger that comes within FIT of the
 # width that the gm/ID needs; a unit that no finger comes within LIMIT of fails.
+# A device that shares a gate takes its width error as a current error, so its
+# fit is GATE_FIT.
 FIT = 0.10
+GATE_FIT = 0.02
 LIMIT = 0.25
 
 
@@ -30,18 +33,18 @@ class Fingers:
         return self.finger_w * self.count / self.needed_w - 1
 
 
-def fingers(needed):
+def fingers(needed, fit=FIT):
     """Finger width and count of a unit, from the unit width that each swept finger width needs."""
     options = [Fingers(finger_w, max(1, round(unit_w / finger_w)), unit_w)
                for finger_w, unit_w in needed.items()]
-    close = [option for option in options if abs(option.error) <= FIT + 1e-9]
+    close = [option for option in options if abs(option.error) <= fit + 1e-9]
     if close:
         return max(close, key=lambda option: option.finger_w)
     return min(options, key=lambda option: abs(option.error))
 
 
-def drawn(needed, where):
-    chosen = fingers(needed)
+def drawn(needed, where, fit=FIT):
+    chosen = fingers(needed, fit)
     if abs(chosen.error) > LIMIT + 1e-9:
         raise ValueError(f"{where}: a unit needs W = {chosen.needed_w:.3g} um, and the nearest swept "
                          f"finger width draws {chosen.finger_w * chosen.count:g} um "
@@ -121,11 +124,12 @@ def size_device(device, table, temp, values=None, gate=None):
         raise LutError(f"{where}: {errors[-1]}")
 
     # A device that shares a gate keeps the finger of that device where it fits.
+    fit = FIT if gate is None else GATE_FIT
     if gate is not None and gate["finger_w_um"] in needed:
         same = {gate["finger_w_um"]: needed[gate["finger_w_um"]]}
-        if abs(fingers(same).error) <= FIT + 1e-9:
+        if abs(fingers(same).error) <= fit + 1e-9:
             needed = same
-    chosen = drawn(needed, where)
+    chosen = drawn(needed, where, fit)
     w_drawn = round(chosen.finger_w * chosen.count * device.units, 2)
     if vgs is None:
         point = table.bias(id_a / w_drawn, temp, device.l_um, values["vds"], values["vsb"],

@@ -22,8 +22,26 @@ class SpiceError(RuntimeError):
 FAULT = re.compile(
     r"^\s*error\b|\berror:|fatal|could not find|unknown subckt|unknown model|no such vector"
     r"|timestep too small|singular matrix|simulation\(s\) aborted|simulation interrupted"
-    r"|measure .* failed|no simulations run|gmin stepping failed|source stepping failed",
+    r"|measure .* failed|no simulations run|source stepping failed",
     re.IGNORECASE)
+
+# A failed gmin stepping is followed by the next aid, so it voids a run only
+# when no later stepping completes.
+GMIN_FAILED = re.compile(r"gmin stepping failed", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
+
+
+def fault(text):
+    """First line of an ngspice log that voids the run, or None."""
+    pending = None
+    for line in text.splitlines():
+        if FAULT.search(line):
+            return line.strip()
+        if GMIN_FAILED.search(line):
+            pending = pending or line.strip()
+        elif STEPPING_DONE.search(line):
+            pending = None
+    return pending
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -70,9 +88,9 @@ def run(deck, folder, name="deck"):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}; see {log_path}")
-    for line in text.splitlines():
-        if FAULT.search(line):
-            raise SpiceError(f"ngspice reported '{line.strip()}'; see {log_path}")
+    line = fault(text)
+    if line is not None:
+        raise SpiceError(f"ngspice reported '{line}'; see {log_path}")
     return Run(folder, deck_path, log_path)
 
 

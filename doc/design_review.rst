@@ -34,8 +34,8 @@ and its row stays in signoff/pending until that part lands.
        least twice the tail current plus the branch current on each side.
      - tests/test_opamp.py sweeps the follower input from 0 to 3.3 V after a
        supply ramp at tt, ss_wcs and ff_bcs, and requires at least 2 uA in
-       each of M13 to M16. The least currents seen were 5.69 uA (ff_bcs),
-       5.92 uA (tt) and 6.72 uA (ss_wcs), all in M13. The supply bench runs
+       each of M13 to M16. The least currents seen were 5.57 uA (ff_bcs),
+       6.14 uA (tt) and 7.31 uA (ss_wcs), all in M13. The supply bench runs
        at 0.3, 1.65 and 3.0 V (section 5 of the op amp datasheet).
    * - DR2
      - Below 1.1 V the NMOS pair is off and nothing replaces its tail, so the
@@ -45,7 +45,7 @@ and its row stays in signoff/pending until that part lands.
        PMOS pair. The mirror ratio k is chosen from the tables.
      - tests/test_size.py holds k against the square law (3) and an
        exponential law (1), and one table ratio between the two. The design
-       file gives k_n = 1.87 and k_p = 1.82. The gmcm bench is not built
+       file gives k_n = 1.87 and k_p = 1.78. The gmcm bench is not built
        yet (a stretch row).
    * - DR3
      - The reference current rises 1.75 times at ss_bcs and 125 C, and the
@@ -74,8 +74,8 @@ and its row stays in signoff/pending until that part lands.
        within 10 % the fault is listed as a miss. The first pass is not
        skewed.
      - ``make check-gm-match`` and the first-pass ratio that ``clinch size``
-       records in the sizing file: 1.496 (M20 over M19) at tt, so the fault
-       control_nmos_unadjusted is planted, and the solve ends at 1.039.
+       records in the sizing file: 1.491 (M20 over M19) at tt, so the fault
+       control_nmos_unadjusted is planted, and the solve ends at 1.036.
    * - DR6
      - An array in parallel with the integrating capacitors adds capacitance
        as the code rises, so f0 falls and both trim rows fail.
@@ -238,3 +238,22 @@ tt. The table gives the fix taken, or the open row where there is none.
      - M25 and M26 are predicted at the VGS of their loop, from the
        predicted VGS of the stack devices and of the solved control pair.
      - ``make check-sizing``, M25 and M26.
+   * - S5
+     - The offset sigma was 4.65 mV at 0.3 V common mode, against the 2 mV
+       sigma that the offset row assumes, because the summing sources carry
+       six times the current of an input device and were drawn at L 2 um.
+     - high
+     - M17 and M18 are drawn at L 5 um and gm/ID 8, M11 and M12 at L 3 um,
+       and M3 and M4 at L 2 um. The provisional Cc is sized for 6 MHz, since
+       the longer mirror left 46.1 deg of phase margin at 8 MHz.
+     - The offset bench, 40 samples at each of three common modes in every
+       sign-off run, and the loopgain bench at the 21 points.
+   * - S6
+     - A device that shares a gate turns its width error into a current
+       error, and the 10 % finger fit drew M11 and M12 5 % wide, so the
+       mirror branch carried 0.8 uA more and M21 missed its current by 19 %.
+     - medium
+     - A device that shares a gate is drawn within 2 % of its width where a
+       swept finger allows.
+     - tests/test_size.py, the 2 % fit just inside and just past, in both
+       orders, and ``make check-sizing``, M21.

@@ -22,7 +22,7 @@ takes the PMOS tail once the common mode nears VB2, and the mirror M9 and M10
 adds k_n times that current to the NMOS tail. M6, on VB3, does the same for
 the NMOS tail at the low end through M23 and M24. The ratios are chosen from
 the tables so that one pair at (1 + k) times the tail gives the gm of both
-pairs at the tail (k_n = 1.87, k_p = 1.82 at tt). Because each switch feeds
+pairs at the tail (k_n = 1.87, k_p = 1.78 at tt). Because each switch feeds
 the other pair's tail through a gain above one, M6 takes its gate from its own
 reference VS3 (M54, M55), which the interlock M56 pulls low while M5
 conducts. The two switches never conduct together, so no state with both
@@ -52,8 +52,20 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to DN1 and C2 to
-DP1 (single-zero form). Both are provisional at 0.72 pF, from gm1 / (2 pi
-8 MHz) shared over the two, until the compensation is sized.
+DP1 (single-zero form). Both are provisional at 0.97 pF, from gm1 / (2 pi
+6 MHz) shared over the two, until the compensation is sized.
+
+Threshold mismatch of the summing sources reaches the input scaled by their
+gm over that of the input pair, and they carry six times the current of an
+input device. The bottom mirror M17 and M18 is therefore drawn at L 5 um and
+gm/ID 8, the top sources M11 and M12 at L 3 um, and the PMOS pair at L 2 um.
+With the earlier lengths (2 um for the summing sources, 1 um for the PMOS
+pair), the offset sigma was 4.65 mV at 0.3 V common mode in the sign-off run
+of the previous revision. The
+long mirror loads L2 with more gate capacitance and lowers the mirror pole.
+With Cc at its 8 MHz value, the loop kept only 46.1 deg at ff_bcs and 125 C
+(``signoff sim`` of the loopgain bench), so the provisional Cc is sized for
+6 MHz.
 
 2 Ports
 =======
@@ -89,14 +101,17 @@ The block's ports are given in the table below.
 ``clinch size`` sizes every predicted device at its gm/ID, length and current
 from the device tables, at the terminal voltages that the design file gives.
 The switch ratios come from the tables at the tail current (k_n = 1.873,
-k_p = 1.816). R1 is drawn as rppd, 0.5 um by 81.25 um, for 41.40 kOhm. C1 and
-C2 are cap_cmim squares of 21.81 um, 0.717 pF each.
+k_p = 1.776). R1 is drawn as rppd, 0.5 um by 81.25 um, for 41.40 kOhm. C1 and
+C2 are cap_cmim squares of 25.33 um, 0.967 pF each. A device that shares its
+gate with a reference takes any error of its drawn width as an error of its
+current, so it is drawn within 2 % of the width that it needs where a swept
+finger allows, against 10 % for a device sized by gm/ID.
 
 The control pair is then solved for equal gm at the operating point that
 ngspice finds for the follower at 1.65 V. The solve steps the finger count of
 M20 and keeps M19. The first pass, with both devices at their table sizes,
-gives a gm ratio M20/M19 of 1.496 at 11 fingers. The solve ends at 8 fingers,
-at 1.039. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
+gives a gm ratio M20/M19 of 1.491 at 11 fingers. The solve ends at 8 fingers,
+at 1.036. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
 M26 are then predicted at the VGS that their translinear loops leave, from
 the predicted VGS of the stack devices and of the solved control pair.
 
@@ -117,16 +132,16 @@ errors of the run for this revision are given in the table below.
      - Error
      - Limit
    * - Drain current
-     - M21
-     - +8.67 %
+     - M25
+     - -7.00 %
      - 10 %
    * - gm
-     - M21
-     - +5.39 %
+     - M25
+     - -4.53 %
      - 15 %
    * - gm M20/M19
      - M20
-     - +3.90 %
+     - +3.59 %
      - 10 %
 
 4 Common-mode range
@@ -147,15 +162,15 @@ M13 to M16. The least currents are given in the table below, against the
      - Device
      - Floor
    * - tt, 27 C
-     - 5.92 uA
+     - 6.14 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
-     - 6.72 uA
+     - 7.31 uA
      - M13
      - 2 uA
    * - ff_bcs, -40 C
-     - 5.69 uA
+     - 5.57 uA
      - M13
      - 2 uA
 
@@ -167,7 +182,7 @@ seven corners, each at -40, 27 and 125 C) by ``signoff run
 signoff/r2r_opamp.toml`` on this revision. The offset row is taken from 40
 fixed-seed mismatch samples at tt at each of its three common modes. The
 worst value of each row and the point that gave it are given in the table
-below. The compensation capacitors are still the provisional 0.717 pF.
+below. The compensation capacitors are still the provisional 0.967 pF.
 
 .. list-table::
    :header-rows: 1
@@ -180,22 +195,22 @@ below. The compensation capacitors are still the provisional 0.717 pF.
      - Bench
    * - DC gain
      - min 80 dB
-     - 95.6 dB
+     - 98.9 dB
      - ff_bcs, 125 C
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 6.35 MHz
+     - 4.45 MHz
      - ss_wcs, 125 C
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 55.3 deg
+     - 57.2 deg
      - ff_bcs, 125 C
      - loopgain
    * - Supply current
      - max 150 uA
-     - 102.2 uA
+     - 102.9 uA
      - ss_bcs, 125 C
      - supply
    * - Output swing
@@ -205,35 +220,35 @@ below. The compensation capacitors are still the provisional 0.717 pF.
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 81.9 dB
+     - 79.5 dB
      - ss_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 82.0 dB
+     - 79.4 dB
      - ss_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - -14.5 mV (missed)
+     - +4.31 mV
      - tt, 0.3 V
      - offset
    * - Start-up settling
      - max 50 us
      - 10.0 us
-     - fs, -40 C
+     - ff_wcs, -40 C
      - startup
 
-The offset sigma is 4.65, 3.26 and 2.05 mV at 0.3, 1.65 and 3.0 V common
-mode, so the row is missed at every common mode, most at the low end where
-the PMOS pair alone carries the input.
+The offset sigma of the same run is 1.43, 1.07 and 1.09 mV at 0.3, 1.65 and
+3.0 V common mode. The unity-gain bandwidth is the row with the least
+margin, and is set by the provisional Cc (section 1).
 
 6 Open items
 ============
 
 The op amp is not laid out, so every row above holds on the schematic alone
-and stays open in signoff/pending. The offset row is missed on the schematic.
-The compensation capacitors are provisional until the compensation is sized.
-The lut_swapped fault is not caught by ``make check-sizing``, because the
-sizer with swapped tables stops at M49 (a 0.446 um finger under the 1 um
-drawing limit) before any check runs.
+and stays open in signoff/pending. The compensation capacitors are
+provisional until the compensation is sized. The lut_swapped fault is not
+caught by ``make check-sizing``, because the sizer with swapped tables stops
+at M49 (a 0.446 um finger under the 1 um drawing limit) before any check
+runs.

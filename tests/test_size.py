@@ -85,6 +85,20 @@ def test_finger_choice_in_both_orders(needed, finger_w):
     assert size.fingers(needed).finger_w == finger_w
 
 
+# A gate-shared device: just inside and just past the 2 % fit, in both orders.
+@pytest.mark.parametrize("needed, finger_w", [
+    ({10.0: 95.2, 5.0: 95.2}, 5.0),
+    ({5.0: 95.2, 10.0: 95.2}, 5.0),
+    ({10.0: 98.1, 5.0: 96.0}, 10.0),
+    ({5.0: 96.0, 10.0: 98.1}, 10.0),
+    ({10.0: 97.9, 5.0: 96.0}, 5.0),
+    ({5.0: 96.0, 10.0: 97.9}, 5.0),
+])
+def test_gate_fit_in_both_orders(needed, finger_w):
+    assert size.fingers(needed, size.GATE_FIT).finger_w == finger_w
+    assert size.fingers({10.0: 95.2}).count == 10
+
+
 def test_drawing_limit():
     assert size.drawn({1.0: 0.81}, "device MA").count == 1
     with pytest.raises(ValueError, match=r"device MA: a unit needs W = 0.79 um.*\(\+27%\)"):

@@ -49,3 +49,21 @@ def test_wrdata_missing_and_garbled(tmp_path):
     path.write_text(" v-sweep a b\n 0 1 2\n 1 2\n")
     with pytest.raises(spice.SpiceError, match="ragged"):
         spice.read_wrdata(path, 2)
+
+
+# ----------------------------------------------------------------------------
+# Convergence aids
+# ----------------------------------------------------------------------------
+
+GMIN_FAILED = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+
+
+@pytest.mark.parametrize("log, voided", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", None),
+    (GMIN_FAILED + "Note: Starting source stepping\nNote: Source stepping completed\n", None),
+    (GMIN_FAILED + "Warning: source stepping failed\n", "Warning: source stepping failed"),
+    (GMIN_FAILED, "Warning: Dynamic gmin stepping failed"),
+    ("Note: Source stepping completed\n" + GMIN_FAILED, "Warning: Dynamic gmin stepping failed"),
+])
+def test_failed_gmin_stepping_voids_only_without_a_later_aid(log, voided):
+    assert spice.fault(log) == voided
