@@ -19,13 +19,16 @@ CORNERS := tt ss ff sf fs
 TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)_$(corner).npz))
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+COMP      := build/r2r_opamp/compensation.json
+VARIANTS  := build/netlist/r2r_opamp_single_zero.spice build/netlist/r2r_opamp_zero_pair.spice
 LAYOUTS   := $(LAID:%=build/gds/%.gds)
 INSTALLED := build/.installed
 
-.PHONY: all tables sizing layout netlist check-sizing check-gm-match test unit signoff lock clean
+.PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation test unit \
+        signoff lock clean
 .DELETE_ON_ERROR:
 
-all: tables sizing layout
+all: tables sizing compensate layout
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -57,9 +60,22 @@ $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py cli
                          clinch/op.py | $(INSTALLED)
 	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist
 
+# ----------------------------------------------------------------------------
+# Compensation
+# ----------------------------------------------------------------------------
+# clinch compensate rewrites build/netlist/r2r_opamp.spice with the chosen form
+# and Cc, beside the two variants.
+
+compensate: $(COMP)
+
+$(COMP) $(VARIANTS) &: $(SIZING) clinch/compensate.py clinch/op.py clinch/size.py \
+                      signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(CLINCH) compensate $(DESIGN) --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out build \
+	  --netlists build/netlist
+
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
-netlist: $(NETLISTS)
-	cp $(NETLISTS) netlist/
+netlist: $(COMP) $(NETLISTS) $(VARIANTS)
+	cp $(NETLISTS) $(VARIANTS) netlist/
 
 # ----------------------------------------------------------------------------
 # Own checks of the sizing
@@ -68,13 +84,18 @@ netlist: $(NETLISTS)
 
 check-sizing: $(CHECKS)/check_sizing.json
 check-gm-match: $(CHECKS)/check_gm_match.json
+check-compensation: $(CHECKS)/check_compensation.json
 
-$(CHECKS)/check_sizing.json: $(SIZING) build/netlist/r2r_opamp.spice clinch/check.py clinch/op.py signoff/pending
+$(CHECKS)/check_sizing.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py signoff/pending
 	$(CLINCH) check-sizing --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS) \
 	  --pending signoff/pending
 
-$(CHECKS)/check_gm_match.json: $(SIZING) build/netlist/r2r_opamp.spice clinch/check.py clinch/op.py
+$(CHECKS)/check_gm_match.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py
 	$(CLINCH) check-gm-match --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS)
+
+$(CHECKS)/check_compensation.json: $(COMP) $(VARIANTS) clinch/compensate.py clinch/op.py
+	$(CLINCH) check-compensation $(DESIGN) --sizing $(SIZING) --compensation $(COMP) --netlists build/netlist \
+	  --out $(CHECKS)
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -97,7 +118,7 @@ build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_inpu
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit check-sizing check-gm-match signoff
+test: unit check-sizing check-gm-match check-compensation signoff
 
 # The table tests read the full tables in build/lut.
 unit: $(TABLES) | $(INSTALLED)

@@ -35,8 +35,8 @@ xdut   vdd vss inp out out vss vss vdd  r2r_opamp
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
 * nodes during power-up. Unloaded, the power-up still stalls on DN1 at -40 C
-* (time step too small), so every node gets a 1 fF shunt.
-.option method=gear reltol=1e-4 cshunt=1e-15
+* (time step too small), so every node gets a 10 fF shunt.
+.option method=gear reltol=1e-4 cshunt=1e-14
 
 .control
 foreach input 0.3 1.65 3.0

@@ -24,6 +24,21 @@ def parser():
     size.add_argument("--out", default="build")
     size.add_argument("--netlists", default="netlist")
 
+    compensate = commands.add_parser("compensate", help="size Cc over the corners and write both forms")
+    compensate.add_argument("design")
+    compensate.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+    compensate.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
+    compensate.add_argument("--out", default="build")
+    compensate.add_argument("--netlists", default="build/netlist")
+
+    check = commands.add_parser("check-compensation",
+                                help="compare the loop model with a loop-gain probe of both forms at typical")
+    check.add_argument("design")
+    check.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+    check.add_argument("--compensation", default="build/r2r_opamp/compensation.json")
+    check.add_argument("--netlists", default="build/netlist")
+    check.add_argument("--out", default="build/r2r_opamp/check")
+
     checks = {"check-sizing": "compare the predicted ID and gm of every device with an ngspice .op",
               "check-gm-match": "compare the .op gm of the class-AB control devices M19 and M20"}
     for name, text in checks.items():
@@ -46,6 +61,12 @@ def main(argv=None):
         elif args.command == "size":
             from . import size
             size.main(args)
+        elif args.command == "compensate":
+            from . import compensate
+            compensate.main(args)
+        elif args.command == "check-compensation":
+            from . import compensate
+            return compensate.check_main(args)
         elif args.command in ("check-sizing", "check-gm-match"):
             from . import check
             return check.main(args)

@@ -152,6 +152,22 @@ class Control:
 
 
 @dataclass
+class Compensation:
+    cell: str
+    capacitors: list
+    output: str
+    load_pf: float
+    signal: list
+    forms: dict
+    target_pm: float
+    cc_pf: tuple
+    limits: str
+    row: str
+    devices: dict
+    mirror_node: str
+
+
+@dataclass
 class Group:
     name: str
     devices: list
@@ -182,6 +198,7 @@ class Design:
     resistors: dict = field(default_factory=dict)
     capacitors: dict = field(default_factory=dict)
     control: Control = None
+    compensation: Compensation = None
 
     def element(self, name):
         for kind in (self.devices, self.resistors, self.capacitors):
@@ -372,6 +389,65 @@ def _group(table, cell, devices):
     return Group(name=name, devices=members, rows=rows, ring=ring, ring_net=ring_net)
 
 
+COMPENSATION_ROLES = ("input", "output", "cascode", "mirror", "control")
+COMPENSATION_FORMS = ("single_zero", "zero_pair")
+
+
+def _names(table, key, where):
+    names = _take(table, key, list, where)
+    if not names or not all(isinstance(name, str) for name in names):
+        raise DesignError(f"{where}: {key} must be a list of names")
+    return names
+
+
+def _compensation(table, elements, capacitors, cells):
+    where = "compensation"
+    _no_extra(table, ("cell", "capacitors", "output", "load_pf", "signal", "target_pm", "cc_pf",
+                      "limits", "row", "devices", "mirror_node") + COMPENSATION_FORMS, where)
+    cell = _take(table, "cell", str, where)
+    if cell not in cells:
+        raise DesignError(f"{where}: unknown cell {cell}")
+    caps = _names(table, "capacitors", where)
+    for name in caps:
+        if name not in capacitors:
+            raise DesignError(f"{where}: {name} is not a capacitor of the design")
+    signal = _names(table, "signal", where)
+    output = _take(table, "output", str, where)
+    mirror_node = _take(table, "mirror_node", str, where)
+    for net in (output, mirror_node):
+        if net not in signal:
+            raise DesignError(f"{where}: {net} is not one of the signal nets")
+    forms = {}
+    for form in COMPENSATION_FORMS:
+        taps = _names(table, form, where)
+        if len(taps) != len(caps):
+            raise DesignError(f"{where}: {form} needs one tap for each of {', '.join(caps)}")
+        outside = [net for net in taps if net not in signal]
+        if outside:
+            raise DesignError(f"{where}: {form} taps {', '.join(outside)}, which is not a signal net")
+        forms[form] = taps
+    devices = _take(table, "devices", dict, where)
+    _no_extra(devices, COMPENSATION_ROLES, f"{where}.devices")
+    roles = {}
+    for role in COMPENSATION_ROLES:
+        roles[role] = _names(devices, role, f"{where}.devices")
+        for name in roles[role]:
+            if name not in elements:
+                raise DesignError(f"{where}.devices: unknown device {name}")
+    cc = _take(table, "cc_pf", list, where)
+    if (len(cc) != 3 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in cc)
+            or not 0 < cc[0] < cc[1] or cc[2] <= 0):
+        raise DesignError(f"{where}: cc_pf must be [least, greatest, step] in pF, with 0 < least < greatest")
+    load_pf = _number(table, "load_pf", where)
+    target_pm = _number(table, "target_pm", where)
+    if load_pf <= 0 or not 0 < target_pm < 90:
+        raise DesignError(f"{where}: load_pf must be positive and target_pm between 0 and 90 deg")
+    return Compensation(cell=cell, capacitors=caps, output=output, load_pf=load_pf, signal=signal,
+                        forms=forms, target_pm=target_pm, cc_pf=tuple(float(v) for v in cc),
+                        limits=_take(table, "limits", str, where), row=_take(table, "row", str, where),
+                        devices=roles, mirror_node=mirror_node)
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -383,7 +459,7 @@ def load(path):
 
     where = str(path)
     _no_extra(data, ("name", "corner", "temp", "vdd", "parameters", "ratio", "device", "resistor",
-                     "capacitor", "control", "cell"), where)
+                     "capacitor", "control", "cell", "compensation"), where)
     corner = _take(data, "corner", str, where)
     if corner not in kit.MOS_CORNERS:
         raise DesignError(f"{where}: unknown corner {corner!r}")
@@ -459,9 +535,15 @@ def load(path):
         if missing:
             raise DesignError(f"control: cell {control.cell} lacks {', '.join(missing)}")
 
+    compensation = None
+    if "compensation" in data:
+        compensation = _compensation(_take(data, "compensation", dict, where), elements, capacitors,
+                                     cells)
+
     design = Design(path=path, name=_take(data, "name", str, where), corner=corner,
                     temp=_take(data, "temp", float, where), vdd=_take(data, "vdd", float, where),
                     devices=devices, cells=cells, parameters=parameters, ratios=ratios,
-                    resistors=resistors, capacitors=capacitors, control=control)
+                    resistors=resistors, capacitors=capacitors, control=control,
+                    compensation=compensation)
     _check_names(design)
     return design

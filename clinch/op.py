@@ -123,7 +123,7 @@ def power_up(sizing, netlist_path, folder, cell="r2r_opamp", **deck_args):
 
 
 def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ", temp=None,
-         cell="r2r_opamp", nodeset=None):
+         cell="r2r_opamp", nodeset=None, quantities=QUANTITIES, signed=False):
     vdd, vcm, temp = settings(sizing, vcm, code, temp)
     if not sizing["devices"]:
         raise ValueError("the sizing holds no devices")
@@ -140,25 +140,27 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
     for name, device in sizing["devices"].items():
         if not NAME.match(name):
             raise ValueError(f"device name {name!r} cannot name an ngspice vector")
-        for quantity in QUANTITIES:
-            lines.append(f"let {figure(name, quantity)} = "
-                         f"abs({vector(name, device['model'], quantity)})")
+        for quantity in quantities:
+            value = vector(name, device["model"], quantity)
+            lines.append(f"let {figure(name, quantity)} = {value if signed else f'abs({value})'}")
             lines.append(f"print {figure(name, quantity)}")
 
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read(text, sizing, where="output"):
-    names = [figure(name, quantity) for name in sizing["devices"] for quantity in QUANTITIES]
+def read(text, sizing, where="output", quantities=QUANTITIES):
+    names = [figure(name, quantity) for name in sizing["devices"] for quantity in quantities]
     found = spice.figures(text, names, where)
-    return {name: {quantity: found[figure(name, quantity)] for quantity in QUANTITIES}
+    return {name: {quantity: found[figure(name, quantity)] for quantity in quantities}
             for name in sizing["devices"]}
 
 
-def run(sizing, netlist_path, folder, seed=True, **deck_args):
-    """Device figures of the .op; with seed, the .op starts from a power-up run."""
+def run(sizing, netlist_path, folder, seed=True, quantities=QUANTITIES, signed=False, **deck_args):
+    """Device figures of the .op, as magnitudes unless signed; with seed, the .op starts
+    from a power-up run."""
     folder = Path(folder)
     nodeset = power_up(sizing, netlist_path, folder, **deck_args) if seed else None
-    result = spice.run(deck(sizing, netlist_path, nodeset=nodeset, **deck_args), folder, name="op")
-    return read(result.text(), sizing, result.log)
+    result = spice.run(deck(sizing, netlist_path, nodeset=nodeset, quantities=quantities, signed=signed,
+                            **deck_args), folder, name="op")
+    return read(result.text(), sizing, result.log, quantities)

@@ -363,10 +363,10 @@ def banner(name, text, comment="*"):
     return [rule, f"{comment} {name:<24}{text}", rule]
 
 
-def netlist(sizing, cell, source):
+def netlist(sizing, cell, source, command="clinch size"):
     entry = sizing["cells"][cell]
     lines = banner(f"{cell}.spice", "schematic netlist, generated")
-    lines += [f"* Written by 'clinch size {source}' from the device tables; edit the design file.", ""]
+    lines += [f"* Written by '{command} {source}' from the device tables; edit the design file.", ""]
     lines.append(f".subckt {cell} {' '.join(entry['ports'])}")
     for name in entry["devices"]:
         if name in sizing["devices"]:

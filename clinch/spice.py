@@ -98,22 +98,27 @@ def run(deck, folder, name="deck"):
 # Output parsing
 # ----------------------------------------------------------------------------
 
+LEADING_NAME = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=")
+
+
 def figures(text, names, where="output"):
+    wanted = set(names)
     found = {}
     for line in text.splitlines():
-        for name in names:
-            if not re.match(rf"^\s*{re.escape(name)}\s*=", line):
-                continue
-            match = FIGURE.match(line)
-            if match is None or match.group(1) != name:
-                raise SpiceError(f"unparsed line for {name}: '{line.strip()}' in {where}")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise SpiceError(f"{name} is not a number: '{line.strip()}' in {where}") from None
-            if not np.isfinite(value):
-                raise SpiceError(f"{name} is {match.group(2)} in {where}")
-            found[name] = value
+        leading = LEADING_NAME.match(line)
+        if leading is None or leading.group(1) not in wanted:
+            continue
+        name = leading.group(1)
+        match = FIGURE.match(line)
+        if match is None or match.group(1) != name:
+            raise SpiceError(f"unparsed line for {name}: '{line.strip()}' in {where}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"{name} is not a number: '{line.strip()}' in {where}") from None
+        if not np.isfinite(value):
+            raise SpiceError(f"{name} is {match.group(2)} in {where}")
+        found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"missing {', '.join(missing)} in {where}")

@@ -64,8 +64,11 @@ and its row stays in signoff/pending until that part lands.
      - The model carries the cascode output pole, the cascode-node pole, the
        summing mirror pole and the class-AB control path, and predicts the
        margin at Cc/2 before the fault is planted.
-     - Planned: the compensation accuracy check for both forms and at Cc/2,
-       and the fault cc_halved.
+     - ``make check-compensation`` holds the loop model of both forms
+       against a loop-gain probe at tt (UGBW -0.8 %, PM -1.3 deg for the
+       single-zero form) and prints the margin at Cc/2, which the model puts
+       at 36.7 deg at ff_bcs and 125 C. The fault cc_halved is planted and
+       caught by the phase margin row (33.3 deg measured there).
    * - DR5
      - M19 and M20 sized at equal current and gm/ID land within a few percent
        in gm, so a reverted control NMOS passes the 10 % check.
@@ -74,8 +77,8 @@ and its row stays in signoff/pending until that part lands.
        within 10 % the fault is listed as a miss. The first pass is not
        skewed.
      - ``make check-gm-match`` and the first-pass ratio that ``clinch size``
-       records in the sizing file: 1.491 (M20 over M19) at tt, so the fault
-       control_nmos_unadjusted is planted, and the solve ends at 1.036.
+       records in the sizing file: 1.464 (M20 over M19) at tt, so the fault
+       control_nmos_unadjusted is planted, and the solve ends at 1.014.
    * - DR6
      - An array in parallel with the integrating capacitors adds capacitance
        as the code rises, so f0 falls and both trim rows fail.
@@ -244,8 +247,8 @@ tt. The table gives the fix taken, or the open row where there is none.
        six times the current of an input device and were drawn at L 2 um.
      - high
      - M17 and M18 are drawn at L 5 um and gm/ID 8, M11 and M12 at L 3 um,
-       and M3 and M4 at L 2 um. The provisional Cc is sized for 6 MHz, since
-       the longer mirror left 46.1 deg of phase margin at 8 MHz.
+       and M3 and M4 at L 2 um. The longer mirror left 46.1 deg of phase
+       margin with Cc at its 8 MHz provisional value (S8).
      - The offset bench, 40 samples at each of three common modes in every
        sign-off run, and the loopgain bench at the 21 points.
    * - S6
@@ -257,3 +260,26 @@ tt. The table gives the fix taken, or the open row where there is none.
        swept finger allows.
      - tests/test_size.py, the 2 % fit just inside and just past, in both
        orders, and ``make check-sizing``, M21.
+   * - S7
+     - The zero-pair form of the plan taps the cascode sources of the mirror
+       branch (DN2, DP2). The current fed back through Cc passes the mirror
+       and reaches A and B with the opposite sign to the single-zero form, so
+       the loop through Cc is positive and has a pole in the right half
+       plane. No Cc makes it stable (-77.8 deg at its worst point in the
+       model, -77.9 deg from the probe at tt).
+     - high
+     - The single-zero form is signed off. The zero-pair form is kept as a
+       variant netlist, which the compensation check covers.
+     - ``make check-compensation``, both forms against the probe at tt.
+   * - S8
+     - With the longer mirror, 60 deg at the worst point (ff_bcs, 125 C)
+       needed 1.09 pF, which left 3.94 MHz at ss_wcs and 125 C, under the
+       4 MHz row, in the loop model. The output gates A and B were loaded by
+       the control pair M19 (40 um by 2 um) and its copy M21.
+     - high
+     - M19, M21 and the stack device M30 are drawn at L 1 um, which divides
+       their area by four and keeps the translinear loop matched. Cc is then
+       0.86 pF, with 60.1 deg and 5.09 MHz at the worst points in the model,
+       and 60.9 deg and 5.12 MHz in the sign-off run.
+     - The loopgain bench at the 21 points, and ``make check-sizing`` for the
+       predicted currents of M19 to M26.

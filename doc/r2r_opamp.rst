@@ -12,8 +12,9 @@ r2r_opamp
 r2r_opamp is a rail-to-rail input and output op amp of sg13_hv_nmos and
 sg13_hv_pmos devices for a 3.3 V supply. Every device is sized by
 ``clinch size designs/r2r_opamp.toml`` from the device tables, and the
-schematic netlist netlist/r2r_opamp.spice is written by the same command.
-Device names below are those of the design file and the netlist.
+compensation by ``clinch compensate``, which writes the schematic netlist
+netlist/r2r_opamp.spice. Device names below are those of the design file and
+the netlist.
 
 The input stage holds an NMOS pair (M1, M2) and a PMOS pair (M3, M4), each on
 a 4 uA tail (M7, M8). Two current switches hold the input gm near constant
@@ -52,8 +53,7 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to DN1 and C2 to
-DP1 (single-zero form). Both are provisional at 0.97 pF, from gm1 / (2 pi
-6 MHz) shared over the two, until the compensation is sized.
+DP1 (single-zero form), 0.86 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
@@ -61,11 +61,10 @@ input device. The bottom mirror M17 and M18 is therefore drawn at L 5 um and
 gm/ID 8, the top sources M11 and M12 at L 3 um, and the PMOS pair at L 2 um.
 With the earlier lengths (2 um for the summing sources, 1 um for the PMOS
 pair), the offset sigma was 4.65 mV at 0.3 V common mode in the sign-off run
-of the previous revision. The
-long mirror loads L2 with more gate capacitance and lowers the mirror pole.
-With Cc at its 8 MHz value, the loop kept only 46.1 deg at ff_bcs and 125 C
-(``signoff sim`` of the loopgain bench), so the provisional Cc is sized for
-6 MHz.
+of the previous revision. The long mirror loads L2 with more gate
+capacitance and lowers the mirror pole, so the PMOS devices of the class-AB
+control (M19, M21 and the stack device M30) are drawn at L 1 um to keep the
+output gates A and B light.
 
 2 Ports
 =======
@@ -102,7 +101,7 @@ The block's ports are given in the table below.
 from the device tables, at the terminal voltages that the design file gives.
 The switch ratios come from the tables at the tail current (k_n = 1.873,
 k_p = 1.776). R1 is drawn as rppd, 0.5 um by 81.25 um, for 41.40 kOhm. C1 and
-C2 are cap_cmim squares of 25.33 um, 0.967 pF each. A device that shares its
+C2 take their value from the compensation (section 4). A device that shares its
 gate with a reference takes any error of its drawn width as an error of its
 current, so it is drawn within 2 % of the width that it needs where a swept
 finger allows, against 10 % for a device sized by gm/ID.
@@ -110,8 +109,8 @@ finger allows, against 10 % for a device sized by gm/ID.
 The control pair is then solved for equal gm at the operating point that
 ngspice finds for the follower at 1.65 V. The solve steps the finger count of
 M20 and keeps M19. The first pass, with both devices at their table sizes,
-gives a gm ratio M20/M19 of 1.491 at 11 fingers. The solve ends at 8 fingers,
-at 1.036. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
+gives a gm ratio M20/M19 of 1.464 at 11 fingers. The solve ends at 8 fingers,
+at 1.014. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
 M26 are then predicted at the VGS that their translinear loops leave, from
 the predicted VGS of the stack devices and of the solved control pair.
 
@@ -133,18 +132,105 @@ errors of the run for this revision are given in the table below.
      - Limit
    * - Drain current
      - M25
-     - -7.00 %
+     - -6.73 %
      - 10 %
    * - gm
      - M25
-     - -4.53 %
+     - -4.35 %
      - 15 %
    * - gm M20/M19
      - M20
-     - +3.59 %
+     - +1.39 %
      - 10 %
 
-4 Common-mode range
+4 Compensation
+==============
+
+``clinch compensate`` sizes Cc from a loop model of the follower. At each of
+the 21 points of the phase margin row, it takes the small-signal figures of
+every device from an ngspice operating point after a supply ramp, with the
+whole intrinsic charge matrix of each device and its overlap and junction
+capacitances, and solves the nodal equations of the signal nets (the folding
+nodes DN1, DN2, DP1 and DP2, the output gates A and B, the mirror nodes L1
+and L2, the tails and the output) with the loop opened at INN. The bias nets
+are taken as AC grounds. The model so carries the dominant pole, the output
+pole of cascode compensation, the cascode-node poles, the mirror pole and the
+class-AB control path. Cc is scaled at each point by the MIM corner, measured
+on the drawn square (0.900 at bcs, 1.100 at wcs). The hand expressions of
+these poles and zeros at tt and 27 C are given in the table below, where C_A
+is the capacitance of A and B together and C_X that of DN1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Pole or zero
+     - Expression
+     - tt, 27 C
+   * - Unity-gain frequency
+     - gm1 / Cc
+     - 6.9 MHz
+   * - Output pole
+     - gm_out Cc / (C_A (CL + Cc))
+     - 114.6 MHz
+   * - Cascode-node pole
+     - gmc / C_X
+     - 311.0 MHz
+   * - Mirror pole
+     - gm18 / C_L2
+     - 18.8 MHz
+   * - Class-AB control pole
+     - (gm19 + gm20) / C_A
+     - 145.0 MHz
+   * - Zero, single-zero form
+     - gmc / Cc
+     - 22.8 MHz
+   * - Zero pair, zero-pair form
+     - sqrt(gmc gm_out / (Cc C_A))
+     - 101.0 MHz
+
+Cc is chosen as the least value, on a 10 fF grid, at which the worst point
+keeps 60 deg. The single-zero form needs 0.86 pF on each of C1 and C2, and
+keeps 60.1 deg at ff_bcs and 125 C with 5.09 MHz at ss_wcs and 125 C, in the
+model. The zero-pair form taps DN2 and DP2, so the current fed back through
+Cc passes the mirror and reaches A and B with the opposite sign. Its loop has
+a pole in the right half plane and no Cc makes it stable (-77.8 deg at its
+worst point). The single-zero form is therefore signed off, and the
+zero-pair form stays as the variant netlist/r2r_opamp_zero_pair.spice.
+
+``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
+tt and 27 C and compares it with the model. Its run for this revision gave
+the figures in the table below, against limits of 20 % in UGBW and 10 deg in
+phase margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Form
+     - UGBW, model
+     - UGBW, probe
+     - PM, model
+     - PM, probe
+     - Verdict
+   * - single_zero
+     - 6.640 MHz
+     - 6.695 MHz
+     - 67.7 deg
+     - 69.0 deg
+     - pass
+   * - zero_pair
+     - 6.445 MHz
+     - 6.478 MHz
+     - -76.2 deg
+     - -77.9 deg
+     - pass
+
+With Cc halved, the model predicts 46.5 deg at tt and 27 C and 36.7 deg at
+ff_bcs and 125 C. The sign-off run with the cc_halved fault planted measured
+33.3 deg at ff_bcs and 125 C, so the fault is caught by the phase margin row.
+
+5 Common-mode range
 ===================
 
 The summing branches must keep their current while one pair runs on the
@@ -162,7 +248,7 @@ M13 to M16. The least currents are given in the table below, against the
      - Device
      - Floor
    * - tt, 27 C
-     - 6.14 uA
+     - 6.15 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
@@ -174,7 +260,7 @@ M13 to M16. The least currents are given in the table below, against the
      - M13
      - 2 uA
 
-5 Performance on the schematic
+6 Performance on the schematic
 ==============================
 
 Each binding row was measured on the schematic netlist at the 21 points (the
@@ -182,7 +268,7 @@ seven corners, each at -40, 27 and 125 C) by ``signoff run
 signoff/r2r_opamp.toml`` on this revision. The offset row is taken from 40
 fixed-seed mismatch samples at tt at each of its three common modes. The
 worst value of each row and the point that gave it are given in the table
-below. The compensation capacitors are still the provisional 0.967 pF.
+below, with Cc at 0.86 pF.
 
 .. list-table::
    :header-rows: 1
@@ -200,17 +286,17 @@ below. The compensation capacitors are still the provisional 0.967 pF.
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.45 MHz
+     - 5.12 MHz
      - ss_wcs, 125 C
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 57.2 deg
+     - 60.9 deg
      - ff_bcs, 125 C
      - loopgain
    * - Supply current
      - max 150 uA
-     - 102.9 uA
+     - 103.0 uA
      - ss_bcs, 125 C
      - supply
    * - Output swing
@@ -220,12 +306,12 @@ below. The compensation capacitors are still the provisional 0.967 pF.
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 79.5 dB
+     - 80.5 dB
      - ss_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 79.4 dB
+     - 80.4 dB
      - ss_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
@@ -240,15 +326,13 @@ below. The compensation capacitors are still the provisional 0.967 pF.
      - startup
 
 The offset sigma of the same run is 1.43, 1.07 and 1.09 mV at 0.3, 1.65 and
-3.0 V common mode. The unity-gain bandwidth is the row with the least
-margin, and is set by the provisional Cc (section 1).
+3.0 V common mode.
 
-6 Open items
+7 Open items
 ============
 
 The op amp is not laid out, so every row above holds on the schematic alone
-and stays open in signoff/pending. The compensation capacitors are
-provisional until the compensation is sized. The lut_swapped fault is not
+and stays open in signoff/pending. The lut_swapped fault is not
 caught by ``make check-sizing``, because the sizer with swapped tables stops
 at M49 (a 0.446 um finger under the 1 um drawing limit) before any check
 runs.

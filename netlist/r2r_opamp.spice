@@ -1,7 +1,7 @@
 * ============================================================================
 * r2r_opamp.spice         schematic netlist, generated
 * ============================================================================
-* Written by 'clinch size designs/r2r_opamp.toml' from the device tables; edit the design file.
+* Written by 'clinch compensate designs/r2r_opamp.toml' from the device tables; edit the design file.
 
 .subckt r2r_opamp VDD VSS INP INN OUT T0 T1 T2
 XM1 DN1 INP TAILN VSS sg13_hv_nmos w=24u l=3u ng=12
@@ -22,9 +22,9 @@ XM15 B VB3 DP1 VSS sg13_hv_nmos w=8u l=1u ng=8
 XM16 L2 VB3 DP2 VSS sg13_hv_nmos w=8u l=1u ng=8
 XM17 DP1 L2 VSS VSS sg13_hv_nmos w=25u l=5u ng=5
 XM18 DP2 L2 VSS VSS sg13_hv_nmos w=25u l=5u ng=5
-XM19 B VBP A VDD sg13_hv_pmos w=40u l=2u ng=4
+XM19 B VBP A VDD sg13_hv_pmos w=20u l=1u ng=2
 XM20 A VBN B VSS sg13_hv_nmos w=8u l=2u ng=8
-XM21 L2 VBP L1 VDD sg13_hv_pmos w=40u l=2u ng=4
+XM21 L2 VBP L1 VDD sg13_hv_pmos w=20u l=1u ng=2
 XM22 L1 VBN L2 VSS sg13_hv_nmos w=14u l=2u ng=14
 XM23 SWP SWP VDD VDD sg13_hv_pmos w=30u l=2u ng=3
 XM24 TAILP SWP VDD VDD sg13_hv_pmos w=50u l=2u ng=25
@@ -33,7 +33,7 @@ XM26 OUT B VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
 XM27 VBP VBN0 VSS VSS sg13_hv_nmos w=5u l=2u ng=1
 XM28 VBN P1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=3
 XM29 P1 P1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=3
-XM30 VBP VBP P1 VDD sg13_hv_pmos w=30u l=2u ng=3
+XM30 VBP VBP P1 VDD sg13_hv_pmos w=15u l=1u ng=3
 XM31 VBN VBN N1 VSS sg13_hv_nmos w=9u l=2u ng=9
 XM32 N1 N1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XM33 VBP T0 S0 VSS sg13_hv_nmos w=1u l=0.5u ng=1
@@ -61,6 +61,6 @@ XM54 VS3 VS3 VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XM55 VS3 VBP0 VDD VDD sg13_hv_pmos w=6u l=2u ng=6
 XM56 VS3 SWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 XR1 VR VSS VSS rppd w=0.5u l=81.25u
-XC1 OUT DN1 cap_cmim w=25.33u l=25.33u
-XC2 OUT DP1 cap_cmim w=25.33u l=25.33u
+XC1 OUT DN1 cap_cmim w=23.89u l=23.89u
+XC2 OUT DP1 cap_cmim w=23.89u l=23.89u
 .ends

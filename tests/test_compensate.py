@@ -1,0 +1,210 @@
+# ============================================================================
+# test_compensate.py   loop model, choice of Cc and compensation check
+# ============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clinch import compensate, design, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ----------------------------------------------------------------------------
+# Two-pole loop against a hand calculation
+# ----------------------------------------------------------------------------
+
+def two_pole_network(gm1, r1, c1, gm2, r2, c2):
+    """IN drives a transconductor into N1, which drives a second one into N2."""
+    network = compensate.Network(["N1", "N2"], "IN")
+    network.transconductance("N1", "0", "IN", "0", gm1)
+    network.conductance("N1", "0", 1 / r1)
+    network.capacitance("N1", "0", c1)
+    network.transconductance("N2", "0", "N1", "0", gm2)
+    network.conductance("N2", "0", 1 / r2)
+    network.capacitance("N2", "0", c2)
+    return network
+
+
+def test_two_pole_loop_against_hand_calculation():
+    gm1, r1, c1, gm2, r2, c2 = 100e-6, 10e6, 10e-12, 1e-3, 10e3, 1e-12
+    network = two_pole_network(gm1, r1, c1, gm2, r2, c2)
+
+    # Two inversions make the loop gain the response at N2 itself.
+    ugbw, pm = compensate.margins(compensate.FREQUENCIES, network.response("N2"))
+
+    # By hand: A0 = 1e4, poles at 1.59 kHz and 15.9 MHz; the unity-gain
+    # frequency solves A0 = sqrt(1 + (f/p1)^2) sqrt(1 + (f/p2)^2).
+    a0, p1, p2 = gm1 * r1 * gm2 * r2, 1 / (2 * math.pi * r1 * c1), 1 / (2 * math.pi * r2 * c2)
+    f = unity(a0, p1, p2)
+    hand_pm = 180 - math.degrees(math.atan(f / p1)) - math.degrees(math.atan(f / p2))
+    assert ugbw == pytest.approx(f, rel=0.005)
+    assert pm == pytest.approx(hand_pm, abs=0.2)
+    assert 45 < hand_pm < 60
+
+
+def unity(a0, p1, p2):
+    low, high = p1, a0 * p1
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        gain = a0 / math.sqrt((1 + (middle / p1) ** 2) * (1 + (middle / p2) ** 2))
+        low, high = (middle, high) if gain > 1 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def test_network_poles_of_two_pole_case():
+    network = two_pole_network(100e-6, 10e6, 10e-12, 1e-3, 10e3, 1e-12)
+    poles = sorted(-network.poles().real)
+    assert poles == pytest.approx([1 / (2 * math.pi * 1e-4), 1 / (2 * math.pi * 1e-8)], rel=1e-6)
+
+
+def test_charge_matrix_of_a_capacitor_equals_the_capacitor():
+    plain = compensate.Network(["A"], "IN")
+    plain.conductance("A", "0", 1e-6)
+    plain.capacitance("IN", "A", 1e-12)
+    charged = compensate.Network(["A"], "IN")
+    charged.conductance("A", "0", 1e-6)
+
+    # cXY = -dQX/dVY off the diagonal, as the kit's figures give them.
+    c_matrix = {("IN", "IN"): 1e-12, ("IN", "A"): 1e-12, ("A", "IN"): 1e-12, ("A", "A"): 1e-12}
+    for (row, column), value in c_matrix.items():
+        charged.charge(row, column, value if row == column else -value)
+    assert np.allclose(charged.response("A"), plain.response("A"))
+
+
+# ----------------------------------------------------------------------------
+# Margins of a sampled loop gain
+# ----------------------------------------------------------------------------
+
+def test_loop_that_never_falls_to_one_fails():
+    frequencies = np.logspace(3, 6, 31)
+    with pytest.raises(compensate.CompensationError, match="never falls to 1"):
+        compensate.margins(frequencies, np.full(31, 10.0 + 0j))
+
+
+def test_loop_below_one_at_the_start_fails():
+    frequencies = np.logspace(3, 6, 31)
+    with pytest.raises(compensate.CompensationError, match="does not exceed 1"):
+        compensate.margins(frequencies, np.full(31, 0.5 + 0j))
+
+
+def test_margin_of_a_turned_phase_reads_negative():
+    frequencies = np.logspace(3, 9, 601)
+    right_half_plane = 1e4 / (1 - 1j * frequencies / 1e3)
+    ugbw, pm = compensate.margins(frequencies, right_half_plane)
+    assert ugbw == pytest.approx(1e7, rel=0.01)
+    assert pm == pytest.approx(-90, abs=0.5)
+
+
+# ----------------------------------------------------------------------------
+# Worst point and choice of Cc
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_both_orders(order):
+    results = [{"pm_deg": 61.0, "ugbw_mhz": 4.2, "point": "ss_wcs 125 C"},
+               {"pm_deg": 58.0, "ugbw_mhz": 6.1, "point": "ff_bcs 125 C"}][::order]
+    least_pm, least_ugbw = compensate.worst(results)
+    assert least_pm["point"] == "ff_bcs 125 C"
+    assert least_ugbw["point"] == "ss_wcs 125 C"
+
+
+def test_least_cc_by_bisection():
+    margins_by_step = [40, 45, 52, 59.9, 60.0, 63, 70]
+    assert compensate.least_cc(lambda step: margins_by_step[step], len(margins_by_step), 60) == 4
+    assert compensate.least_cc(lambda step: margins_by_step[step], len(margins_by_step), 40) == 0
+
+
+def test_least_cc_past_the_range_is_none():
+    assert compensate.least_cc(lambda step: [40, 50, 59.9][step], 3, 60) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_lesser_cc_and_the_larger_margin(order):
+    margins = {"single_zero": [50, 61, 65], "zero_pair": [40, 55, 60.5]}
+    least = dict(list({"single_zero": 1, "zero_pair": 2}.items())[::order])
+    step, form = compensate.choose(least, lambda form, step: margins[form][step], 60)
+    assert (step, form) == (1, "single_zero")
+
+
+def test_choose_without_any_form_fails():
+    with pytest.raises(compensate.CompensationError, match="no Cc"):
+        compensate.choose({"single_zero": None, "zero_pair": None}, lambda form, step: 0, 60)
+
+
+# ----------------------------------------------------------------------------
+# Compensation check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured_ugbw, measured_pm, passed", [
+    (5.0, 60.0, True),
+    (4.1667, 60.0, True),      # prediction 19.99 % over
+    (4.1666, 60.0, False),     # 20.002 % over
+    (6.249, 60.0, True),       # 19.98 % under
+    (6.251, 60.0, False),      # 20.02 % under
+    (5.0, 50.01, True),
+    (5.0, 49.99, False),
+    (5.0, 70.01, False),
+])
+def test_check_limits(measured_ugbw, measured_pm, passed):
+    row = compensate.judge("single_zero", {"ugbw_mhz": 5.0, "pm_deg": 60.0},
+                           {"ugbw_mhz": measured_ugbw, "pm_deg": measured_pm})
+    assert row["pass"] is passed
+
+
+def test_missing_loop_output_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing output"):
+        compensate.read_loop(tmp_path / "loop.txt")
+
+
+def test_garbled_loop_output_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("frequency loop_re loop_im\n1e3 2.0 nan-ish\n")
+    with pytest.raises(spice.SpiceError, match="unparsed line 2"):
+        compensate.read_loop(path)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(compensate.CompensationError, match="missing"):
+        compensate.load_record(tmp_path / "compensation.json")
+    path = tmp_path / "compensation.json"
+    path.write_text(json.dumps({"forms": {"single_zero": {"typical": {"ugbw_mhz": "x"}}}, "cc_pf": 1}))
+    with pytest.raises(compensate.CompensationError, match="garbled"):
+        compensate.load_record(path)
+
+
+# ----------------------------------------------------------------------------
+# Design file and corners
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    (('single_zero = ["DN1", "DP1"]', 'single_zero = ["DN1", "VB2"]'), "not a signal net"),
+    (('zero_pair   = ["DN2", "DP2"]', 'zero_pair   = ["DN2"]'), "one tap for each"),
+    (("cc_pf       = [0.2, 3.0, 0.01]", "cc_pf       = [3.0, 0.2, 0.01]"), "cc_pf must be"),
+    (('mirror  = ["M18"]', 'mirror  = ["M99"]'), "unknown device M99"),
+    (("target_pm   = 60.0", "target_pm   = 95.0"), "target_pm"),
+])
+def test_bad_compensation_section(tmp_path, change, message):
+    text = (ROOT / "designs" / "r2r_opamp.toml").read_text()
+    assert change[0] in text
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(*change))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(path)
+
+
+def test_points_of_the_row():
+    points = compensate.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "phase_margin")
+    assert len(points) == 21
+    assert {point["temp"] for point in points} == {-40, 27, 125}
+
+
+def test_points_of_a_missing_row_fail(tmp_path):
+    with pytest.raises(compensate.CompensationError, match="no row"):
+        compensate.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "no_such_row")
+    with pytest.raises(compensate.CompensationError, match="cannot read"):
+        compensate.points(tmp_path / "missing.toml", "phase_margin")

@@ -10,12 +10,12 @@ Two commands serve a fresh machine, run from the project's root.
 
 | Command | Result |
 |---|---|
-| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
-| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), then `signoff run signoff/r2r_opamp.toml` on the views just built |
+| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
+| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of both compensation forms against a loop-gain probe), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
@@ -36,11 +36,11 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing, the control solve and the sizing checks |
+| clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing, the control solve, the compensation and its loop model, and the checks |
 | benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff |
 | designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
 | layout/ | the KLayout PCell script and the gdstk placer of each cell |
-| netlist/ | schematic netlists written by `clinch size`, committed |
+| netlist/ | schematic netlists written by `clinch size` and `clinch compensate` (the op amp and its two compensation variants), committed |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheets, the device tables and the design review |
 | tests/ | unit tests; tests/cases holds inputs written here, with their generators, and tests/faults the deliberate test bugs that sign-off plants |
