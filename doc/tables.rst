@@ -52,7 +52,9 @@ no finger draws within 25 % fails with its needed width, because its gm/ID
 would be far from the request. The operating point is then looked up at the
 drawn current density (ID over the drawn width), so the predicted VGS and gm
 hold for the drawn device, and the sizing file records the resulting gm/ID
-beside the requested one.
+beside the requested one. A device that shares its gate with a reference
+cannot move its VGS, so a width error becomes a current error. Such a device
+takes the widest finger that draws it within 2 %, where one does.
 
 3 Lookups between table points
 ==============================
