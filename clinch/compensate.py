@@ -12,7 +12,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import kit, op, size, spice
+from . import check, kit, op, size, spice
 
 TERMINALS    = "dgsb"
 CHARGES      = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
@@ -469,7 +469,7 @@ def report(record):
 def main(args):
     from . import design as design_file
     design = design_file.load(args.design)
-    sizing = json.loads(Path(args.sizing).read_text())
+    sizing = check.load_sizing(args.sizing)
     folder = Path(args.out) / design.name
     record = run(design, sizing, args.netlist, folder / "compensate")
     record.update(sizing=str(args.sizing), netlist=str(args.netlist))
@@ -581,7 +581,7 @@ def check_main(args):
     compensation = design.compensation
     if compensation is None:
         raise CompensationError(f"{design.path} has no [compensation] section")
-    sizing = json.loads(Path(args.sizing).read_text())
+    sizing = check.load_sizing(args.sizing)
     record = load_record(args.compensation)
     out = Path(args.out)
     rows = []

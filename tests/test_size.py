@@ -70,33 +70,27 @@ def test_widest_finger_within_fit():
     assert (chosen.finger_w, chosen.count) == (2.0, 4)
 
 
-# Just inside and just past the 10 % fit, then two options past it, each in both orders.
-@pytest.mark.parametrize("needed, finger_w", [
-    ({5.0: 4.55, 1.0: 4.3}, 5.0),
-    ({5.0: 4.54, 1.0: 4.3}, 1.0),
-    ({1.0: 4.3, 5.0: 4.54}, 1.0),
-    ({1.0: 4.3, 5.0: 4.55}, 5.0),
-    ({5.0: 4.2, 2.0: 1.65}, 5.0),
-    ({2.0: 1.65, 5.0: 4.2}, 5.0),
-    ({5.0: 3.8, 2.0: 1.65}, 2.0),
-    ({2.0: 1.65, 5.0: 3.8}, 2.0),
+# Just inside and just past the 10 % fit, then two options past it, and just
+# inside and just past the 2 % fit of a gate-shared device, each in both orders.
+@pytest.mark.parametrize("needed, fit, finger_w", [
+    ({5.0: 4.55, 1.0: 4.3}, size.FIT, 5.0),
+    ({5.0: 4.54, 1.0: 4.3}, size.FIT, 1.0),
+    ({1.0: 4.3, 5.0: 4.54}, size.FIT, 1.0),
+    ({1.0: 4.3, 5.0: 4.55}, size.FIT, 5.0),
+    ({5.0: 4.2, 2.0: 1.65}, size.FIT, 5.0),
+    ({2.0: 1.65, 5.0: 4.2}, size.FIT, 5.0),
+    ({5.0: 3.8, 2.0: 1.65}, size.FIT, 2.0),
+    ({2.0: 1.65, 5.0: 3.8}, size.FIT, 2.0),
+    ({10.0: 95.2, 5.0: 95.2}, size.GATE_FIT, 5.0),
+    ({5.0: 95.2, 10.0: 95.2}, size.GATE_FIT, 5.0),
+    ({10.0: 98.1, 5.0: 96.0}, size.GATE_FIT, 10.0),
+    ({5.0: 96.0, 10.0: 98.1}, size.GATE_FIT, 10.0),
+    ({10.0: 97.9, 5.0: 96.0}, size.GATE_FIT, 5.0),
+    ({5.0: 96.0, 10.0: 97.9}, size.GATE_FIT, 5.0),
+    ({10.0: 95.2, 5.0: 95.2}, size.FIT, 10.0),
 ])
-def test_finger_choice_in_both_orders(needed, finger_w):
-    assert size.fingers(needed).finger_w == finger_w
-
-
-# A gate-shared device: just inside and just past the 2 % fit, in both orders.
-@pytest.mark.parametrize("needed, finger_w", [
-    ({10.0: 95.2, 5.0: 95.2}, 5.0),
-    ({5.0: 95.2, 10.0: 95.2}, 5.0),
-    ({10.0: 98.1, 5.0: 96.0}, 10.0),
-    ({5.0: 96.0, 10.0: 98.1}, 10.0),
-    ({10.0: 97.9, 5.0: 96.0}, 5.0),
-    ({5.0: 96.0, 10.0: 97.9}, 5.0),
-])
-def test_gate_fit_in_both_orders(needed, finger_w):
-    assert size.fingers(needed, size.GATE_FIT).finger_w == finger_w
-    assert size.fingers({10.0: 95.2}).count == 10
+def test_finger_choice_in_both_orders(needed, fit, finger_w):
+    assert size.fingers(needed, fit).finger_w == finger_w
 
 
 def test_drawing_limit():

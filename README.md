@@ -37,7 +37,7 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing, the control solve, the compensation and its loop model, and the checks |
-| benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff |
+| benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff, and the follower nodesets that four of them include |
 | designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
 | layout/ | the KLayout PCell script and the gdstk placer of each cell |
 | netlist/ | schematic netlists written by `clinch size` and `clinch compensate` (the op amp and its two compensation variants), committed |
