@@ -116,6 +116,8 @@ class Device:
     ng: int = 1
     finger_w: float = 0.0
     loop: object = None
+    split: str = ""
+    saturated: tuple = ()
 
 
 @dataclass
@@ -231,7 +233,7 @@ def _device(table, index):
     name = _take(table, "name", str, where)
     where = f"device {name}"
     _no_extra(table, ("name", "role", "type", "gm_id", "gate", "w", "ng", "l", "id_ua", "vds", "vsb",
-                      "vcm", "code", "nets", "units", "finger", "loop_vgs"), where)
+                      "vcm", "code", "nets", "units", "finger", "loop_vgs", "split", "saturated"), where)
     kind = _take(table, "type", str, where)
     try:
         kit.mos(kind)
@@ -284,12 +286,49 @@ def _device(table, index):
     units = table.get("units", 1)
     if not isinstance(units, int) or isinstance(units, bool) or units < 1:
         raise DesignError(f"{where}: units must be a whole number of at least 1")
+    split = _split(table, nets, kind, l_um, w_um, where)
+    saturated = _saturated(table, where)
     return Device(name=name, role=_take(table, "role", str, where), kind=kind, gm_id=gm_id,
                   l_um=l_um, id_ua=id_ua, vds=_number(table, "vds", where),
                   vsb=_number(table, "vsb", where), nets=dict(nets), units=units, gate=gate,
                   vcm=_number(table, "vcm", where, default=None) if "vcm" in table else None,
                   code=code, w_um=w_um, ng=ng, finger_w=finger_w,
-                  loop=_number(table, "loop_vgs", where) if "loop_vgs" in table else None)
+                  loop=_number(table, "loop_vgs", where) if "loop_vgs" in table else None,
+                  split=split, saturated=saturated)
+
+
+# A split device is drawn as two series halves of half its length on one gate,
+# with the named net between them. It is sized and predicted whole.
+def _split(table, nets, kind, l_um, w_um, where):
+    if "split" not in table:
+        return ""
+    split = _take(table, "split", str, where)
+    if not split or split in nets.values():
+        raise DesignError(f"{where}: split must name a new net between the halves, not {split!r}")
+    if w_um:
+        raise DesignError(f"{where}: split goes with gm_id or gate; a drawn device is not split")
+    try:
+        kit.check_length(kind, l_um / 2)
+    except kit.KitError as error:
+        raise DesignError(f"{where}: a half of a split device: {error}") from None
+    return split
+
+
+# Common modes at which the device must stay in saturation: true for every one
+# that the checks run, or a list of them.
+SATURATED_ALL = ("all",)
+
+
+def _saturated(table, where):
+    if "saturated" not in table:
+        return ()
+    value = table["saturated"]
+    if value is True:
+        return SATURATED_ALL
+    if (isinstance(value, list) and value
+            and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)):
+        return tuple(float(v) for v in value)
+    raise DesignError(f"{where}: saturated must be true or a list of common modes in V, not {value!r}")
 
 
 def _two_terminal(table, index, what, value_key, nets, keys=()):
@@ -369,6 +408,17 @@ def _check_gates(devices):
             raise DesignError(f"{where}: shares no gate and bulk with {source.name} of its own type")
 
 
+def _check_splits(devices):
+    nets = {net for device in devices.values() for net in device.nets.values()}
+    seen = set()
+    for device in devices.values():
+        if not device.split:
+            continue
+        if device.split in nets or device.split in seen:
+            raise DesignError(f"device {device.name}: split net {device.split} is used elsewhere")
+        seen.add(device.split)
+
+
 def _group(table, cell, devices):
     where = f"cell {cell}, group {table.get('name', '?')}"
     _no_extra(table, ("name", "devices", "rows"), where)
@@ -403,7 +453,7 @@ def _names(table, key, where):
 def _compensation(table, elements, capacitors, cells):
     where = "compensation"
     _no_extra(table, ("cell", "capacitors", "output", "load_pf", "signal", "target_pm", "cc_pf",
-                      "limits", "row", "devices", "mirror_node") + COMPENSATION_FORMS, where)
+                      "limits", "row", "devices", "mirror_node", "mirror_tap") + COMPENSATION_FORMS, where)
     cell = _take(table, "cell", str, where)
     if cell not in cells:
         raise DesignError(f"{where}: unknown cell {cell}")
@@ -418,7 +468,9 @@ def _compensation(table, elements, capacitors, cells):
         if net not in signal:
             raise DesignError(f"{where}: {net} is not one of the signal nets")
     forms = {}
-    for form in COMPENSATION_FORMS:
+    for form in COMPENSATION_FORMS + ("mirror_tap",):
+        if form == "mirror_tap" and form not in table:
+            continue
         taps = _names(table, form, where)
         if len(taps) != len(caps):
             raise DesignError(f"{where}: {form} needs one tap for each of {', '.join(caps)}")
@@ -488,6 +540,7 @@ def load(path):
             raise DesignError(f"{where}: {capacitor.name} is given twice")
         capacitors[capacitor.name] = elements[capacitor.name] = capacitor
     _check_gates(devices)
+    _check_splits(devices)
 
     ratios = {}
     for index, table in enumerate(data.get("ratio", [])):

@@ -6,9 +6,9 @@ import math
 import re
 from pathlib import Path
 
-from . import kit, spice
+from . import instance, kit, spice
 
-QUANTITIES = ("ids", "gm", "gds", "vgs", "vds", "vsb", "vth")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "vgs", "vds", "vsb", "vth", "vdss")
 TRIM_BITS  = ("T2", "T1", "T0")
 NAME       = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
@@ -137,7 +137,7 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
                                              for net, value in sorted(nodeset.items())))
     lines += ["", ".control", "op"]
 
-    for name, device in sizing["devices"].items():
+    for name, device in instance.instances(sizing).items():
         if not NAME.match(name):
             raise ValueError(f"device name {name!r} cannot name an ngspice vector")
         for quantity in quantities:
@@ -150,10 +150,36 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
 
 
 def read(text, sizing, where="output", quantities=QUANTITIES):
-    names = [figure(name, quantity) for name in sizing["devices"] for quantity in quantities]
+    """Figures of every instance, and of every split device as a whole."""
+    mos = instance.instances(sizing)
+    names = [figure(name, quantity) for name in mos for quantity in quantities]
     found = spice.figures(text, names, where)
-    return {name: {quantity: found[figure(name, quantity)] for quantity in quantities}
-            for name in sizing["devices"]}
+    figures = {name: {quantity: found[figure(name, quantity)] for quantity in quantities} for name in mos}
+    for name, device in sizing["devices"].items():
+        if device.get("split"):
+            source_half, drain_half = device["split"]["halves"]
+            figures[name] = series(figures[source_half], figures[drain_half])
+    return figures
+
+
+def series(upper, lower):
+    """Figures of two series devices on one gate, seen as one device. upper is the
+    source-side half, whose drain is the source of lower. The small-signal figures
+    come from the nodal equation of the node between them."""
+    whole = {}
+    for quantity in ("ids", "vgs", "vsb", "vth"):
+        if quantity in lower:
+            whole[quantity] = lower[quantity] if quantity == "ids" else upper[quantity]
+    if "vds" in lower:
+        whole["vds"] = upper["vds"] + lower["vds"]
+    if all(quantity in lower for quantity in ("gm", "gmb", "gds")):
+        gm_a, gmb_a, gds_a = abs(upper["gm"]), abs(upper["gmb"]), abs(upper["gds"])
+        gm_b, gmb_b, gds_b = abs(lower["gm"]), abs(lower["gmb"]), abs(lower["gds"])
+        node = gds_a + gm_b + gmb_b + gds_b
+        whole["gm"] = math.copysign(gm_a + gds_a * (gm_b - gm_a) / node, lower["gm"])
+        whole["gmb"] = math.copysign(gmb_a + gds_a * (gmb_b - gmb_a) / node, lower["gmb"])
+        whole["gds"] = math.copysign(gds_a * gds_b / node, lower["gds"])
+    return whole
 
 
 def run(sizing, netlist_path, folder, seed=True, quantities=QUANTITIES, signed=False, **deck_args):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as design_file
-from . import control, kit, spice
+from . import control, instance, kit, spice
 from .lut import LutError, Table
 
 
@@ -72,6 +72,10 @@ def record(device, point, w_drawn, chosen, values, sized_by):
         "finger_w_um": chosen.finger_w,
         "width_fit_pct": round(100 * chosen.error, 2),
         "code": device.code,
+        "split": None if not device.split else {
+            "net": device.split, "halves": [f"{device.name}{half}" for half in instance.HALVES],
+            "l_um": round(device.l_um / 2, 4)},
+        "saturated": list(device.saturated) or None,
         "predicted": None if point is None else {
             "vgs": round(point.vgs, 4),
             "id_ua": round(point.id_w * w_drawn * 1e6, 4),
@@ -365,14 +369,17 @@ def banner(name, text, comment="*"):
 
 def netlist(sizing, cell, source, command="clinch size"):
     entry = sizing["cells"][cell]
+    mos = instance.instances(sizing, entry["devices"])
     lines = banner(f"{cell}.spice", "schematic netlist, generated")
     lines += [f"* Written by '{command} {source}' from the device tables; edit the design file.", ""]
     lines.append(f".subckt {cell} {' '.join(entry['ports'])}")
     for name in entry["devices"]:
         if name in sizing["devices"]:
-            device = sizing["devices"][name]
-            lines.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} "
-                         f"{device['model']} w={device['w_um']:g}u l={device['l_um']:g}u ng={device['ng']}")
+            for part, device in mos.items():
+                if device["device"] == name:
+                    lines.append(f"X{part} {device['d']} {device['g']} {device['s']} {device['b']} "
+                                 f"{device['model']} w={device['w_um']:g}u l={device['l_um']:g}u "
+                                 f"ng={device['ng']}")
         elif name in sizing.get("resistors", {}):
             resistor = sizing["resistors"][name]
             lines.append(f"X{name} {resistor['p']} {resistor['n']} {resistor['b']} {resistor['model']} "

@@ -182,8 +182,9 @@ def test_missing_or_garbled_record_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("change, message", [
-    (('single_zero = ["DN1", "DP1"]', 'single_zero = ["DN1", "VB2"]'), "not a signal net"),
-    (('zero_pair   = ["DN2", "DP2"]', 'zero_pair   = ["DN2"]'), "one tap for each"),
+    (('single_zero = ["SN1", "SP1"]', 'single_zero = ["SN1", "VB2"]'), "not a signal net"),
+    (('zero_pair   = ["DN1", "DP1"]', 'zero_pair   = ["DN1"]'), "one tap for each"),
+    (('mirror_tap  = ["DN2", "DP2"]', 'mirror_tap  = ["DN2", "VB3"]'), "not a signal net"),
     (("cc_pf       = [0.2, 3.0, 0.01]", "cc_pf       = [3.0, 0.2, 0.01]"), "cc_pf must be"),
     (('mirror  = ["M18"]', 'mirror  = ["M99"]'), "unknown device M99"),
     (("target_pm   = 60.0", "target_pm   = 95.0"), "target_pm"),
