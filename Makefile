@@ -20,7 +20,7 @@ TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 COMP      := build/r2r_opamp/compensation.json
-VARIANTS  := build/netlist/r2r_opamp_single_zero.spice build/netlist/r2r_opamp_zero_pair.spice
+VARIANTS  := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r_opamp_$(form).spice)
 LAYOUTS   := $(LAID:%=build/gds/%.gds)
 INSTALLED := build/.installed
 

@@ -11,15 +11,18 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+import scipy.linalg
 
 from . import check, kit, op, size, spice
 
 TERMINALS    = "dgsb"
 CHARGES      = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
 SMALL_SIGNAL = ("ids", "gm", "gmb", "gds") + CHARGES + ("cgsol", "cgdol", "cjs", "cjd")
-FORMS        = ("single_zero", "zero_pair")
+STABLE_FORMS = ("single_zero", "zero_pair")
+TEST_FORM    = "mirror_tap"
 FREQUENCIES  = np.logspace(3, 9.5, 391)
 HALF         = 0.5
+ZERO_BAND_HZ = 1e10
 
 
 class CompensationError(RuntimeError):
@@ -80,6 +83,19 @@ class Network:
         """Natural frequencies in Hz, as negative real parts for stable poles."""
         finite = np.linalg.eigvals(np.linalg.solve(self.c, -self.g))
         return np.sort_complex(finite / (2 * np.pi))
+
+    def zeros(self, net, band=ZERO_BAND_HZ):
+        """Zeros in Hz of the response at net, those within band in magnitude, by
+        Cramer's rule: the determinant with the column of net replaced by the drive
+        vanishes there. A left-half-plane zero has a negative real part."""
+        column = self.index[net]
+        g, c = self.g.copy(), self.c.copy()
+        g[:, column] = -self.g_drive
+        c[:, column] = -self.c_drive
+        with np.errstate(divide="ignore", invalid="ignore"):
+            found = scipy.linalg.eigvals(g, -c) / (2 * np.pi)
+        found = found[np.isfinite(found) & (np.abs(found) < band)]
+        return found[np.argsort(np.abs(found))]
 
 
 def margins(frequencies, loop):
@@ -207,32 +223,98 @@ def node_capacitance(figures, terminals, net):
     return total
 
 
+def followers(terminals, tap):
+    """The common-gate devices whose source is the tap, which carry the current
+    through Cc on into the output branch."""
+    return sorted(name for name, nets in terminals.items() if nets["s"] == tap)
+
+
+def tap_conductance(figures, terminals, tap):
+    """Conductance looking into a tap: gm + gmb + gds of each device whose source is
+    on it, and gds of each device whose drain is on it."""
+    total = 0.0
+    for name, nets in terminals.items():
+        values = figures[name]
+        if nets["s"] == tap:
+            total += abs(values["gm"]) + abs(values["gmb"]) + abs(values["gds"])
+        elif nets["d"] == tap:
+            total += abs(values["gds"])
+    return total
+
+
+def hand_zeros(figures, terminals, compensation, form, cc_f):
+    """Hand expressions of the zeros that each tap of a form brings, with their inputs.
+    A tap that carries no input signal gives one left-half-plane zero at
+    g_tap / (Cc + Cx), where g_tap is the conductance looking into the tap. A tap
+    into which an input device also drives gives the pair +/- sqrt(gmc gm2 / (Cc C1)),
+    where gm2 is the output device on the cascode's drain and C1 that drain's
+    capacitance."""
+    rows = []
+    for tap in compensation.forms[form]:
+        devices = followers(terminals, tap)
+        if not devices:
+            raise CompensationError(f"{form}: no device has its source on the tap {tap}")
+        gmc = sum(abs(figures[name]["gm"]) for name in devices)
+        row = {"tap": tap, "followers": devices, "cc_ff": cc_f * 1e15}
+        if form == "single_zero":
+            c_tap = node_capacitance(figures, terminals, tap)
+            g_tap = tap_conductance(figures, terminals, tap)
+            row.update(g_tap_us=g_tap * 1e6, cx_ff=c_tap * 1e15,
+                       zero_mhz=-g_tap / (2 * math.pi * (cc_f + c_tap)) / 1e6)
+        elif form == "zero_pair":
+            drains = sorted({terminals[name]["d"] for name in devices})
+            outputs = sorted(name for name, nets in terminals.items()
+                             if nets["g"] in drains and nets["d"] == compensation.output)
+            if not outputs:
+                raise CompensationError(f"{form}: no output device has its gate on {', '.join(drains)}")
+            gm2 = sum(abs(figures[name]["gm"]) for name in outputs)
+            c1 = sum(node_capacitance(figures, terminals, net) for net in drains)
+            row.update(gmc_us=gmc * 1e6, outputs=outputs, gm2_us=gm2 * 1e6, c1_ff=c1 * 1e15,
+                       zero_mhz=math.sqrt(gmc * gm2 / (cc_f * c1)) / (2 * math.pi) / 1e6)
+        else:
+            continue
+        rows.append(row)
+    return rows
+
+
+def model_zeros(figures, terminals, compensation, form, cc_f):
+    """Zeros of the loop model in MHz, as [real, imaginary], nearest the origin first."""
+    network = opamp_network(figures, terminals, compensation.signal, compensation.forms[form], cc_f,
+                            compensation.load_pf * 1e-12, output=compensation.output)
+    return [[float(zero.real / 1e6), float(zero.imag / 1e6)] for zero in network.zeros(compensation.output)]
+
+
+def nearest_zero(model, hand_mhz):
+    """The model zero nearest in magnitude to a hand figure, and their ratio of
+    magnitudes (model over hand)."""
+    if not model:
+        raise CompensationError("the loop model has no zero in the band")
+    size = abs(hand_mhz)
+    chosen = min(model, key=lambda zero: abs(math.log(math.hypot(*zero) / size)))
+    return chosen, math.hypot(*chosen) / size
+
+
 def named(figures, terminals, compensation, cc_f):
+    """Poles of the hand model at one point, for the report."""
     devices = compensation.devices
 
     def gm(role):
-        return sum(figures[name]["gm"] for name in devices[role])
+        return sum(abs(figures[name]["gm"]) for name in devices[role])
 
     def to_mhz(rate):
         return float(rate / (2 * math.pi) / 1e6)
 
     load = compensation.load_pf * 1e-12
-    taps = compensation.forms["single_zero"]
-    cc_total = cc_f * len(taps)
+    cc_total = cc_f * len(compensation.capacitors)
     gates = {terminals[name]["g"] for name in devices["output"]}
     c_gates = sum(node_capacitance(figures, terminals, net) for net in gates)
-    c_tap = node_capacitance(figures, terminals, taps[0])
     c_mirror = node_capacitance(figures, terminals, compensation.mirror_node)
     gm_out = gm("output")
-    gmc = gm("cascode") / len(devices["cascode"])
     return {
         "unity_gain_mhz": to_mhz(gm("input") / cc_total),
         "output_pole_mhz": to_mhz(gm_out * cc_total / (c_gates * (load + cc_total))),
-        "cascode_node_pole_mhz": to_mhz(gmc / c_tap),
         "mirror_pole_mhz": to_mhz(gm("mirror") / c_mirror),
         "control_pole_mhz": to_mhz(gm("control") / c_gates),
-        "zero_mhz": to_mhz(gmc / cc_f),
-        "zero_pair_mhz": to_mhz(math.sqrt(gmc * gm_out / (cc_f * c_gates))),
     }
 
 
@@ -241,7 +323,8 @@ def named(figures, terminals, compensation, cc_f):
 # ----------------------------------------------------------------------------
 
 def points(limits_path, row):
-    """Process, resistor and capacitor corner and temperature of every point of a row."""
+    """Process, resistor and capacitor corner, temperature and common mode of every
+    point of a row; vcm is None where the row names no common mode."""
     try:
         limits = tomllib.loads(Path(limits_path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -249,15 +332,20 @@ def points(limits_path, row):
     specs = [spec for spec in limits.get("spec", []) if spec.get("name") == row]
     if not specs:
         raise CompensationError(f"{limits_path} has no row {row}")
-    temps = specs[0].get("at", {}).get("temp")
+    at = specs[0].get("at", {})
+    temps = at.get("temp")
+    common_modes = at.get("vcm", [None])
+    if not isinstance(common_modes, list):
+        common_modes = [common_modes]
     corners = limits.get("corner", [])
     if not corners:
         raise CompensationError(f"{limits_path} lists no corner")
     found = []
-    for corner in corners:
-        for temp in temps or [corner["temp"]]:
-            found.append({"name": corner["name"], "process": corner["process"], "res": corner["res"],
-                          "cap": corner["cap"], "temp": temp})
+    for vcm in common_modes:
+        for corner in corners:
+            for temp in temps or [corner["temp"]]:
+                found.append({"name": corner["name"], "process": corner["process"], "res": corner["res"],
+                              "cap": corner["cap"], "temp": temp, "vcm": vcm})
     return found
 
 
@@ -279,13 +367,14 @@ def mim_factor(cap_corner, side_um, folder):
 
 def point_op(job):
     sizing, netlist, point, folder = job
-    figures = op.run(sizing, netlist, folder, quantities=SMALL_SIGNAL, signed=True,
+    figures = op.run(sizing, netlist, folder, quantities=SMALL_SIGNAL, signed=True, vcm=point.get("vcm"),
                      process=point["process"], res=point["res"], cap=point["cap"], temp=point["temp"])
     return figures
 
 
 def point_folder(out, point):
-    return Path(out) / "op" / f"{point['name']}_temp{point['temp']}"
+    common_mode = "" if point.get("vcm") is None else f"_vcm{point['vcm']}"
+    return Path(out) / "op" / f"{point['name']}_temp{point['temp']}{common_mode}"
 
 
 def jobs_count(count):
@@ -310,7 +399,7 @@ def worst(results):
 def at_every_point(models, compensation, form, cc_f):
     """Predictions at each point, with the MIM corner applied to Cc."""
     return [dict(predict(model["figures"], model["terminals"], compensation, form, cc_f * model["mim"]),
-                 point=model["label"]) for model in models]
+                 point=model["label"], vcm=model["point"].get("vcm")) for model in models]
 
 
 def summary(results, cc_f):
@@ -318,6 +407,13 @@ def summary(results, cc_f):
     return {"cc_pf": round(cc_f * 1e12, 4), "worst_pm_deg": least_pm["pm_deg"],
             "worst_pm_point": least_pm["point"], "worst_ugbw_mhz": least_ugbw["ugbw_mhz"],
             "worst_ugbw_point": least_ugbw["point"]}
+
+
+def by_common_mode(results, cc_f):
+    """The worst figures among the points of each common mode."""
+    common_modes = sorted({result["vcm"] for result in results if result["vcm"] is not None})
+    return {f"{vcm:g}": summary([result for result in results if result["vcm"] == vcm], cc_f)
+            for vcm in common_modes}
 
 
 def least_cc(worst_pm, count, target_pm):
@@ -335,15 +431,96 @@ def least_cc(worst_pm, count, target_pm):
     return high
 
 
-def choose(least_by_form, margin_at, target_pm):
-    """The least Cc at which either form keeps target_pm at its worst point, and the
-    form with the larger worst margin there."""
-    found = {form: index for form, index in least_by_form.items() if index is not None}
+def choose(worst_ugbw_by_form):
+    """The form with the most UGBW at its worst point, of the forms that some Cc
+    in the grid makes stable (None for the others)."""
+    found = {form: ugbw for form, ugbw in worst_ugbw_by_form.items() if ugbw is not None}
     if not found:
-        raise CompensationError(f"no Cc in the swept range keeps {target_pm:g} deg at every point")
-    index = min(found.values())
-    margins_here = {form: margin_at(form, index) for form in least_by_form}
-    return index, max(margins_here, key=margins_here.get)
+        raise CompensationError("no Cc in the swept range keeps the target margin at every point in any form")
+    return max(found, key=found.get)
+
+
+def drawn_cc(cc_f):
+    """Cc as a drawn MIM square gives it, in F."""
+    return size.size_capacitor(SimpleNamespace(name="Cc", role="", nets={}), cc_f * 1e12)["drawn_pf"] * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Step screen
+# ----------------------------------------------------------------------------
+# The follower steps between the common-mode ends of the row and back at the
+# typical point, loaded as in the loop row. A form that is stable in small
+# signal can still ring on in a limit cycle after a large step, which the loop
+# model cannot see, so such a form is never chosen.
+
+STEP_RISE, STEP_FALL, STEP_END = 1e-6, 6e-6, 12e-6
+STEP_PRINT  = 5e-9
+SETTLE_SPAN = 2e-6
+SETTLE_MV   = 20.0
+
+
+def step_deck(sizing, netlist_path, cell, nodeset, load_pf, low, high, process, res, cap, temp, code=4):
+    vdd, low, temp = op.settings(sizing, low, code, temp)
+    lines = op.header(netlist_path, low, code, process, res, cap, temp, cell, "follower step")
+    lines += [".option method=gear reltol=1e-4", ""]
+    ramp = f"pwl(0 {op.number(low, 'low')} {STEP_RISE:g} {low!r} {STEP_RISE * 1.01:g} {op.number(high, 'high')} " \
+           f"{STEP_FALL:g} {high!r} {STEP_FALL * 1.0017:g} {low!r})"
+    lines += [line if not line.startswith("vinp") else f"vinp INP 0 {ramp}" for line in op.sources(vdd, low, code)]
+    lines += [f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}", f"cload OUT 0 {op.number(load_pf, 'load')}p"]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({op.probe(net.upper()).lower()})={op.number(value, net)}"
+                                             for net, value in sorted(nodeset.items())))
+    high_from, low_from = STEP_FALL - SETTLE_SPAN, STEP_END - SETTLE_SPAN
+    lines += ["", ".control", f"tran {STEP_PRINT:g} {STEP_END:g}",
+              f"meas tran span_high_least min v(out) from={high_from:g} to={STEP_FALL:g}",
+              f"meas tran span_high_most max v(out) from={high_from:g} to={STEP_FALL:g}",
+              f"meas tran span_low_least min v(out) from={low_from:g} to={STEP_END:g}",
+              f"meas tran span_low_most max v(out) from={low_from:g} to={STEP_END:g}"]
+    for name in STEP_FIGURES:
+        lines += [f"let {name} = span_{name}", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+STEP_FIGURES = ("high_least", "high_most", "low_least", "low_most")
+
+
+def settled(figures, low, high):
+    """Worst distance in mV of the output from its level over the last SETTLE_SPAN
+    before each edge, and whether it is within SETTLE_MV."""
+    for name in STEP_FIGURES:
+        if name not in figures or not math.isfinite(figures[name]):
+            raise CompensationError(f"step figure {name} is missing or not a number")
+    error_mv = 1000 * max(abs(figures["high_least"] - high), abs(figures["high_most"] - high),
+                          abs(figures["low_least"] - low), abs(figures["low_most"] - low))
+    return {"error_mv": error_mv, "settled": error_mv <= SETTLE_MV, "low_v": low, "high_v": high,
+            **{name: figures[name] for name in STEP_FIGURES}}
+
+
+def step_job(job):
+    sizing, netlist, cell, nodeset, load_pf, low, high, point, folder = job
+    text = step_deck(sizing, netlist, cell, nodeset, load_pf, low, high, point["process"], point["res"],
+                     point["cap"], point["temp"])
+    result = spice.run(text, folder, name="step")
+    return settled(result.figures(STEP_FIGURES), low, high)
+
+
+def step_screen(sizing, netlist, compensation, cc_by_form, point, low, high, folder):
+    """Settling of each form after a step from low to high and back, at one point."""
+    folder = Path(folder)
+    nodeset = op.power_up(sizing, netlist, folder / "power_up", vcm=low, process=point["process"],
+                          res=point["res"], cap=point["cap"], temp=point["temp"])
+    jobs = []
+    for form, cc_pf in cc_by_form.items():
+        cell = variant_name(compensation.cell, form)
+        changed = compensated(sizing, compensation, compensation.forms[form], cc_pf)
+        changed["cells"][cell] = changed["cells"][compensation.cell]
+        path = folder / form / f"{cell}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(size.netlist(changed, cell, "step screen", command="clinch compensate"))
+        jobs.append((sizing, str(path), cell, nodeset, compensation.load_pf, low, high, point, str(folder / form)))
+    with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
+        return dict(zip(cc_by_form, pool.map(step_job, jobs)))
 
 
 # ----------------------------------------------------------------------------
@@ -365,14 +542,15 @@ def compensated(sizing, compensation, taps, cc_pf):
     return changed
 
 
-def write_netlists(sizing, compensation, chosen_form, cc_pf, folder, source):
+def write_netlists(sizing, compensation, record, folder, source):
+    """Every form as a variant at its own Cc, and the chosen form as the cell itself."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = compensation.cell
     written = []
     for form, taps in compensation.forms.items():
-        changed = compensated(sizing, compensation, taps, cc_pf)
-        names = [cell, variant_name(cell, form)] if form == chosen_form else [variant_name(cell, form)]
+        changed = compensated(sizing, compensation, taps, record["forms"][form]["cc_pf"])
+        names = [cell, variant_name(cell, form)] if form == record["form"] else [variant_name(cell, form)]
         for name in names:
             changed["cells"][name] = changed["cells"][cell]
             path = folder / f"{name}.spice"
@@ -386,7 +564,8 @@ def write_netlists(sizing, compensation, chosen_form, cc_pf, folder, source):
 # ----------------------------------------------------------------------------
 
 def label(point):
-    return f"{point['name']} {point['temp']:g} C"
+    common_mode = "" if point.get("vcm") is None else f" {point['vcm']:g} V"
+    return f"{point['name']} {point['temp']:g} C{common_mode}"
 
 
 def build_models(sizing, netlist, compensation, folder):
@@ -403,12 +582,29 @@ def build_models(sizing, netlist, compensation, folder):
 
 
 def typical(models, sizing):
+    """The point at the sizing's corner and temperature, at mid-supply where the row
+    names common modes."""
     for model in models:
         point = model["point"]
         if (point["process"] == sizing["corner"] and point["res"] == "typ" and point["cap"] == "typ"
-                and float(point["temp"]) == float(sizing["temp"])):
+                and float(point["temp"]) == float(sizing["temp"])
+                and (point.get("vcm") is None or float(point["vcm"]) == float(sizing["vdd"]) / 2)):
             return model
     raise CompensationError("the row has no typical point at the sizing's corner and temperature")
+
+
+def form_entry(models, base, compensation, form, cc_f):
+    results = at_every_point(models, compensation, form, cc_f)
+    half = at_every_point(models, compensation, form, cc_f * HALF)
+    typical_cc = cc_f * base["mim"]
+    return {"taps": compensation.forms[form], "netlist_cell": variant_name(compensation.cell, form),
+            "cc_pf": round(cc_f * 1e12, 4), "at_cc": summary(results, cc_f),
+            "by_common_mode": by_common_mode(results, cc_f), "at_half_cc": summary(half, cc_f * HALF),
+            "typical": predict(base["figures"], base["terminals"], compensation, form, typical_cc),
+            "typical_half_cc": predict(base["figures"], base["terminals"], compensation, form, typical_cc * HALF),
+            "zeros_mhz": model_zeros(base["figures"], base["terminals"], compensation, form, typical_cc),
+            "hand_zeros": hand_zeros(base["figures"], base["terminals"], compensation, form, typical_cc),
+            "points": results, "points_half_cc": half}
 
 
 def run(design, sizing, netlist, folder):
@@ -416,52 +612,97 @@ def run(design, sizing, netlist, folder):
     if compensation is None:
         raise CompensationError(f"{design.path} has no [compensation] section")
     models = build_models(sizing, netlist, compensation, folder)
+    base = typical(models, sizing)
     least, greatest, step = compensation.cc_pf
     grid = np.arange(least, greatest + step / 2, step) * 1e-12
 
-    cache = {}
-
-    def worst_pm(form, index):
-        if (form, index) not in cache:
-            cache[form, index] = summary(at_every_point(models, compensation, form, grid[index]), grid[index])
-        return cache[form, index]["worst_pm_deg"]
-
-    least_by_form = {form: least_cc(lambda step, form=form: worst_pm(form, step), len(grid),
-                                    compensation.target_pm) for form in compensation.forms}
-    index, form = choose(least_by_form, worst_pm, compensation.target_pm)
-    cc_f = grid[index]
-    drawn_pf = size.size_capacitor(SimpleNamespace(name="Cc", role="", nets={}), cc_f * 1e12)["drawn_pf"]
-    cc_f = drawn_pf * 1e-12
-
-    base = typical(models, sizing)
-    record = {"generator": "clinch compensate", "design": str(design.path), "target_pm_deg": compensation.target_pm,
-              "form": form, "cc_pf": drawn_pf, "capacitors": compensation.capacitors,
+    # Each stable form gets its own least Cc that keeps the target at every point.
+    record = {"generator": "clinch compensate", "design": str(design.path),
+              "target_pm_deg": compensation.target_pm, "capacitors": compensation.capacitors,
               "mim_factor": {model["point"]["cap"]: model["mim"] for model in models},
-              "typical": label(base["point"]), "forms": {}, "named": named(base["figures"], base["terminals"],
-                                                                          compensation, cc_f)}
-    for each in compensation.forms:
-        results = at_every_point(models, compensation, each, cc_f)
-        half = at_every_point(models, compensation, each, cc_f * HALF)
-        record["forms"][each] = {
-            "taps": compensation.forms[each], "netlist_cell": variant_name(compensation.cell, each),
-            "at_cc": summary(results, cc_f), "at_half_cc": summary(half, cc_f * HALF),
-            "typical": predict(base["figures"], base["terminals"], compensation, each, cc_f * base["mim"]),
-            "typical_half_cc": predict(base["figures"], base["terminals"], compensation, each,
-                                       cc_f * HALF * base["mim"]),
-            "points": results, "points_half_cc": half}
+              "typical": base["label"], "points": len(models), "forms": {},
+              "named": {}}
+    worst_ugbw = {}
+    for form in compensation.forms:
+        if form == TEST_FORM:
+            continue
+        cache = {}
+
+        def worst_pm(index, form=form):
+            if index not in cache:
+                cache[index] = summary(at_every_point(models, compensation, form, grid[index]), grid[index])
+            return cache[index]["worst_pm_deg"]
+
+        # A form that misses the target even at the greatest Cc is written there,
+        # marked, and never chosen; check-compensation fails it.
+        index = least_cc(worst_pm, len(grid), compensation.target_pm)
+        entry = form_entry(models, base, compensation, form, drawn_cc(grid[-1 if index is None else index]))
+        entry["stable"] = index is not None
+        record["forms"][form] = entry
+        worst_ugbw[form] = entry["at_cc"]["worst_ugbw_mhz"] if entry["stable"] else None
+    # Stable forms are screened for settling after a step between the common-mode ends.
+    common_modes = sorted({model["point"]["vcm"] for model in models if model["point"].get("vcm") is not None})
+    low, high = (common_modes[0], common_modes[-1]) if len(common_modes) > 1 else (0.1 * sizing["vdd"],
+                                                                                    0.9 * sizing["vdd"])
+    steps = step_screen(sizing, netlist, compensation,
+                        {form: entry["cc_pf"] for form, entry in record["forms"].items() if entry["stable"]},
+                        base["point"], low, high, Path(folder) / "step")
+    for form, entry in record["forms"].items():
+        entry["step"] = steps.get(form)
+        if entry["step"] is not None and not entry["step"]["settled"]:
+            worst_ugbw[form] = None
+    record["form"] = choose(worst_ugbw)
+    record["cc_pf"] = record["forms"][record["form"]]["cc_pf"]
+
+    # The mirror-branch tap is kept as a test of the model, at the chosen Cc.
+    if TEST_FORM in compensation.forms:
+        entry = form_entry(models, base, compensation, TEST_FORM, record["cc_pf"] * 1e-12)
+        entry["stable"] = entry["at_cc"]["worst_pm_deg"] > 0
+        record["forms"][TEST_FORM] = entry
+    record["named"] = named(base["figures"], base["terminals"], compensation, record["cc_pf"] * 1e-12 * base["mim"])
     return record
 
 
+def zero_text(zero):
+    real, imaginary = zero
+    return f"{real:+.2f}{imaginary:+.2f}j" if abs(imaginary) > 1e-6 * max(1.0, abs(real)) else f"{real:+.2f}"
+
+
 def report(record):
-    lines = [f"chosen: {record['form']}, Cc {record['cc_pf']:.3f} pF on each of "
-             f"{', '.join(record['capacitors'])} (target {record['target_pm_deg']:g} deg at the worst point)",
-             f"{'form':<13}{'Cc':>6}{'worst PM deg':>14}  {'at':<14}{'worst UGBW MHz':>16}  {'at':<14}"]
+    lines = [f"chosen: {record['form']} (most UGBW at its worst point of the forms that settle after a step), Cc {record['cc_pf']:.3f} pF on each of "
+             f"{', '.join(record['capacitors'])}; each form at its own Cc for {record['target_pm_deg']:g} deg "
+             f"at the worst of {record['points']} points",
+             f"{'form':<13}{'taps':<10}{'Cc pF':>7}{'worst PM deg':>14}  {'at':<20}{'worst UGBW MHz':>16}  {'at':<20}"]
     for form, entry in record["forms"].items():
-        for key, scale in (("at_cc", "Cc"), ("at_half_cc", "Cc/2")):
+        taps = "/".join(entry["taps"])
+        for key, scale in (("at_cc", 1.0), ("at_half_cc", HALF)):
             row = entry[key]
-            lines.append(f"{form:<13}{scale:>6}{row['worst_pm_deg']:>14.1f}  {row['worst_pm_point']:<14}"
-                         f"{row['worst_ugbw_mhz']:>16.2f}  {row['worst_ugbw_point']:<14}")
-    lines.append(f"named at {record['typical']}: " + ", ".join(
+            lines.append(f"{form:<13}{taps:<10}{row['cc_pf']:>7.3f}{row['worst_pm_deg']:>14.1f}  "
+                         f"{row['worst_pm_point']:<20}{row['worst_ugbw_mhz']:>16.2f}  {row['worst_ugbw_point']:<20}")
+    for form, entry in record["forms"].items():
+        step = entry.get("step")
+        if step is not None:
+            lines.append(f"step {step['low_v']:g} V to {step['high_v']:g} V and back at {record['typical']}: {form} "
+                         f"{'settles' if step['settled'] else 'does not settle'}, output within "
+                         f"{step['error_mv']:.1f} mV of its level over the last {SETTLE_SPAN * 1e6:g} us before "
+                         f"each edge (bar {SETTLE_MV:g} mV)")
+    lines.append("worst figures of each common mode:")
+    for form, entry in record["forms"].items():
+        for vcm, row in entry.get("by_common_mode", {}).items():
+            lines.append(f"  {form:<13}{vcm:>5} V  PM {row['worst_pm_deg']:6.1f} deg ({row['worst_pm_point']}), "
+                         f"UGBW {row['worst_ugbw_mhz']:6.2f} MHz ({row['worst_ugbw_point']})")
+    lines.append(f"zeros at {record['typical']}, loop model against hand expressions, MHz:")
+    for form, entry in record["forms"].items():
+        model = entry["zeros_mhz"][:6]
+        lines.append(f"  {form:<13}model {', '.join(zero_text(zero) for zero in model) or 'none'}")
+        for row in entry["hand_zeros"]:
+            inputs = ", ".join(f"{key.removesuffix('_us').removesuffix('_ff')} {row[key]:.1f} "
+                               f"{'uS' if key.endswith('_us') else 'fF'}"
+                               for key in ("g_tap_us", "gmc_us", "gm2_us", "cc_ff", "cx_ff", "c1_ff") if key in row)
+            sign = "-" if form == "single_zero" else "+/-"
+            lines.append(f"  {'':<13}hand {row['tap']}: {sign}{abs(row['zero_mhz']):.2f} "
+                         f"({', '.join(row['followers'])}; {inputs})")
+    lines.append(f"poles at {record['typical']}: " + ", ".join(
         f"{key.removesuffix('_mhz').replace('_', ' ')} {value:.1f} MHz" for key, value in record["named"].items()))
     return "\n".join(lines)
 
@@ -471,12 +712,21 @@ def main(args):
     design = design_file.load(args.design)
     sizing = check.load_sizing(args.sizing)
     folder = Path(args.out) / design.name
-    record = run(design, sizing, args.netlist, folder / "compensate")
-    record.update(sizing=str(args.sizing), netlist=str(args.netlist))
+
+    if design.compensation is None:
+        raise CompensationError(f"{design.path} has no [compensation] section")
+
+    # The models run on the sizing's own netlist, with Cc on the design file's taps,
+    # never on a netlist that an earlier run of this command rewrote.
+    work = folder / "compensate"
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = work / f"{design.compensation.cell}.spice"
+    netlist.write_text(size.netlist(sizing, design.compensation.cell, args.design))
+    record = run(design, sizing, netlist, work)
+    record.update(sizing=str(args.sizing), netlist=str(netlist))
     (folder / "compensation.json").write_text(json.dumps(record, indent=2) + "\n")
     print(f"wrote {folder / 'compensation.json'}")
-    for path in write_netlists(sizing, design.compensation, record["form"], record["cc_pf"], args.netlists,
-                               args.design):
+    for path in write_netlists(sizing, design.compensation, record, args.netlists, args.design):
         print(f"wrote {path}")
     print(report(record))
 
@@ -485,10 +735,11 @@ def main(args):
 # Compensation check
 # ----------------------------------------------------------------------------
 # The loop model against a loop-gain probe (Tian) of the schematic at the
-# typical point, for both forms.
+# typical point, for every form.
 
 UGBW_LIMIT_PCT = 20
 PM_LIMIT_DEG   = 10
+ZERO_LIMIT     = 0.10
 ROUNDING       = 1e-9
 STEPS_A_DECADE = 40
 
@@ -521,10 +772,8 @@ def read_loop(path, where=None):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, temp):
+def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, temp, nodeset):
     folder = Path(folder)
-    nodeset = op.power_up(sizing, netlist_path, folder, cell=cell, process=process, res=res, cap=cap,
-                          temp=temp)
     result = spice.run(loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp),
                        folder, name="loop")
     frequencies, loop = read_loop(folder / "loop.txt", result.log)
@@ -533,28 +782,59 @@ def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, t
 
 
 def judge(form, predicted, measured):
+    """A stable form must match the probe within the limits; the test form must be
+    unstable in both, which holds the model's sense of the mirror-branch feedback."""
     ugbw_error = 100 * (predicted["ugbw_mhz"] / measured["ugbw_mhz"] - 1)
     pm_error = predicted["pm_deg"] - measured["pm_deg"]
+    if form == TEST_FORM:
+        passed = predicted["pm_deg"] < 0 and measured["pm_deg"] < 0
+    else:
+        passed = abs(ugbw_error) <= UGBW_LIMIT_PCT + ROUNDING and abs(pm_error) <= PM_LIMIT_DEG + ROUNDING
     return {"form": form, "predicted": predicted, "measured": measured,
-            "ugbw_error_pct": ugbw_error, "pm_error_deg": pm_error,
-            "pass": abs(ugbw_error) <= UGBW_LIMIT_PCT + ROUNDING and abs(pm_error) <= PM_LIMIT_DEG + ROUNDING}
+            "ugbw_error_pct": ugbw_error, "pm_error_deg": pm_error, "pass": passed}
 
 
-def check_report(rows, record):
-    lines = [f"{'form':<13}{'pred UGBW':>11}{'probe UGBW':>12}{'error %':>9}"
+def judge_zeros(entry):
+    """Each single-zero hand figure against the nearest zero of the loop model."""
+    rows = []
+    for hand in entry["hand_zeros"]:
+        model, ratio = nearest_zero(entry["zeros_mhz"], hand["zero_mhz"])
+        rows.append({"tap": hand["tap"], "hand_mhz": hand["zero_mhz"], "model_mhz": model, "ratio": ratio,
+                     "pass": abs(ratio - 1) <= ZERO_LIMIT + ROUNDING and model[0] * hand["zero_mhz"] > 0})
+    return rows
+
+
+def check_report(rows, zero_rows, record):
+    lines = [f"{'form':<13}{'Cc pF':>7}{'pred UGBW':>11}{'probe UGBW':>12}{'error %':>9}"
              f"{'pred PM':>9}{'probe PM':>10}{'error deg':>11}  verdict"]
     for row in rows:
-        lines.append(f"{row['form']:<13}{row['predicted']['ugbw_mhz']:>11.3f}{row['measured']['ugbw_mhz']:>12.3f}"
+        lines.append(f"{row['form']:<13}{record['forms'][row['form']]['cc_pf']:>7.3f}"
+                     f"{row['predicted']['ugbw_mhz']:>11.3f}{row['measured']['ugbw_mhz']:>12.3f}"
                      f"{row['ugbw_error_pct']:>+9.2f}{row['predicted']['pm_deg']:>9.1f}"
                      f"{row['measured']['pm_deg']:>10.1f}{row['pm_error_deg']:>+11.1f}  "
                      f"{'PASS' if row['pass'] else 'MISS'}")
-    lines.append(f"UGBW in MHz and PM in deg at {record['typical']}, Cc {record['cc_pf']:.3f} pF; limits "
-                 f"{UGBW_LIMIT_PCT} % and {PM_LIMIT_DEG} deg")
+    lines.append(f"UGBW in MHz and PM in deg at {record['typical']}; limits {UGBW_LIMIT_PCT} % and "
+                 f"{PM_LIMIT_DEG} deg; {TEST_FORM} must read unstable in both")
     for form, entry in record["forms"].items():
+        if form == TEST_FORM:
+            lines.append(f"{form}: worst predicted PM {entry['at_cc']['worst_pm_deg']:.1f} deg at the chosen Cc "
+                         f"({entry['at_cc']['worst_pm_point']}), unstable as the mirror's inversion makes it")
+        elif not entry["stable"]:
+            lines.append(f"{form}: no Cc in the grid keeps the target at every point (MISS)")
         half = entry["at_half_cc"]
         lines.append(f"{form}: predicted PM at Cc/2 {entry['typical_half_cc']['pm_deg']:.1f} deg at "
                      f"{record['typical']}, {half['worst_pm_deg']:.1f} deg at the worst point "
                      f"({half['worst_pm_point']})")
+    lines.append(f"single-zero hand zeros against the loop model at {record['typical']} (limit {ZERO_LIMIT:.0%}):")
+    for row in zero_rows:
+        lines.append(f"  {row['tap']}: hand {row['hand_mhz']:+.2f} MHz, model {zero_text(row['model_mhz'])} MHz, "
+                     f"ratio {row['ratio']:.3f}  {'PASS' if row['pass'] else 'MISS'}")
+    pair = record["forms"].get("zero_pair")
+    if pair:
+        lines.append("zero-pair hand zeros, printed and not judged, because the pair expression leaves out "
+                     "the class-AB coupling of the output gates: " + ", ".join(
+                         f"{row['tap']} +/-{row['zero_mhz']:.2f} MHz" for row in pair["hand_zeros"])
+                     + "; model " + ", ".join(zero_text(zero) for zero in pair["zeros_mhz"][:6]) + " MHz")
     return "\n".join(lines)
 
 
@@ -569,7 +849,10 @@ def load_record(path):
             for key in ("ugbw_mhz", "pm_deg"):
                 if not math.isfinite(float(entry["typical"][key])):
                     raise ValueError(key)
+            float(entry["cc_pf"])
+            bool(entry["stable"])
         record["cc_pf"] = float(record["cc_pf"])
+        record["netlist"] = str(record["netlist"])
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise CompensationError(f"garbled {path}: {error!r}") from None
     return record
@@ -584,20 +867,30 @@ def check_main(args):
     sizing = check.load_sizing(args.sizing)
     record = load_record(args.compensation)
     out = Path(args.out)
+    folder = out / "check_compensation"
+
+    # One power-up of the sizing's netlist seeds every probe, because the operating
+    # point does not depend on Cc and a form that rings would not power up cleanly.
+    nodeset = op.power_up(sizing, record["netlist"], folder / "power_up", process=sizing["corner"],
+                          res="typ", cap="typ", temp=sizing["temp"])
     rows = []
     for form in compensation.forms:
         if form not in record["forms"]:
             raise CompensationError(f"{args.compensation} lacks the form {form}")
         cell = variant_name(compensation.cell, form)
         netlist = Path(args.netlists) / f"{cell}.spice"
-        measured = probe_loop(sizing, netlist, cell, compensation.load_pf, out / "check_compensation" / form,
-                              sizing["corner"], "typ", "typ", sizing["temp"])
-        rows.append(judge(form, record["forms"][form]["typical"], measured))
-    passed = all(row["pass"] for row in rows)
-    print(check_report(rows, record))
+        measured = probe_loop(sizing, netlist, cell, compensation.load_pf, folder / form,
+                              sizing["corner"], "typ", "typ", sizing["temp"], nodeset)
+        row = judge(form, record["forms"][form]["typical"], measured)
+        row["pass"] = row["pass"] and (form == TEST_FORM or record["forms"][form]["stable"])
+        rows.append(row)
+    zero_rows = judge_zeros(record["forms"]["single_zero"]) if "single_zero" in record["forms"] else []
+    passed = all(row["pass"] for row in rows + zero_rows) and bool(zero_rows)
+    print(check_report(rows, zero_rows, record))
     print(f"check-compensation: {'PASS' if passed else 'MISS'}")
     out.mkdir(parents=True, exist_ok=True)
     (out / "check_compensation.json").write_text(json.dumps(
         {"generator": "clinch check-compensation", "ugbw_limit_pct": UGBW_LIMIT_PCT, "pm_limit_deg": PM_LIMIT_DEG,
-         "rows": rows, "verdict": "PASS" if passed else "MISS"}, indent=2) + "\n")
+         "zero_limit": ZERO_LIMIT, "rows": rows, "zeros": zero_rows, "verdict": "PASS" if passed else "MISS"},
+        indent=2) + "\n")
     return 0 if passed else 1

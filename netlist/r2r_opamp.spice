@@ -14,14 +14,18 @@ XM7 TAILN VBN0 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 XM8 TAILP VBP0 VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 XM9 SWN SWN VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 XM10 TAILN SWN VSS VSS sg13_hv_nmos w=16u l=2u ng=16
-XM11 DN1 VBP0 VDD VDD sg13_hv_pmos w=95u l=3u ng=19
-XM12 DN2 VBP0 VDD VDD sg13_hv_pmos w=95u l=3u ng=19
+XM11A SN1 VBP0 VDD VDD sg13_hv_pmos w=95u l=1.5u ng=19
+XM11B DN1 VBP0 SN1 VDD sg13_hv_pmos w=95u l=1.5u ng=19
+XM12A SN2 VBP0 VDD VDD sg13_hv_pmos w=95u l=1.5u ng=19
+XM12B DN2 VBP0 SN2 VDD sg13_hv_pmos w=95u l=1.5u ng=19
 XM13 A VB2 DN1 VDD sg13_hv_pmos w=17u l=0.5u ng=17
 XM14 L1 VB2 DN2 VDD sg13_hv_pmos w=17u l=0.5u ng=17
 XM15 B VB3 DP1 VSS sg13_hv_nmos w=8u l=1u ng=8
 XM16 L2 VB3 DP2 VSS sg13_hv_nmos w=8u l=1u ng=8
-XM17 DP1 L2 VSS VSS sg13_hv_nmos w=25u l=5u ng=5
-XM18 DP2 L2 VSS VSS sg13_hv_nmos w=25u l=5u ng=5
+XM17A SP1 L2 VSS VSS sg13_hv_nmos w=25u l=2.5u ng=5
+XM17B DP1 L2 SP1 VSS sg13_hv_nmos w=25u l=2.5u ng=5
+XM18A SP2 L2 VSS VSS sg13_hv_nmos w=25u l=2.5u ng=5
+XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=25u l=2.5u ng=5
 XM19 B VBP A VDD sg13_hv_pmos w=20u l=1u ng=2
 XM20 A VBN B VSS sg13_hv_nmos w=8u l=2u ng=8
 XM21 L2 VBP L1 VDD sg13_hv_pmos w=20u l=1u ng=2

@@ -124,16 +124,142 @@ def test_least_cc_past_the_range_is_none():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choose_takes_the_lesser_cc_and_the_larger_margin(order):
-    margins = {"single_zero": [50, 61, 65], "zero_pair": [40, 55, 60.5]}
-    least = dict(list({"single_zero": 1, "zero_pair": 2}.items())[::order])
-    step, form = compensate.choose(least, lambda form, step: margins[form][step], 60)
-    assert (step, form) == (1, "single_zero")
+def test_choose_takes_the_most_ugbw(order):
+    worst_ugbw = dict(list({"single_zero": 6.01, "zero_pair": 4.12}.items())[::order])
+    assert compensate.choose(worst_ugbw) == "single_zero"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_passes_over_a_form_that_is_out(order):
+    worst_ugbw = dict(list({"single_zero": None, "zero_pair": 4.12}.items())[::order])
+    assert compensate.choose(worst_ugbw) == "zero_pair"
 
 
 def test_choose_without_any_form_fails():
     with pytest.raises(compensate.CompensationError, match="no Cc"):
-        compensate.choose({"single_zero": None, "zero_pair": None}, lambda form, step: 0, 60)
+        compensate.choose({"single_zero": None, "zero_pair": None})
+
+
+# ----------------------------------------------------------------------------
+# Zeros
+# ----------------------------------------------------------------------------
+
+def test_miller_zero_against_hand_calculation():
+    """A Miller capacitor across the second stage gives the zero +gm2 / Cc."""
+    gm1, gm2, cc = 100e-6, 1e-3, 1e-12
+    network = two_pole_network(gm1, 10e6, 1e-12, gm2, 10e3, 5e-12)
+    network.capacitance("N1", "N2", cc)
+    zeros = network.zeros("N2")
+    assert len(zeros) == 1
+    assert zeros[0].real == pytest.approx(gm2 / (2 * math.pi * cc), rel=1e-6)
+    assert zeros[0].imag == pytest.approx(0, abs=1)
+
+
+def test_current_buffer_zero_against_hand_calculation():
+    """Cc into a tap whose current a common-gate stage carries on into N1 gives the
+    left-half-plane zero -g_tap / (Cc + Cx)."""
+    gm1, gm2, g_tap, cc, cx = 100e-6, 1e-3, 400e-6, 1e-12, 0.3e-12
+    network = compensate.Network(["N1", "N2", "T"], "IN")
+    network.transconductance("N1", "0", "IN", "0", gm1)
+    network.conductance("N1", "0", 1e-7)
+    network.capacitance("N1", "0", 50e-15)
+    network.transconductance("N2", "0", "N1", "0", gm2)
+    network.conductance("N2", "0", 1e-4)
+    network.capacitance("N2", "0", 5e-12)
+    network.capacitance("N2", "T", cc)
+    network.capacitance("T", "0", cx)
+    network.conductance("T", "0", g_tap)
+    network.transconductance("N1", "0", "0", "T", g_tap)
+    zeros = network.zeros("N2")
+    hand = -g_tap / (2 * math.pi * (cc + cx))
+    assert min(abs(zero / hand - 1) for zero in zeros) < 1e-6
+
+
+def test_zeros_of_a_network_without_zeros():
+    network = two_pole_network(100e-6, 10e6, 10e-12, 1e-3, 10e3, 1e-12)
+    assert len(network.zeros("N2")) == 0
+
+
+FIGURES = {
+    "MA": {"gm": 100e-6, "gmb": 30e-6, "gds": 250e-6},
+    "MB": {"gm": 170e-6, "gmb": 80e-6, "gds": 1e-6},
+    "MC": {"gm": 130e-6, "gmb": 50e-6, "gds": 2e-6},
+}
+TERMINALS = {
+    "MA": {"d": "T", "g": "VB", "s": "VDD", "b": "VDD"},
+    "MB": {"d": "D", "g": "VB", "s": "T", "b": "VDD"},
+    "MC": {"d": "X", "g": "VC", "s": "D", "b": "VDD"},
+}
+
+
+def test_tap_conductance_sums_source_and_drain_sides():
+    assert compensate.tap_conductance(FIGURES, TERMINALS, "T") == pytest.approx(250e-6 + 170e-6 + 80e-6 + 1e-6)
+    assert compensate.tap_conductance(FIGURES, TERMINALS, "D") == pytest.approx(1e-6 + 130e-6 + 50e-6 + 2e-6)
+    assert compensate.followers(TERMINALS, "T") == ["MB"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_zero_in_both_orders(order):
+    model = [[-24.7, 0.0], [-54.0, 0.0], [77.5, 0.0]][::order]
+    chosen, ratio = compensate.nearest_zero(model, -50.0)
+    assert chosen == [-54.0, 0.0] and ratio == pytest.approx(54 / 50)
+
+
+def test_nearest_zero_of_no_zeros_fails():
+    with pytest.raises(compensate.CompensationError, match="no zero"):
+        compensate.nearest_zero([], -50.0)
+
+
+@pytest.mark.parametrize("model, passed", [
+    ([-54.4, 0.0], True),
+    ([-54.0 * 1.0999, 0.0], True),
+    ([-54.0 * 1.1001, 0.0], False),
+    ([-54.0 * 0.9001, 0.0], True),
+    ([-54.0 * 0.8999, 0.0], False),
+    ([-108.0, 0.0], False),        # a factor of 2
+    ([54.0, 0.0], False),          # the other half-plane
+])
+def test_judge_zeros(model, passed):
+    entry = {"hand_zeros": [{"tap": "SN1", "zero_mhz": -54.0}], "zeros_mhz": [model]}
+    assert compensate.judge_zeros(entry)[0]["pass"] is passed
+
+
+# ----------------------------------------------------------------------------
+# Step screen
+# ----------------------------------------------------------------------------
+
+def step_figures(high_least=3.0, high_most=3.0, low_least=0.3, low_most=0.3):
+    return {"high_least": high_least, "high_most": high_most, "low_least": low_least, "low_most": low_most}
+
+
+@pytest.mark.parametrize("figures, settled", [
+    (step_figures(), True),
+    (step_figures(high_least=2.9801), True),
+    (step_figures(high_least=2.9799), False),
+    (step_figures(low_most=0.3199), True),
+    (step_figures(low_most=0.3201), False),
+    (step_figures(low_least=0.125, low_most=0.759), False),
+])
+def test_settled_just_inside_and_past_the_bar(figures, settled):
+    assert compensate.settled(figures, 0.3, 3.0)["settled"] is settled
+
+
+@pytest.mark.parametrize("figures", [
+    {"high_least": 3.0, "high_most": 3.0, "low_least": 0.3},
+    step_figures(low_most=float("nan")),
+])
+def test_settled_of_a_missing_or_garbled_figure_fails(figures):
+    with pytest.raises(compensate.CompensationError, match="low_most"):
+        compensate.settled(figures, 0.3, 3.0)
+
+
+def test_step_deck_steps_between_the_ends():
+    sizing = {"vdd": 3.3, "temp": 27.0}
+    text = compensate.step_deck(sizing, ROOT / "tests" / "cases" / "op_mirror.spice", "r2r_opamp", None, 5.0,
+                                0.3, 3.0, "tt", "typ", "typ", 27.0)
+    assert "vinp INP 0 pwl(0 0.3 1e-06 0.3 1.01e-06 3.0 6e-06 3.0" in text
+    assert "cload OUT 0 5.0p" in text and "xdut VDD VSS INP OUT OUT T0 T1 T2 r2r_opamp" in text
+    assert "print low_most" in text
 
 
 # ----------------------------------------------------------------------------
@@ -153,6 +279,17 @@ def test_choose_without_any_form_fails():
 def test_check_limits(measured_ugbw, measured_pm, passed):
     row = compensate.judge("single_zero", {"ugbw_mhz": 5.0, "pm_deg": 60.0},
                            {"ugbw_mhz": measured_ugbw, "pm_deg": measured_pm})
+    assert row["pass"] is passed
+
+
+@pytest.mark.parametrize("predicted_pm, measured_pm, passed", [
+    (-77.2, -78.8, True),
+    (-77.2, 5.0, False),
+    (5.0, -78.8, False),
+])
+def test_test_form_must_read_unstable_in_both(predicted_pm, measured_pm, passed):
+    row = compensate.judge("mirror_tap", {"ugbw_mhz": 6.5, "pm_deg": predicted_pm},
+                           {"ugbw_mhz": 6.5, "pm_deg": measured_pm})
     assert row["pass"] is passed
 
 
@@ -200,8 +337,9 @@ def test_bad_compensation_section(tmp_path, change, message):
 
 def test_points_of_the_row():
     points = compensate.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "phase_margin")
-    assert len(points) == 21
+    assert len(points) == 63
     assert {point["temp"] for point in points} == {-40, 27, 125}
+    assert {point["vcm"] for point in points} == {0.3, 1.65, 3.0}
 
 
 def test_points_of_a_missing_row_fail(tmp_path):
