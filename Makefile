@@ -24,8 +24,8 @@ VARIANTS  := build/netlist/r2r_opamp_single_zero.spice build/netlist/r2r_opamp_z
 LAYOUTS   := $(LAID:%=build/gds/%.gds)
 INSTALLED := build/.installed
 
-.PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation test unit \
-        signoff lock clean
+.PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation check-regions \
+        test unit signoff lock clean
 .DELETE_ON_ERROR:
 
 all: tables sizing compensate layout
@@ -80,11 +80,13 @@ netlist: $(COMP) $(NETLISTS) $(VARIANTS)
 # ----------------------------------------------------------------------------
 # Own checks of the sizing
 # ----------------------------------------------------------------------------
-# A miss fails unless signoff/pending lists it as miss:sizing:DEVICE.
+# A miss fails unless signoff/pending lists it as miss:sizing:DEVICE, or as
+# miss:regions:DEVICE for check-regions.
 
 check-sizing: $(CHECKS)/check_sizing.json
 check-gm-match: $(CHECKS)/check_gm_match.json
 check-compensation: $(CHECKS)/check_compensation.json
+check-regions: $(CHECKS)/check_regions.json
 
 $(CHECKS)/check_sizing.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py signoff/pending
 	$(CLINCH) check-sizing --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS) \
@@ -96,6 +98,11 @@ $(CHECKS)/check_gm_match.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py
 $(CHECKS)/check_compensation.json: $(COMP) $(VARIANTS) clinch/compensate.py clinch/op.py
 	$(CLINCH) check-compensation $(DESIGN) --sizing $(SIZING) --compensation $(COMP) --netlists build/netlist \
 	  --out $(CHECKS)
+
+$(CHECKS)/check_regions.json: $(SIZING) $(COMP) clinch/regions.py clinch/op.py clinch/compensate.py \
+                              signoff/r2r_opamp.limits.toml signoff/pending
+	$(CLINCH) check-regions --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice \
+	  --limits signoff/r2r_opamp.limits.toml --out $(CHECKS) --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -118,7 +125,7 @@ build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_inpu
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit check-sizing check-gm-match check-compensation signoff
+test: unit check-sizing check-gm-match check-compensation check-regions signoff
 
 # The table tests read the full tables in build/lut.
 unit: $(TABLES) | $(INSTALLED)

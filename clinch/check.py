@@ -229,16 +229,16 @@ def points(sizing):
 MISS_PREFIX = "miss:sizing:"
 
 
-def listed_misses(path):
-    """Devices that signoff/pending lists as known sizing misses."""
+def listed_misses(path, prefix=MISS_PREFIX):
+    """Devices that signoff/pending lists as known misses of one check."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"missing pending list {path}")
     listed = set()
     for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith(MISS_PREFIX):
-            listed.add(words[0].removeprefix(MISS_PREFIX))
+        if words and words[0].startswith(prefix):
+            listed.add(words[0].removeprefix(prefix))
     return listed
 
 

@@ -49,6 +49,15 @@ def parser():
         if name == "check-sizing":
             check.add_argument("--pending", default=None,
                                help="a pending list whose miss:sizing:DEVICE rows hold known misses")
+
+    regions = commands.add_parser("check-regions",
+                                  help="hold VDS over VDSAT of the saturated devices at the phase-margin points")
+    regions.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+    regions.add_argument("--netlist", default="netlist/r2r_opamp.spice")
+    regions.add_argument("--limits", default="signoff/r2r_opamp.limits.toml")
+    regions.add_argument("--out", default="build/r2r_opamp/check")
+    regions.add_argument("--pending", default=None,
+                         help="a pending list whose miss:regions:DEVICE rows hold known misses")
     return top
 
 
@@ -70,6 +79,9 @@ def main(argv=None):
         elif args.command in ("check-sizing", "check-gm-match"):
             from . import check
             return check.main(args)
+        elif args.command == "check-regions":
+            from . import regions
+            return regions.main(args)
     except (kit.KitError, RuntimeError, ValueError) as error:
         print(f"clinch {args.command}: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ Two commands serve a fresh machine, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
-| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of both compensation forms against a loop-gain probe), then `signoff run signoff/r2r_opamp.toml` on the views just built |
+| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of both compensation forms against a loop-gain probe), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
