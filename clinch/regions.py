@@ -77,7 +77,9 @@ def marked(sizing, modes=COMMON_MODES):
 # ----------------------------------------------------------------------------
 
 def runs(points, modes=COMMON_MODES, codes=CODES):
-    return [dict(point, vcm=vcm, code=code) for point in points for vcm in modes for code in codes]
+    """Every point at each trim code, and at each common mode where the point names none."""
+    return [dict(point, vcm=vcm, code=code) for point in points
+            for vcm in ([point["vcm"]] if point.get("vcm") is not None else modes) for code in codes]
 
 
 def place(run):
