@@ -6,7 +6,7 @@ r2r_opamp loop gain
 * Supplies and input
 vdd    vdd  0  dc {vdd}    pwl(0 0 10u {vdd})
 vss    vss  0  0
-vin    inp  0  dc {vdd/2}  pwl(0 0 20u 0 50u {vdd/2})
+vin    inp  0  dc {vcm}  pwl(0 0 20u 0 50u {vcm})
 
 * Op amp, trim code 4
 xdut   vdd vss inp inn out vss vss vdd  r2r_opamp
@@ -30,7 +30,7 @@ iprobe 0    inn  dc 0  ac 0
 * power-up
 tran 50n 100u uic
 let last = length(time) - 1
-foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
   let settled = v(xdut.$net)[last]
   alterparam ns_$net = $&settled
 end

@@ -26,7 +26,7 @@ cl     out  0  5p
 * power-up
 tran 50n 100u uic
 let last = length(time) - 1
-foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
   let settled = v(xdut.$net)[last]
   alterparam ns_$net = $&settled
 end

@@ -1,14 +1,12 @@
 r2r_opamp supply current
 * ============================================================================
-* supply.sp   supply current of the follower at three common modes
+* supply.sp   supply current of the follower at one common mode
 * ============================================================================
-
-.param common_mode=0.3
 
 * Supplies and input
 vdd    vdd  0  dc {vdd}    pwl(0 0 10u {vdd})
 vss    vss  0  0
-vin    inp  0  dc {common_mode}  pwl(0 0 20u 0 50u {common_mode})
+vin    inp  0  dc {vcm}  pwl(0 0 20u 0 50u {vcm})
 
 * Op amp, trim code 4, no load
 xdut   vdd vss inp out out vss vss vdd  r2r_opamp
@@ -25,33 +23,28 @@ xdut   vdd vss inp out out vss vss vdd  r2r_opamp
 .option method=gear reltol=1e-4 cshunt=1e-14
 
 .control
-foreach input 0.3 1.65 3.0
-  alterparam common_mode = $input
-  reset
+* power-up
+tran 50n 100u uic
+let last = length(time) - 1
+foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+  let settled = v(xdut.$net)[last]
+  alterparam ns_$net = $&settled
+end
+reset
 
-  * power-up
-  tran 50n 100u uic
-  let last = length(time) - 1
-  foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
-    let settled = v(xdut.$net)[last]
-    alterparam ns_$net = $&settled
-  end
-  reset
-
-  * operating point
-  * A current switch counts as conducting when its mirror gate (SWN, SWP) lies
-  * within 0.1 V of the reference diode of its type (VBN0, VBP0).
-  op
-  let follower_mv = 1000 * (v(out) - v(inp))
-  let switch_n = v(xdut.swn) - v(xdut.vbn0)
-  let switch_p = v(xdut.vbp0) - v(xdut.swp)
-  print follower_mv switch_n switch_p
-  if (abs(follower_mv) gt 50) or ((switch_n gt -0.1) and (switch_p gt -0.1))
-    echo "operating point at $input V is not the normal state, so no supply current is measured"
-  else
-    let idd_ua = -1e6 * i(vdd)
-    print idd_ua
-  end
+* operating point
+* A current switch counts as conducting when its mirror gate (SWN, SWP) lies
+* within 0.1 V of the reference diode of its type (VBN0, VBP0).
+op
+let follower_mv = 1000 * (v(out) - v(inp))
+let switch_n = v(xdut.swn) - v(xdut.vbn0)
+let switch_p = v(xdut.vbp0) - v(xdut.swp)
+print follower_mv switch_n switch_p
+if (abs(follower_mv) gt 50) or ((switch_n gt -0.1) and (switch_p gt -0.1))
+  echo "operating point is not the normal state, so no supply current is measured"
+else
+  let idd_ua = -1e6 * i(vdd)
+  print idd_ua
 end
 .endc
 

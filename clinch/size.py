@@ -52,8 +52,9 @@ def drawn(needed, where, fit=FIT):
     return chosen
 
 
-def record(device, point, w_drawn, chosen, values, sized_by):
-    """The sizing entry of a device, with its prediction at the drawn width."""
+def record(device, point, w_drawn, chosen, values, sized_by, stack=1.0):
+    """The sizing entry of a device, with its prediction at the drawn width. A split
+    device's current and gm are the table's times its stack factor."""
     return {
         "type": device.kind,
         "model": kit.mos(device.kind).model,
@@ -74,13 +75,13 @@ def record(device, point, w_drawn, chosen, values, sized_by):
         "code": device.code,
         "split": None if not device.split else {
             "net": device.split, "halves": [f"{device.name}{half}" for half in instance.HALVES],
-            "l_um": round(device.l_um / 2, 4)},
+            "l_um": round(device.l_um / 2, 4), "stack_factor": round(stack, 4)},
         "saturated": list(device.saturated) or None,
         "predicted": None if point is None else {
             "vgs": round(point.vgs, 4),
-            "id_ua": round(point.id_w * w_drawn * 1e6, 4),
+            "id_ua": round(point.id_w * w_drawn * stack * 1e6, 4),
             "gm_id": round(point.gm_id, 3),
-            "gm_us": round(point.id_w * w_drawn * point.gm_id * 1e6, 4),
+            "gm_us": round(point.id_w * w_drawn * stack * point.gm_id * 1e6, 4),
             "gm_gds": round(point.gm_gds, 1),
             "vdsat": round(point.vdsat, 4),
             "cgg_ff": round(point.cgg_w * w_drawn * 1e15, 2),
@@ -88,13 +89,14 @@ def record(device, point, w_drawn, chosen, values, sized_by):
     }
 
 
-def size_device(device, table, temp, values=None, gate=None):
+def size_device(device, table, temp, values=None, gate=None, stack=1.0):
     """Width and prediction of one device. values holds its current, VDS, VSB and
-    common mode; gate, for a device that shares a gate, the sizing entry of that device."""
+    common mode; gate, for a device that shares a gate, the sizing entry of that device.
+    stack is the current of a split device's two halves over that of the whole."""
     where = f"device {device.name}"
     if values is None:
         values = {"id_ua": device.id_ua, "vds": device.vds, "vsb": device.vsb, "vcm": 0.0}
-    id_a = values["id_ua"] * 1e-6
+    id_a = values["id_ua"] * 1e-6 / stack
     if id_a <= 0:
         raise ValueError(f"{where}: its current comes out at {values['id_ua']:.4g} uA")
     vgs = None
@@ -138,9 +140,49 @@ def size_device(device, table, temp, values=None, gate=None):
     if vgs is None:
         point = table.bias(id_a / w_drawn, temp, device.l_um, values["vds"], values["vsb"],
                            chosen.finger_w)
-        return record(device, point, w_drawn, chosen, values, "gm_id")
+        return record(device, point, w_drawn, chosen, values, "gm_id", stack)
     point = table.gate(vgs, temp, device.l_um, values["vds"], values["vsb"], chosen.finger_w)
-    return record(device, point, w_drawn, chosen, values, f"gate of {gate['name']}")
+    return record(device, point, w_drawn, chosen, values, f"gate of {gate['name']}", stack)
+
+
+# ----------------------------------------------------------------------------
+# Split devices
+# ----------------------------------------------------------------------------
+# Two halves of L/2 in series carry more than one device of length L at the same
+# bias in this kit's models (12 % for the PMOS summing source at L 3 um), which the
+# tables, swept on single devices, do not hold. The factor comes from an .op of
+# both at the device's own bias.
+
+STACK_DECK = """* stack factor of a split {kind}, L {l_um:g} um
+.lib {mos_lib} {section}
+.temp {temp}
+vg g 0 {vg!r}
+vd d 0 {vd!r}
+vd2 d2 0 {vd!r}
+vb b 0 {vb!r}
+xwhole d g 0 b {model} w={w:g}u l={l_um:g}u ng=1
+xsource m g 0 b {model} w={w:g}u l={half:g}u ng=1
+xdrain d2 g m b {model} w={w:g}u l={half:g}u ng=1
+.control
+op
+let stack_factor = i(vd2) / i(vd)
+print stack_factor
+.endc
+.end
+"""
+
+
+def stack_factor(kind, vgs, vds, vsb, l_um, finger_w, corner, temp, folder):
+    """Current of two series halves of a split device over that of the whole device."""
+    sign = 1.0 if kind == "nmos" else -1.0
+    deck = STACK_DECK.format(kind=kind, l_um=l_um, half=l_um / 2, w=finger_w, temp=temp,
+                             mos_lib=kit.MOS_LIB, section=kit.mos_section(corner),
+                             model=kit.mos(kind).model, vg=sign * abs(vgs), vd=sign * abs(vds),
+                             vb=-sign * abs(vsb))
+    factor = spice.run(deck, folder).figures(["stack_factor"])["stack_factor"]
+    if not 0.5 < factor < 2:
+        raise ValueError(f"split {kind} of L {l_um:g} um: stack factor {factor:.3g} is out of reason")
+    return factor
 
 
 # ----------------------------------------------------------------------------
@@ -313,6 +355,18 @@ class Sizer:
                                                   f"first in the design file")
                 gate = dict(self.devices[device.gate], name=device.gate)
             self.devices[name] = size_device(device, self.tables[device.kind], design.temp, values, gate)
+            if device.split:
+                # A split device on the gate of a split device of its length takes that
+                # device's factor, so that the two are drawn alike.
+                entry = self.devices[name]
+                if gate is not None and gate.get("split") and gate["l_um"] == device.l_um:
+                    factor = gate["split"]["stack_factor"]
+                else:
+                    factor = stack_factor(device.kind, entry["predicted"]["vgs"], values["vds"], values["vsb"],
+                                          device.l_um, entry["finger_w_um"], design.corner, design.temp,
+                                          self.work / "stacks" / name)
+                self.devices[name] = size_device(device, self.tables[device.kind], design.temp, values, gate,
+                                                 factor)
 
         self.loops()
 

@@ -14,22 +14,22 @@ XM7 TAILN VBN0 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 XM8 TAILP VBP0 VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 XM9 SWN SWN VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 XM10 TAILN SWN VSS VSS sg13_hv_nmos w=16u l=2u ng=16
-XM11A SN1 VBP0 VDD VDD sg13_hv_pmos w=95u l=1.5u ng=19
-XM11B DN1 VBP0 SN1 VDD sg13_hv_pmos w=95u l=1.5u ng=19
-XM12A SN2 VBP0 VDD VDD sg13_hv_pmos w=95u l=1.5u ng=19
-XM12B DN2 VBP0 SN2 VDD sg13_hv_pmos w=95u l=1.5u ng=19
-XM13 A VB2 DN1 VDD sg13_hv_pmos w=17u l=0.5u ng=17
-XM14 L1 VB2 DN2 VDD sg13_hv_pmos w=17u l=0.5u ng=17
-XM15 B VB3 DP1 VSS sg13_hv_nmos w=8u l=1u ng=8
-XM16 L2 VB3 DP2 VSS sg13_hv_nmos w=8u l=1u ng=8
-XM17A SP1 L2 VSS VSS sg13_hv_nmos w=25u l=2.5u ng=5
-XM17B DP1 L2 SP1 VSS sg13_hv_nmos w=25u l=2.5u ng=5
-XM18A SP2 L2 VSS VSS sg13_hv_nmos w=25u l=2.5u ng=5
-XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=25u l=2.5u ng=5
+XM11A SN1 VBP0 VDD VDD sg13_hv_pmos w=85u l=1.5u ng=17
+XM11B DN1 VBP0 SN1 VDD sg13_hv_pmos w=85u l=1.5u ng=17
+XM12A SN2 VBP0 VDD VDD sg13_hv_pmos w=85u l=1.5u ng=17
+XM12B DN2 VBP0 SN2 VDD sg13_hv_pmos w=85u l=1.5u ng=17
+XM13 A VB2 DN1 VDD sg13_hv_pmos w=102u l=0.5u ng=102
+XM14 L1 VB2 DN2 VDD sg13_hv_pmos w=103u l=0.5u ng=103
+XM15 B VB3 DP1 VSS sg13_hv_nmos w=79u l=1u ng=79
+XM16 L2 VB3 DP2 VSS sg13_hv_nmos w=78u l=1u ng=78
+XM17A SP1 L2 VSS VSS sg13_hv_nmos w=40u l=2.5u ng=4
+XM17B DP1 L2 SP1 VSS sg13_hv_nmos w=40u l=2.5u ng=4
+XM18A SP2 L2 VSS VSS sg13_hv_nmos w=40u l=2.5u ng=4
+XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=40u l=2.5u ng=4
 XM19 B VBP A VDD sg13_hv_pmos w=20u l=1u ng=2
 XM20 A VBN B VSS sg13_hv_nmos w=8u l=2u ng=8
-XM21 L2 VBP L1 VDD sg13_hv_pmos w=20u l=1u ng=2
-XM22 L1 VBN L2 VSS sg13_hv_nmos w=14u l=2u ng=14
+XM21 L2 VBP L1 VDD sg13_hv_pmos w=100u l=1u ng=10
+XM22 L1 VBN L2 VSS sg13_hv_nmos w=3u l=2u ng=3
 XM23 SWP SWP VDD VDD sg13_hv_pmos w=30u l=2u ng=3
 XM24 TAILP SWP VDD VDD sg13_hv_pmos w=50u l=2u ng=25
 XM25 OUT A VDD VDD sg13_hv_pmos w=20u l=0.5u ng=10
@@ -55,16 +55,16 @@ XM44 SU VBN0 VSS VSS sg13_hv_nmos w=10u l=1u ng=1
 XM45 SU1 VSS VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1
 XM46 SU2 VSS SU1 VDD sg13_hv_pmos w=0.5u l=10u ng=1
 XM47 SU VSS SU2 VDD sg13_hv_pmos w=0.5u l=10u ng=1
-XM48 X2 VB2 VDD VDD sg13_hv_pmos w=1u l=3u ng=1
-XM49 VB2 VB2 X2 VDD sg13_hv_pmos w=2u l=0.5u ng=2
+XM48 X2 VB2 VDD VDD sg13_hv_pmos w=3u l=3u ng=3
+XM49 VB2 VB2 X2 VDD sg13_hv_pmos w=14u l=0.5u ng=14
 XM50 VB2 VBN0 VSS VSS sg13_hv_nmos w=3u l=2u ng=3
-XM51 X3 VB3 VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XM52 VB3 VB3 X3 VSS sg13_hv_nmos w=1u l=1u ng=1
+XM51 X3 VB3 VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+XM52 VB3 VB3 X3 VSS sg13_hv_nmos w=10u l=1u ng=10
 XM53 VB3 VBP0 VDD VDD sg13_hv_pmos w=6u l=2u ng=6
 XM54 VS3 VS3 VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XM55 VS3 VBP0 VDD VDD sg13_hv_pmos w=6u l=2u ng=6
 XM56 VS3 SWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 XR1 VR VSS VSS rppd w=0.5u l=81.25u
-XC1 OUT DN1 cap_cmim w=23.89u l=23.89u
-XC2 OUT DP1 cap_cmim w=23.89u l=23.89u
+XC1 OUT SN1 cap_cmim w=28.23u l=28.23u
+XC2 OUT SP1 cap_cmim w=28.23u l=28.23u
 .ends
