@@ -25,7 +25,7 @@ LAYOUTS   := $(LAID:%=build/gds/%.gds)
 INSTALLED := build/.installed
 
 .PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation test unit \
-        signoff lock clean
+        signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
 all: tables sizing compensate layout
@@ -54,11 +54,19 @@ $(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py | $(INSTALLED)
 # Sizing and schematic netlists
 # ----------------------------------------------------------------------------
 
+# 'make sizing CLAMP=1' sizes a draft (clinch size --clamp): a device that cannot be drawn
+# or looked up is taken at the nearest legal size and point, with a CLAMPED line and a
+# "clamped" entry in the sizing. check-sizing fails a draft; compensate, check-gm-match and
+# the layout refuse it. A sizing that is up to date needed no clamp and stands; a make
+# without CLAMP=1 sizes a draft again, so that an undrawable device fails with its name.
+CLAMPING := $(filter-out 0 no,$(CLAMP))
+DRAFT    := $(if $(CLAMPING),,$(shell grep -ls '"clamped"' $(SIZING) 2>/dev/null))
+
 sizing: $(SIZING) $(NETLISTS)
 
 $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py clinch/control.py \
-                         clinch/op.py | $(INSTALLED)
-	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist
+                         clinch/op.py $(DRAFT:%=FORCE) | $(INSTALLED)
+	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist $(if $(CLAMPING),--clamp)
 
 # ----------------------------------------------------------------------------
 # Compensation
@@ -86,7 +94,9 @@ check-sizing: $(CHECKS)/check_sizing.json
 check-gm-match: $(CHECKS)/check_gm_match.json
 check-compensation: $(CHECKS)/check_compensation.json
 
-$(CHECKS)/check_sizing.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py signoff/pending
+# With CLAMP=1 the sizing is judged without compensating first: the netlist may then lack
+# the chosen Cc, which the .op does not see.
+$(CHECKS)/check_sizing.json: $(SIZING) $(if $(CLAMPING),,$(COMP)) clinch/check.py clinch/op.py signoff/pending
 	$(CLINCH) check-sizing --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS) \
 	  --pending signoff/pending
 
@@ -154,3 +164,5 @@ lock:
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -60,15 +60,35 @@ def kind(device):
     return device.get("type") or device.get("model", "")
 
 
+def clamp_reason(name, device):
+    """Why clinch size --clamp drew or looked up a device at the nearest legal point, or
+    None for a device sized as asked. A clamp entry must name its reason."""
+    if not isinstance(device, dict) or "clamped" not in device:
+        return None
+    reason = device["clamped"]
+    if not isinstance(reason, str) or not reason.strip():
+        raise CheckError(f"garbled clamp entry of {name}: {reason!r}; a clamped device names its reason")
+    if device.get("sized_by") == "drawn":
+        raise CheckError(f"garbled clamp entry of {name}: a drawn device is never clamped")
+    return reason
+
+
+def clamped_devices(sizing):
+    return {name: reason for name, device in sizing["devices"].items()
+            if (reason := clamp_reason(name, device)) is not None}
+
+
 # ----------------------------------------------------------------------------
 # Sizing against .op
 # ----------------------------------------------------------------------------
 
 def sizing_rows(sizing, measured):
     """A row a device. measured holds each device's .op figures at its own common
-    mode and trim code. A drawn device has no prediction; its row is printed only."""
+    mode and trim code. A drawn device has no prediction; its row is printed only. A
+    clamped device (clinch size --clamp) misses, whatever its figures."""
     rows = []
     for name, device in sizing["devices"].items():
+        clamped = clamp_reason(name, device)
         op_point = operating_point(measured, name)
         op_id_ua = 1e6 * positive(op_point, "ids", f".op ID of {name}")
         op_gm_us = 1e6 * positive(op_point, "gm", f".op gm of {name}")
@@ -94,8 +114,10 @@ def sizing_rows(sizing, measured):
             "predicted_gm_us": predicted_gm_us,
             "op_gm_us": op_gm_us,
             "gm_error_pct": gm_error,
-            "pass": within(id_error, ID_LIMIT_PCT) and within(gm_error, GM_LIMIT_PCT),
+            "pass": clamped is None and within(id_error, ID_LIMIT_PCT) and within(gm_error, GM_LIMIT_PCT),
         })
+        if clamped is not None:
+            rows[-1]["clamped"] = clamped
     if not any(not row["drawn"] for row in rows):
         raise CheckError("the sizing holds no sized devices")
     return rows
@@ -106,7 +128,8 @@ def judged(rows):
 
 
 def worst(rows, figure):
-    rows = judged(rows)
+    """The device furthest off in a figure, of those sized as asked."""
+    rows = [row for row in judged(rows) if "clamped" not in row]
     if not rows:
         raise CheckError("no rows to pick a worst device from")
     return max(rows, key=lambda row: abs(row[f"{figure}_error_pct"]))
@@ -134,19 +157,27 @@ def sizing_report(rows):
         lines.append(f"{row['device']:<8}{row['type']:<6}{point_text(row)}{row['predicted_id_ua']:>12.3f}"
                      f"{row['op_id_ua']:>12.3f}{row['id_error_pct']:>+10.2f}"
                      f"{row['predicted_gm_us']:>12.2f}{row['op_gm_us']:>12.2f}"
-                     f"{row['gm_error_pct']:>+10.2f}  {verdict(row['pass'])}")
+                     f"{row['gm_error_pct']:>+10.2f}  {verdict(row['pass'])}"
+                     + (f", clamped: {row['clamped']}" if "clamped" in row else ""))
 
-    worst_id = worst(rows, "id")
-    worst_gm = worst(rows, "gm")
     passed = all(row["pass"] for row in judged(rows))
-    lines += ["",
-              f"worst ID  {worst_id['device']:<8}{worst_id['id_error_pct']:+.2f} % "
-              f"(limit {ID_LIMIT_PCT} %)",
-              f"worst gm  {worst_gm['device']:<8}{worst_gm['gm_error_pct']:+.2f} % "
-              f"(limit {GM_LIMIT_PCT} %)",
-              f"check-sizing: {verdict(passed)} "
-              f"(worst ID {worst_id['device']} {worst_id['id_error_pct']:+.2f} %, "
-              f"worst gm {worst_gm['device']} {worst_gm['gm_error_pct']:+.2f} %)"]
+    clamped = [row["device"] for row in judged(rows) if "clamped" in row]
+    figures = []
+    lines.append("")
+    if len(clamped) < len(judged(rows)):
+        worst_id = worst(rows, "id")
+        worst_gm = worst(rows, "gm")
+        lines += [f"worst ID  {worst_id['device']:<8}{worst_id['id_error_pct']:+.2f} % "
+                  f"(limit {ID_LIMIT_PCT} %)",
+                  f"worst gm  {worst_gm['device']:<8}{worst_gm['gm_error_pct']:+.2f} % "
+                  f"(limit {GM_LIMIT_PCT} %)"]
+        figures = [f"worst ID {worst_id['device']} {worst_id['id_error_pct']:+.2f} %",
+                   f"worst gm {worst_gm['device']} {worst_gm['gm_error_pct']:+.2f} %"]
+    if clamped:
+        lines.append(f"clamped   {', '.join(clamped)} (a draft of clinch size --clamp; a clamped "
+                     f"device always misses)")
+        figures.insert(0, f"{len(clamped)} clamped: {', '.join(clamped)}")
+    lines.append(f"check-sizing: {verdict(passed)} ({', '.join(figures)})")
     return "\n".join(lines)
 
 
@@ -188,7 +219,8 @@ def gm_match_report(match):
 # Command
 # ----------------------------------------------------------------------------
 
-def load_sizing(path):
+def load_sizing(path, drafts=False):
+    """The sizing file, checked. With drafts, a sizing that holds clamped devices is read too."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"missing sizing file {path}")
@@ -205,6 +237,12 @@ def load_sizing(path):
     for name, device in sizing["devices"].items():
         if "model" not in device:
             raise CheckError(f"device {name} of {path} has no model")
+
+    # A draft is judged by check-sizing alone; every other step refuses it.
+    clamped = clamped_devices(sizing)
+    if clamped and not drafts:
+        raise CheckError(f"sizing file {path} is a draft of clinch size --clamp, with {len(clamped)} "
+                         f"clamped device(s) ({', '.join(clamped)}); size without --clamp")
     return sizing
 
 
@@ -220,6 +258,18 @@ def point(sizing, device):
 
 def points(sizing):
     return sorted({point(sizing, device) for device in sizing["devices"].values()})
+
+
+def measure(sizing, netlist, folder):
+    """Each device's .op figures at its own common mode and trim code."""
+    measured = {}
+    for vcm, code in points(sizing):
+        at_point = op.run(sizing, netlist, Path(folder) / f"vcm{vcm:g}_code{code}", vcm=vcm, code=code,
+                          process=sizing["corner"])
+        for name, device in sizing["devices"].items():
+            if point(sizing, device) == (vcm, code):
+                measured[name] = operating_point(at_point, name)
+    return measured
 
 
 # ----------------------------------------------------------------------------
@@ -248,7 +298,10 @@ def against_list(rows, listed):
     lines, failed = [], False
     names = {row["device"] for row in judged(rows)}
     for row in judged(rows):
-        if not row["pass"] and row["device"] in listed:
+        if "clamped" in row:
+            failed = True
+            lines.append(f"clamped {row['device']}: a clamped device fails, listed or not")
+        elif not row["pass"] and row["device"] in listed:
             lines.append(f"listed miss {row['device']}: {row['id_error_pct']:+.2f} % ID, "
                          f"{row['gm_error_pct']:+.2f} % gm")
         elif not row["pass"]:
@@ -269,22 +322,26 @@ def write(path, record):
 
 
 def main(args):
-    sizing = load_sizing(args.sizing)
+    sizing = load_sizing(args.sizing, drafts=args.command == "check-sizing")
     out = Path(args.out)
     record = {"generator": f"clinch {args.command}", "sizing": str(args.sizing),
               "netlist": str(args.netlist), "corner": sizing["corner"], "temp": sizing["temp"],
               "vdd": sizing["vdd"]}
 
     if args.command == "check-sizing":
-        measured = {}
-        for vcm, code in points(sizing):
-            folder = out / "check_sizing" / f"vcm{vcm:g}_code{code}"
-            at_point = op.run(sizing, args.netlist, folder, vcm=vcm, code=code,
-                              process=sizing["corner"])
-            for name, device in sizing["devices"].items():
-                if point(sizing, device) == (vcm, code):
-                    measured[name] = operating_point(at_point, name)
-        rows = sizing_rows(sizing, measured)
+        clamped = clamped_devices(sizing)
+        try:
+            rows = sizing_rows(sizing, measure(sizing, args.netlist, out / "check_sizing"))
+        except (CheckError, RuntimeError, ValueError) as error:
+            if not clamped:
+                raise
+
+            # A draft misses whatever its .op gives, and so also when the .op gives nothing.
+            print(f"check-sizing: MISS ({len(clamped)} clamped: {', '.join(clamped)}; "
+                  f"no .op figures: {error})")
+            record.update(clamped=clamped, verdict=verdict(False))
+            write(out / "check_sizing.json", record)
+            return 1
         passed = all(row["pass"] for row in judged(rows))
         print(sizing_report(rows))
         record.update(id_limit_pct=ID_LIMIT_PCT, gm_limit_pct=GM_LIMIT_PCT, rows=rows,

@@ -23,6 +23,10 @@ def parser():
     size.add_argument("--lut", default="build/lut")
     size.add_argument("--out", default="build")
     size.add_argument("--netlists", default="netlist")
+    size.add_argument("--clamp", action="store_true",
+                      help="a draft: draw each undrawable device at the nearest drawable size and take each "
+                           "out-of-range lookup at the nearest legal point, say so for each, and mark it "
+                           "'clamped' in the sizing, which check-sizing fails and every later step refuses")
 
     compensate = commands.add_parser("compensate", help="size Cc over the corners and write both forms")
     compensate.add_argument("design")

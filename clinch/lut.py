@@ -330,14 +330,19 @@ class Table:
         fraction = (gm_id - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
         return stop - upper, stop - 1 - upper, float(fraction)
 
+    @staticmethod
+    def rising_start(ids):
+        """Where the rising run of ID/W that ends at the top of the VGS axis starts."""
+        first = len(ids) - 1
+        while first > 0 and IDW_FLOOR <= ids[first - 1] < ids[first]:
+            first -= 1
+        return first
+
     def _at_density(self, curves, id_w, where, place):
         ids = curves["ids"]
         vds, vsb = place
 
-        # The rising run of ID/W that ends at the top of the VGS axis.
-        first = len(ids) - 1
-        while first > 0 and IDW_FLOOR <= ids[first - 1] < ids[first]:
-            first -= 1
+        first = self.rising_start(ids)
         if not ids[first] <= id_w <= ids[-1] or first == len(ids) - 1:
             raise LutError(f"{where}: ID/W {id_w:.4g} A/um lies outside the table's "
                            f"{ids[first]:.3g} to {ids[-1]:.3g} A/um at VDS {vds:g} V, VSB {vsb:g} V")
@@ -423,6 +428,47 @@ class Table:
         """The operating point at a current density in A/um."""
         return self._point(temp, l_um, finger_w, vds, vsb,
                            lambda curves, where, place: self._at_density(curves, id_w, where, place))
+
+    # ------------------------------------------------------------------------
+    # Nearest legal lookup, for a draft sizing (clinch size --clamp)
+    # ------------------------------------------------------------------------
+
+    def look(self, by, value, temp, l_um, vds, vsb, finger_w):
+        """The point by gm/ID (by "gm_id"), VGS ("vgs") or ID/W ("id_w")."""
+        return {"gm_id": self.size, "vgs": self.gate, "id_w": self.bias}[by](value, temp, l_um, vds, vsb,
+                                                                               finger_w)
+
+    def span(self, by, temp, l_um, finger_w, vds, vsb):
+        """The least and greatest value that a lookup there by gm/ID, VGS or ID/W (see look) takes."""
+        if by == "id_w":
+            runs = [curves["ids"][self.rising_start(curves["ids"]):]
+                    for curves, _, _ in self.slices(temp, l_um, finger_w, vds, vsb)]
+            return max(run[0] for run in runs) * (1 + 1e-6), min(run[-1] for run in runs) * (1 - 1e-6)
+        high = self.peak(temp, l_um, finger_w, vds, vsb) * (1 - 1e-6)
+        low = self.least(temp, l_um, finger_w, vds, vsb) * (1 + 1e-6)
+        if by == "gm_id":
+            return low, high
+        weak, strong = (self.size(value, temp, l_um, vds, vsb, finger_w) for value in (high, low))
+        return weak.vgs, strong.vgs
+
+    def nearest(self, by, value, temp, l_um, vds, vsb, finger_w):
+        """The lookup by gm/ID, VGS or ID/W (see look) at the nearest legal point: VDS
+        and VSB are held to the table's axes and the value to its span there. Returns
+        the point, and what was moved, as (name, asked, taken) triples."""
+        moved = []
+        vds_axis, vsb_axis = self.axes["vds"], self.axes["vsb"]
+        taken_vds = float(np.clip(abs(vds), vds_axis[0], vds_axis[-1]))
+        taken_vsb = float(np.clip(vsb, vsb_axis[0], vsb_axis[-1]))
+        if taken_vds != abs(vds):
+            moved.append(("|VDS|", abs(vds), taken_vds))
+        if taken_vsb != vsb:
+            moved.append(("VSB", vsb, taken_vsb))
+        asked = abs(value) if by == "vgs" else value
+        low, high = self.span(by, temp, l_um, finger_w, taken_vds, taken_vsb)
+        taken = float(np.clip(asked, low, high))
+        if not np.isclose(taken, asked, rtol=1e-5, atol=0):
+            moved.append(({"gm_id": "gm/ID", "vgs": "VGS", "id_w": "ID/W"}[by], asked, taken))
+        return self.look(by, taken, temp, l_um, taken_vds, taken_vsb, finger_w), moved
 
 
 def main(args):

@@ -43,18 +43,44 @@ def fingers(needed, fit=FIT):
     return min(options, key=lambda option: abs(option.error))
 
 
-def drawn(needed, where, fit=FIT):
+def drawn(needed, where, fit=FIT, clamped=None):
+    """The fingers of a unit. Past LIMIT it fails, unless clamped is a list (a draft,
+    clinch size --clamp): then the nearest fingers are drawn and the reason is added to it."""
     chosen = fingers(needed, fit)
     if abs(chosen.error) > LIMIT + 1e-9:
-        raise ValueError(f"{where}: a unit needs W = {chosen.needed_w:.3g} um, and the nearest swept "
-                         f"finger width draws {chosen.finger_w * chosen.count:g} um "
-                         f"({chosen.error:+.0%}); change L or the current")
+        reason = (f"a unit needs W = {chosen.needed_w:.3g} um, and the nearest swept finger width "
+                  f"draws {chosen.finger_w * chosen.count:g} um ({chosen.error:+.0%})")
+        if clamped is None:
+            raise ValueError(f"{where}: {reason}; change L or the current")
+        clamped.append(reason)
     return chosen
 
 
-def record(device, point, w_drawn, chosen, values, sized_by):
-    """The sizing entry of a device, with its prediction at the drawn width."""
-    return {
+def looked_up(table, by, value, temp, l_um, vds, vsb, finger_w, clamped=None):
+    """The table's point by gm/ID, VGS or ID/W (see Table.look). Out of the table's range
+    it fails, unless clamped is a list (a draft): then the nearest legal point is taken
+    and what moved, and by how much, is added to it."""
+    try:
+        return table.look(by, value, temp, l_um, vds, vsb, finger_w)
+    except LutError as error:
+        if clamped is None:
+            raise
+        point, moved = table.nearest(by, value, temp, l_um, vds, vsb, finger_w)
+        shifts = ", ".join(f"{name} {asked:.4g} taken at {taken:.4g}"
+                           + (f" ({taken / asked - 1:+.0%})" if name in ("gm/ID", "ID/W")
+                              else f" ({taken - asked:+.3g} V)")
+                           for name, asked, taken in moved)
+        note = f"{error}; {shifts or 'taken at the same point'}"
+        if note not in clamped:
+            clamped.append(note)
+        return point
+
+
+def record(device, point, w_drawn, chosen, values, sized_by, clamped=()):
+    """The sizing entry of a device, with its prediction at the drawn width. A device of
+    a draft that was drawn or looked up at the nearest legal point carries the reasons
+    under "clamped"."""
+    entry = {
         "type": device.kind,
         "model": kit.mos(device.kind).model,
         "role": device.role,
@@ -86,11 +112,16 @@ def record(device, point, w_drawn, chosen, values, sized_by):
             "cgg_ff": round(point.cgg_w * w_drawn * 1e15, 2),
         },
     }
+    if clamped:
+        entry["clamped"] = "; ".join(clamped)
+    return entry
 
 
-def size_device(device, table, temp, values=None, gate=None):
+def size_device(device, table, temp, values=None, gate=None, clamp=False):
     """Width and prediction of one device. values holds its current, VDS, VSB and
-    common mode; gate, for a device that shares a gate, the sizing entry of that device."""
+    common mode; gate, for a device that shares a gate, the sizing entry of that device.
+    With clamp (a draft), a device that cannot be drawn or looked up is taken at the
+    nearest legal size and point, and its entry says so under "clamped"."""
     where = f"device {device.name}"
     if values is None:
         values = {"id_ua": device.id_ua, "vds": device.vds, "vsb": device.vsb, "vcm": 0.0}
@@ -113,19 +144,24 @@ def size_device(device, table, temp, values=None, gate=None):
             raise ValueError(f"{where}: finger {device.finger_w:g} um is not a swept finger width "
                              f"({', '.join(f'{w:g}' for w in widths)} um)")
         widths = (device.finger_w,)
+    by, value = ("gm_id", device.gm_id) if vgs is None else ("vgs", vgs)
     needed, errors = {}, []
     for finger_w in widths:
         try:
-            if vgs is None:
-                point = table.size(device.gm_id, temp, device.l_um, values["vds"], values["vsb"], finger_w)
-            else:
-                point = table.gate(vgs, temp, device.l_um, values["vds"], values["vsb"], finger_w)
+            point = looked_up(table, by, value, temp, device.l_um, values["vds"], values["vsb"], finger_w)
         except LutError as error:
             errors.append(error)
             continue
         needed[finger_w] = id_a / point.id_w / device.units
+    notes = {}
     if not needed:
-        raise LutError(f"{where}: {errors[-1]}")
+        if not clamp:
+            raise LutError(f"{where}: {errors[-1]}")
+        for finger_w in widths:
+            notes[finger_w] = []
+            point = looked_up(table, by, value, temp, device.l_um, values["vds"], values["vsb"],
+                              finger_w, notes[finger_w])
+            needed[finger_w] = id_a / point.id_w / device.units
 
     # A device that shares a gate keeps the finger of that device where it fits.
     fit = FIT if gate is None else GATE_FIT
@@ -133,14 +169,16 @@ def size_device(device, table, temp, values=None, gate=None):
         same = {gate["finger_w_um"]: needed[gate["finger_w_um"]]}
         if abs(fingers(same).error) <= fit + 1e-9:
             needed = same
-    chosen = drawn(needed, where, fit)
+    clamped = notes.get(fingers(needed, fit).finger_w, []) if clamp else None
+    chosen = drawn(needed, where, fit, clamped)
     w_drawn = round(chosen.finger_w * chosen.count * device.units, 2)
     if vgs is None:
-        point = table.bias(id_a / w_drawn, temp, device.l_um, values["vds"], values["vsb"],
-                           chosen.finger_w)
-        return record(device, point, w_drawn, chosen, values, "gm_id")
-    point = table.gate(vgs, temp, device.l_um, values["vds"], values["vsb"], chosen.finger_w)
-    return record(device, point, w_drawn, chosen, values, f"gate of {gate['name']}")
+        point = looked_up(table, "id_w", id_a / w_drawn, temp, device.l_um, values["vds"], values["vsb"],
+                          chosen.finger_w, clamped)
+        return record(device, point, w_drawn, chosen, values, "gm_id", clamped or ())
+    point = looked_up(table, "vgs", vgs, temp, device.l_um, values["vds"], values["vsb"], chosen.finger_w,
+                      clamped)
+    return record(device, point, w_drawn, chosen, values, f"gate of {gate['name']}", clamped or ())
 
 
 # ----------------------------------------------------------------------------
@@ -243,13 +281,15 @@ def size_capacitor(capacitor, c_pf):
 # ----------------------------------------------------------------------------
 
 class Sizer:
-    def __init__(self, design, lut_folder, work):
+    def __init__(self, design, lut_folder, work, clamp=False):
         self.design = design
         self.tables = {kind: Table.load(kind, design.corner, lut_folder)
                        for kind in sorted({device.kind for device in design.devices.values()})}
         self.work = Path(work)
         self.devices = {}
         self.ratios = {}
+        self.clamp = clamp
+        self.sized_clamps = {}
 
     def lookup(self, name):
         if name in self.design.parameters:
@@ -289,8 +329,15 @@ class Sizer:
             entry = self.devices[name]
             vgs = self.value(device.loop, f"device {name}")
             table = self.tables[device.kind]
-            point = table.gate(vgs, self.design.temp, device.l_um, entry["vds"], entry["vsb"],
-                               entry["finger_w_um"])
+            clamped = [] if self.clamp else None
+            point = looked_up(table, "vgs", vgs, self.design.temp, device.l_um, entry["vds"], entry["vsb"],
+                              entry["finger_w_um"], clamped)
+            # Run again after the control solve, a loop keeps only the clamps of its last VGS.
+            reasons = [self.sized_clamps[name]] if name in self.sized_clamps else []
+            reasons += [f"loop VGS: {reason}" for reason in clamped or ()]
+            entry.pop("clamped", None)
+            if reasons:
+                entry["clamped"] = "; ".join(reasons)
             w_um = entry["w_um"]
             entry["loop_vgs"] = device.loop.text if hasattr(device.loop, "text") else device.loop
             entry["predicted"] = dict(entry["predicted"], vgs=round(point.vgs, 4),
@@ -312,7 +359,10 @@ class Sizer:
                     raise design_file.DesignError(f"{where}: its gate device {device.gate} must come "
                                                   f"first in the design file")
                 gate = dict(self.devices[device.gate], name=device.gate)
-            self.devices[name] = size_device(device, self.tables[device.kind], design.temp, values, gate)
+            self.devices[name] = size_device(device, self.tables[device.kind], design.temp, values, gate,
+                                             self.clamp)
+            if "clamped" in self.devices[name]:
+                self.sized_clamps[name] = self.devices[name]["clamped"]
 
         self.loops()
 
@@ -334,7 +384,8 @@ class Sizer:
             }
             for name, cell in design.cells.items()
         }
-        sized = {"design": design.name, "generator": f"clinch size {design.path}",
+        sized = {"design": design.name,
+                 "generator": f"clinch size {'--clamp ' if self.clamp else ''}{design.path}",
                  "corner": design.corner, "temp": design.temp, "vdd": design.vdd,
                  "ratios": {name: round(value, 4) for name, value in self.ratios.items()},
                  "devices": self.devices, "resistors": resistors, "capacitors": capacitors,
@@ -342,9 +393,10 @@ class Sizer:
         return sized
 
 
-def size(design, lut_folder, work="build/size", solve=True):
-    """The sizing of a design; with solve, the control pair is then set at the .op."""
-    sizer = Sizer(design, lut_folder, work)
+def size(design, lut_folder, work="build/size", solve=True, clamp=False):
+    """The sizing of a design; with solve, the control pair is then set at the .op. With
+    clamp, a draft: see size_device."""
+    sizer = Sizer(design, lut_folder, work, clamp)
     sizing = sizer.size()
     if solve and design.control is not None:
         vcm = sizer.value(design.control.vcm, "control")
@@ -395,7 +447,8 @@ def netlist(sizing, cell, source, command="clinch size"):
 def main(args):
     design = design_file.load(args.design)
     folder = Path(args.out) / design.name
-    sizing = size(design, args.lut, folder / "size")
+    clamp = getattr(args, "clamp", False)
+    sizing = size(design, args.lut, folder / "size", clamp=clamp)
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.json").write_text(json.dumps(sizing, indent=2) + "\n")
@@ -420,7 +473,7 @@ def main(args):
         print(f"{name:<8}{device['type']:<6}{asked:>7}{predicted['gm_id']:>7.2f}"
               f"{device['l_um']:>7g}{device['w_um']:>9g}{device['finger_w_um']:>8g}{device['ng']:>4}"
               f"{predicted['vgs']:>8.4f}{predicted['id_ua']:>8.3f}{predicted['gm_us']:>8.2f}  "
-              f"{device['sized_by']}")
+              f"{device['sized_by']}{', CLAMPED' if 'clamped' in device else ''}")
     if "control" in sizing:
         solved = sizing["control"]
         runs = ", ".join(f"ng {run['ng']}: {run['gm_ratio']:.3f}" for run in solved["runs"])
@@ -435,3 +488,13 @@ def main(args):
     for name, capacitor in sizing["capacitors"].items():
         print(f"{name}  cap_cmim {capacitor['w_um']:g} x {capacitor['l_um']:g} um, "
               f"{capacitor['c_pf']:.3f} pF asked, {capacitor['drawn_pf']:.3f} pF drawn")
+
+    # A draft says what it clamped last, a line a device.
+    clamped = {name: device["clamped"] for name, device in sizing["devices"].items() if "clamped" in device}
+    if clamp and not clamped:
+        print("clinch size --clamp: no device clamped; the sizing is not a draft")
+    elif clamped:
+        print(f"DRAFT (clinch size --clamp): {len(clamped)} clamped device(s); check-sizing fails "
+              f"this sizing, and compensate and the layout refuse it")
+        for name, reason in clamped.items():
+            print(f"CLAMPED {name}: {reason}")

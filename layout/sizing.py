@@ -182,6 +182,10 @@ def read_sizing(path, cell):
     sizing = read_json(path)
     need(sizing, ("devices", "cells"), f"sizing file {path}")
     devices = sizing["devices"]
+    clamped = [name for name, entry in devices.items() if isinstance(entry, dict) and "clamped" in entry]
+    if clamped:
+        raise SizingError(f"sizing file {path} is a draft of clinch size --clamp ({', '.join(clamped)} "
+                          "clamped), which is not drawn")
     if cell not in sizing["cells"]:
         raise SizingError(f"sizing file {path} has no cell {cell}")
     need(sizing["cells"][cell], ("ports", "groups"), f"cell {cell}")

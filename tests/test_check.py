@@ -3,12 +3,15 @@
 # ============================================================================
 
 import json
+from pathlib import Path
 
 import pytest
 
 from clinch import check, cli, op
 from clinch.check import CheckError
 from test_op import MIRROR, SIZING
+
+DESIGN = Path(__file__).parents[1] / "designs" / "r2r_opamp.toml"
 
 
 def sizing(predicted):
@@ -214,3 +217,61 @@ def test_devices_judged_at_their_own_point():
     sized["devices"]["M3"]["code"] = 8
     with pytest.raises(CheckError, match="trim code 8"):
         check.points(sized)
+
+
+# ----------------------------------------------------------------------------
+# Drafts (clinch size --clamp)
+# ----------------------------------------------------------------------------
+
+def draft(tmp_path, clamped="a unit needs W = 0.4 um, and the nearest swept finger width draws 1 um (+150%)"):
+    sized = sizing({"M1": (100.0, 100.0), "M2": (100.0, 100.0)})
+    sized["devices"]["M2"]["clamped"] = clamped
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sized))
+    return path
+
+
+@pytest.mark.parametrize("listed", ["", "miss:sizing:M2  known\n"])
+def test_clamped_device_fails_listed_or_not(tmp_path, listed):
+    sized = check.load_sizing(draft(tmp_path), drafts=True)
+    rows = check.sizing_rows(sized, measured({"M1": (100e-6, 100e-6), "M2": (100e-6, 100e-6)}))
+    assert [row["pass"] for row in rows] == [True, False]
+    report = check.sizing_report(rows)
+    assert "MISS, clamped: a unit needs W" in report
+    assert report.splitlines()[-1].startswith("check-sizing: MISS (1 clamped: M2, worst ID M1 +0.00 %")
+    failed, lines = check.against_list(rows, pending(tmp_path, listed))
+    assert failed and lines == ["clamped M2: a clamped device fails, listed or not"]
+
+
+def test_draft_misses_when_the_op_cannot_run(tmp_path, capsys):
+    assert cli.main(["check-sizing", "--sizing", str(draft(tmp_path)), "--netlist", str(tmp_path / "none.spice"),
+                     "--out", str(tmp_path / "check")]) == 1
+    assert capsys.readouterr().out.startswith("check-sizing: MISS (1 clamped: M2; no .op figures: missing netlist")
+    assert json.loads((tmp_path / "check" / "check_sizing.json").read_text())["verdict"] == "MISS"
+
+
+def test_other_commands_refuse_a_draft(tmp_path, capsys):
+    path = draft(tmp_path)
+    with pytest.raises(CheckError, match=r"is a draft of clinch size --clamp, with 1 clamped device\(s\) \(M2\)"):
+        check.load_sizing(path)
+    assert cli.main(["check-gm-match", "--sizing", str(path), "--netlist", str(MIRROR),
+                     "--out", str(tmp_path)]) == 1
+    assert "is a draft" in capsys.readouterr().err
+    assert cli.main(["compensate", str(DESIGN), "--sizing", str(path), "--netlist", str(MIRROR),
+                     "--out", str(tmp_path), "--netlists", str(tmp_path)]) == 1
+    assert "is a draft" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("clamped", ["", "  ", 3, None, ["a reason"]])
+def test_garbled_clamp_entry_fails(tmp_path, clamped):
+    with pytest.raises(CheckError, match="garbled clamp entry of M2"):
+        check.load_sizing(draft(tmp_path, clamped), drafts=True)
+
+
+def test_drawn_device_is_never_clamped(tmp_path):
+    path = draft(tmp_path)
+    sized = json.loads(path.read_text())
+    sized["devices"]["M2"]["sized_by"] = "drawn"
+    path.write_text(json.dumps(sized))
+    with pytest.raises(CheckError, match="garbled clamp entry of M2: a drawn device"):
+        check.load_sizing(path, drafts=True)

@@ -53,6 +53,7 @@ def test_case_reads():
     (lambda sizing: sizing["devices"]["M4"].update(l_um=12.0),        ["M4", "12"]),
     (lambda sizing: sizing["devices"]["M2"].update(w_um=20.0),        ["M1", "M2"]),
     (lambda sizing: sizing["cells"]["r2r_input_pairs"].pop("groups"), ["groups"]),
+    (lambda sizing: sizing["devices"]["M1"].update(clamped="a reason"), ["draft", "M1"]),
 ])
 def test_bad_sizing_names_device_and_value(tmp_path, change, words):
     with pytest.raises(SizingError) as error:

@@ -187,3 +187,29 @@ def test_table_axis_out_of_order(small_lut, tmp_path):
     folder = rewritten(small_lut, tmp_path, lambda arrays: arrays.update(vsb=arrays["vsb"][::-1].copy()))
     with pytest.raises(LutError, match="the vsb axis does not rise"):
         Table.load("nmos", "tt", folder)
+
+
+# ----------------------------------------------------------------------------
+# Nearest legal lookup (clinch size --clamp)
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("by, name", [("gm_id", "gm/ID"), ("vgs", "VGS"), ("id_w", "ID/W")])
+def test_nearest_just_past_either_edge(small_lut, by, name):
+    table = Table.load("nmos", "tt", small_lut)
+    at = (27, 1.0, 1.65, 0.25, 5.0)
+    low, high = table.span(by, 27, 1.0, 5.0, 1.65, 0.25)
+    for edge, past in ((low, 0.999 * low), (high, 1.001 * high)):
+        with pytest.raises(LutError):
+            table.look(by, past, *at)
+        point, moved = table.nearest(by, past, *at)
+        assert moved == [(name, past, pytest.approx(edge, rel=1e-9))]
+        assert point == table.look(by, edge, *at)
+    middle = (low * high) ** 0.5
+    assert table.nearest(by, middle, *at) == (table.look(by, middle, *at), [])
+
+
+def test_nearest_holds_vsb_and_vds_to_the_axes(small_lut):
+    table = Table.load("nmos", "tt", small_lut)
+    point, moved = table.nearest("gm_id", 10.0, 27, 1.0, 1.8, 2.4, 5.0)
+    assert moved == [("|VDS|", 1.8, 1.65), ("VSB", 2.4, 1.5)]
+    assert point == table.size(10.0, 27, 1.0, 1.65, 1.5, 5.0)

@@ -2,15 +2,17 @@
 # test_size.py   design files, widths and the schematic netlist
 # ============================================================================
 
+import json
 import re
 from pathlib import Path
 
 import pytest
 
-from clinch import design, size, spice
+from clinch import cli, design, size, spice
 from clinch.lut import LutError
 
 DESIGN = Path(__file__).parents[1] / "designs" / "r2r_opamp.toml"
+CASES = Path(__file__).parent / "cases"
 
 PAIR = """
 name   = "pair"
@@ -318,3 +320,49 @@ def test_capacitor_against_ngspice(tmp_path):
     measured = spice.run(CAP_DECK.format(w=sized["w_um"], l=sized["l_um"]), tmp_path).figures(["c_pf"])
     assert sized["drawn_pf"] == pytest.approx(0.7, rel=0.01)
     assert measured["c_pf"] == pytest.approx(sized["drawn_pf"], rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Drafts (clinch size --clamp)
+# ----------------------------------------------------------------------------
+
+def size_command(tmp_path, text, *options):
+    out = tmp_path / "out"
+    status = cli.main(["size", str(write(tmp_path, text)), "--lut", str(CASES / "lut_small"), "--out", str(out),
+                       "--netlists", str(tmp_path / "netlists"), *options])
+    return status, out / "pair" / "sizing.json"
+
+
+UNDRAWABLE = PAIR.format(gm_id=10, l=3.0).replace("id_ua = 2.0", "id_ua = 0.4")
+
+
+def test_undrawable_device_fails_with_its_name(tmp_path, capsys):
+    status, sizing = size_command(tmp_path, UNDRAWABLE)
+    assert status == 1 and not sizing.exists()
+    assert re.match(r"clinch size: device MA: a unit needs W = .*; change L", capsys.readouterr().err)
+
+
+def test_clamp_draws_the_nearest_fingers_and_says_so(tmp_path, capsys):
+    status, sizing = size_command(tmp_path, UNDRAWABLE, "--clamp")
+    out = capsys.readouterr().out
+    device = json.loads(sizing.read_text())["devices"]["MA"]
+    assert status == 0 and (device["finger_w_um"], device["ng"]) == (1.0, 4)
+    assert re.fullmatch(r"a unit needs W = 0\.\d+ um, and the nearest swept finger width draws 1 um "
+                        r"\(\+\d+%\)", device["clamped"])
+    assert f"CLAMPED MA: {device['clamped']}" in out.splitlines()
+    assert "DRAFT (clinch size --clamp): 1 clamped device(s)" in out
+    assert re.search(r"^MA .*gm_id, CLAMPED$", out, re.MULTILINE)
+
+
+def test_clamp_takes_the_peak_past_it(small_lut, tmp_path):
+    device = size.size(design.load(write(tmp_path, PAIR.format(gm_id=35, l=1.0))), small_lut,
+                       clamp=True)["devices"]["MA"]
+    assert re.search(r"gm/ID 35 lies above the peak 2\d\.\d+ .*; gm/ID 35 taken at 2\d\.\d+ \(-\d+%\)",
+                     device["clamped"])
+    assert 20 < device["predicted"]["gm_id"] < 35
+
+
+def test_clamp_leaves_a_drawable_device_alone(small_lut, tmp_path):
+    path = write(tmp_path, PAIR.format(gm_id=18, l=1.0))
+    clamped = size.size(design.load(path), small_lut, clamp=True)
+    assert clamped["devices"] == size.size(design.load(path), small_lut)["devices"]
