@@ -231,8 +231,8 @@ tt. The table gives the fix taken, or the open row where there is none.
        pair, but the mirror gate L2 sits 35 mV below B, so M22 took the whole
        branch and M21 was off.
      - medium
-     - M22 is sized at the VGS that VBN leaves above L2, so both branches
-       split evenly.
+     - M22 is sized at the VGS that VBN leaves above L2. Since B3 it carries
+       a fifth of the mirror branch, so that it stays saturated at 3.0 V.
      - ``make check-sizing``, M21 and M22 within 10 % in ID.
    * - S4
      - The output current is set by the translinear loops, which move with
@@ -261,16 +261,14 @@ tt. The table gives the fix taken, or the open row where there is none.
      - tests/test_size.py, the 2 % fit just inside and just past, in both
        orders, and ``make check-sizing``, M21.
    * - S7
-     - The zero-pair form of the plan taps the cascode sources of the mirror
-       branch (DN2, DP2). The current fed back through Cc passes the mirror
-       and reaches A and B with the opposite sign to the single-zero form, so
-       the loop through Cc is positive and has a pole in the right half
-       plane. No Cc makes it stable (-77.8 deg at its worst point in the
-       model, -77.9 deg from the probe at tt).
+     - The variant that the plan called the zero-pair form taps the mirror
+       branch (DN2, DP2), where the mirror inverts the current fed back
+       through Cc. No Cc makes it stable (-77.8 deg at its worst point in the
+       model, -77.9 deg from the probe at tt). B1 below gives the cause in
+       full and the forms that replaced it.
      - high
-     - The single-zero form is signed off. The zero-pair form is kept as a
-       variant netlist, which the compensation check covers.
-     - ``make check-compensation``, both forms against the probe at tt.
+     - See B1.
+     - See B1.
    * - S8
      - With the longer mirror, 60 deg at the worst point (ff_bcs, 125 C)
        needed 1.09 pF, which left 3.94 MHz at ss_wcs and 125 C, under the
@@ -283,3 +281,72 @@ tt. The table gives the fix taken, or the open row where there is none.
        and 60.9 deg and 5.12 MHz in the sign-off run.
      - The loopgain bench at the 21 points, and ``make check-sizing`` for the
        predicted currents of M19 to M26.
+
+
+5 Findings of the third review
+==============================
+
+The third review read the landed op amp against the reproduction notes and
+ran probes of its own at the corners and common-mode ends. The table gives
+each finding with the fix taken on this revision and its cover. Figures of
+the fixes are from ``make compensate``, ``make check-compensation`` and
+``make check-regions`` on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - B1
+     - The two compensation forms were built the wrong way round. The signed
+       off taps DN1 and DP1 are folding nodes, into which M1 and M3 also
+       drive, so signal passes forward through Cc and the loop carries the
+       zero pair +/- sqrt(gmc gm2 / (Cc C1)). The variant on DN2 and DP2 is
+       the mirror-branch tap of S7, and no single-zero form existed.
+     - high
+     - The zero-pair form taps DN1 and DP1. The single-zero form taps SN1
+       and SP1, the nodes between the halves of the split summing sources
+       M11 and M17 (M12 and M18 are split alike), which carry no input
+       signal and cost no headroom. Each form takes its own Cc for 60 deg at
+       the worst of 63 points, and the form with the most UGBW at its worst
+       point among those that settle after a rail-to-rail step is signed
+       off: the single-zero form at 1.20 pF. The mirror-branch tap is kept
+       as a test of the model, which must read it unstable.
+     - ``make check-compensation``: every form against the probe at tt, and
+       the single-zero hand zeros g_tap / (Cc + Cx) against the zeros of
+       the loop model within 10 %.
+   * - B2
+     - The trim moves the quiescent current, and at ff_bcs and 125 C only
+       code 2 brings it into its band, where the phase margin that Cc was
+       sized for at code 4 is not held.
+     - high
+     - Not fixed on this revision. The saturation margins are checked at
+       code 2 as well as code 4, but Cc is still sized at code 4.
+     - Open as sizer:trim:code_per_corner in signoff/pending.
+   * - B3
+     - The output cascodes M13 and M14 left saturation at ff_bcs and 125 C
+       (VSD 0.173 V against VDSAT 0.199 V at 1.65 V), and the loop rows ran
+       at mid-supply only.
+     - medium
+     - The summing sources sit at 0.25 V (vsd_top) and 0.30 V (vds_bottom),
+       the cascodes and their bias replicas run at gm/ID 20 (PMOS) and 24
+       (NMOS), the mirror M17, M18 at gm/ID 9, and the floating source M22
+       carries a fifth of the mirror branch. Every marked device then keeps
+       at least 50 mV over VDSAT at the 21 points, three common modes and
+       codes 4 and 2. Split devices are sized with the current of their two
+       halves, which is 12 % above that of the whole PMOS at L 3 um.
+     - ``make check-regions``, and the loop rows at 0.3, 1.65 and 3.0 V.
+   * - B4
+     - supply.sp looped over the three common modes in one run and printed
+       no figure for a point out of the normal state, so the row passed on
+       the other two.
+     - medium
+     - loopgain.sp and supply.sp take the common mode from {vcm}, one point
+       a run, so a run that cannot measure prints nothing and the row fails
+       at that point.
+     - The loop and supply rows at 63 points each in every sign-off run.
+

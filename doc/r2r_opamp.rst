@@ -34,9 +34,12 @@ and the bottom mirror M17 and M18 carry 12 uA, twice the tail plus the 4 uA
 branch current, so that no branch starves while one pair runs on the switched
 tail. The output branch (A, B) takes the drains DN1 and DP1, and the mirror
 branch (L1, L2) takes DN2 and DP2, with L2 as the gate of the bottom mirror.
-The cascodes M13 to M16 are biased by self-cascode structures, M48 and M49 for
-VB2 and M51 and M52 for VB3, whose long devices run in triode at the 0.35 V
-that the summing sources are given.
+Each summing source is drawn as two halves of half its length in series, and
+the node between the halves (SN1, SN2, SP1, SP2) carries the source current
+but no input signal. The cascodes M13 to M16 are biased by self-cascode
+structures, M48 and M49 for VB2 and M51 and M52 for VB3, whose long devices
+run in triode at the 0.25 V (top) and 0.30 V (bottom) that the summing
+sources are given.
 
 The class-AB control pair M19 (PMOS) and M20 (NMOS) floats between the output
 gates A and B. Its gates are held by the stacks M29 and M30 (VBP) and M31 and
@@ -45,20 +48,22 @@ through M32, M31, M20, M26 set the quiescent current of the output pair M25
 and M26. The stacks are fed from the trim branches: a 2 uA base sink (M27)
 and sinks of 0.5, 1 and 2 uA (M36 to M38) switched by T0, T1 and T2 (M33 to
 M35), mirrored into the VBN stack by M28. Code 4 gives the 4 uA of the stacks.
-The mirror branch holds a floating source of the same kind (M21, M22), sized
-so that it splits its branch evenly.
+The mirror branch holds a floating source of the same kind (M21, M22), in
+which M22 carries a fifth of the branch, so that it stays saturated at 3.0 V,
+where the NMOS pair on the switched tail leaves the mirror branch about
+6 uA.
 
 A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 20, R1 (rppd, 41.4 kOhm) takes their VGS difference at 2 uA, and M41 and M42
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
-pulls SU low. Cascode compensation places C1 from the output to DN1 and C2 to
-DP1 (single-zero form), 0.86 pF each (section 4).
+pulls SU low. Cascode compensation places C1 from the output to SN1 and C2 to
+SP1 (single-zero form), 1.20 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
 input device. The bottom mirror M17 and M18 is therefore drawn at L 5 um and
-gm/ID 8, the top sources M11 and M12 at L 3 um, and the PMOS pair at L 2 um.
+gm/ID 9, the top sources M11 and M12 at L 3 um, and the PMOS pair at L 2 um.
 With the earlier lengths (2 um for the summing sources, 1 um for the PMOS
 pair), the offset sigma was 4.65 mV at 0.3 V common mode in the sign-off run
 of the previous revision. The long mirror loads L2 with more gate
@@ -106,11 +111,20 @@ gate with a reference takes any error of its drawn width as an error of its
 current, so it is drawn within 2 % of the width that it needs where a swept
 finger allows, against 10 % for a device sized by gm/ID.
 
+The tables are swept on single devices, but two halves of L/2 in series do
+not carry the current of one device of length L in this kit's models. For a
+split device the sizer therefore runs an .op of the whole device and of its
+two halves at the device's own bias and draws the width for the current of
+the halves. The factor is 1.117 for the PMOS summing sources (L 3 um) and
+0.912 for the NMOS mirror (L 5 um), and a split device that shares the gate
+of a split device of its length takes that device's factor, so that M17 is
+drawn exactly as M18.
+
 The control pair is then solved for equal gm at the operating point that
 ngspice finds for the follower at 1.65 V. The solve steps the finger count of
 M20 and keeps M19. The first pass, with both devices at their table sizes,
-gives a gm ratio M20/M19 of 1.464 at 11 fingers. The solve ends at 8 fingers,
-at 1.014. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
+gives a gm ratio M20/M19 of 1.466 at 11 fingers. The solve ends at 8 fingers,
+at 1.015. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
 M26 are then predicted at the VGS that their translinear loops leave, from
 the predicted VGS of the stack devices and of the solved control pair.
 
@@ -131,76 +145,134 @@ errors of the run for this revision are given in the table below.
      - Error
      - Limit
    * - Drain current
-     - M25
-     - -6.73 %
+     - M49
+     - -6.97 %
      - 10 %
    * - gm
-     - M25
-     - -4.35 %
+     - M17
+     - -7.31 %
      - 15 %
    * - gm M20/M19
      - M20
-     - +1.39 %
+     - +1.48 %
      - 10 %
 
 4 Compensation
 ==============
 
+Two forms of cascode compensation are built, each with a capacitor from the
+output to a tap on either side of the folded cascode. The single-zero form
+taps SN1 and SP1, the nodes between the halves of the summing sources M11
+and M17. The current fed back through Cc passes the drain-side half as a
+common-gate stage into the folding node and on through the cascode, and no
+input signal reaches the tap, so the loop gains one left-half-plane zero at
+g_tap / (Cc + Cx). The zero-pair form taps the folding nodes DN1 and DP1,
+into which M1 and M3 also drive, so signal passes forward through Cc and the
+loop carries the zero pair +/- sqrt(gmc gm2 / (Cc C1)). A third variant taps
+the mirror branch (DN2, DP2), where the mirror inverts the fed-back current.
+It is kept only as a test of the loop model, which must read it unstable.
+
 ``clinch compensate`` sizes Cc from a loop model of the follower. At each of
-the 21 points of the phase margin row, it takes the small-signal figures of
+the 63 points of the phase margin row (seven corners, -40, 27 and 125 C, and
+common modes of 0.3, 1.65 and 3.0 V), it takes the small-signal figures of
 every device from an ngspice operating point after a supply ramp, with the
 whole intrinsic charge matrix of each device and its overlap and junction
-capacitances, and solves the nodal equations of the signal nets (the folding
-nodes DN1, DN2, DP1 and DP2, the output gates A and B, the mirror nodes L1
-and L2, the tails and the output) with the loop opened at INN. The bias nets
-are taken as AC grounds. The model so carries the dominant pole, the output
-pole of cascode compensation, the cascode-node poles, the mirror pole and the
-class-AB control path. Cc is scaled at each point by the MIM corner, measured
-on the drawn square (0.900 at bcs, 1.100 at wcs). The hand expressions of
-these poles and zeros at tt and 27 C are given in the table below, where C_A
-is the capacitance of A and B together and C_X that of DN1.
+capacitances, and solves the nodal equations of the signal nets with the
+loop opened at INN. The bias nets are taken as AC grounds. Cc is scaled at
+each point by the MIM corner, measured on the drawn square (0.900 at bcs,
+1.100 at wcs). Each form takes the least Cc, on a 10 fF grid, at which its
+worst point keeps 60 deg. Each stable form is then stepped from 0.3 to 3.0 V
+and back in the follower with 5 pF at tt, and a form whose output has not
+settled within 20 mV 2 us after each edge is never chosen, because a form
+that is stable in small signal can still ring on in a limit cycle after a
+large step. Of the forms that settle, the one with the most UGBW at its
+worst point is signed off and written to netlist/r2r_opamp.spice, and every
+form is written as a variant (netlist/r2r_opamp_single_zero.spice,
+netlist/r2r_opamp_zero_pair.spice, netlist/r2r_opamp_mirror_tap.spice).
+
+The run of ``make compensate`` on this revision gave the figures in the
+table below. The worst points are those of the loop model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 16 12 10 22 22 18
 
-   * - Pole or zero
-     - Expression
-     - tt, 27 C
-   * - Unity-gain frequency
-     - gm1 / Cc
-     - 6.9 MHz
-   * - Output pole
-     - gm_out Cc / (C_A (CL + Cc))
-     - 114.6 MHz
-   * - Cascode-node pole
-     - gmc / C_X
-     - 311.0 MHz
-   * - Mirror pole
-     - gm18 / C_L2
-     - 18.8 MHz
-   * - Class-AB control pole
-     - (gm19 + gm20) / C_A
-     - 145.0 MHz
-   * - Zero, single-zero form
-     - gmc / Cc
-     - 22.8 MHz
-   * - Zero pair, zero-pair form
-     - sqrt(gmc gm_out / (Cc C_A))
-     - 101.0 MHz
+   * - Form
+     - Taps
+     - Cc
+     - Worst PM
+     - Worst UGBW
+     - Step
+   * - single_zero (signed off)
+     - SN1, SP1
+     - 1.20 pF
+     - 60.3 deg (ff_bcs, 125 C, 0.3 V)
+     - 5.41 MHz (ss_wcs, 125 C, 3.0 V)
+     - settles
+   * - zero_pair
+     - DN1, DP1
+     - 0.91 pF
+     - 60.0 deg (ss_bcs, 125 C, 3.0 V)
+     - 3.88 MHz (ss_wcs, 125 C, 3.0 V)
+     - settles
+   * - mirror_tap
+     - DN2, DP2
+     - 1.20 pF
+     - -80.1 deg (ss_wcs, 27 C, 0.3 V)
+     - unstable
+     - not run
 
-Cc is chosen as the least value, on a 10 fF grid, at which the worst point
-keeps 60 deg. The single-zero form needs 0.86 pF on each of C1 and C2, and
-keeps 60.1 deg at ff_bcs and 125 C with 5.09 MHz at ss_wcs and 125 C, in the
-model. The zero-pair form taps DN2 and DP2, so the current fed back through
-Cc passes the mirror and reaches A and B with the opposite sign. Its loop has
-a pole in the right half plane and no Cc makes it stable (-77.8 deg at its
-worst point). The single-zero form is therefore signed off, and the
-zero-pair form stays as the variant netlist/r2r_opamp_zero_pair.spice.
+The zero-pair form needs less Cc but loses its UGBW at 3.0 V, under the
+4 MHz of the UGBW row, so it stays a variant. With the summing sources drawn
+as single devices and an earlier sizing, the single-zero form at 1.06 pF rang
+on in a rail-to-rail limit cycle near 70 MHz after the same step, and the
+zero-pair form was chosen. The step screen is what keeps such a form out.
+
+The zeros of each form at tt, 27 C and 1.65 V, from the loop model and from
+the hand expressions, are given in the table below. For the single-zero
+form, g_tap is the conductance looking into the tap (gm + gmb + gds of the
+drain-side half and gds of the source-side half, which runs in triode), and
+Cx the capacitance of the tap. The zero-pair expression leaves out the
+class-AB coupling of the output gates A and B, and is printed without a
+verdict. The loop model of the zero-pair form has its right-half-plane zero
+at +54.05 MHz, and its zeros in the left half plane nearest the origin at
+-22.56, -37.86 and -45.71 MHz and -31.30 +/- 83.97j MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 40 16 16
+
+   * - Form
+     - Tap
+     - Hand inputs
+     - Hand
+     - Model
+   * - single_zero
+     - SN1
+     - g_tap 471.6 uS, Cc 1.20 pF, Cx 440.3 fF
+     - -45.76 MHz
+     - -45.70 MHz
+   * - single_zero
+     - SP1
+     - g_tap 393.3 uS, Cc 1.20 pF, Cx 326.4 fF
+     - -41.01 MHz
+     - -42.55 MHz
+   * - zero_pair
+     - DN1
+     - gmc 204.5 uS, gm2 182.8 uS, Cc 0.91 pF, C1 112.8 fF
+     - +/-96.02 MHz
+     - see below
+   * - zero_pair
+     - DP1
+     - gmc 246.7 uS, gm2 181.2 uS, Cc 0.91 pF, C1 75.4 fF
+     - +/-128.46 MHz
+     - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
-tt and 27 C and compares it with the model. Its run for this revision gave
-the figures in the table below, against limits of 20 % in UGBW and 10 deg in
+tt, 27 C and 1.65 V, seeded from one power-up of the sizing's netlist, and
+compares it with the model. It also holds each single-zero hand zero against
+the nearest zero of the model within 10 %. Its run on this revision gave the
+figures in the table below, against limits of 20 % in UGBW and 10 deg in
 phase margin.
 
 .. list-table::
@@ -214,30 +286,37 @@ phase margin.
      - PM, probe
      - Verdict
    * - single_zero
-     - 6.640 MHz
-     - 6.695 MHz
-     - 67.7 deg
-     - 69.0 deg
+     - 9.482 MHz
+     - 9.813 MHz
+     - 66.8 deg
+     - 72.0 deg
      - pass
    * - zero_pair
-     - 6.445 MHz
-     - 6.478 MHz
-     - -76.2 deg
-     - -77.9 deg
+     - 6.179 MHz
+     - 6.240 MHz
+     - 66.5 deg
+     - 66.7 deg
      - pass
+   * - mirror_tap
+     - 4.762 MHz
+     - 4.804 MHz
+     - -77.8 deg
+     - -79.7 deg
+     - pass (unstable in both)
 
-With Cc halved, the model predicts 46.5 deg at tt and 27 C and 36.7 deg at
-ff_bcs and 125 C. The sign-off run with the cc_halved fault planted measured
-33.3 deg at ff_bcs and 125 C, so the fault is caught by the phase margin row.
+With Cc halved, the model predicts 25.3 deg for the single-zero form at its
+worst point (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants that netlist
+and is caught by the phase margin row.
 
-5 Common-mode range
-===================
+5 Common-mode range and saturation
+==================================
 
 The summing branches must keep their current while one pair runs on the
 switched tail. tests/test_opamp.py ramps the follower input from 0 to 3.3 V
 after the supply ramp and records the least current in each of the cascodes
-M13 to M16. The least currents are given in the table below, against the
-2 uA floor (half the 4 uA branch current).
+M13 to M16. The least currents of a run of that sweep on this revision are
+given in the table below, against the 2 uA floor (half the 4 uA branch
+current).
 
 .. list-table::
    :header-rows: 1
@@ -248,27 +327,89 @@ M13 to M16. The least currents are given in the table below, against the
      - Device
      - Floor
    * - tt, 27 C
-     - 6.15 uA
+     - 6.12 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
-     - 7.31 uA
+     - 6.83 uA
      - M13
      - 2 uA
    * - ff_bcs, -40 C
-     - 5.57 uA
+     - 5.97 uA
      - M13
      - 2 uA
+
+Every device that must stay saturated is marked in the design file, for all
+three common modes or for those where it conducts (the input pairs, the
+tails and the switches). ``make check-regions`` takes VDS minus VDSAT of each
+marked device from the operating point at the 21 points of the phase margin
+row, at 0.3, 1.65 and 3.0 V and at trim codes 4 and 2 (126 runs), and fails
+any device under 50 mV that signoff/pending does not list. Of a split device,
+the drain-side half is judged, because the source-side half runs in triode by
+design. The output cascodes share the gate drive of the output devices with
+the summing sources: VSD of M13 is VSG of M25 less that of M11, and the
+fast hot corner at code 2, where the output pair carries the least current,
+leaves the least of it. The least margins of the run on this revision are
+given in the table below, with the margin of M13 before the re-size
+(summing sources at 0.35 V, cascodes at gm/ID 12) for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 40 30
+
+   * - Device
+     - Least margin
+     - Point
+     - Before the re-size
+   * - M11B
+     - 56.1 mV
+     - ss_wcs, 125 C, 0.3 V, code 2
+     - 124.8 mV
+   * - M16
+     - 56.1 mV
+     - ff_bcs, 125 C, 3.0 V, code 2
+     - 24.1 mV
+   * - M13
+     - 57.5 mV
+     - ff_bcs, 125 C, 0.3 V, code 2
+     - -114.2 mV
+   * - M17B
+     - 58.3 mV
+     - ff_wcs, 27 C, 0.3 V, code 2
+     - 30.0 mV
+   * - M26
+     - 63.0 mV
+     - ss_bcs, 125 C, 0.3 V, code 4
+     - 69.1 mV
+   * - M25
+     - 69.8 mV
+     - ss_bcs, 125 C, 3.0 V, code 4
+     - 76.8 mV
+   * - M15
+     - 110.3 mV
+     - ff_bcs, 125 C, 1.65 V, code 2
+     - -19.4 mV
+   * - M14
+     - 135.8 mV
+     - ff_bcs, 125 C, 0.3 V, code 2
+     - -159.8 mV
+   * - M22
+     - 1319.1 mV
+     - ss_bcs, 125 C, 3.0 V, code 4
+     - -186.6 mV
+
+Every other marked device keeps more than 450 mV.
 
 6 Performance on the schematic
 ==============================
 
-Each binding row was measured on the schematic netlist at the 21 points (the
-seven corners, each at -40, 27 and 125 C) by ``signoff run
-signoff/r2r_opamp.toml`` on this revision. The offset row is taken from 40
-fixed-seed mismatch samples at tt at each of its three common modes. The
-worst value of each row and the point that gave it are given in the table
-below, with Cc at 0.86 pF.
+Each binding row was measured on the schematic netlist by ``signoff run
+signoff/r2r_opamp.toml`` on this revision, at the 21 points (the seven
+corners, each at -40, 27 and 125 C). The loop and supply rows run once at
+each of the three common modes, 63 points each, and the offset row is taken
+from 40 fixed-seed mismatch samples at tt at each of its three common modes.
+The worst value of each row and the point that gave it are given in the
+table below, with the single-zero form at 1.20 pF.
 
 .. list-table::
    :header-rows: 1
@@ -281,23 +422,23 @@ below, with Cc at 0.86 pF.
      - Bench
    * - DC gain
      - min 80 dB
-     - 98.9 dB
-     - ff_bcs, 125 C
+     - 96.0 dB
+     - ff_bcs, 125 C, 0.3 V
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 5.12 MHz
-     - ss_wcs, 125 C
+     - 5.37 MHz
+     - ss_wcs, 125 C, 3.0 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 60.9 deg
-     - ff_bcs, 125 C
+     - 63.6 deg
+     - ff_bcs, 125 C, 0.3 V
      - loopgain
    * - Supply current
      - max 150 uA
-     - 103.0 uA
-     - ss_bcs, 125 C
+     - 102.2 uA
+     - ss_bcs, 125 C, 0.3 V
      - supply
    * - Output swing
      - min 2.9 V
@@ -306,33 +447,65 @@ below, with Cc at 0.86 pF.
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 80.5 dB
-     - ss_wcs, 125 C
+     - 83.2 dB
+     - ff_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 80.4 dB
-     - ss_wcs, 125 C
+     - 83.7 dB
+     - ff_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - +4.31 mV
+     - -5.49 mV
      - tt, 0.3 V
      - offset
    * - Start-up settling
      - max 50 us
      - 10.0 us
-     - ff_wcs, -40 C
+     - ss_wcs, -40 C
      - startup
 
-The offset sigma of the same run is 1.43, 1.07 and 1.09 mV at 0.3, 1.65 and
-3.0 V common mode.
+The worst figures of the loop and supply rows at each common mode of the same
+run are given in the table below. The DC gain at 0.3 V was 82.1 dB at code 4
+before the re-size of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Common mode
+     - DC gain
+     - UGBW
+     - Phase margin
+     - Supply current
+   * - 0.3 V
+     - 96.0 dB (ff_bcs, 125 C)
+     - 7.73 MHz (ss_wcs, 125 C)
+     - 63.6 deg (ff_bcs, 125 C)
+     - 102.2 uA (ss_bcs, 125 C)
+   * - 1.65 V
+     - 112.2 dB (ff_bcs, 125 C)
+     - 7.60 MHz (ss_wcs, 125 C)
+     - 65.3 deg (ff_bcs, 125 C)
+     - 91.3 uA (ff_bcs, 125 C)
+   * - 3.0 V
+     - 106.8 dB (ff_bcs, 125 C)
+     - 5.37 MHz (ss_wcs, 125 C)
+     - 66.3 deg (ss_wcs, 125 C)
+     - 100.7 uA (ff_bcs, 125 C)
+
+The loop model of section 4 gave 60.3 deg and 5.41 MHz at the same worst
+points, so it reads the phase margin 3.3 deg low there. The offset sigma of
+the same run is 1.79, 1.45 and 1.33 mV at 0.3, 1.65 and 3.0 V common mode,
+against 1.43, 1.07 and 1.09 mV in the sign-off run of the previous revision,
+in which the mirror M17 and M18 ran at gm/ID 8 and the summing sources at
+0.35 V.
 
 7 Open items
 ============
 
 The op amp is not laid out, so every row above holds on the schematic alone
-and stays open in signoff/pending. The lut_swapped fault is not
-caught by ``make check-sizing``, because the sizer with swapped tables stops
-at M49 (a 0.446 um finger under the 1 um drawing limit) before any check
-runs.
+and stays open in signoff/pending. Cc is sized at code 4, while the trim may
+choose code 2 at the fast hot corner, so the loop rows at the chosen code
+stay open under sizer:trim:code_per_corner.
