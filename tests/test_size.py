@@ -366,3 +366,61 @@ def test_clamp_leaves_a_drawable_device_alone(small_lut, tmp_path):
     path = write(tmp_path, PAIR.format(gm_id=18, l=1.0))
     clamped = size.size(design.load(path), small_lut, clamp=True)
     assert clamped["devices"] == size.size(design.load(path), small_lut)["devices"]
+
+
+# ----------------------------------------------------------------------------
+# Split devices
+# ----------------------------------------------------------------------------
+
+HALVES_DECK = """* two halves against the whole, written out for the test
+.lib cornerMOShv.lib mos_tt
+.temp 27
+vg g 0 {vg}
+vd d 0 {vd}
+vs s 0 {vs}
+xwhole d g s s {model} w=5u l=3u ng=1
+xsource m g s s {model} w=5u l=1.5u ng=1
+xdrain e g m s {model} w=5u l=1.5u ng=1
+ve e 0 {vd}
+.control
+op
+let whole_ua = abs(i(vd)) * 1e6
+let halves_ua = abs(i(ve)) * 1e6
+print whole_ua halves_ua
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("kind, model, vg, vd, vs", [
+    ("pmos", "sg13_hv_pmos", 2.5, 3.05, 3.3),
+    ("nmos", "sg13_hv_nmos", 0.8, 0.25, 0.0),
+])
+def test_stack_factor_against_a_second_deck(tmp_path, kind, model, vg, vd, vs):
+    """The factor at VGS 0.8 V and VDS 0.25 V against a deck that places the
+    devices at their own terminal voltages, so that a swapped sign shows."""
+    factor = size.stack_factor(kind, 0.8, 0.25, 0.0, 3.0, 5.0, "tt", 27, tmp_path / "tool")
+    figures = spice.run(HALVES_DECK.format(vg=vg, vd=vd, vs=vs, model=model), tmp_path / "hand").figures(
+        ["whole_ua", "halves_ua"])
+    assert figures["whole_ua"] > 0.1
+    assert factor == pytest.approx(figures["halves_ua"] / figures["whole_ua"], rel=1e-3)
+
+
+def test_stack_factor_out_of_reason_fails(tmp_path, monkeypatch):
+    class Result:
+        def figures(self, names):
+            return {"stack_factor": 2.4}
+    monkeypatch.setattr(size.spice, "run", lambda deck, folder: Result())
+    with pytest.raises(ValueError, match="out of reason"):
+        size.stack_factor("nmos", 0.8, 0.25, 0.0, 3.0, 5.0, "tt", 27, tmp_path)
+
+
+def test_split_devices_of_the_mirror_are_drawn_alike():
+    sizing_path = Path(__file__).resolve().parents[1] / "build" / "r2r_opamp" / "sizing.json"
+    if not sizing_path.is_file():
+        pytest.fail(f"missing {sizing_path}; run 'make sizing' before these tests")
+    devices = json.loads(sizing_path.read_text())["devices"]
+    for first, second in (("M17", "M18"), ("M11", "M12")):
+        keys = ("w_um", "finger_w_um", "ng", "l_um")
+        assert [devices[first][key] for key in keys] == [devices[second][key] for key in keys]
+        assert devices[first]["split"]["stack_factor"] == devices[second]["split"]["stack_factor"]

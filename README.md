@@ -11,11 +11,11 @@ Two commands serve a fresh machine, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
-| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of both compensation forms against a loop-gain probe), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes), then `signoff run signoff/r2r_opamp.toml` on the views just built |
+| `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
