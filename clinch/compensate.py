@@ -457,6 +457,8 @@ STEP_RISE, STEP_FALL, STEP_END = 1e-6, 6e-6, 12e-6
 STEP_PRINT  = 5e-9
 SETTLE_SPAN = 2e-6
 SETTLE_MV   = 20.0
+FOLLOW_MV   = 100.0
+ROUNDING_MV = 1e-9
 
 
 def step_deck(sizing, netlist_path, cell, nodeset, load_pf, low, high, process, res, cap, temp, code=4):
@@ -486,15 +488,19 @@ STEP_FIGURES = ("high_least", "high_most", "low_least", "low_most")
 
 
 def settled(figures, low, high):
-    """Worst distance in mV of the output from its level over the last SETTLE_SPAN
-    before each edge, and whether it is within SETTLE_MV."""
+    """Spread in mV of the output over the last SETTLE_SPAN before each edge, within
+    SETTLE_MV where the form has settled, and the distance of its middle from the
+    level, within FOLLOW_MV where the follower follows. A systematic offset moves the
+    level but does not ring, so it is held to the looser bar."""
     for name in STEP_FIGURES:
         if name not in figures or not math.isfinite(figures[name]):
             raise CompensationError(f"step figure {name} is missing or not a number")
-    error_mv = 1000 * max(abs(figures["high_least"] - high), abs(figures["high_most"] - high),
-                          abs(figures["low_least"] - low), abs(figures["low_most"] - low))
-    return {"error_mv": error_mv, "settled": error_mv <= SETTLE_MV, "low_v": low, "high_v": high,
-            **{name: figures[name] for name in STEP_FIGURES}}
+    spread_mv = 1000 * max(figures["high_most"] - figures["high_least"], figures["low_most"] - figures["low_least"])
+    error_mv = 1000 * max(abs((figures["high_most"] + figures["high_least"]) / 2 - high),
+                          abs((figures["low_most"] + figures["low_least"]) / 2 - low))
+    return {"spread_mv": spread_mv, "error_mv": error_mv,
+            "settled": spread_mv <= SETTLE_MV + ROUNDING_MV and error_mv <= FOLLOW_MV + ROUNDING_MV,
+            "low_v": low, "high_v": high, **{name: figures[name] for name in STEP_FIGURES}}
 
 
 def step_job(job):
@@ -683,9 +689,9 @@ def report(record):
         step = entry.get("step")
         if step is not None:
             lines.append(f"step {step['low_v']:g} V to {step['high_v']:g} V and back at {record['typical']}: {form} "
-                         f"{'settles' if step['settled'] else 'does not settle'}, output within "
-                         f"{step['error_mv']:.1f} mV of its level over the last {SETTLE_SPAN * 1e6:g} us before "
-                         f"each edge (bar {SETTLE_MV:g} mV)")
+                         f"{'settles' if step['settled'] else 'does not settle'}, output spread "
+                         f"{step['spread_mv']:.1f} mV over the last {SETTLE_SPAN * 1e6:g} us before each edge "
+                         f"(bar {SETTLE_MV:g} mV), {step['error_mv']:.1f} mV from its level (bar {FOLLOW_MV:g} mV)")
     lines.append("worst figures of each common mode:")
     for form, entry in record["forms"].items():
         for vcm, row in entry.get("by_common_mode", {}).items():

@@ -453,23 +453,34 @@ class Table:
 
     def nearest(self, by, value, temp, l_um, vds, vsb, finger_w):
         """The lookup by gm/ID, VGS or ID/W (see look) at the nearest legal point: VDS
-        and VSB are held to the table's axes and the value to its span there. Returns
-        the point, and what was moved, as (name, asked, taken) triples."""
-        moved = []
+        and VSB are held to the table's axes and the value to its span there. Where the
+        curves between two VDS points cannot be read there, the nearest VDS point of
+        the axis that can is taken. Returns the point, and what was moved, as
+        (name, asked, taken) triples."""
         vds_axis, vsb_axis = self.axes["vds"], self.axes["vsb"]
-        taken_vds = float(np.clip(abs(vds), vds_axis[0], vds_axis[-1]))
+        clipped_vds = float(np.clip(abs(vds), vds_axis[0], vds_axis[-1]))
         taken_vsb = float(np.clip(vsb, vsb_axis[0], vsb_axis[-1]))
-        if taken_vds != abs(vds):
-            moved.append(("|VDS|", abs(vds), taken_vds))
-        if taken_vsb != vsb:
-            moved.append(("VSB", vsb, taken_vsb))
         asked = abs(value) if by == "vgs" else value
-        low, high = self.span(by, temp, l_um, finger_w, taken_vds, taken_vsb)
-        taken = float(np.clip(asked, low, high))
-        if not np.isclose(taken, asked, rtol=1e-5, atol=0):
-            moved.append(({"gm_id": "gm/ID", "vgs": "VGS", "id_w": "ID/W"}[by], asked, taken))
-        return self.look(by, taken, temp, l_um, taken_vds, taken_vsb, finger_w), moved
-
+        tries = [clipped_vds] + sorted((float(point) for point in vds_axis),
+                                       key=lambda point: abs(point - clipped_vds))
+        error = None
+        for taken_vds in tries:
+            moved = []
+            if taken_vds != abs(vds):
+                moved.append(("|VDS|", abs(vds), taken_vds))
+            if taken_vsb != vsb:
+                moved.append(("VSB", vsb, taken_vsb))
+            try:
+                low, high = self.span(by, temp, l_um, finger_w, taken_vds, taken_vsb)
+                taken = float(np.clip(asked, low, high))
+                point = self.look(by, taken, temp, l_um, taken_vds, taken_vsb, finger_w)
+            except LutError as failed:
+                error = failed
+                continue
+            if not np.isclose(taken, asked, rtol=1e-5, atol=0):
+                moved.append(({"gm_id": "gm/ID", "vgs": "VGS", "id_w": "ID/W"}[by], asked, taken))
+            return point, moved
+        raise error
 
 def main(args):
     written = build(args.out, kinds=args.kinds, corners=args.corners, grid=Grid(), jobs=args.jobs)

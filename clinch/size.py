@@ -159,11 +159,19 @@ def size_device(device, table, temp, values=None, gate=None, clamp=False, stack=
     if not needed:
         if not clamp:
             raise LutError(f"{where}: {errors[-1]}")
+        # A finger whose nearest legal point still cannot be read is passed over.
         for finger_w in widths:
             notes[finger_w] = []
-            point = looked_up(table, by, value, temp, device.l_um, values["vds"], values["vsb"],
-                              finger_w, notes[finger_w])
+            try:
+                point = looked_up(table, by, value, temp, device.l_um, values["vds"], values["vsb"],
+                                  finger_w, notes[finger_w])
+            except LutError as error:
+                errors.append(error)
+                del notes[finger_w]
+                continue
             needed[finger_w] = id_a / point.id_w / device.units
+        if not needed:
+            raise LutError(f"{where}: {errors[-1]}")
 
     # A device that shares a gate keeps the finger of that device where it fits.
     fit = FIT if gate is None else GATE_FIT

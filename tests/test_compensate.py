@@ -234,11 +234,15 @@ def step_figures(high_least=3.0, high_most=3.0, low_least=0.3, low_most=0.3):
 
 @pytest.mark.parametrize("figures, settled", [
     (step_figures(), True),
-    (step_figures(high_least=2.9801), True),
-    (step_figures(high_least=2.9799), False),
+    (step_figures(high_least=2.981), True),
+    (step_figures(high_least=2.979), False),
     (step_figures(low_most=0.3199), True),
     (step_figures(low_most=0.3201), False),
     (step_figures(low_least=0.125, low_most=0.759), False),
+    (step_figures(low_least=0.3399, low_most=0.3401), True),       # an offset does not ring
+    (step_figures(high_least=2.9, high_most=2.9), True),           # 100 mV from its level
+    (step_figures(high_least=2.8999, high_most=2.8999), False),    # just past
+    (step_figures(low_least=3.29, low_most=3.29), False),          # stuck at the rail
 ])
 def test_settled_just_inside_and_past_the_bar(figures, settled):
     assert compensate.settled(figures, 0.3, 3.0)["settled"] is settled

@@ -213,3 +213,34 @@ def test_nearest_holds_vsb_and_vds_to_the_axes(small_lut):
     point, moved = table.nearest("gm_id", 10.0, 27, 1.0, 1.8, 2.4, 5.0)
     assert moved == [("|VDS|", 1.8, 1.65), ("VSB", 2.4, 1.5)]
     assert point == table.size(10.0, 27, 1.0, 1.65, 1.5, 5.0)
+
+
+def test_nearest_takes_the_nearest_readable_vds_point(small_lut, monkeypatch):
+    table = Table.load("nmos", "tt", small_lut)
+    axis = [float(point) for point in table.axes["vds"]]
+    asked = 0.5 * (axis[0] + axis[1]) + 1e-3
+    look = Table.look
+
+    # Curves that cannot be read between the VDS points stand in for a bad region.
+    def readable_on_the_axis(self, by, value, temp, l_um, vds, vsb, finger_w):
+        if vds not in axis:
+            raise LutError(f"gds comes out negative between the VDS points at {vds}")
+        return look(self, by, value, temp, l_um, vds, vsb, finger_w)
+
+    monkeypatch.setattr(Table, "look", readable_on_the_axis)
+    monkeypatch.setattr(Table, "span", lambda self, *args: (1.0, 30.0))
+    point, moved = table.nearest("gm_id", 10.0, 27, 1.0, asked, 0.25, 5.0)
+    assert moved == [("|VDS|", asked, axis[1])]
+    assert point == look(table, "gm_id", 10.0, 27, 1.0, axis[1], 0.25, 5.0)
+
+
+def test_nearest_that_reads_nowhere_fails(small_lut, monkeypatch):
+    table = Table.load("nmos", "tt", small_lut)
+
+    def unreadable(self, *args):
+        raise LutError("gds comes out negative")
+
+    monkeypatch.setattr(Table, "look", unreadable)
+    monkeypatch.setattr(Table, "span", lambda self, *args: (1.0, 30.0))
+    with pytest.raises(LutError, match="negative"):
+        table.nearest("gm_id", 10.0, 27, 1.0, 0.6, 0.25, 5.0)
