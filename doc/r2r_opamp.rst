@@ -182,10 +182,10 @@ loop opened at INN. The bias nets are taken as AC grounds. Cc is scaled at
 each point by the MIM corner, measured on the drawn square (0.900 at bcs,
 1.100 at wcs). Each form takes the least Cc, on a 10 fF grid, at which its
 worst point keeps 60 deg. Each stable form is then stepped from 0.3 to 3.0 V
-and back in the follower with 5 pF at tt, and a form whose output has not
-settled within 20 mV 2 us after each edge is never chosen, because a form
-that is stable in small signal can still ring on in a limit cycle after a
-large step. Of the forms that settle, the one with the most UGBW at its
+and back in the follower with 5 pF at tt. A form whose output still spreads
+over more than 20 mV in the last 2 us before each edge, or sits more than
+100 mV from its level there, is never chosen, because a form that is stable
+in small signal can still ring on in a limit cycle after a large step. Of the forms that settle, the one with the most UGBW at its
 worst point is signed off and written to netlist/r2r_opamp.spice, and every
 form is written as a variant (netlist/r2r_opamp_single_zero.spice,
 netlist/r2r_opamp_zero_pair.spice, netlist/r2r_opamp_mirror_tap.spice).
@@ -223,10 +223,12 @@ table below. The worst points are those of the loop model.
      - not run
 
 The zero-pair form needs less Cc but loses its UGBW at 3.0 V, under the
-4 MHz of the UGBW row, so it stays a variant. With the summing sources drawn
-as single devices and an earlier sizing, the single-zero form at 1.06 pF rang
-on in a rail-to-rail limit cycle near 70 MHz after the same step, and the
-zero-pair form was chosen. The step screen is what keeps such a form out.
+4 MHz of the UGBW row, so it stays a variant. With the sizing before the
+re-size of section 5 (summing sources at 0.35 V, cascodes at gm/ID 12), the
+single-zero form at 1.06 pF did not settle after the same step: 6 us after
+the falling edge its output still swung between 0.13 and 0.76 V with a period
+near 14 ns, and it powered up into the same oscillation. The zero-pair form
+was chosen then. The step screen keeps such a form out.
 
 The zeros of each form at tt, 27 C and 1.65 V, from the loop model and from
 the hand expressions, are given in the table below. For the single-zero
