@@ -18,11 +18,13 @@ from . import check, kit, op, size, spice
 TERMINALS    = "dgsb"
 CHARGES      = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
 SMALL_SIGNAL = ("ids", "gm", "gmb", "gds") + CHARGES + ("cgsol", "cgdol", "cjs", "cjd")
-STABLE_FORMS = ("single_zero", "zero_pair")
 TEST_FORM    = "mirror_tap"
 FREQUENCIES  = np.logspace(3, 9.5, 391)
 HALF         = 0.5
 ZERO_BAND_HZ = 1e10
+
+# A figure that lands on its limit must pass, even after float rounding.
+ROUNDING     = 1e-9
 
 
 class CompensationError(RuntimeError):
@@ -458,7 +460,6 @@ STEP_PRINT  = 5e-9
 SETTLE_SPAN = 2e-6
 SETTLE_MV   = 20.0
 FOLLOW_MV   = 100.0
-ROUNDING_MV = 1e-9
 
 
 def step_deck(sizing, netlist_path, cell, nodeset, load_pf, low, high, process, res, cap, temp, code=4):
@@ -470,8 +471,7 @@ def step_deck(sizing, netlist_path, cell, nodeset, load_pf, low, high, process, 
     lines += [line if not line.startswith("vinp") else f"vinp INP 0 {ramp}" for line in op.sources(vdd, low, code)]
     lines += [f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}", f"cload OUT 0 {op.number(load_pf, 'load')}p"]
     if nodeset:
-        lines.append(".nodeset " + " ".join(f"v({op.probe(net.upper()).lower()})={op.number(value, net)}"
-                                             for net, value in sorted(nodeset.items())))
+        lines.append(op.nodeset_line(nodeset))
     high_from, low_from = STEP_FALL - SETTLE_SPAN, STEP_END - SETTLE_SPAN
     lines += ["", ".control", f"tran {STEP_PRINT:g} {STEP_END:g}",
               f"meas tran span_high_least min v(out) from={high_from:g} to={STEP_FALL:g}",
@@ -499,7 +499,7 @@ def settled(figures, low, high):
     error_mv = 1000 * max(abs((figures["high_most"] + figures["high_least"]) / 2 - high),
                           abs((figures["low_most"] + figures["low_least"]) / 2 - low))
     return {"spread_mv": spread_mv, "error_mv": error_mv,
-            "settled": spread_mv <= SETTLE_MV + ROUNDING_MV and error_mv <= FOLLOW_MV + ROUNDING_MV,
+            "settled": spread_mv <= SETTLE_MV + ROUNDING and error_mv <= FOLLOW_MV + ROUNDING,
             "low_v": low, "high_v": high, **{name: figures[name] for name in STEP_FIGURES}}
 
 
@@ -519,11 +519,9 @@ def step_screen(sizing, netlist, compensation, cc_by_form, point, low, high, fol
     jobs = []
     for form, cc_pf in cc_by_form.items():
         cell = variant_name(compensation.cell, form)
-        changed = compensated(sizing, compensation, compensation.forms[form], cc_pf)
-        changed["cells"][cell] = changed["cells"][compensation.cell]
         path = folder / form / f"{cell}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(size.netlist(changed, cell, "step screen", command="clinch compensate"))
+        path.write_text(variant_netlist(sizing, compensation, form, cc_pf, cell, "step screen"))
         jobs.append((sizing, str(path), cell, nodeset, compensation.load_pf, low, high, point, str(folder / form)))
     with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         return dict(zip(cc_by_form, pool.map(step_job, jobs)))
@@ -548,19 +546,25 @@ def compensated(sizing, compensation, taps, cc_pf):
     return changed
 
 
+def variant_netlist(sizing, compensation, form, cc_pf, name, source):
+    """The netlist of one form at a Cc, as a cell of the given name."""
+    changed = compensated(sizing, compensation, compensation.forms[form], cc_pf)
+    changed["cells"][name] = changed["cells"][compensation.cell]
+    return size.netlist(changed, name, source, command="clinch compensate")
+
+
 def write_netlists(sizing, compensation, record, folder, source):
     """Every form as a variant at its own Cc, and the chosen form as the cell itself."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = compensation.cell
     written = []
-    for form, taps in compensation.forms.items():
-        changed = compensated(sizing, compensation, taps, record["forms"][form]["cc_pf"])
+    for form in compensation.forms:
         names = [cell, variant_name(cell, form)] if form == record["form"] else [variant_name(cell, form)]
         for name in names:
-            changed["cells"][name] = changed["cells"][cell]
             path = folder / f"{name}.spice"
-            path.write_text(size.netlist(changed, name, source, command="clinch compensate"))
+            path.write_text(variant_netlist(sizing, compensation, form, record["forms"][form]["cc_pf"], name,
+                                            source))
             written.append(path)
     return written
 
@@ -746,7 +750,6 @@ def main(args):
 UGBW_LIMIT_PCT = 20
 PM_LIMIT_DEG   = 10
 ZERO_LIMIT     = 0.10
-ROUNDING       = 1e-9
 STEPS_A_DECADE = 40
 
 
@@ -757,8 +760,7 @@ def loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, t
     lines += [f"xdut VDD VSS INP INN OUT T0 T1 T2 {cell}", f"cload OUT 0 {op.number(load_pf, 'load')}p",
               "vprobe INN OUT dc 0 ac 1", "iprobe 0 INN dc 0 ac 0"]
     if nodeset:
-        lines.append(".nodeset " + " ".join(f"v({op.probe(net.upper()).lower()})={op.number(value, net)}"
-                                             for net, value in sorted(nodeset.items())))
+        lines.append(op.nodeset_line(nodeset))
     sweep = f"ac dec {STEPS_A_DECADE} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
               sweep, "let vx = v(inn)",

@@ -298,7 +298,8 @@ def _device(table, index):
 
 
 # A split device is drawn as two series halves of half its length on one gate,
-# with the named net between them. It is sized and predicted whole.
+# with the named net between them. It is sized whole, for the current of its
+# two halves (the stack factor of the sizer).
 def _split(table, nets, kind, l_um, w_um, where):
     if "split" not in table:
         return ""

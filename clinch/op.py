@@ -108,6 +108,12 @@ def power_up_deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ
     return "\n".join(lines)
 
 
+def nodeset_line(nodeset):
+    """A .nodeset of the follower's nets, from a power-up run."""
+    return ".nodeset " + " ".join(f"v({probe(net.upper()).lower()})={number(value, net)}"
+                                  for net, value in sorted(nodeset.items()))
+
+
 def probe(net):
     return net if net == "OUT" else f"xdut.{net}"
 
@@ -133,8 +139,7 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
     # INN and OUT share a net, which closes the follower.
     lines.append(f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}")
     if nodeset:
-        lines.append(".nodeset " + " ".join(f"v({probe(net.upper()).lower()})={number(value, net)}"
-                                             for net, value in sorted(nodeset.items())))
+        lines.append(nodeset_line(nodeset))
     lines += ["", ".control", "op"]
 
     for name, device in instance.instances(sizing).items():

@@ -147,31 +147,30 @@ def size_device(device, table, temp, values=None, gate=None, clamp=False, stack=
                              f"({', '.join(f'{w:g}' for w in widths)} um)")
         widths = (device.finger_w,)
     by, value = ("gm_id", device.gm_id) if vgs is None else ("vgs", vgs)
-    needed, errors = {}, []
-    for finger_w in widths:
-        try:
-            point = looked_up(table, by, value, temp, device.l_um, values["vds"], values["vsb"], finger_w)
-        except LutError as error:
-            errors.append(error)
-            continue
-        needed[finger_w] = id_a / point.id_w / device.units
-    notes = {}
-    if not needed:
-        if not clamp:
-            raise LutError(f"{where}: {errors[-1]}")
-        # A finger whose nearest legal point still cannot be read is passed over.
+    errors = []
+
+    def widths_needed(notes):
+        """The width a unit needs at each finger that can be read; with notes (a
+        draft), at the nearest legal point, and a finger that cannot be read even
+        there is passed over."""
+        needed = {}
         for finger_w in widths:
-            notes[finger_w] = []
+            note = None if notes is None else notes.setdefault(finger_w, [])
             try:
                 point = looked_up(table, by, value, temp, device.l_um, values["vds"], values["vsb"],
-                                  finger_w, notes[finger_w])
+                                  finger_w, note)
             except LutError as error:
                 errors.append(error)
-                del notes[finger_w]
                 continue
             needed[finger_w] = id_a / point.id_w / device.units
-        if not needed:
-            raise LutError(f"{where}: {errors[-1]}")
+        return needed
+
+    notes = {}
+    needed = widths_needed(None)
+    if not needed and clamp:
+        needed = widths_needed(notes)
+    if not needed:
+        raise LutError(f"{where}: {errors[-1]}")
 
     # A device that shares a gate keeps the finger of that device where it fits.
     fit = FIT if gate is None else GATE_FIT

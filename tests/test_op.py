@@ -162,3 +162,57 @@ def test_seeded_op_equals_plain_op(tmp_path):
     plain = op.run(SIZING, MIRROR, tmp_path / "plain", seed=False)
     for name in SIZING["devices"]:
         assert seeded[name]["ids"] == pytest.approx(plain[name]["ids"], rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Split devices
+# ----------------------------------------------------------------------------
+
+STACK = """* two series halves, figures and small steps, written out for the test
+.lib cornerMOShv.lib mos_tt
+.temp 27
+vg g 0 0.8
+vd d 0 0.5
+xa m g 0 0 sg13_hv_nmos w=5u l=1.5u ng=1
+xb d g m 0 sg13_hv_nmos w=5u l=1.5u ng=1
+.control
+op
+let base = -i(vd)
+print base
+{prints}
+alter vg dc=0.801
+op
+let gate_step = -i(vd)
+print gate_step
+alter vg dc=0.8
+alter vd dc=0.51
+op
+let drain_step = -i(vd)
+print drain_step
+.endc
+.end
+"""
+
+
+def test_series_of_two_halves_against_small_steps(tmp_path):
+    """gm and gds of the stack from the halves' figures against the drain current
+    of the stack stepped by 1 mV at the gate and 10 mV at the drain."""
+    names = []
+    lines = []
+    for half in ("a", "b"):
+        for quantity in ("ids", "gm", "gmb", "gds", "vds"):
+            name = f"{half}.{quantity}"
+            names.append(name)
+            lines += [f"let {name} = abs(@n.x{half}.nsg13_hv_nmos[{quantity}])", f"print {name}"]
+    result = spice.run(STACK.format(prints="\n".join(lines)), tmp_path)
+    found = result.figures(names + ["base", "gate_step", "drain_step"])
+    found["gm_step"] = (found["gate_step"] - found["base"]) / 1e-3
+    found["gds_step"] = (found["drain_step"] - found["base"]) / 1e-2
+    upper = {quantity: found[f"a.{quantity}"] for quantity in ("ids", "gm", "gmb", "gds", "vds")}
+    lower = {quantity: found[f"b.{quantity}"] for quantity in ("ids", "gm", "gmb", "gds", "vds")}
+    whole = op.series(upper, lower)
+    assert whole["ids"] == pytest.approx(found["base"], rel=1e-3)
+    assert whole["vds"] == pytest.approx(0.5, abs=1e-6)
+    assert whole["gm"] == pytest.approx(found["gm_step"], rel=0.02)
+    assert whole["gds"] == pytest.approx(found["gds_step"], rel=0.05)
+    assert whole["gm"] < 0.9 * lower["gm"]

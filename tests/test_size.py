@@ -118,6 +118,50 @@ def test_length_outside_model(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('units = 4', 'units = 4\nsplit = "DA"'), "split must name a new net"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsplit = ""'), "split must name a new net"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsplit = 3'), "'split' must be a str"),
+    (lambda text: text.replace('l     = 1.0', 'l     = 0.6').replace('units = 4', 'units = 4\nsplit = "SM"'),
+     "a half of a split device"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = "yes"'), "saturated must be true"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = []'), "saturated must be true"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = [true]'), "saturated must be true"),
+])
+def test_bad_split_or_saturation(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, change(PAIR.format(gm_id=18, l=1.0))))
+
+
+def test_split_net_used_twice_fails(tmp_path):
+    second = PAIR.format(gm_id=18, l=1.0).split("[[cell]]")[0].replace('"MA"', '"MB"').replace('"DA"', '"DB"')
+    text = PAIR.format(gm_id=18, l=1.0).replace("[[cell]]", second.split("vdd    = 3.3")[1] + "[[cell]]")
+    text = text.replace('units = 4', 'units = 4\nsplit = "SM"').replace('devices = ["MA"]', 'devices = ["MA", "MB"]')
+    text = text.replace('ports   = ["INP", "DA", "T", "VSS"]', 'ports   = ["INP", "DA", "DB", "T", "VSS"]')
+    with pytest.raises(design.DesignError, match="split net SM is used elsewhere"):
+        design.load(write(tmp_path, text))
+
+
+def test_saturation_marking_of_the_design(tmp_path):
+    marked = PAIR.format(gm_id=18, l=1.0).replace('units = 4', 'units = 4\nsaturated = [1.65, 3]')
+    assert design.load(write(tmp_path, marked)).devices["MA"].saturated == (1.65, 3.0)
+    everywhere = PAIR.format(gm_id=18, l=1.0).replace('units = 4', 'units = 4\nsaturated = true')
+    assert design.load(write(tmp_path, everywhere)).devices["MA"].saturated == ("all",)
+
+
+def test_split_device_is_netlisted_as_two_halves(small_lut, tmp_path):
+    path = write(tmp_path, PAIR.format(gm_id=18, l=1.0).replace('units = 4', 'units = 4\nsplit = "SM"'))
+    sized = size.size(design.load(path), small_lut, tmp_path / "work")
+    device = sized["devices"]["MA"]
+    assert device["split"]["halves"] == ["MAA", "MAB"] and device["split"]["l_um"] == 0.5
+    assert 0.5 < device["split"]["stack_factor"] < 2
+    assert device["predicted"]["id_ua"] == pytest.approx(2.0, rel=0.02)
+    lines = [line for line in size.netlist(sized, "pair", path).splitlines() if line.startswith("X")]
+    assert [line.split()[:5] for line in lines] == [["XMAA", "SM", "INP", "T", "VSS"],
+                                                    ["XMAB", "DA", "INP", "SM", "VSS"]]
+    assert all(" l=0.5u " in line for line in lines)
+
+
+@pytest.mark.parametrize("change, message", [
     (lambda text: text.replace('gm_id = 18', 'gm_id = "high"'), "'gm_id' must be a float"),
     (lambda text: text.replace('id_ua = 2.0\n', ''), "missing key 'id_ua'"),
     (lambda text: text.replace('type  = "nmos"', 'type  = "nokit"'), "unknown device type"),
