@@ -8,11 +8,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import instance, kit
 
-TERMINALS = ("d", "g", "s", "b")
-PATTERNS = {("ABBA", "BAAB")}
-RINGS = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD")}
+TERMINALS           = ("d", "g", "s", "b")
+RESISTOR_TERMINALS  = ("p", "n", "b")
+CAPACITOR_TERMINALS = ("p", "n")
+RINGS               = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD")}
+RAILS               = ("VDD", "VSS")
+LETTERS             = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 
 
 class DesignError(ValueError):
@@ -174,6 +177,7 @@ class Group:
     name: str
     devices: list
     rows: list
+    fingers: int
     ring: str
     ring_net: str
 
@@ -184,6 +188,7 @@ class Cell:
     ports: list
     devices: list
     groups: list = field(default_factory=list)
+    parts: list = field(default_factory=list)
 
 
 @dataclass
@@ -346,7 +351,7 @@ def _two_terminal(table, index, what, value_key, nets, keys=()):
 
 
 def _resistor(table, index):
-    name, where, nets = _two_terminal(table, index, "resistor", "r_kohm", ("p", "n", "b"), ("w",))
+    name, where, nets = _two_terminal(table, index, "resistor", "r_kohm", RESISTOR_TERMINALS, ("w",))
     w_um = _take(table, "w", float, where)
     try:
         kit.check_resistor_width(w_um)
@@ -357,7 +362,7 @@ def _resistor(table, index):
 
 
 def _capacitor(table, index):
-    name, where, nets = _two_terminal(table, index, "capacitor", "c_pf", ("p", "n"))
+    name, where, nets = _two_terminal(table, index, "capacitor", "c_pf", CAPACITOR_TERMINALS)
     return Capacitor(name=name, role=_take(table, "role", str, where),
                      c_pf=_number(table, "c_pf", where), nets=nets)
 
@@ -420,24 +425,163 @@ def _check_splits(devices):
         seen.add(device.split)
 
 
-def _group(table, cell, devices):
+# ----------------------------------------------------------------------------
+# Cells and parts
+# ----------------------------------------------------------------------------
+# A part is a cell that another cell lists under parts. Every net of a part is
+# one of its ports, so that the nets keep their names at the level above.
+
+def _group(table, cell, members, devices, grouped):
+    """A matched set of MOS instances of one cell. grouped maps each instance already
+    in a group of the cell to that group, and is added to."""
     where = f"cell {cell}, group {table.get('name', '?')}"
-    _no_extra(table, ("name", "devices", "rows"), where)
+    _no_extra(table, ("name", "devices", "rows", "fingers"), where)
+    name = _take(table, "name", str, where)
+    listed = _take(table, "devices", list, where)
+    known = cell_instances(members, devices)
+    if len(listed) < 2 or not all(isinstance(entry, str) for entry in listed):
+        raise DesignError(f"{where}: devices must name two or more MOS instances")
+    for entry in listed:
+        if entry in devices and devices[entry].split and entry in members:
+            halves = " and ".join(f"{entry}{half}" for half in instance.HALVES)
+            raise DesignError(f"{where}: {entry} is split; list its halves {halves}")
+        if entry not in known:
+            raise DesignError(f"{where}: {entry} is not a MOS instance of the cell")
+        if listed.count(entry) > 1:
+            raise DesignError(f"{where}: {entry} is listed twice")
+        if entry in grouped:
+            raise DesignError(f"{where}: {entry} is already in group {grouped[entry]}")
+    kinds = sorted({known[entry].kind for entry in listed})
+    if len(kinds) > 1:
+        raise DesignError(f"{where}: devices mix types ({', '.join(kinds)}); a group holds one type")
+    if len(listed) > len(LETTERS):
+        raise DesignError(f"{where}: a group holds at most {len(LETTERS)} instances")
+
+    # Letter A stands for the first listed instance, B for the second, and so on.
+    rows = None
+    if "rows" in table:
+        rows = _take(table, "rows", list, where)
+        letters = LETTERS[:len(listed)]
+        if not rows or not all(isinstance(row, str) and row for row in rows):
+            raise DesignError(f"{where}: rows must be a list of strings")
+        for row in rows:
+            stray = sorted(set(row) - set(letters))
+            if stray:
+                raise DesignError(f"{where}: row {row!r} holds {', '.join(stray)}, which names no listed "
+                                  f"instance (letters {letters})")
+    fingers = None
+    if "fingers" in table:
+        fingers = table["fingers"]
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise DesignError(f"{where}: fingers must be a positive whole number, not {fingers!r}")
+    for entry in listed:
+        grouped[entry] = name
+    ring, ring_net = RINGS[kinds[0]]
+    return Group(name=name, devices=listed, rows=rows, fingers=fingers, ring=ring, ring_net=ring_net)
+
+
+def cell_instances(members, devices):
+    """The MOS instances of a cell by netlist name, each with its device; a split
+    device gives its two halves."""
+    found = {}
+    for name in members:
+        device = devices.get(name)
+        if device is None:
+            continue
+        if device.split:
+            found.update({f"{name}{half}": device for half in instance.HALVES})
+        else:
+            found[name] = device
+    return found
+
+
+def element_nets(element):
+    """The nets of a device, resistor or capacitor in terminal order; a split device
+    adds its middle net after its own terminals."""
+    if isinstance(element, Device):
+        return [element.nets[terminal] for terminal in TERMINALS] + ([element.split] if element.split else [])
+    terminals = RESISTOR_TERMINALS if isinstance(element, Resistor) else CAPACITOR_TERMINALS
+    return [element.nets[terminal] for terminal in terminals]
+
+
+def ordered_ports(nets):
+    """Nets in order of first appearance, with the rails moved to the end."""
+    seen = list(dict.fromkeys(nets))
+    return [net for net in seen if net not in RAILS] + [net for net in RAILS if net in seen]
+
+
+def _cell(table, elements, devices):
+    where = f"cell {table.get('name', '?')}"
+    _no_extra(table, ("name", "ports", "devices", "group", "parts"), where)
     name = _take(table, "name", str, where)
     members = _take(table, "devices", list, where)
-    rows = _take(table, "rows", list, where)
-    if len(members) != 2 or any(member not in devices for member in members):
-        raise DesignError(f"{where}: devices must name two devices of the design")
-    first, second = (devices[member] for member in members)
-    if (first.kind, first.l_um, first.units) != (second.kind, second.l_um, second.units):
-        raise DesignError(f"{where}: {first.name} and {second.name} differ in type, length or units")
-    if tuple(rows) not in PATTERNS:
-        raise DesignError(f"{where}: rows {rows} is not a known common-centroid pattern")
-    if first.units != sum(row.count("A") for row in rows):
-        raise DesignError(f"{where}: {first.name} has {first.units} units, the rows place "
-                          f"{sum(row.count('A') for row in rows)}")
-    ring, ring_net = RINGS[first.kind]
-    return Group(name=name, devices=members, rows=rows, ring=ring, ring_net=ring_net)
+    unknown = [member for member in members if member not in elements]
+    if unknown:
+        raise DesignError(f"{where}: unknown device {', '.join(map(str, unknown))}")
+    twice = sorted({member for member in members if members.count(member) > 1})
+    if twice:
+        raise DesignError(f"{where}: {', '.join(twice)} is listed twice")
+    ports = None
+    if "ports" in table:
+        ports = _take(table, "ports", list, where)
+        nets = {net for member in members for net in element_nets(elements[member])}
+        missing = [port for port in ports if port not in nets]
+        if missing:
+            raise DesignError(f"{where}: port {', '.join(map(str, missing))} meets no device")
+        twice = sorted({port for port in ports if ports.count(port) > 1})
+        if twice:
+            raise DesignError(f"{where}: port {', '.join(twice)} is given twice")
+    parts = []
+    if "parts" in table:
+        parts = _take(table, "parts", list, where)
+        if not parts or not all(isinstance(part, str) for part in parts):
+            raise DesignError(f"{where}: parts must be a list of cell names")
+    grouped = {}
+    groups = [_group(group, name, members, devices, grouped) for group in table.get("group", [])]
+    return Cell(name=name, ports=ports, devices=members, groups=groups, parts=parts)
+
+
+def _check_parts(cells, elements):
+    """Each cell with parts is split exactly by them: every device of the cell lies in
+    one part, and a part holds no device that the cell does not list. A part takes its
+    nets as ports, in order of first appearance where its ports are left out."""
+    owners = {}
+    for cell in cells.values():
+        where = f"cell {cell.name}"
+        for part in cell.parts:
+            if part not in cells:
+                raise DesignError(f"{where}: unknown part {part}")
+            if part == cell.name or cells[part].parts:
+                raise DesignError(f"{where}: part {part} has parts of its own; parts hold devices only")
+            if cell.parts.count(part) > 1:
+                raise DesignError(f"{where}: part {part} is listed twice")
+            owners.setdefault(part, cell.name)
+        if not cell.parts:
+            continue
+        holder = {}
+        for part in cell.parts:
+            for member in cells[part].devices:
+                if member in holder:
+                    raise DesignError(f"{where}: {member} lies in both parts {holder[member]} and {part}")
+                if member not in cell.devices:
+                    raise DesignError(f"{where}: part {part} holds {member}, which the cell does not list")
+                holder[member] = part
+        for member in cell.devices:
+            if member not in holder:
+                raise DesignError(f"{where}: {member} lies in none of its parts")
+
+    for cell in cells.values():
+        if cell.name in owners:
+            nets = ordered_ports(net for member in cell.devices for net in element_nets(elements[member]))
+            if cell.ports is None:
+                cell.ports = nets
+                continue
+            inner = [net for net in nets if net not in cell.ports]
+            if inner:
+                raise DesignError(f"cell {cell.name}: net {', '.join(inner)} is not a port; every net of a "
+                                  f"part must be one")
+        elif cell.ports is None:
+            raise DesignError(f"cell {cell.name}: missing key 'ports'")
 
 
 COMPENSATION_ROLES = ("input", "output", "cascode", "mirror", "control")
@@ -566,20 +710,11 @@ def load(path):
 
     cells = {}
     for table in _take(data, "cell", list, where):
-        cell_where = f"cell {table.get('name', '?')}"
-        _no_extra(table, ("name", "ports", "devices", "group"), cell_where)
-        name = _take(table, "name", str, cell_where)
-        members = _take(table, "devices", list, cell_where)
-        unknown = [member for member in members if member not in elements]
-        if unknown:
-            raise DesignError(f"{cell_where}: unknown device {', '.join(map(str, unknown))}")
-        ports = _take(table, "ports", list, cell_where)
-        nets = {net for member in members for net in elements[member].nets.values()}
-        missing = [port for port in ports if port not in nets]
-        if missing:
-            raise DesignError(f"{cell_where}: port {', '.join(missing)} meets no device")
-        groups = [_group(group, name, devices) for group in table.get("group", [])]
-        cells[name] = Cell(name=name, ports=ports, devices=members, groups=groups)
+        cell = _cell(table, elements, devices)
+        if cell.name in cells:
+            raise DesignError(f"{where}: cell {cell.name} is given twice")
+        cells[cell.name] = cell
+    _check_parts(cells, elements)
 
     if control is not None:
         if control.cell not in cells:

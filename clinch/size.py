@@ -436,15 +436,7 @@ class Sizer:
                      for name, resistor in design.resistors.items()}
         capacitors = {name: size_capacitor(capacitor, self.value(capacitor.c_pf, f"capacitor {name}"))
                       for name, capacitor in design.capacitors.items()}
-        cells = {
-            name: {
-                "ports": cell.ports,
-                "devices": cell.devices,
-                "groups": [{"name": group.name, "devices": group.devices, "rows": group.rows,
-                            "ring": group.ring, "ring_net": group.ring_net} for group in cell.groups],
-            }
-            for name, cell in design.cells.items()
-        }
+        cells = {name: cell_entry(cell) for name, cell in design.cells.items()}
         sized = {"design": design.name,
                  "generator": f"clinch size {'--clamp ' if self.clamp else ''}{design.path}",
                  "corner": design.corner, "temp": design.temp, "vdd": design.vdd,
@@ -452,6 +444,40 @@ class Sizer:
                  "devices": self.devices, "resistors": resistors, "capacitors": capacitors,
                  "cells": cells}
         return sized
+
+
+def cell_entry(cell):
+    """A cell of the sizing file. A group carries rows and fingers only where the design
+    file gives them."""
+    groups = []
+    for group in cell.groups:
+        entry = {"name": group.name, "devices": group.devices}
+        if group.rows is not None:
+            entry["rows"] = group.rows
+        if group.fingers is not None:
+            entry["fingers"] = group.fingers
+        groups.append(dict(entry, ring=group.ring, ring_net=group.ring_net))
+    entry = {"ports": cell.ports, "devices": cell.devices, "groups": groups}
+    if cell.parts:
+        entry["parts"] = cell.parts
+    return entry
+
+
+def element_nets(sizing, name):
+    """The nets of a sized element in terminal order, as design.element_nets gives them."""
+    if name in sizing["devices"]:
+        device = sizing["devices"][name]
+        split = [device["split"]["net"]] if device.get("split") else []
+        return [device[terminal] for terminal in design_file.TERMINALS] + split
+    if name in sizing.get("resistors", {}):
+        return [sizing["resistors"][name][terminal] for terminal in design_file.RESISTOR_TERMINALS]
+    return [sizing["capacitors"][name][terminal] for terminal in design_file.CAPACITOR_TERMINALS]
+
+
+def part_ports(sizing, part):
+    """The ports of a part from the nets of its sized elements."""
+    return design_file.ordered_ports(net for name in sizing["cells"][part]["devices"]
+                                     for net in element_nets(sizing, name))
 
 
 def size(design, lut_folder, work="build/size", solve=True, clamp=False):

@@ -180,16 +180,101 @@ def test_missing_design_file(tmp_path):
         design.load(tmp_path / "none.toml")
 
 
-def test_group_units_must_fill_pattern(tmp_path):
-    text = DESIGN.read_text().replace("units = 4", "units = 2")
-    with pytest.raises(design.DesignError, match="has 2 units, the rows place 4"):
-        design.load(write(tmp_path, text))
-
-
 def test_project_design_loads():
     loaded = design.load(DESIGN)
     groups = loaded.cells["r2r_input_pairs"].groups
     assert [(group.ring, group.ring_net) for group in groups] == [("ptap", "VSS"), ("ntap", "VDD")]
+
+
+# ----------------------------------------------------------------------------
+# Parts and matched groups
+# ----------------------------------------------------------------------------
+
+def changed_design(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert old in text
+    return write(tmp_path, text.replace(old, new, 1))
+
+
+TAILS = 'devices = ["M5", "M6", "M7", "M8", "M9", "M10", "M23", "M24"]'
+CASCODE_BIAS = 'devices = ["M48", "M49", "M50", "M51", "M52", "M53", "M54", "M55", "M56"]'
+OUTPUT = 'name    = "r2r_output"\ndevices = ["M25", "M26"]'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (TAILS, TAILS.replace('"M24"]', '"M24", "M25"]'), "M25 lies in both parts r2r_tails and r2r_output"),
+    (CASCODE_BIAS, CASCODE_BIAS.replace(', "M56"', ""), "cell r2r_opamp: M56 lies in none of its parts"),
+    ('"M55", "M56", "R1"', '"M55", "R1"', "part r2r_cascode_bias holds M56, which the cell does not list"),
+    ('"r2r_output", "r2r_comp_caps"]', '"r2r_output", "r2r_comp_caps", "nokit_part"]', "unknown part nokit_part"),
+    ('"r2r_output", "r2r_comp_caps"]', '"r2r_output", "r2r_output", "r2r_comp_caps"]',
+     "part r2r_output is listed twice"),
+])
+def test_parts_must_split_the_cell_exactly(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(changed_design(tmp_path, old, new))
+
+
+def test_ports_of_a_part_in_order_of_first_appearance():
+    cells = design.load(DESIGN).cells
+    assert cells["r2r_output"].ports == ["OUT", "A", "B", "VDD", "VSS"]
+    assert cells["r2r_comp_caps"].ports == ["OUT", "DN1", "DP1"]
+    assert cells["r2r_reference"].ports == ["VBN0", "VBP0", "VR", "SU", "SU1", "SU2", "VDD", "VSS"]
+
+    # A split device adds its middle net after its own terminals.
+    assert cells["r2r_summing"].ports[:5] == ["DN1", "VBP0", "SN1", "DN2", "SN2"]
+    assert cells["r2r_input_pairs"].ports == ["INP", "INN", "TAILN", "TAILP", "DN1", "DN2", "DP1", "DP2",
+                                              "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("ports, message", [
+    ('["OUT", "A", "B", "VDD", "VSS", "NOKIT"]', "cell r2r_output: port NOKIT meets no device"),
+    ('["OUT", "A", "VDD", "VSS"]', "cell r2r_output: net B is not a port"),
+    ('["OUT", "A", "A", "B", "VDD", "VSS"]', "cell r2r_output: port A is given twice"),
+])
+def test_given_ports_of_a_part_must_be_its_nets(tmp_path, ports, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(changed_design(tmp_path, OUTPUT, OUTPUT.replace("devices", f"ports   = {ports}\ndevices")))
+
+
+def test_given_ports_of_a_part_keep_their_order(tmp_path):
+    ports = ["VSS", "VDD", "B", "A", "OUT"]
+    path = changed_design(tmp_path, OUTPUT, OUTPUT.replace("devices", f"ports   = {json.dumps(ports)}\ndevices"))
+    assert design.load(path).cells["r2r_output"].ports == ports
+
+
+def test_groups_of_the_parts():
+    cells = design.load(DESIGN).cells
+    sources = {group.name: group for group in cells["r2r_summing"].groups}["sources_p"]
+    assert (sources.devices, sources.rows, sources.fingers) == (["M11A", "M11B", "M12A", "M12B"], ["AC", "DB"], None)
+    mirror = cells["r2r_tails"].groups[0]
+    assert (mirror.name, mirror.rows, mirror.fingers, mirror.ring_net) == ("mirror_n", None, 2, "VSS")
+    entry = size.cell_entry(cells["r2r_tails"])
+    assert entry["groups"][0] == {"name": "mirror_n", "devices": ["M9", "M10"], "fingers": 2, "ring": "ptap",
+                                  "ring_net": "VSS"}
+    assert "rows" in size.cell_entry(cells["r2r_input_pairs"])["groups"][0]
+    assert size.cell_entry(design.load(DESIGN).cells["r2r_opamp"])["parts"][0] == "r2r_input_pairs"
+
+
+MIRROR_N = 'name    = "mirror_n"\ndevices = ["M9", "M10"]\nfingers = 2'
+SOURCES_P = 'devices = ["M11A", "M11B", "M12A", "M12B"]\nrows    = ["AC", "DB"]'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (SOURCES_P, SOURCES_P.replace('"M11A", "M11B"', '"M11"'), "M11 is split; list its halves M11A and M11B"),
+    (SOURCES_P, SOURCES_P.replace('"DB"', '"DE"'), "row 'DE' holds E, which names no listed instance"),
+    (SOURCES_P, SOURCES_P.replace('["AC", "DB"]', '"ACDB"'), "'rows' must be a list"),
+    (MIRROR_N, MIRROR_N.replace('"M10"', '"M1"'), "M1 is not a MOS instance of the cell"),
+    (MIRROR_N, MIRROR_N.replace('"M10"', '"M23"'), "devices mix types"),
+    (MIRROR_N, MIRROR_N.replace(', "M10"', ""), "two or more MOS instances"),
+    (MIRROR_N, MIRROR_N.replace('"M10"', '"M9"'), "M9 is listed twice"),
+    (MIRROR_N, MIRROR_N.replace("fingers = 2", "fingers = 0"), "fingers must be a positive whole number"),
+    (MIRROR_N, MIRROR_N.replace("fingers = 2", "fingers = true"), "fingers must be a positive whole number"),
+    (MIRROR_N, MIRROR_N.replace("fingers = 2", "pattern = 2"), "unknown key pattern"),
+    ('devices = ["M45", "M46", "M47"]', 'devices = ["M45", "M42"]', "M42 is already in group pair_p"),
+])
+def test_bad_group(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(changed_design(tmp_path, old, new))
 
 
 # ----------------------------------------------------------------------------
