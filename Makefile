@@ -10,7 +10,9 @@ export PDK      := ihp-sg13g2
 
 DESIGN  := designs/r2r_opamp.toml
 SIZING  := build/r2r_opamp/sizing.json
-CELLS   := r2r_input_pairs r2r_opamp
+PARTS   := r2r_input_pairs r2r_tails r2r_summing r2r_class_ab r2r_trim r2r_reference r2r_cascode_bias \
+           r2r_output r2r_comp_caps
+CELLS   := $(PARTS) r2r_opamp
 LAID    := r2r_input_pairs
 CHECKS  := build/r2r_opamp/check
 
@@ -18,11 +20,12 @@ KINDS   := nmos pmos
 CORNERS := tt ss ff sf fs
 TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)_$(corner).npz))
 
-NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-COMP      := build/r2r_opamp/compensation.json
-VARIANTS  := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r_opamp_$(form).spice)
-LAYOUTS   := $(LAID:%=build/gds/%.gds)
-INSTALLED := build/.installed
+NETLISTS    := $(CELLS:%=build/netlist/%.spice)
+COMP        := build/r2r_opamp/compensation.json
+COMPENSATED := build/r2r_opamp/compensated.json
+VARIANTS    := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r_opamp_$(form).spice)
+LAYOUTS     := $(LAID:%=build/gds/%.gds)
+INSTALLED   := build/.installed
 
 .PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation check-regions \
         test unit signoff lock clean FORCE
@@ -65,19 +68,21 @@ DRAFT    := $(if $(CLAMPING),,$(shell grep -ls '"clamped"' $(SIZING) 2>/dev/null
 sizing: $(SIZING) $(NETLISTS)
 
 $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py clinch/control.py \
-                         clinch/op.py $(DRAFT:%=FORCE) | $(INSTALLED)
+                         clinch/op.py clinch/instance.py $(DRAFT:%=FORCE) | $(INSTALLED)
 	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist $(if $(CLAMPING),--clamp)
 
 # ----------------------------------------------------------------------------
 # Compensation
 # ----------------------------------------------------------------------------
-# clinch compensate rewrites build/netlist/r2r_opamp.spice with the chosen form
-# and Cc, beside the two variants.
+# clinch compensate rewrites build/netlist/r2r_opamp.spice and the part that holds
+# the capacitors, build/netlist/r2r_comp_caps.spice, with the chosen form and Cc,
+# beside the variants. It also writes the sizing with those capacitors in place
+# (build/r2r_opamp/compensated.json), from which the layout is drawn.
 
 compensate: $(COMP)
 
-$(COMP) $(VARIANTS) &: $(SIZING) clinch/compensate.py clinch/op.py clinch/size.py \
-                      signoff/r2r_opamp.limits.toml | $(INSTALLED)
+$(COMP) $(COMPENSATED) $(VARIANTS) &: $(SIZING) clinch/compensate.py clinch/op.py clinch/size.py \
+                                      clinch/instance.py signoff/r2r_opamp.limits.toml | $(INSTALLED)
 	$(CLINCH) compensate $(DESIGN) --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out build \
 	  --netlists build/netlist
 

@@ -126,20 +126,43 @@ def margins(frequencies, loop):
 # Op amp model
 # ----------------------------------------------------------------------------
 
-def mos_terminals(netlist_path, cell):
-    """d, g, s and b of every MOS instance in the cell, keyed by device name."""
-    terminals, inside = {}, False
+def subcircuits(netlist_path):
+    """Ports and instance lines of every subcircuit of a netlist, by name."""
+    found, current = {}, None
     for line in Path(netlist_path).read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if inside and words[0].lower() == ".ends":
-            break
-        if inside and words[0][0] in "Xx" and len(words) >= 6 and words[5] in {mos.model for mos in kit.MOS.values()}:
-            terminals[words[0][1:]] = dict(zip("dgsb", words[1:5]))
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            current = found[words[1]] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "Xx":
+            current["lines"].append(words)
+    return found
+
+
+def mos_terminals(netlist_path, cell):
+    """d, g, s and b of every MOS instance in the cell, through its parts, keyed by
+    instance name. A net inside a part that is not one of its ports takes the path
+    of the part's instance."""
+    cells = subcircuits(netlist_path)
+    models = {mos.model for mos in kit.MOS.values()}
+    terminals = {}
+
+    def expand(name, nets, prefix):
+        for words in cells[name]["lines"]:
+            pins = [word for word in words[1:] if "=" not in word]
+            target, pins = pins[-1], [nets.get(pin, prefix + pin) for pin in pins[:-1]]
+            if target in models and len(pins) == 4:
+                if words[0][1:] in terminals:
+                    raise CompensationError(f"{netlist_path}: {words[0][1:]} is drawn twice in {cell}")
+                terminals[words[0][1:]] = dict(zip("dgsb", pins))
+            elif target in cells:
+                expand(target, dict(zip(cells[target]["ports"], pins)), f"{prefix}{words[0].lower()}.")
+
+    if cell in cells:
+        expand(cell, {port: port for port in cells[cell]["ports"]}, "")
     if not terminals:
         raise CompensationError(f"{netlist_path} holds no MOS device in a subcircuit {cell}")
     return terminals
@@ -536,14 +559,28 @@ def variant_name(cell, form):
 
 
 def compensated(sizing, compensation, taps, cc_pf):
-    """A copy of the sizing whose capacitors take the chosen Cc on the given taps."""
+    """A copy of the sizing whose capacitors take the chosen Cc on the given taps. A part
+    that holds them takes its ports again from its nets where the taps change them."""
     changed = json.loads(json.dumps(sizing))
     for name, tap in zip(compensation.capacitors, taps):
         entry = changed["capacitors"][name]
         capacitor = SimpleNamespace(name=name, role=entry["role"],
                                     nets={"p": compensation.output, "n": tap})
         changed["capacitors"][name] = size.size_capacitor(capacitor, cc_pf)
+    for part in capacitor_parts(changed, compensation):
+        entry = changed["cells"][part]
+        ports = size.part_ports(changed, part)
+        if set(ports) != set(entry["ports"]):
+            entry["ports"] = ports
     return changed
+
+
+def capacitor_parts(sizing, compensation):
+    """The parts that hold a compensation capacitor."""
+    cells = sizing.get("cells", {})
+    parts = {part for entry in cells.values() for part in entry.get("parts", [])}
+    return [part for part in cells if part in parts
+            and any(name in cells[part]["devices"] for name in compensation.capacitors)]
 
 
 def variant_netlist(sizing, compensation, form, cc_pf, name, source):
@@ -554,18 +591,25 @@ def variant_netlist(sizing, compensation, form, cc_pf, name, source):
 
 
 def write_netlists(sizing, compensation, record, folder, source):
-    """Every form as a variant at its own Cc, and the chosen form as the cell itself."""
+    """Every form as a variant at its own Cc, and the chosen form as the cell itself and
+    as each part that holds a compensation capacitor."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = compensation.cell
     written = []
     for form in compensation.forms:
+        cc_pf = record["forms"][form]["cc_pf"]
         names = [cell, variant_name(cell, form)] if form == record["form"] else [variant_name(cell, form)]
         for name in names:
             path = folder / f"{name}.spice"
-            path.write_text(variant_netlist(sizing, compensation, form, record["forms"][form]["cc_pf"], name,
-                                            source))
+            path.write_text(variant_netlist(sizing, compensation, form, cc_pf, name, source))
             written.append(path)
+        if form == record["form"]:
+            chosen = compensated(sizing, compensation, compensation.forms[form], cc_pf)
+            for part in capacitor_parts(chosen, compensation):
+                path = folder / f"{part}.spice"
+                path.write_text(size.netlist(chosen, part, source, command="clinch compensate"))
+                written.append(path)
     return written
 
 
@@ -738,6 +782,13 @@ def main(args):
     print(f"wrote {folder / 'compensation.json'}")
     for path in write_netlists(sizing, design.compensation, record, args.netlists, args.design):
         print(f"wrote {path}")
+
+    # The sizing with the chosen capacitors, from which the layout is drawn
+    chosen = compensated(sizing, design.compensation, design.compensation.forms[record["form"]], record["cc_pf"])
+    chosen.update(generator=f"clinch compensate {args.design}",
+                  compensation={"form": record["form"], "cc_pf": record["cc_pf"]})
+    (folder / "compensated.json").write_text(json.dumps(chosen, indent=2) + "\n")
+    print(f"wrote {folder / 'compensated.json'}")
     print(report(record))
 
 

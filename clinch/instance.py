@@ -26,3 +26,14 @@ def instances(sizing, names=None):
         found[source_half] = dict(common, d=split["net"], l_um=split["l_um"], saturated=None)
         found[drain_half] = dict(common, s=split["net"], l_um=split["l_um"])
     return found
+
+
+def parts(sizing, cell):
+    """The part of the cell that holds each device, by device name; empty for a cell
+    that has no parts."""
+    cells = sizing.get("cells", {})
+    found = {}
+    for part in cells.get(cell, {}).get("parts", []):
+        for name in cells[part]["devices"]:
+            found[name] = part
+    return found

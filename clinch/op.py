@@ -20,8 +20,11 @@ def number(value, what):
     return repr(value)
 
 
-def vector(name, model, quantity):
-    return f"@n.xdut.x{name.lower()}.n{model}[{quantity}]"
+def vector(name, model, quantity, part=""):
+    """The ngspice vector of a quantity of a MOS instance of the follower's op amp,
+    inside the instance of its part where the op amp has parts."""
+    inside = f"x{part.lower()}." if part else ""
+    return f"@n.xdut.{inside}x{name.lower()}.n{model}[{quantity}]"
 
 
 def figure(name, quantity):
@@ -142,11 +145,14 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
         lines.append(nodeset_line(nodeset))
     lines += ["", ".control", "op"]
 
+    parts = instance.parts(sizing, cell)
     for name, device in instance.instances(sizing).items():
         if not NAME.match(name):
             raise ValueError(f"device name {name!r} cannot name an ngspice vector")
+        if parts and device["device"] not in parts:
+            raise ValueError(f"device {device['device']} lies in no part of {cell}")
         for quantity in quantities:
-            value = vector(name, device["model"], quantity)
+            value = vector(name, device["model"], quantity, parts.get(device["device"], ""))
             lines.append(f"let {figure(name, quantity)} = {value if signed else f'abs({value})'}")
             lines.append(f"print {figure(name, quantity)}")
 

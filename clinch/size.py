@@ -506,17 +506,21 @@ def banner(name, text, comment="*"):
     return [rule, f"{comment} {name:<24}{text}", rule]
 
 
-def netlist(sizing, cell, source, command="clinch size"):
+def subcircuit(sizing, cell):
+    """The .subckt of one cell: its devices, or one instance of each of its parts."""
     entry = sizing["cells"][cell]
+    lines = [f".subckt {cell} {' '.join(entry['ports'])}"]
+    for part in entry.get("parts", []):
+        lines.append(f"X{part} {' '.join(sizing['cells'][part]['ports'])} {part}")
+    if entry.get("parts"):
+        return lines + [".ends"]
+
     mos = instance.instances(sizing, entry["devices"])
-    lines = banner(f"{cell}.spice", "schematic netlist, generated")
-    lines += [f"* Written by '{command} {source}' from the device tables; edit the design file.", ""]
-    lines.append(f".subckt {cell} {' '.join(entry['ports'])}")
     for name in entry["devices"]:
         if name in sizing["devices"]:
-            for part, device in mos.items():
+            for mos_name, device in mos.items():
                 if device["device"] == name:
-                    lines.append(f"X{part} {device['d']} {device['g']} {device['s']} {device['b']} "
+                    lines.append(f"X{mos_name} {device['d']} {device['g']} {device['s']} {device['b']} "
                                  f"{device['model']} w={device['w_um']:g}u l={device['l_um']:g}u "
                                  f"ng={device['ng']}")
         elif name in sizing.get("resistors", {}):
@@ -527,7 +531,17 @@ def netlist(sizing, cell, source, command="clinch size"):
             capacitor = sizing["capacitors"][name]
             lines.append(f"X{name} {capacitor['p']} {capacitor['n']} {capacitor['model']} "
                          f"w={capacitor['w_um']:g}u l={capacitor['l_um']:g}u")
-    lines += [".ends", ""]
+    return lines + [".ends"]
+
+
+def netlist(sizing, cell, source, command="clinch size"):
+    """The netlist of a cell; a cell with parts holds the subcircuit of each part ahead
+    of its own."""
+    lines = banner(f"{cell}.spice", "schematic netlist, generated")
+    lines += [f"* Written by '{command} {source}' from the device tables; edit the design file.", ""]
+    for part in sizing["cells"][cell].get("parts", []):
+        lines += subcircuit(sizing, part) + [""]
+    lines += subcircuit(sizing, cell) + [""]
     return "\n".join(lines)
 
 

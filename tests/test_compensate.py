@@ -5,11 +5,12 @@
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from clinch import compensate, design, spice
+from clinch import compensate, design, size, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -264,6 +265,59 @@ def test_step_deck_steps_between_the_ends():
     assert "vinp INP 0 pwl(0 0.3 1e-06 0.3 1.01e-06 3.0 6e-06 3.0" in text
     assert "cload OUT 0 5.0p" in text and "xdut VDD VSS INP OUT OUT T0 T1 T2 r2r_opamp" in text
     assert "print low_most" in text
+
+
+# ----------------------------------------------------------------------------
+# Netlists with parts
+# ----------------------------------------------------------------------------
+
+HIERARCHY = """* a part and a device at the top, written out for the test
+.subckt half A G VSS
+XM1 A G VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XM2 INNER G A VSS sg13_hv_nmos w=1u l=1u ng=1
+XC1 INNER VSS cap_cmim w=5u l=5u
+.ends
+
+.subckt top OUT IN VSS
+Xhalf OUT IN VSS half
+XM3 OUT IN VSS VSS sg13_hv_pmos w=1u l=1u ng=1
+.ends
+"""
+
+
+def test_terminals_through_parts(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(HIERARCHY)
+    terminals = compensate.mos_terminals(path, "top")
+    assert terminals == {"M1": {"d": "OUT", "g": "IN", "s": "VSS", "b": "VSS"},
+                         "M2": {"d": "xhalf.INNER", "g": "IN", "s": "OUT", "b": "VSS"},
+                         "M3": {"d": "OUT", "g": "IN", "s": "VSS", "b": "VSS"}}
+    with pytest.raises(compensate.CompensationError, match="no MOS device in a subcircuit nokit_cell"):
+        compensate.mos_terminals(path, "nokit_cell")
+
+
+def sizing_with_parts():
+    mos = {"type": "nmos", "model": "sg13_hv_nmos", "d": "SN1", "g": "G", "s": "VSS", "b": "VSS", "w_um": 1.0,
+           "l_um": 1.0, "ng": 1}
+    capacitor = {"model": "cap_cmim", "role": "compensation", "p": "OUT", "n": "DN1", "w_um": 20.0, "l_um": 20.0}
+    return {"devices": {"M1": mos}, "resistors": {}, "capacitors": {"C1": capacitor},
+            "cells": {"devices": {"ports": ["SN1", "G", "VSS"], "devices": ["M1"], "groups": []},
+                      "caps": {"ports": ["OUT", "DN1"], "devices": ["C1"], "groups": []},
+                      "top": {"ports": ["OUT", "VSS"], "devices": ["M1", "C1"], "groups": [],
+                              "parts": ["devices", "caps"]}}}
+
+
+def test_compensated_part_takes_the_nets_of_its_taps():
+    chosen = SimpleNamespace(capacitors=["C1"], output="OUT")
+    sizing = sizing_with_parts()
+    changed = compensate.compensated(sizing, chosen, ["SN1"], 1.0)
+    assert changed["cells"]["caps"]["ports"] == ["OUT", "SN1"]
+    assert changed["capacitors"]["C1"]["n"] == "SN1"
+    assert changed["capacitors"]["C1"]["drawn_pf"] == pytest.approx(1.0, rel=0.01)
+    assert sizing["cells"]["caps"]["ports"] == ["OUT", "DN1"]
+    assert compensate.compensated(sizing, chosen, ["DN1"], 1.0)["cells"]["caps"]["ports"] == ["OUT", "DN1"]
+    text = size.netlist(changed, "top", "test")
+    assert "Xcaps OUT SN1 caps" in text and "XC1 OUT SN1 cap_cmim" in text
 
 
 # ----------------------------------------------------------------------------

@@ -49,6 +49,24 @@ def test_deck_follower_and_trim_bits():
     assert "vinp INP 0 0.5" in low_bit and ".temp 125.0" in low_bit
 
 
+def test_vector_inside_a_part():
+    assert op.vector("M11A", "sg13_hv_pmos", "gm", "r2r_summing") == "@n.xdut.xr2r_summing.xm11a.nsg13_hv_pmos[gm]"
+    assert op.vector("M1", "sg13_hv_nmos", "ids") == "@n.xdut.xm1.nsg13_hv_nmos[ids]"
+
+
+def test_deck_reads_each_device_inside_its_part():
+    sizing = dict(SIZING, cells={
+        "r2r_opamp": {"ports": [], "devices": list(SIZING["devices"]), "parts": ["pairs", "rest"]},
+        "pairs": {"ports": [], "devices": ["M1", "M2"]},
+        "rest": {"ports": [], "devices": ["M3", "M5", "M6"]}})
+    text = op.deck(sizing, MIRROR)
+    assert "let m2.gds = abs(@n.xdut.xpairs.xm2.nsg13_hv_nmos[gds])" in text
+    assert "let m5.ids = abs(@n.xdut.xrest.xm5.nsg13_hv_pmos[ids])" in text
+    sizing["cells"]["rest"]["devices"].remove("M6")
+    with pytest.raises(ValueError, match="device M6 lies in no part of r2r_opamp"):
+        op.deck(sizing, MIRROR)
+
+
 def test_deck_refuses_bad_input(tmp_path):
     with pytest.raises(spice.SpiceError, match="missing netlist"):
         op.deck(SIZING, tmp_path / "none.spice")

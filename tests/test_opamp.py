@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clinch import design, kit, spice
+from clinch import design, kit, op, spice
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "r2r_opamp.spice"
@@ -39,10 +39,13 @@ tran {step} {end} uic
 
 
 def sweep_deck(sizing_models, temp, vdd):
-    types = {name: kit.mos(device.kind).model for name, device in design.load(DESIGN).devices.items()}
-    saves = " ".join(f"@n.xdut.x{name.lower()}.n{types[name]}[ids]" for name in BRANCHES)
+    loaded = design.load(DESIGN)
+    parts = {name: part for part in loaded.cells["r2r_opamp"].parts for name in loaded.cells[part].devices}
+    vectors = {name: op.vector(name, kit.mos(loaded.devices[name].kind).model, "ids", parts[name])
+               for name in BRANCHES}
+    saves = " ".join(vectors.values())
     measures = "\n".join(
-        f"let i_{name.lower()} = abs(@n.xdut.x{name.lower()}.n{types[name]}[ids])\n"
+        f"let i_{name.lower()} = abs({vectors[name]})\n"
         f"meas tran low_{name.lower()} min i_{name.lower()} from={RAMP + SETTLE:g} to={RAMP + SETTLE + SWEEP:g}\n"
         f"let least_{name.lower()} = low_{name.lower()}\n"
         f"print least_{name.lower()}"

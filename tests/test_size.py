@@ -277,6 +277,48 @@ def test_bad_group(tmp_path, old, new, message):
         design.load(changed_design(tmp_path, old, new))
 
 
+# Two parts of the follower pair, written out for the netlist tests
+PARTS = """
+[[cell]]
+name    = "left"
+devices = ["MA"]
+
+[[cell]]
+name    = "right"
+devices = ["MB"]
+
+[[cell]]
+name    = "top"
+ports   = ["INP", "VSS"]
+parts   = ["left", "right"]
+devices = ["MA", "MB"]
+"""
+
+
+def test_netlist_instantiates_every_part_once(small_lut, tmp_path):
+    path = follower(tmp_path, lambda text: text + PARTS)
+    sized = size.size(design.load(path), small_lut)
+    text = size.netlist(sized, "top", path)
+    subcircuits = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert subcircuits == ["left", "right", "top"]
+    top = text[text.index(".subckt top"):].splitlines()
+    assert top[:4] == [".subckt top INP VSS", "Xleft DA INP T VSS left", "Xright DB INP T VSS right", ".ends"]
+    assert text.count("XMA ") == 1 and " m=" not in text
+    assert size.netlist(sized, "left", path).count(".subckt") == 1
+
+
+def test_built_netlist_instantiates_every_part_once():
+    root = Path(__file__).resolve().parents[1]
+    netlist = root / "build" / "netlist" / "r2r_opamp.spice"
+    if not netlist.is_file():
+        pytest.fail(f"missing {netlist}; run 'make sizing' before these tests")
+    parts = design.load(DESIGN).cells["r2r_opamp"].parts
+    lines = netlist.read_text().split(".subckt r2r_opamp ")[1].splitlines()
+    instances = [line.split()[-1] for line in lines if line.startswith("X")]
+    assert sorted(instances) == sorted(parts)
+    assert [line.split()[0] for line in lines if line.startswith("X")] == [f"X{part}" for part in parts]
+
+
 # ----------------------------------------------------------------------------
 # Mirror ratio of the current switches
 # ----------------------------------------------------------------------------
