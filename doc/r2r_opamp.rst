@@ -58,7 +58,7 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to SN1 and C2 to
-SP1 (single-zero form), 1.20 pF each (section 4).
+SP1 (single-zero form), 1.23 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
@@ -70,6 +70,54 @@ of the previous revision. The long mirror loads L2 with more gate
 capacitance and lowers the mirror pole, so the PMOS devices of the class-AB
 control (M19, M21 and the stack device M30) are drawn at L 1 um to keep the
 output gates A and B light.
+
+The netlist holds the op amp as a subcircuit r2r_opamp with one instance of
+each part, and every part is also written on its own (netlist/PART.spice) as
+the schematic of its layout cell. Every net of a part is one of its ports, so
+each net keeps its name at the top and a bench reaches it as xdut.NET. A
+device inside a part is read in ngspice as
+@n.xdut.xPART.xDEVICE.nMODEL[quantity]. The parts are given in the table
+below, with their matched groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Devices
+     - Matched groups
+   * - r2r_input_pairs
+     - M1 to M4
+     - pair_n (M1, M2), pair_p (M3, M4)
+   * - r2r_tails
+     - M5 to M10, M23, M24
+     - mirror_n (M9, M10), mirror_p (M23, M24)
+   * - r2r_summing
+     - M11 to M18
+     - sources_p (halves of M11 and M12), cascodes_p (M13, M14), cascodes_n
+       (M15, M16), sources_n (halves of M17 and M18)
+   * - r2r_class_ab
+     - M19 to M22
+     - control_p (M19, M21), control_n (M20, M22)
+   * - r2r_trim
+     - M27 to M38
+     - mirror_p (M28, M29), sinks (M27, M36, M37, M38)
+   * - r2r_reference
+     - M39 to M47, R1
+     - pair_n (M39, M40), pair_p (M41, M42), stack (M45 to M47)
+   * - r2r_cascode_bias
+     - M48 to M56
+     - sources_p (M53, M55)
+   * - r2r_output
+     - M25, M26
+     - none
+   * - r2r_comp_caps
+     - C1, C2
+     - none
+
+The part r2r_comp_caps is written by ``clinch size`` with the taps of the
+design file and again by ``clinch compensate`` with the chosen form, whose
+sizing with the chosen capacitors goes to build/r2r_opamp/compensated.json.
 
 2 Ports
 =======
@@ -111,6 +159,64 @@ gate with a reference takes any error of its drawn width as an error of its
 current, so it is drawn within 2 % of the width that it needs where a swept
 finger allows, against 10 % for a device sized by gm/ID.
 
+The devices of a matched group are drawn on one finger width and, where the
+design file gives units, in units of one size, so that they can be
+interdigitated. The devices that were re-sized for this are given in the
+table below, from the sizing of this revision. M24 and the trim sinks share
+the gate of their reference, so their width error is a current error. M24
+carries 3.7 % more than k_p times the tail, and the sinks M27 and M38 carry
+6.7 % less than their 2 uA, as M36 and M37 already did, so that the four
+sinks keep their ratio of 1 to 2 to 4 to 4. The stacks, fed by M27 and M38,
+then carry 3.73 uA at code 4 in place of 4.18 uA. M29 is drawn 18.8 % under
+the width that gm/ID 11 needs, because two 1 um fingers a unit come nearest,
+and the translinear loops predict 18.5 uA in M25 and 19.0 uA in M26, in place
+of 16.4 and 16.8 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 26 34
+
+   * - Device
+     - Before (W, ng)
+     - After (W, ng, units)
+     - Finger after
+   * - M9
+     - 10 um, 1
+     - 8 um, 8, 2
+     - 1 um
+   * - M10
+     - 16 um, 16
+     - 14 um, 14, 2
+     - 1 um
+   * - M23
+     - 30 um, 3
+     - 30 um, 6, 1
+     - 5 um
+   * - M24
+     - 50 um, 25
+     - 55 um, 11, 1
+     - 5 um
+   * - M13, M14
+     - 102 um, 102 and 103 um, 103
+     - 102 um, 102, 6
+     - 1 um
+   * - M15, M16
+     - 79 um, 79 and 78 um, 78
+     - 78 um, 78, 6
+     - 1 um
+   * - M27, M38
+     - 5 um, 1
+     - 4 um, 4, 1
+     - 1 um
+   * - M28, M29
+     - 6 um, 3
+     - 4 um, 4, 2
+     - 1 um
+   * - M41, M42
+     - 10 um, 1
+     - 10 um, 2, 2
+     - 5 um
+
 The tables are swept on single devices, but two halves of L/2 in series do
 not carry the current of one device of length L in this kit's models. For a
 split device the sizer therefore runs an .op of the whole device and of its
@@ -123,8 +229,8 @@ drawn exactly as M18.
 The control pair is then solved for equal gm at the operating point that
 ngspice finds for the follower at 1.65 V. The solve steps the finger count of
 M20 and keeps M19. The first pass, with both devices at their table sizes,
-gives a gm ratio M20/M19 of 1.466 at 11 fingers. The solve ends at 8 fingers,
-at 1.015. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
+gives a gm ratio M20/M19 of 1.125 at 11 fingers. The solve ends at 10 fingers,
+at 1.016. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
 M26 are then predicted at the VGS that their translinear loops leave, from
 the predicted VGS of the stack devices and of the solved control pair.
 
@@ -146,15 +252,15 @@ errors of the run for this revision are given in the table below.
      - Limit
    * - Drain current
      - M49
-     - -6.97 %
+     - -6.98 %
      - 10 %
    * - gm
      - M17
-     - -7.31 %
+     - -6.83 %
      - 15 %
    * - gm M20/M19
      - M20
-     - +1.48 %
+     - +1.59 %
      - 10 %
 
 4 Compensation
@@ -205,25 +311,25 @@ table below. The worst points are those of the loop model.
      - Step
    * - single_zero (signed off)
      - SN1, SP1
-     - 1.20 pF
-     - 60.3 deg (ff_bcs, 125 C, 0.3 V)
-     - 5.41 MHz (ss_wcs, 125 C, 3.0 V)
+     - 1.23 pF
+     - 60.2 deg (ff_bcs, 125 C, 0.3 V)
+     - 6.65 MHz (ss_wcs, 125 C, 3.0 V)
      - settles
    * - zero_pair
      - DN1, DP1
      - 0.91 pF
-     - 60.0 deg (ss_bcs, 125 C, 3.0 V)
-     - 3.88 MHz (ss_wcs, 125 C, 3.0 V)
+     - 60.1 deg (ff_bcs, 125 C, 3.0 V)
+     - 4.55 MHz (ss_wcs, 125 C, 3.0 V)
      - settles
    * - mirror_tap
      - DN2, DP2
-     - 1.20 pF
-     - -80.1 deg (ss_wcs, 27 C, 0.3 V)
+     - 1.23 pF
+     - -80.2 deg (ss_wcs, 27 C, 0.3 V)
      - unstable
      - not run
 
-The zero-pair form needs less Cc but loses its UGBW at 3.0 V, under the
-4 MHz of the UGBW row, so it stays a variant. With the sizing before the
+The zero-pair form needs less Cc but gives less UGBW at its worst point
+(4.55 MHz against 6.65 MHz), so it stays a variant. With the sizing before the
 re-size of section 5 (summing sources at 0.35 V, cascodes at gm/ID 12), the
 single-zero form at 1.06 pF did not settle after the same step: 6 us after
 the falling edge its output still swung between 0.13 and 0.76 V with a period
@@ -237,8 +343,8 @@ drain-side half and gds of the source-side half, which runs in triode), and
 Cx the capacitance of the tap. The zero-pair expression leaves out the
 class-AB coupling of the output gates A and B, and is printed without a
 verdict. The loop model of the zero-pair form has its right-half-plane zero
-at +54.05 MHz, and its zeros in the left half plane nearest the origin at
--22.56, -37.86 and -45.71 MHz and -31.30 +/- 83.97j MHz.
+at +54.37 MHz, and its zeros in the left half plane nearest the origin at
+-22.51, -37.89 and -45.43 MHz and -31.21 +/- 83.89j MHz.
 
 .. list-table::
    :header-rows: 1
@@ -251,23 +357,23 @@ at +54.05 MHz, and its zeros in the left half plane nearest the origin at
      - Model
    * - single_zero
      - SN1
-     - g_tap 471.6 uS, Cc 1.20 pF, Cx 440.3 fF
-     - -45.76 MHz
-     - -45.70 MHz
+     - g_tap 469.1 uS, Cc 1.23 pF, Cx 439.7 fF
+     - -44.72 MHz
+     - -44.67 MHz
    * - single_zero
      - SP1
-     - g_tap 393.3 uS, Cc 1.20 pF, Cx 326.4 fF
-     - -41.01 MHz
-     - -42.55 MHz
+     - g_tap 391.2 uS, Cc 1.23 pF, Cx 326.0 fF
+     - -40.02 MHz
+     - -41.27 MHz
    * - zero_pair
      - DN1
-     - gmc 204.5 uS, gm2 182.8 uS, Cc 0.91 pF, C1 112.8 fF
-     - +/-96.02 MHz
+     - gmc 202.9 uS, gm2 196.6 uS, Cc 0.91 pF, C1 114.2 fF
+     - +/-98.60 MHz
      - see below
    * - zero_pair
      - DP1
-     - gmc 246.7 uS, gm2 181.2 uS, Cc 0.91 pF, C1 75.4 fF
-     - +/-128.46 MHz
+     - gmc 244.4 uS, gm2 193.5 uS, Cc 0.91 pF, C1 80.7 fF
+     - +/-127.72 MHz
      - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
@@ -288,25 +394,25 @@ phase margin.
      - PM, probe
      - Verdict
    * - single_zero
-     - 9.482 MHz
-     - 9.813 MHz
-     - 66.8 deg
-     - 72.0 deg
+     - 9.296 MHz
+     - 9.570 MHz
+     - 68.0 deg
+     - 73.3 deg
      - pass
    * - zero_pair
-     - 6.179 MHz
-     - 6.240 MHz
-     - 66.5 deg
-     - 66.7 deg
+     - 6.178 MHz
+     - 6.229 MHz
+     - 66.6 deg
+     - 66.9 deg
      - pass
    * - mirror_tap
-     - 4.762 MHz
-     - 4.804 MHz
-     - -77.8 deg
-     - -79.7 deg
+     - 4.655 MHz
+     - 4.691 MHz
+     - -78.2 deg
+     - -79.9 deg
      - pass (unstable in both)
 
-With Cc halved, the model predicts 25.3 deg for the single-zero form at its
+With Cc halved, the model predicts 25.0 deg for the single-zero form at its
 worst point (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants that netlist
 and is caught by the phase margin row.
 
@@ -329,15 +435,15 @@ current).
      - Device
      - Floor
    * - tt, 27 C
-     - 6.12 uA
+     - 6.05 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
-     - 6.83 uA
+     - 6.59 uA
      - M13
      - 2 uA
    * - ff_bcs, -40 C
-     - 5.97 uA
+     - 6.10 uA
      - M13
      - 2 uA
 
@@ -352,8 +458,9 @@ design. The output cascodes share the gate drive of the output devices with
 the summing sources: VSD of M13 is VSG of M25 less that of M11, and the
 fast hot corner at code 2, where the output pair carries the least current,
 leaves the least of it. The least margins of the run on this revision are
-given in the table below, with the margin of M13 before the re-size
-(summing sources at 0.35 V, cascodes at gm/ID 12) for comparison.
+given in the table below, with the margin of each device before the re-size
+of the summing branches (summing sources at 0.35 V, cascodes at gm/ID 12) for
+comparison.
 
 .. list-table::
    :header-rows: 1
@@ -362,41 +469,49 @@ given in the table below, with the margin of M13 before the re-size
    * - Device
      - Least margin
      - Point
-     - Before the re-size
-   * - M11B
-     - 56.1 mV
-     - ss_wcs, 125 C, 0.3 V, code 2
-     - 124.8 mV
+     - Before that re-size
    * - M16
-     - 56.1 mV
+     - 51.7 mV
      - ff_bcs, 125 C, 3.0 V, code 2
      - 24.1 mV
-   * - M13
-     - 57.5 mV
-     - ff_bcs, 125 C, 0.3 V, code 2
-     - -114.2 mV
+   * - M11B
+     - 56.6 mV
+     - ss_wcs, 125 C, 0.3 V, code 2
+     - 124.8 mV
    * - M17B
-     - 58.3 mV
+     - 56.7 mV
      - ff_wcs, 27 C, 0.3 V, code 2
      - 30.0 mV
+   * - M12B
+     - 57.1 mV
+     - ss_wcs, 125 C, 0.3 V, code 2
+     - not recorded
+   * - M18B
+     - 57.3 mV
+     - ff_wcs, 27 C, 0.3 V, code 2
+     - not recorded
    * - M26
-     - 63.0 mV
+     - 59.5 mV
      - ss_bcs, 125 C, 0.3 V, code 4
      - 69.1 mV
    * - M25
-     - 69.8 mV
+     - 67.8 mV
      - ss_bcs, 125 C, 3.0 V, code 4
      - 76.8 mV
+   * - M13
+     - 69.9 mV
+     - ff_bcs, 125 C, 0.3 V, code 2
+     - -114.2 mV
    * - M15
-     - 110.3 mV
+     - 125.7 mV
      - ff_bcs, 125 C, 1.65 V, code 2
      - -19.4 mV
    * - M14
-     - 135.8 mV
-     - ff_bcs, 125 C, 0.3 V, code 2
+     - 151.3 mV
+     - ff_wcs, 125 C, 0.3 V, code 2
      - -159.8 mV
    * - M22
-     - 1319.1 mV
+     - 1349.3 mV
      - ss_bcs, 125 C, 3.0 V, code 4
      - -186.6 mV
 
@@ -406,12 +521,14 @@ Every other marked device keeps more than 450 mV.
 ==============================
 
 Each binding row was measured on the schematic netlist by ``signoff run
-signoff/r2r_opamp.toml`` on this revision, at the 21 points (the seven
-corners, each at -40, 27 and 125 C). The loop and supply rows run once at
+signoff/r2r_opamp.toml`` at the 21 points (the seven corners, each at -40, 27
+and 125 C), on the sizing before the parts and the common units of section 3,
+with Cc at 1.20 pF. The figures are not renewed for this revision, whose
+sign-off run is still to be made. The loop and supply rows run once at
 each of the three common modes, 63 points each, and the offset row is taken
 from 40 fixed-seed mismatch samples at tt at each of its three common modes.
 The worst value of each row and the point that gave it are given in the
-table below, with the single-zero form at 1.20 pF.
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -497,8 +614,8 @@ before the re-size of section 5.
      - 66.3 deg (ss_wcs, 125 C)
      - 100.7 uA (ff_bcs, 125 C)
 
-The loop model of section 4 gave 60.3 deg and 5.41 MHz at the same worst
-points, so it reads the phase margin 3.3 deg low there. The offset sigma of
+On that sizing, the loop model gave 60.3 deg and 5.41 MHz at the same worst
+points, so it read the phase margin 3.3 deg low there. The offset sigma of
 the same run is 1.79, 1.45 and 1.33 mV at 0.3, 1.65 and 3.0 V common mode,
 against 1.43, 1.07 and 1.09 mV in the sign-off run of the previous revision,
 in which the mirror M17 and M18 ran at gm/ID 8 and the summing sources at
@@ -511,3 +628,7 @@ The op amp is not laid out, so every row above holds on the schematic alone
 and stays open in signoff/pending. Cc is sized at code 4, while the trim may
 choose code 2 at the fast hot corner, so the loop rows at the chosen code
 stay open under sizer:trim:code_per_corner.
+
+The group mirror_p of r2r_trim asks for units of three fingers, while M28 and
+M29 come out at four fingers of 1 um in two units. The layout of r2r_trim
+must settle the count before that cell is drawn.

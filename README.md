@@ -2,7 +2,7 @@
 
 clinch-sizer sizes analog blocks by gm/ID for the 3.3 V devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a compact rail-to-rail class-AB op amp with an NMOS and a PMOS input pair, a folded-cascode summing circuit and cascode compensation, after Hogervorst et al. (IEEE JSSC, 1994). A switched-capacitor low-pass biquad built around two copies of the op amp follows it.
 
-The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The first built cell is `r2r_input_pairs`, the two input pairs of the op amp in common-centroid rows with dummies and guard rings.
+The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The op amp is written as a subcircuit `r2r_opamp` with one instance of each of its parts, which the design file lists as cells with their matched groups. The first built cell is `r2r_input_pairs`, the two input pairs of the op amp in common-centroid rows with dummies and guard rings.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Two commands serve a fresh machine, run from the project's root.
 
 | Command | Result |
 |---|---|
-| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
+| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json, and the sizing with the chosen capacitors in build/r2r_opamp/compensated.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
 | `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
@@ -40,7 +40,7 @@ The folders are listed below.
 | benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff, and the follower nodesets that four of them include |
 | designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
 | layout/ | the KLayout PCell script and the gdstk placer of each cell |
-| netlist/ | schematic netlists written by `clinch size` and `clinch compensate` (the op amp and its two compensation variants), committed |
+| netlist/ | schematic netlists written by `clinch size` and `clinch compensate` (the op amp as one instance of each part, every part on its own, and the compensation variants), committed |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheets, the device tables and the design review |
 | tests/ | unit tests; tests/cases holds inputs written here, with their generators, and tests/faults the deliberate test bugs that sign-off plants |
