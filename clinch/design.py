@@ -536,8 +536,11 @@ def _cell(table, elements, devices):
         parts = _take(table, "parts", list, where)
         if not parts or not all(isinstance(part, str) for part in parts):
             raise DesignError(f"{where}: parts must be a list of cell names")
+    tables = table.get("group", [])
+    if not isinstance(tables, list) or not all(isinstance(group, dict) for group in tables):
+        raise DesignError(f"{where}: group must be a list of tables ([[cell.group]])")
     grouped = {}
-    groups = [_group(group, name, members, devices, grouped) for group in table.get("group", [])]
+    groups = [_group(group, name, members, devices, grouped) for group in tables]
     return Cell(name=name, ports=ports, devices=members, groups=groups, parts=parts)
 
 

@@ -270,6 +270,7 @@ SOURCES_P = 'devices = ["M11A", "M11B", "M12A", "M12B"]\nrows    = ["AC", "DB"]'
     (MIRROR_N, MIRROR_N.replace("fingers = 2", "fingers = 0"), "fingers must be a positive whole number"),
     (MIRROR_N, MIRROR_N.replace("fingers = 2", "fingers = true"), "fingers must be a positive whole number"),
     (MIRROR_N, MIRROR_N.replace("fingers = 2", "pattern = 2"), "unknown key pattern"),
+    (OUTPUT, OUTPUT + '\ngroup   = ["M25", "M26"]', "group must be a list of tables"),
     ('devices = ["M45", "M46", "M47"]', 'devices = ["M45", "M42"]', "M42 is already in group pair_p"),
 ])
 def test_bad_group(tmp_path, old, new, message):
