@@ -11,7 +11,8 @@ export PDK      := ihp-sg13g2
 DESIGN  := designs/r2r_opamp.toml
 SIZING  := build/r2r_opamp/sizing.json
 CELLS   := r2r_input_pairs r2r_opamp
-LAID    := r2r_input_pairs
+LAID    := r2r_input_pairs r2r_tails r2r_summing r2r_class_ab r2r_trim r2r_reference r2r_cascode_bias \
+           r2r_output r2r_comp_caps
 CHECKS  := build/r2r_opamp/check
 
 KINDS   := nmos pmos
@@ -22,9 +23,10 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 COMP      := build/r2r_opamp/compensation.json
 VARIANTS  := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r_opamp_$(form).spice)
 LAYOUTS   := $(LAID:%=build/gds/%.gds)
+DRAWN     := build/r2r_opamp/compensated.json
 INSTALLED := build/.installed
 
-.PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation check-regions \
+.PHONY: all tables sizing compensate layout views netlist check-sizing check-gm-match check-compensation check-regions \
         test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
@@ -120,16 +122,23 @@ $(CHECKS)/check_regions.json: $(SIZING) $(COMP) clinch/regions.py clinch/op.py c
 
 layout: $(LAYOUTS)
 
-build/layout/pcells.gds: $(SIZING) layout/pcells.py layout/sizing.py clinch/kit.py
+# Every group is drawn from the compensated sizing, which holds the chosen Cc.
+build/layout/pcells.gds: $(DRAWN) layout/pcells.py layout/sizing.py clinch/kit.py clinch/instance.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(SIZING) -rd out=$@
+	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(DRAWN) -rd out=$@
 
-build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_input_pairs.py layout/drawing.py \
-                              layout/sizing.py clinch/kit.py | $(INSTALLED)
+build/gds/%.gds: layout/%.py build/layout/pcells.gds $(DRAWN) layout/groups.py layout/drawing.py layout/sizing.py \
+                 clinch/kit.py clinch/instance.py | $(INSTALLED)
 	@mkdir -p $(@D) build/layout
-	$(PYTHON) layout/r2r_input_pairs.py $(SIZING) build/layout/pcells.gds $@ \
-	  build/layout/r2r_input_pairs.groups.json
+	$(PYTHON) layout/$*.py $(DRAWN) build/layout/pcells.gds $@ build/layout/$*.groups.json
+
+# Views of the groups for the layout datasheet, committed in doc/layout
+views: $(LAID:%=doc/layout/%.png)
+
+doc/layout/%.png: build/gds/%.gds layout/view.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/view.py -rd gds=$< -rd out=$@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

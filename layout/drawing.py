@@ -27,6 +27,8 @@ LAYERS = {
     "Metal4":      (50, 0),
     "Via4":        (66, 0),
     "Metal5":      (67, 0),
+    "MIM":         (36, 0),
+    "TopMetal1":   (126, 0),
 }
 
 TEXT_TYPE = 25

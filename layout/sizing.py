@@ -1,5 +1,5 @@
 # ============================================================================
-# sizing.py   matched groups and unit transistors from the sizing file
+# sizing.py   drawn units and groups of a cell from the sizing file
 # ============================================================================
 
 import dataclasses
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from clinch import kit  # noqa: E402
+from clinch import instance, kit  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Device kinds and model limits
@@ -16,9 +16,15 @@ from clinch import kit  # noqa: E402
 
 KINDS = {kind: {"model": device.model, "pcell": device.pcell, "ring": device.ring}
          for kind, device in kit.MOS.items()}
+RING_NETS = {"ptap": "VSS", "ntap": "VDD"}
 
-DEVICE_KEYS = ("type", "model", "d", "g", "s", "b", "w_um", "l_um", "ng", "units")
-GROUP_KEYS  = ("name", "devices", "rows", "ring", "ring_net")
+DEVICE_KEYS    = ("type", "model", "d", "g", "s", "b", "w_um", "l_um", "ng", "units")
+RESISTOR_KEYS  = ("model", "p", "n", "b", "w_um", "l_um")
+CAPACITOR_KEYS = ("model", "p", "n", "w_um", "l_um")
+GROUP_KEYS     = ("name", "devices", "ring", "ring_net")
+LETTERS        = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+
+PASSIVE_PCELLS = {kit.RESISTOR: "rppd", kit.CAPACITOR: "cmim"}
 
 
 class SizingError(Exception):
@@ -26,7 +32,7 @@ class SizingError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Unit transistor and matched group
+# Units, instances and groups
 # ----------------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
@@ -45,8 +51,31 @@ class Unit:
         return {"w": plain_number(self.width) + "u", "l": plain_number(self.length) + "u", "ng": str(self.fingers)}
 
 
+@dataclasses.dataclass(frozen=True)
+class Passive:
+    name: str
+    pcell: str
+    model: str
+    nets: tuple            # (terminal, net) in the netlist's order
+    width: float
+    length: float
+
+    @property
+    def cell_name(self):
+        return f"{self.pcell}_w{number_word(self.width)}_l{number_word(self.length)}"
+
+    @property
+    def parameters(self):
+        return {"w": plain_number(self.width) + "u", "l": plain_number(self.length) + "u"}
+
+    def net(self, terminal):
+        return dict(self.nets)[terminal]
+
+
 @dataclasses.dataclass
 class Device:
+    """One MOS instance of the netlist, drawn as count units; parent is the sizing's
+    device, which a split device's halves share."""
     name: str
     kind: str
     model: str
@@ -55,17 +84,20 @@ class Device:
     source: str
     body: str
     unit: Unit
-    units: int
+    count: int
+    parent: str
 
 
 @dataclasses.dataclass
 class Group:
+    """A matched set, or one unmatched device (matched False), with its rows if given."""
     name: str
     kind: str
     devices: list
     rows: list
     ring: str
     ring_net: str
+    matched: bool = True
 
     @property
     def unit(self):
@@ -76,7 +108,22 @@ class Group:
         return self.devices[0].source
 
     def device(self, letter):
-        return self.devices["AB".index(letter)]
+        return self.devices[LETTERS.index(letter)]
+
+    @property
+    def counts(self):
+        return [device.count for device in self.devices]
+
+
+@dataclasses.dataclass
+class Part:
+    name: str
+    ports: list
+    groups: list
+    passives: list
+
+    def section(self, kind):
+        return [group for group in self.groups if group.kind == kind]
 
 
 def plain_number(value):
@@ -114,7 +161,15 @@ def need(entry, keys, where):
         raise SizingError(f"{where} has no {', '.join(missing)}")
 
 
-def read_device(name, entry):
+def numbers(entry, keys, where):
+    try:
+        return [float(entry[key]) for key in keys]
+    except (TypeError, ValueError):
+        raise SizingError(f"{where}: {', '.join(keys)} must be numbers") from None
+
+
+def read_device(name, entry, fingers=None):
+    """A MOS instance; fingers per unit default to ng / units of the sizing."""
     need(entry, DEVICE_KEYS, f"device {name}")
     kind = entry["type"]
     if kind not in KINDS:
@@ -123,62 +178,97 @@ def read_device(name, entry):
     if entry["model"] != model:
         raise SizingError(f"device {name}: model {entry['model']!r} has no generator here, only {model}")
 
-    try:
-        width, length = float(entry["w_um"]), float(entry["l_um"])
-        fingers, units = int(entry["ng"]), int(entry["units"])
-    except (TypeError, ValueError):
-        raise SizingError(f"device {name}: w_um, l_um, ng and units must be numbers") from None
-    if units < 1 or fingers < 1 or fingers % units:
-        raise SizingError(f"device {name}: ng = {fingers} is no whole multiple of units = {units}")
+    width, length, ng, units = numbers(entry, ("w_um", "l_um", "ng", "units"), f"device {name}")
+    if ng != int(ng) or units != int(units):
+        raise SizingError(f"device {name}: ng = {ng:g} and units = {units:g} must be whole numbers")
+    ng, units = int(ng), int(units)
+    if units < 1 or ng < 1 or ng % units:
+        raise SizingError(f"device {name}: ng = {ng} is no whole multiple of units = {units}")
+    per_unit = ng // units if fingers is None else fingers
+    if per_unit < 1 or ng % per_unit:
+        raise SizingError(f"device {name}: ng = {ng} cannot be drawn in units of {per_unit} fingers")
 
-    finger_width = width / fingers
+    finger_width = width / ng
     low, high = kit.MOS[kind].finger_w_min_um, kit.MOS[kind].finger_w_max_um
     if not low <= finger_width <= high:
-        raise SizingError(f"device {name}: width per finger {finger_width:.4g} um (w_um = {width:g}, ng = {fingers}) "
+        raise SizingError(f"device {name}: width per finger {finger_width:.4g} um (w_um = {width:g}, ng = {ng}) "
                           f"is outside {low:g} to {high:g} um")
     low, high = kit.MOS[kind].l_min_um, kit.MOS[kind].l_max_um
     if not low <= length <= high:
         raise SizingError(f"device {name}: l_um = {length:g} um is outside the {model} range of {low:g} to {high:g} um")
 
     # The PCell snaps every finger to the grid, so the unit is drawn from the snapped finger.
-    unit_fingers = fingers // units
-    unit = Unit(KINDS[kind]["pcell"], round(on_grid(finger_width) * unit_fingers, 6), round(on_grid(length), 6), unit_fingers)
-    return Device(name, kind, model, entry["d"], entry["g"], entry["s"], entry["b"], unit, units)
+    unit = Unit(KINDS[kind]["pcell"], round(on_grid(finger_width) * per_unit, 6), round(on_grid(length), 6), per_unit)
+    return Device(name, kind, model, entry["d"], entry["g"], entry["s"], entry["b"], unit, ng // per_unit,
+                  entry.get("device", name))
+
+
+def read_passive(name, entry, keys, where):
+    need(entry, keys, where)
+    pcell = PASSIVE_PCELLS.get(entry["model"])
+    if pcell is None:
+        raise SizingError(f"{where}: model {entry['model']!r} has no generator here, only {', '.join(PASSIVE_PCELLS)}")
+    width, length = numbers(entry, ("w_um", "l_um"), where)
+    if pcell == "rppd" and width < kit.RESISTOR_W_MIN_UM:
+        raise SizingError(f"{where}: w_um = {width:g} um is under the kit's least {kit.RESISTOR_W_MIN_UM:g} um")
+    if pcell == "cmim" and min(width, length) < kit.MIM_SIDE_MIN_UM:
+        raise SizingError(f"{where}: a side of {min(width, length):g} um is under the kit's least "
+                          f"{kit.MIM_SIDE_MIN_UM:g} um")
+    terminals = [key for key in ("p", "n", "b") if key in keys]
+    return Passive(name, pcell, entry["model"], tuple((key, entry[key]) for key in terminals),
+                   round(on_grid(width), 6), round(on_grid(length), 6))
 
 
 def read_group(entry, devices, cell):
+    """A matched set, whose devices must share one unit."""
     need(entry, GROUP_KEYS, f"a group of cell {cell}")
     name = entry["name"]
-    if len(entry["devices"]) != 2:
-        raise SizingError(f"group {name}: a matched group holds exactly two devices, not {len(entry['devices'])}")
-    missing = [device for device in entry["devices"] if device not in devices]
+    members = entry["devices"]
+    if not isinstance(members, list) or len(members) < 2:
+        raise SizingError(f"group {name}: a matched group holds two or more devices, not {members!r}")
+    missing = [member for member in members if member not in devices]
     if missing:
-        raise SizingError(f"group {name}: device {', '.join(missing)} is not in the devices list")
-    first, second = (read_device(device, devices[device]) for device in entry["devices"])
+        raise SizingError(f"group {name}: device {', '.join(missing)} is not a device of cell {cell}")
+    fingers = entry.get("fingers")
+    if fingers is not None and (not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1):
+        raise SizingError(f"group {name}: fingers = {fingers!r} is no positive whole number")
+    drawn = [read_device(member, devices[member], fingers) for member in members]
 
-    if first.kind != second.kind or first.unit != second.unit:
-        raise SizingError(f"group {name}: {first.name} ({first.unit.name}) and {second.name} ({second.unit.name}) "
-                          "must have the same unit to be matched")
-    if first.source != second.source:
-        raise SizingError(f"group {name}: {first.name} and {second.name} must share their source net")
+    first = drawn[0]
+    for device in drawn[1:]:
+        if device.kind != first.kind or device.unit != first.unit:
+            raise SizingError(f"group {name}: {first.name} ({first.unit.name}) and {device.name} ({device.unit.name}) "
+                              "must have the same unit to be matched")
     if entry["ring"] != KINDS[first.kind]["ring"]:
         raise SizingError(f"group {name}: a {first.kind} group needs a {KINDS[first.kind]['ring']} ring, not {entry['ring']}")
-    for device in (first, second):
+    for device in drawn:
         if device.body != entry["ring_net"]:
             raise SizingError(f"group {name}: body {device.body} of {device.name} is not the ring net {entry['ring_net']}")
 
-    rows = entry["rows"]
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]) or set("".join(rows)) - set("AB"):
-        raise SizingError(f"group {name}: rows {rows} must be two rows of A and B of equal length")
-    for letter, device in zip("AB", (first, second)):
-        count = "".join(rows).count(letter)
-        if count != device.units:
-            raise SizingError(f"group {name}: rows hold {count} units of {device.name}, its units is {device.units}")
-    return Group(name, first.kind, [first, second], list(rows), entry["ring"], entry["ring_net"])
+    rows = entry.get("rows")
+    if rows is not None:
+        letters = LETTERS[:len(drawn)]
+        if not rows or any(not isinstance(row, str) or not row for row in rows) or set("".join(rows)) - set(letters):
+            raise SizingError(f"group {name}: rows {rows} must be rows of the letters {letters}")
+        for letter, device in zip(letters, drawn):
+            count = "".join(rows).count(letter)
+            if count != device.count:
+                raise SizingError(f"group {name}: rows hold {count} units of {device.name}, "
+                                  f"which is drawn as {device.count}")
+        rows = list(rows)
+    return Group(name, first.kind, drawn, rows, entry["ring"], entry["ring_net"])
+
+
+def single(device):
+    ring = KINDS[device.kind]["ring"]
+    if device.body != RING_NETS[ring]:
+        raise SizingError(f"device {device.name}: body {device.body} is not the ring net {RING_NETS[ring]}")
+    return Group(device.name, device.kind, [device], None, ring, RING_NETS[ring], matched=False)
 
 
 def read_sizing(path, cell):
-    """The matched groups of one cell, in the order of the file. Devices of other cells are not read."""
+    """The part's groups (matched sets in file order, then every other MOS instance alone),
+    its passives and its ports. Devices of other cells are not read."""
     sizing = read_json(path)
     need(sizing, ("devices", "cells"), f"sizing file {path}")
     devices = sizing["devices"]
@@ -188,12 +278,50 @@ def read_sizing(path, cell):
                           "clamped), which is not drawn")
     if cell not in sizing["cells"]:
         raise SizingError(f"sizing file {path} has no cell {cell}")
-    need(sizing["cells"][cell], ("ports", "groups"), f"cell {cell}")
-    groups = [read_group(entry, devices, cell) for entry in sizing["cells"][cell]["groups"]]
-    if not groups:
-        raise SizingError(f"cell {cell} has no groups")
-    return groups, list(sizing["cells"][cell]["ports"])
+    entry = sizing["cells"][cell]
+    need(entry, ("ports", "devices", "groups"), f"cell {cell}")
+
+    resistors, capacitors = sizing.get("resistors", {}), sizing.get("capacitors", {})
+    missing = [name for name in entry["devices"] if name not in devices and name not in resistors
+               and name not in capacitors]
+    if missing:
+        raise SizingError(f"cell {cell}: device {', '.join(missing)} is not in the sizing file")
+    try:
+        mos = instance.instances(sizing, [name for name in entry["devices"] if name in devices])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"cell {cell}: a split device is garbled ({error})") from None
+
+    groups, taken = [], set()
+    for group in entry["groups"]:
+        read = read_group(group, mos, cell)
+        again = [device.name for device in read.devices if device.name in taken]
+        if again:
+            raise SizingError(f"group {read.name}: {', '.join(again)} is in an earlier group too")
+        taken.update(device.name for device in read.devices)
+        groups.append(read)
+    groups += [single(read_device(name, mos[name])) for name in mos if name not in taken]
+
+    passives = [read_passive(name, resistors[name], RESISTOR_KEYS, f"resistor {name}")
+                for name in entry["devices"] if name in resistors]
+    passives += [read_passive(name, capacitors[name], CAPACITOR_KEYS, f"capacitor {name}")
+                 for name in entry["devices"] if name in capacitors]
+    if not groups and not passives:
+        raise SizingError(f"cell {cell} has no devices")
+    return Part(cell, list(entry["ports"]), groups, passives)
 
 
-def distinct_units(groups):
-    return list(dict.fromkeys(group.unit for group in groups))
+def parts(path):
+    """Names of the cells that are drawn: the parts of a cell that has parts, else every cell with groups."""
+    sizing = read_json(path)
+    need(sizing, ("cells",), f"sizing file {path}")
+    names = [part for entry in sizing["cells"].values() for part in entry.get("parts", [])]
+    return names or [name for name, entry in sizing["cells"].items() if entry.get("groups")]
+
+
+def distinct_units(part_list):
+    return list(dict.fromkeys(device.unit for part in part_list for group in part.groups for device in group.devices))
+
+
+def distinct_passives(part_list):
+    return list(dict.fromkeys((passive.pcell, passive.cell_name, tuple(passive.parameters.items()))
+                              for part in part_list for passive in part.passives))
