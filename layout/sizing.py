@@ -4,6 +4,7 @@
 
 import dataclasses
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -233,6 +234,11 @@ def read_group(entry, devices, cell):
     if fingers is not None and (not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1):
         raise SizingError(f"group {name}: fingers = {fingers!r} is no positive whole number")
     drawn = [read_device(member, devices[member], fingers) for member in members]
+
+    # Devices of unequal units take the largest unit that divides them all.
+    if fingers is None and len({device.unit.fingers for device in drawn}) > 1:
+        common = math.gcd(*(device.unit.fingers * device.count for device in drawn))
+        drawn = [read_device(member, devices[member], common) for member in members]
 
     first = drawn[0]
     for device in drawn[1:]:
