@@ -13,7 +13,7 @@ SIZING  := build/r2r_opamp/sizing.json
 PARTS   := r2r_input_pairs r2r_tails r2r_summing r2r_class_ab r2r_trim r2r_reference r2r_cascode_bias \
            r2r_output r2r_comp_caps
 CELLS   := $(PARTS) r2r_opamp
-LAID    := r2r_input_pairs
+LAID    := $(PARTS)
 CHECKS  := build/r2r_opamp/check
 
 KINDS   := nmos pmos
@@ -27,7 +27,7 @@ VARIANTS    := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r
 LAYOUTS     := $(LAID:%=build/gds/%.gds)
 INSTALLED   := build/.installed
 
-.PHONY: all tables sizing compensate layout netlist check-sizing check-gm-match check-compensation check-regions \
+.PHONY: all tables sizing compensate layout views netlist check-sizing check-gm-match check-compensation check-regions \
         test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
@@ -125,16 +125,23 @@ $(CHECKS)/check_regions.json: $(SIZING) $(COMP) clinch/regions.py clinch/op.py c
 
 layout: $(LAYOUTS)
 
-build/layout/pcells.gds: $(SIZING) layout/pcells.py layout/sizing.py clinch/kit.py
+# Every group is drawn from the compensated sizing, which holds the chosen Cc.
+build/layout/pcells.gds: $(COMPENSATED) layout/pcells.py layout/sizing.py clinch/kit.py clinch/instance.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(SIZING) -rd out=$@
+	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(COMPENSATED) -rd out=$@
 
-build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_input_pairs.py layout/drawing.py \
-                              layout/sizing.py clinch/kit.py | $(INSTALLED)
+build/gds/%.gds: layout/%.py build/layout/pcells.gds $(COMPENSATED) layout/groups.py layout/drawing.py layout/sizing.py \
+                 clinch/kit.py clinch/instance.py | $(INSTALLED)
 	@mkdir -p $(@D) build/layout
-	$(PYTHON) layout/r2r_input_pairs.py $(SIZING) build/layout/pcells.gds $@ \
-	  build/layout/r2r_input_pairs.groups.json
+	$(PYTHON) layout/$*.py $(COMPENSATED) build/layout/pcells.gds $@ build/layout/$*.groups.json
+
+# Views of the groups for the layout datasheet, committed in doc/layout
+views: $(LAID:%=doc/layout/%.png)
+
+doc/layout/%.png: build/gds/%.gds layout/view.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/view.py -rd gds=$< -rd out=$@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -142,8 +149,8 @@ build/gds/r2r_input_pairs.gds: build/layout/pcells.gds $(SIZING) layout/r2r_inpu
 
 test: unit check-sizing check-gm-match check-compensation check-regions signoff
 
-# The table tests read the full tables in build/lut.
-unit: $(TABLES) | $(INSTALLED)
+# The table tests read the full tables in build/lut, the layout tests the compensated sizing.
+unit: $(TABLES) $(COMPENSATED) | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
