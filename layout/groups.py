@@ -179,13 +179,14 @@ class Row:
     """Units of one or more groups between two dummies, with its channels."""
     slots: list            # (device, shape) from left to right, without the dummies
     groups: list
+    dummies: tuple         # shapes of the left and right dummy
     index: int = 0
     bottom: int = 0
     placed: list = dataclasses.field(default_factory=list)
 
     @property
     def shapes(self):
-        return [self.slots[0][1]] + [shape for _, shape in self.slots] + [self.slots[-1][1]]
+        return [self.dummies[0]] + [shape for _, shape in self.slots] + [self.dummies[1]]
 
     @property
     def width(self):
@@ -280,8 +281,13 @@ def group_rows(group, shapes):
         patterns = group.rows
     else:
         patterns = arrange(group.counts, row_count(group.counts, shapes[group.unit.name].width + PLAN["unit_gap"]))
-    return [Row([(group.device(letter), shapes[group.device(letter).unit.name]) for letter in pattern], [group])
-            for pattern in patterns]
+    return [row_of([(group.device(letter), shapes[group.device(letter).unit.name]) for letter in pattern], [group],
+                   shapes) for pattern in patterns]
+
+
+def row_of(slots, groups, shapes):
+    """A row with a one-finger dummy of its end unit at each end."""
+    return Row(slots, groups, (shapes[slots[0][0].unit.dummy.name], shapes[slots[-1][0].unit.dummy.name]))
 
 
 def row_count(counts, pitch):
@@ -302,12 +308,12 @@ def single_rows(groups, shapes):
         shape = shapes[device.unit.name]
         added = device.count * (shape.width + PLAN["unit_gap"])
         if slots and width + added > PLAN["row_width"]:
-            rows.append(Row(slots, []))
+            rows.append(row_of(slots, [], shapes))
             slots, width = [], 0
         slots += [(device, shape)] * device.count
         width += added
     if slots:
-        rows.append(Row(slots, []))
+        rows.append(row_of(slots, [], shapes))
     for row in rows:
         row.groups = [group for group in groups if any(device is group.devices[0] for device, _ in row.slots)]
     return rows
@@ -479,10 +485,10 @@ class Drawn:
 def read_shapes(part, cells, pcells_path):
     shapes = {}
     for device in (device for group in part.groups for device in group.devices):
-        if device.unit.name not in cells:
-            raise LayoutError(f"{pcells_path} has no cell {device.unit.name} for {device.name}; "
-                              "run layout/pcells.py first")
-        shapes.setdefault(device.unit.name, UnitShape.read(cells[device.unit.name]))
+        for unit in (device.unit, device.unit.dummy):
+            if unit.name not in cells:
+                raise LayoutError(f"{pcells_path} has no cell {unit.name} for {device.name}; run layout/pcells.py first")
+            shapes.setdefault(unit.name, UnitShape.read(cells[unit.name]))
     return shapes
 
 

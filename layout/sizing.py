@@ -51,6 +51,11 @@ class Unit:
     def parameters(self):
         return {"w": plain_number(self.width) + "u", "l": plain_number(self.length) + "u", "ng": str(self.fingers)}
 
+    @property
+    def dummy(self):
+        """The row-end dummy: one finger of the unit's finger width and length."""
+        return Unit(self.pcell, round(self.width / self.fingers, 6), self.length, 1)
+
 
 @dataclasses.dataclass(frozen=True)
 class Passive:
@@ -325,7 +330,9 @@ def parts(path):
 
 
 def distinct_units(part_list):
-    return list(dict.fromkeys(device.unit for part in part_list for group in part.groups for device in group.devices))
+    """Every unit and row-end dummy of the parts."""
+    units = [device.unit for part in part_list for group in part.groups for device in group.devices]
+    return list(dict.fromkeys(units + [unit.dummy for unit in units]))
 
 
 def distinct_passives(part_list):
