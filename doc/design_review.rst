@@ -350,3 +350,64 @@ the fixes are from ``make compensate``, ``make check-compensation`` and
        at that point.
      - The loop and supply rows at 63 points each in every sign-off run.
 
+
+6 Review of the group layouts
+=============================
+
+Drawing the op amp group by group changed its netlist and the units of
+several matched devices. This review read the hierarchy and the re-sized
+devices against the floor plan of the layout, and ran ``make sizing
+compensate``, the four own checks and ``signoff run`` on this revision. The
+table gives each finding with the fix taken and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - A flat netlist gives the layout no cell to check on its own, and a
+       hierarchy with internal nets would hide nets that the benches, the
+       nodesets and the checks name at the top (SU1, X2, P1 and others).
+     - high
+     - The op amp is one instance of each of nine parts, and every net of a
+       part is one of its ports. A device is read inside its part
+       (@n.xdut.xPART.xDEVICE.nMODEL[quantity]).
+     - Unit tests of the partition, the port order and the vector path;
+       lvs of every part cell against its own subcircuit.
+   * - L2
+     - Matched devices came out on unequal units, which cannot be
+       interdigitated: M13 and M14 at 102 and 103 fingers, M15 and M16 at
+       79 and 78, the diode M9 on one 10 um finger against 1 um fingers of
+       M10, and M23 on 10 um fingers against 2 um fingers of M24.
+     - medium
+     - M13 to M16 are sized in six units, so each pair rounds to one count.
+       M9 takes the 1 um finger of M10, M23 and M24 the 5 um finger, M41
+       and M42 the 5 um finger in two units, and M27, M38, M28 and M29 the
+       1 um finger. A matched set in the design file may name its unit
+       (fingers).
+     - ``make check-sizing`` (worst ID M49 -6.98 %), the groups file's
+       arrangement of every set.
+   * - L3
+     - With M28 and M29 in one-finger units of their own counts (5 each)
+       the least saturation margin fell to 48.4 mV (M13, ff_bcs, 125 C,
+       0.3 V, code 2), and with M27, M38, M28 and M29 back on their first
+       fingers the worst UGBW of the loop model fell to 3.92 MHz (ss_wcs,
+       125 C, 3.0 V). The worst UGBW at 3.0 V follows the stack current
+       more closely than the first-order model of the loop explains.
+     - medium
+     - M28 and M29 stay at two units of 2 fingers of 1 um (M29 18.8 % under
+       the width its gm/ID asks), which gives 6.65 MHz in the loop model and
+       51.7 mV of least margin. The cause of the sensitivity is not
+       analysed on this revision.
+     - ``make check-regions`` and the UGBW row at 63 points.
+   * - L4
+     - The reference pair M39, M40 has a ratio of 1 to 5, which has no
+       common centroid in one or two rows of one-finger units.
+     - low
+     - The pair is interdigitated (BBABBB), and the groups file says so.
+     - The arrangement entry of the groups file.
