@@ -1,118 +1,205 @@
 .. ============================================================================
-.. layout.rst   layout of the op amp's matched cells
+.. layout.rst   layout of the op amp's device groups
 .. ============================================================================
 
 ======
 Layout
 ======
 
-1 Input pairs
-=============
+1 Groups
+========
 
-The cell ``r2r_input_pairs`` holds the two matched input pairs of the op amp:
-an NMOS pair (M1, M2) and a PMOS pair (M3, M4). Each pair is a common-centroid
-group of two rows, ABBA over BAAB, in which every device is drawn as ``units``
-identical unit transistors of ``w_um/units`` width and ``ng/units`` fingers. A
-dummy of the same geometry closes each row end, with its gate, source and drain
-tied to the rail of its group. The NMOS group lies in a closed p+ ring on VSS,
-and the PMOS group lies in an NWell with a closed n+ ring on VDD. The NMOS
-group is placed at the bottom and the PMOS group above it. Every size is taken
-from the sizing file, so the generator draws the cell for any sizing of the
-same schema.
+Every part of the op amp is laid out as a cell of its own, with the part's
+subcircuit as its schematic. The devices of one type lie in rows inside one
+guard ring, which is called a section here: a closed p+ ring on VSS for the
+NMOS devices, and an NWell with a closed n+ ring on VDD for the PMOS devices.
+The NMOS section is placed at the bottom and the PMOS section above it. The
+matched sets of a part occupy rows of their own, and its other devices share
+rows. Every row is closed at both ends by a one-finger dummy of the unit
+next to it, whose gate, source and drain are tied to the ring, so that LVS
+drops it.
 
-The ports of the cell are given in the table below.
+The cells are given in the table below, with the arrangement of each matched
+set and the drawn size. The sizes and areas are those of ``make layout`` on
+this revision.
 
-=========  ==========================================
-Port       Function
-=========  ==========================================
-INP, INN   gates of M1 and M3, and of M2 and M4
-TAILN      common source of the NMOS pair
-TAILP      common source of the PMOS pair
-DN1, DN2   drains of M1 and M2
-DP1, DP2   drains of M3 and M4
-VDD        n+ ring, NWell and PMOS dummies
-VSS        p+ ring, substrate and NMOS dummies
-=========  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 40 24
+
+   * - Cell
+     - Devices
+     - Matched sets (rows, A is the first device)
+     - Size
+   * - r2r_input_pairs
+     - M1 to M4
+     - pair_n M1, M2 in units of 3 fingers and pair_p M3, M4 in units of
+       7 fingers, both ABBA over BAAB, common centroid
+     - 83.7 x 30.3 um, 2536 um2
+   * - r2r_tails
+     - M5 to M10, M23, M24
+     - mirror_n M9, M10 in units of 2 fingers (BABABBBABAB), mirror_p
+       M23, M24 in one-finger units (BABABBABBBABBABAB), both common centroid
+     - 73.7 x 42.1 um, 3100 um2
+   * - r2r_summing
+     - M11 to M18 (12 instances)
+     - sources_p and sources_n, the halves of M11 and M12 and of M17 and
+       M18, each half one unit, AC over DB; cascodes_p M13, M14 and
+       cascodes_n M15, M16 in six units each, ABA, BAB, BAB, ABA; all common
+       centroid
+     - 82.8 x 92.7 um, 7677 um2
+   * - r2r_class_ab
+     - M19 to M22
+     - control_p M19, M21 (BBABBBBBBABB) and control_n M20, M22
+       (AAABAABAABAAA) in one-finger units, common centroid
+     - 52.4 x 24.9 um, 1305 um2
+   * - r2r_trim
+     - M27 to M38
+     - mirror_p M28, M29 in units of 2 fingers (ABBA); sinks M27, M36,
+       M37, M38 in one-finger units (ADCADBDACDA); both common centroid
+     - 49.3 x 33.3 um, 1641 um2
+   * - r2r_reference
+     - M39 to M47, R1
+     - pair_n M39, M40 in one-finger units (BBABBB, interdigitated, since a
+       1 to 5 ratio has no common centroid in one row); pair_p M41, M42
+       (ABBA, common centroid); stack M45, M46, M47 in one row (ABC)
+     - 86.8 x 46.2 um, 4009 um2
+   * - r2r_cascode_bias
+     - M48 to M56
+     - sources_p M53, M55 in units of 3 fingers (ABBA, common centroid)
+     - 59.2 x 25.3 um, 1497 um2
+   * - r2r_output
+     - M25, M26
+     - none
+     - 17.8 x 14.5 um, 258 um2
+   * - r2r_comp_caps
+     - C1, C2
+     - none, two MIM capacitors side by side
+     - 62.6 x 29.8 um, 1863 um2
+
+The nine cells hold 23886 um2 together, before the op amp is assembled.
+
+.. image:: layout/r2r_summing.png
+   :width: 90 %
+
+The view above shows r2r_summing, with the NMOS section at the bottom. Views
+of every cell are drawn by ``make views`` into doc/layout.
 
 2 Floor plan
 ============
 
-The lower row of a group is the mirror image of the upper row about the
-group's centre line, and the gates face outwards. Each gate is joined by a
-poly bar with contacts beyond the Activ edge. Source and drain columns run in
-Metal1 towards the centre line, where the Metal2 tracks lie: the common source
-in the middle and one drain track of each device on either side. The gate
-tracks run over the gate bars. In each row the device at the row ends takes
-the tracks nearer to that row, and since the rows start with different
-devices, the A and B nets have the same wire lengths and crossings over the
-group.
+Below each row lies a channel of Metal2 tracks, one for each source and
+drain net of the row, and above it a channel with one track for each gate
+net. Every source and drain column of a unit runs down on Metal1 to the
+track of its net, and the gate bar of each unit runs up to its gate track. In
+odd rows the tracks come in the reverse order, so that the devices of a
+matched set see alike wires over the group.
 
-Every Metal2 track runs out over the ring to Metal3 columns on both sides of
-the cell. The columns of the gate nets run through both groups and join them.
-The right side holds the columns in the reverse order of the left side, so
-that A and B also see alike neighbours there. Port labels are placed on the
-left Metal3 columns, and VDD and VSS on the Metal1 of their rings.
+A track of the ring's net is tied to the ring at both ends. Every other
+track runs out to the left over the ring to a Metal3 column of its net, and
+the columns of all sections lie side by side on the left of the cell, in the
+order of the cell's ports. Where a ring's net is also needed as a signal (the
+gates of the start-up stack M45 to M47 on VSS), a Metal2 strap joins the
+ring to the net's column. Every port is labelled on its Metal3 column, and
+the ring nets VDD and VSS are labelled on the Metal1 of their ring.
 
-One ThickGateOx box covers each group with its ring, and the NWell of the PMOS
-group encloses its ring by 0.62 um. The gap between the two rings is set by
-the rules TGO.e and NW.f1.
+One ThickGateOx box covers each section with its ring. The NWell of a PMOS
+section encloses its ring by 0.62 um, and one pSD box covers all its rows and
+gate bars. The rings of two sections are 2 um apart, for the rules TGO.e and
+NW.f1.
 
-3 Flow
+3 Arrangement
+=============
+
+A matched set takes the rows that the sizing file gives, or else the rows
+are arranged from the units of each device. Each row is mirrored about its
+centre, and each device's units are spread evenly over the half-row, while
+the odd unit of a device goes to the middle. A set is split into as many
+rows as keep it near 60 um wide, and a nearby row count that gives a common
+centroid is taken in preference. The groups file records for every set
+whether its arrangement is a common centroid, which is judged with the two
+halves of a split device taken as one device.
+
+Every device of a set is drawn in one unit, given by the set's fingers in
+the design file, or else by ng / units of its sizing. Devices whose units
+differ take the largest unit that divides all of them.
+
+4 Passive devices
+=================
+
+R1 is drawn by the rppd PCell as one straight body of 81.25 um, laid along x
+above the sections of r2r_reference. Its contact nearer the columns joins a
+Metal2 track directly, and the far contact rises by 0.8 um on Metal1 so
+that its track passes over the near contact.
+
+C1 and C2 are drawn by the cmim PCell at the size that ``clinch
+compensate`` chose, side by side with 3 um between their Metal5 bottom
+plates. A TopMetal1 strap 2 um wide joins the top plates on OUT. The bottom
+plates are labelled on Metal5 with their taps (SN1 and SP1 in the signed-off
+form), and OUT is labelled on TopMetal1.
+
+5 Flow
 ======
 
-The kit's PCells are drawn first by KLayout, then placed and wired by gdstk,
-as ``make layout`` does:
+The kit's PCells are drawn first by KLayout, then placed and wired by gdstk.
+``make layout`` runs, from the compensated sizing:
 
 .. code-block:: sh
 
    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-     klayout -zz -r layout/pcells.py -rd sizing=build/r2r_opamp/sizing.json \
+     klayout -zz -r layout/pcells.py -rd sizing=build/r2r_opamp/compensated.json \
      -rd out=build/layout/pcells.gds
-   python3 layout/r2r_input_pairs.py build/r2r_opamp/sizing.json \
-     build/layout/pcells.gds build/gds/r2r_input_pairs.gds \
-     build/layout/r2r_input_pairs.groups.json
+   python3 layout/r2r_tails.py build/r2r_opamp/compensated.json \
+     build/layout/pcells.gds build/gds/r2r_tails.gds \
+     build/layout/r2r_tails.groups.json
 
-``pcells.py`` writes one static cell per distinct unit, named after its PCell
-and sizes (``nmosHV_w7p5_l5_ng1`` for w = 7.5 um, l = 5 um and one finger).
-Both steps stop with a message that names the device and the value when the
-sizing file is missing, lacks a key, or asks for a width per finger or a
-length outside the model's range.
+and the same for every other cell. ``pcells.py`` writes one static cell per
+distinct unit, dummy and passive device, named after its PCell and sizes
+(``nmosHV_w2_l2_ng2`` for w = 2 um, l = 2 um and two fingers). Both steps stop
+with a message that names the device and the value when the sizing file is
+missing, lacks a device or a key, or asks for a width per finger or a
+length outside the model's range. ``make layout`` draws the nine
+cells in 5.4 s on this machine (8 cores).
 
-The files of the generator are listed below.
+The files of the generators are listed below.
 
-======================  =======================================================
-File                    Contents
-======================  =======================================================
-layout/sizing.py        reading and checking of the sizing file, unit geometry
-layout/pcells.py        KLayout script that draws the unit transistors
-layout/drawing.py       layers, rules, via stacks, tap rings and labels
-layout/r2r_input_pairs  placement, wiring and the groups file of the cell
-======================  =======================================================
+=========================  =====================================================
+File                       Contents
+=========================  =====================================================
+layout/sizing.py           reading and checking of the sizing file, units
+layout/pcells.py           KLayout script that draws the units and passives
+layout/drawing.py          layers, rules, via stacks, tap rings and labels
+layout/groups.py           rows, dummies, sections, tracks, columns, groups file
+layout/r2r_*.py            one generator a cell
+layout/view.py             KLayout script that draws the PNG view of a cell
+=========================  =====================================================
 
-4 Groups file
+6 Groups file
 =============
 
-The groups file describes every matched group for the layout-intent check.
-Its keys are given in the table below. Every box is [left, bottom, right, top]
-in um.
+The groups file describes every matched set and every other device for the
+layout-intent check. Its keys are given in the table below. Every box is
+[left, bottom, right, top] in um.
 
-===============================  ==============================================
-Key                              Contents
-===============================  ==============================================
-cell, unit, bbox, area_um2       top cell, "um", its bounding box and area
-groups[].name                    group name from the sizing file
-groups[].device_type, model      nmos or pmos, and the model
-groups[].unit_cell               the unit's cell in the GDS
-groups[].devices                 device names of A and B
-groups[].rows                    row patterns, row 0 being the upper row
-groups[].ring                    type (ptap or ntap), net, outer and inner box
-                                 of the ring's Activ, and width
-groups[].units[]                 device, row, column (0 is the left dummy),
-                                 box of the unit's Activ, and mirrored
-groups[].dummies[]               row, column, box of the dummy's Activ, and net
-===============================  ==============================================
+================================  =============================================
+Key                               Contents
+================================  =============================================
+cell, unit, bbox, area_um2        top cell, "um", its bounding box and area
+groups[].name, devices            matched set from the sizing file, instances
+groups[].device_type, model       nmos or pmos, and the model
+groups[].unit_cell, letters       the unit's cell, and the letter of each device
+groups[].rows, arrangement        row patterns from the bottom, and common
+                                  centroid or interdigitated
+groups[].ring                     type (ptap or ntap), net, outer and inner box
+                                  of the ring's Activ, and width
+groups[].units[]                  device, row, column (0 is the left dummy),
+                                  cell, box of the unit's Activ, and mirrored
+groups[].dummies[]                row, column, cell, box of the Activ, and net
+singles[]                         the same keys for each unmatched device
+passives                          names of the passive devices
+================================  =============================================
 
-5 Schematic form for LVS
+7 Schematic form for LVS
 ========================
 
 The sign-off LVS merges the parallel unit transistors of a device by adding
@@ -121,3 +208,27 @@ width and the total finger count, such as
 ``XM1 DN1 INP TAILN VSS sg13_hv_nmos w=24u l=3u ng=12``, therefore matches
 the drawn units. Note that a wrong finger count in the schematic is not caught
 by LVS for the same reason.
+
+8 Sign-off
+==========
+
+Every cell passed drc (the kit's KLayout deck), lvs with sizes, and pex in
+``signoff run signoff/r2r_opamp.toml`` on this revision. The extracted wiring
+capacitance of each cell is given in the table below.
+
+=================  ==================
+Cell               Wiring capacitance
+=================  ==================
+r2r_input_pairs    332.4 fF
+r2r_tails          215.8 fF
+r2r_summing        997.9 fF
+r2r_class_ab       127.1 fF
+r2r_trim           170.4 fF
+r2r_reference      201.5 fF
+r2r_cascode_bias   162.6 fF
+r2r_output         16.9 fF
+r2r_comp_caps      29.1 fF
+=================  ==================
+
+The areas of section 1 are those of the groups file, and sign-off measures
+the same areas from the GDS on its own (CELL.area_um2 in its report).

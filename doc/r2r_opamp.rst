@@ -521,14 +521,12 @@ Every other marked device keeps more than 450 mV.
 ==============================
 
 Each binding row was measured on the schematic netlist by ``signoff run
-signoff/r2r_opamp.toml`` at the 21 points (the seven corners, each at -40, 27
-and 125 C), on the sizing before the parts and the common units of section 3,
-with Cc at 1.20 pF. The figures are not renewed for this revision, whose
-sign-off run is still to be made. The loop and supply rows run once at
-each of the three common modes, 63 points each, and the offset row is taken
-from 40 fixed-seed mismatch samples at tt at each of its three common modes.
-The worst value of each row and the point that gave it are given in the
-table below.
+signoff/r2r_opamp.toml`` on this revision at the 21 points (the seven
+corners, each at -40, 27 and 125 C), with Cc at 1.23 pF. The loop and supply
+rows run once at each of the three common modes, 63 points each, and the
+offset row is taken from 40 fixed-seed mismatch samples at tt at each of its
+three common modes. The worst value of each row and the point that gave it
+are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -541,22 +539,22 @@ table below.
      - Bench
    * - DC gain
      - min 80 dB
-     - 96.0 dB
+     - 96.1 dB
      - ff_bcs, 125 C, 0.3 V
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 5.37 MHz
+     - 6.72 MHz
      - ss_wcs, 125 C, 3.0 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 63.6 deg
+     - 63.5 deg
      - ff_bcs, 125 C, 0.3 V
      - loopgain
    * - Supply current
      - max 150 uA
-     - 102.2 uA
+     - 101.8 uA
      - ss_bcs, 125 C, 0.3 V
      - supply
    * - Output swing
@@ -566,17 +564,17 @@ table below.
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 83.2 dB
+     - 82.9 dB
      - ff_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 83.7 dB
+     - 83.4 dB
      - ff_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - -5.49 mV
+     - 5.28 mV
      - tt, 0.3 V
      - offset
    * - Start-up settling
@@ -586,8 +584,7 @@ table below.
      - startup
 
 The worst figures of the loop and supply rows at each common mode of the same
-run are given in the table below. The DC gain at 0.3 V was 82.1 dB at code 4
-before the re-size of section 5.
+run are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -599,36 +596,32 @@ before the re-size of section 5.
      - Phase margin
      - Supply current
    * - 0.3 V
-     - 96.0 dB (ff_bcs, 125 C)
-     - 7.73 MHz (ss_wcs, 125 C)
-     - 63.6 deg (ff_bcs, 125 C)
-     - 102.2 uA (ss_bcs, 125 C)
+     - 96.1 dB (ff_bcs, 125 C)
+     - 7.78 MHz (ss_wcs, 125 C)
+     - 63.5 deg (ff_bcs, 125 C)
+     - 101.8 uA (ss_bcs, 125 C)
    * - 1.65 V
-     - 112.2 dB (ff_bcs, 125 C)
-     - 7.60 MHz (ss_wcs, 125 C)
-     - 65.3 deg (ff_bcs, 125 C)
-     - 91.3 uA (ff_bcs, 125 C)
+     - 112.5 dB (ff_bcs, 125 C)
+     - 7.42 MHz (ss_wcs, 125 C)
+     - 65.9 deg (ff_bcs, 125 C)
+     - 89.8 uA (ss_bcs, 125 C)
    * - 3.0 V
-     - 106.8 dB (ff_bcs, 125 C)
-     - 5.37 MHz (ss_wcs, 125 C)
-     - 66.3 deg (ss_wcs, 125 C)
-     - 100.7 uA (ff_bcs, 125 C)
+     - 107.3 dB (ff_bcs, 125 C)
+     - 6.72 MHz (ss_wcs, 125 C)
+     - 68.2 deg (ss_bcs, 125 C)
+     - 99.2 uA (ff_bcs, 125 C)
 
-On that sizing, the loop model gave 60.3 deg and 5.41 MHz at the same worst
-points, so it read the phase margin 3.3 deg low there. The offset sigma of
-the same run is 1.79, 1.45 and 1.33 mV at 0.3, 1.65 and 3.0 V common mode,
-against 1.43, 1.07 and 1.09 mV in the sign-off run of the previous revision,
-in which the mirror M17 and M18 ran at gm/ID 8 and the summing sources at
-0.35 V.
+On this sizing the loop model gave 60.2 deg and 6.65 MHz at the same worst
+points, so it reads the phase margin 3.3 deg low there. The offset sigma of
+the same run is 1.68, 1.29 and 1.18 mV at 0.3, 1.65 and 3.0 V common mode,
+against 1.79, 1.45 and 1.33 mV on the sizing before the common units.
 
 7 Open items
 ============
 
-The op amp is not laid out, so every row above holds on the schematic alone
-and stays open in signoff/pending. Cc is sized at code 4, while the trim may
-choose code 2 at the fast hot corner, so the loop rows at the chosen code
-stay open under sizer:trim:code_per_corner.
-
-The group mirror_p of r2r_trim asks for units of three fingers, while M28 and
-M29 come out at four fingers of 1 um in two units. The layout of r2r_trim
-must settle the count before that cell is drawn.
+Every part is laid out as a cell of its own and passes drc, lvs and pex
+(doc/layout.rst), but the parts are not yet assembled into the op amp, so
+every row above holds on the schematic alone and stays open in
+signoff/pending. Cc is sized at code 4, while the trim may choose code 2 at
+the fast hot corner, so the loop rows at the chosen code stay open under
+sizer:trim:code_per_corner.

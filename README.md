@@ -2,7 +2,7 @@
 
 clinch-sizer sizes analog blocks by gm/ID for the 3.3 V devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a compact rail-to-rail class-AB op amp with an NMOS and a PMOS input pair, a folded-cascode summing circuit and cascode compensation, after Hogervorst et al. (IEEE JSSC, 1994). A switched-capacitor low-pass biquad built around two copies of the op amp follows it.
 
-The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The op amp is written as a subcircuit `r2r_opamp` with one instance of each of its parts, which the design file lists as cells with their matched groups. The first built cell is `r2r_input_pairs`, the two input pairs of the op amp in common-centroid rows with dummies and guard rings.
+The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The op amp is written as a subcircuit `r2r_opamp` with one instance of each of its parts, which the design file lists as cells with their matched groups. Every part is laid out as a cell of its own from the compensated sizing, with its matched sets in common-centroid or interdigitated rows, a dummy at each row end and a guard ring around each device type, and each passes DRC, LVS and extraction in sign-off (doc/layout.rst). The assembly of the parts into the whole op amp is not built yet.
 
 ## Commands
 
@@ -15,7 +15,7 @@ Two commands serve a fresh machine, run from the project's root.
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make views` (PNG views of the layout cells for the datasheet, committed in doc/layout), `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
@@ -39,7 +39,7 @@ The folders are listed below.
 | clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing, the control solve, the compensation and its loop model, and the checks |
 | benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff, and the follower nodesets that four of them include |
 | designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
-| layout/ | the KLayout PCell script and the gdstk placer of each cell |
+| layout/ | the KLayout scripts of the PCells and the views, the gdstk drawing module of the groups, and one generator a cell |
 | netlist/ | schematic netlists written by `clinch size` and `clinch compensate` (the op amp as one instance of each part, every part on its own, and the compensation variants), committed |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheets, the device tables and the design review |
