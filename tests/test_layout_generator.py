@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -18,7 +19,8 @@ DESIGN = ROOT / "build" / "r2r_opamp" / "compensated.json"
 LAYOUT = ROOT / "layout"
 
 sys.path.insert(0, str(LAYOUT))
-from groups import LayoutError, arrange, centroid_offset, is_common_centroid, row_count, shares, symmetric_row  # noqa: E402
+from groups import (LayoutError, arrange, centroid_offset, is_common_centroid, row_count, shares,  # noqa: E402
+                    single_rows, symmetric_row)
 from sizing import SizingError, read_sizing  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
@@ -93,6 +95,27 @@ def test_row_count_prefers_a_common_centroid(counts):
     rows = row_count(counts, 5500)
     assert rows == 1
     assert is_common_centroid(arrange(counts, rows), "AB")
+
+
+@pytest.mark.parametrize("pitch, rows", [(7500, 1), (7501, 2)])
+def test_row_count_splits_just_past_the_planned_width(pitch, rows):
+    # eight units at 7.5 um fill the planned 60 um exactly
+    assert row_count([4, 4], pitch) == rows
+
+
+def fake_single(name, count, width):
+    device = SimpleNamespace(name=name, count=count, unit=SimpleNamespace(name=name, dummy=SimpleNamespace(name=name)))
+    shape = SimpleNamespace(width=width, finger=1000)
+    return SimpleNamespace(name=name, devices=[device], matched=False), shape
+
+
+@pytest.mark.parametrize("second, rows", [(29600, 1), (29601, 2)])
+def test_single_rows_break_just_past_the_planned_width(second, rows):
+    # each unit adds its width and one gap of 400 nm
+    first_group, first_shape = fake_single("M1", 1, 29600)
+    second_group, second_shape = fake_single("M2", 1, second)
+    found = single_rows([first_group, second_group], {"M1": first_shape, "M2": second_shape})
+    assert len(found) == rows
 
 
 @pytest.mark.parametrize("counts, rows", [([0, 2], 1), ([2, 2], 0)])
