@@ -510,27 +510,29 @@ def ordered_ports(nets):
     return [net for net in seen if net not in RAILS] + [net for net in RAILS if net in seen]
 
 
+def _repeated(names):
+    return sorted({name for name in names if names.count(name) > 1}, key=str)
+
+
+def _refuse(found, where, text):
+    """A DesignError that lists what was found, if anything was."""
+    if found:
+        raise DesignError(f"{where}: {text.format(', '.join(map(str, found)))}")
+
+
 def _cell(table, elements, devices):
     where = f"cell {table.get('name', '?')}"
     _no_extra(table, ("name", "ports", "devices", "group", "parts"), where)
     name = _take(table, "name", str, where)
     members = _take(table, "devices", list, where)
-    unknown = [member for member in members if member not in elements]
-    if unknown:
-        raise DesignError(f"{where}: unknown device {', '.join(map(str, unknown))}")
-    twice = sorted({member for member in members if members.count(member) > 1})
-    if twice:
-        raise DesignError(f"{where}: {', '.join(twice)} is listed twice")
+    _refuse([member for member in members if member not in elements], where, "unknown device {}")
+    _refuse(_repeated(members), where, "{} is listed twice")
     ports = None
     if "ports" in table:
         ports = _take(table, "ports", list, where)
         nets = {net for member in members for net in element_nets(elements[member])}
-        missing = [port for port in ports if port not in nets]
-        if missing:
-            raise DesignError(f"{where}: port {', '.join(map(str, missing))} meets no device")
-        twice = sorted({port for port in ports if ports.count(port) > 1})
-        if twice:
-            raise DesignError(f"{where}: port {', '.join(twice)} is given twice")
+        _refuse([port for port in ports if port not in nets], where, "port {} meets no device")
+        _refuse(_repeated(ports), where, "port {} is given twice")
     parts = []
     if "parts" in table:
         parts = _take(table, "parts", list, where)

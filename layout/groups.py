@@ -11,8 +11,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import RULES, Box, bounding_box, boxes_of, cuts_along, label, rect, ring, snap, to_nm, to_um, via_stack  # noqa: E402
-from sizing import LETTERS, RING_NETS, SizingError, read_sizing  # noqa: E402
+from drawing import RULES, Box, bounding_box, boxes_of, cuts_along, label, rect, ring, snap, to_um, via_stack  # noqa: E402
+from sizing import LETTERS, SizingError, read_sizing  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Floor plan in nm
@@ -257,7 +257,6 @@ class Section:
         for index, row in enumerate(self.rows):
             row.index, row.bottom = index, y
             y = row.top + PLAN["track_pitch"] - PLAN["track_width"]
-        return y
 
     @property
     def inner(self):
@@ -477,9 +476,7 @@ def draw_columns(top, tracks, straps, order, reach):
 class Drawn:
     part: object
     sections: list
-    columns: dict
-    rails: dict
-    extra: list
+    columns: dict          # net: (x, low, high) of its Metal3 column
 
 
 def read_shapes(part, cells, pcells_path):
@@ -533,7 +530,7 @@ def build(cell, sizing_path, pcells_path, passives=None):
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} are no net of the devices of {cell}")
 
-    return library(top), top, Drawn(part, placed, columns, rails, extra)
+    return library(top), top, Drawn(part, placed, columns)
 
 
 def library(top):

@@ -61,7 +61,7 @@ def build(cell, sizing_path, pcells_path, passives=None):
     missing = [port for port in part.ports if port != net and port not in {c.net("n") for c in capacitors}]
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} are no net of the capacitors of {cell}")
-    return library(top), top, Drawn(part, [], {}, {}, [])
+    return library(top), top, Drawn(part, [], {})
 
 
 if __name__ == "__main__":

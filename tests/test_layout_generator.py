@@ -2,7 +2,6 @@
 # test_layout_generator.py   group generators and their arrangement
 # ============================================================================
 
-import copy
 import json
 import os
 import subprocess

@@ -117,21 +117,6 @@ def test_length_outside_model(tmp_path):
         design.load(write(tmp_path, PAIR.format(gm_id=18, l=0.3)))
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace('units = 4', 'units = 4\nsplit = "DA"'), "split must name a new net"),
-    (lambda text: text.replace('units = 4', 'units = 4\nsplit = ""'), "split must name a new net"),
-    (lambda text: text.replace('units = 4', 'units = 4\nsplit = 3'), "'split' must be a str"),
-    (lambda text: text.replace('l     = 1.0', 'l     = 0.6').replace('units = 4', 'units = 4\nsplit = "SM"'),
-     "a half of a split device"),
-    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = "yes"'), "saturated must be true"),
-    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = []'), "saturated must be true"),
-    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = [true]'), "saturated must be true"),
-])
-def test_bad_split_or_saturation(tmp_path, change, message):
-    with pytest.raises(design.DesignError, match=message):
-        design.load(write(tmp_path, change(PAIR.format(gm_id=18, l=1.0))))
-
-
 def test_split_net_used_twice_fails(tmp_path):
     second = PAIR.format(gm_id=18, l=1.0).split("[[cell]]")[0].replace('"MA"', '"MB"').replace('"DA"', '"DB"')
     text = PAIR.format(gm_id=18, l=1.0).replace("[[cell]]", second.split("vdd    = 3.3")[1] + "[[cell]]")
@@ -169,6 +154,14 @@ def test_split_device_is_netlisted_as_two_halves(small_lut, tmp_path):
     (lambda text: text.replace('"DA", "T"', '"DA", "NONE"'), "port NONE meets no device"),
     (lambda text: text.replace('units = 4', 'units = 4\nfingers = 2'), "unknown key fingers"),
     (lambda text: text.replace('[[device]]', '[[device]'), "garbled design file"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsplit = "DA"'), "split must name a new net"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsplit = ""'), "split must name a new net"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsplit = 3'), "'split' must be a str"),
+    (lambda text: text.replace('l     = 1.0', 'l     = 0.6').replace('units = 4', 'units = 4\nsplit = "SM"'),
+     "a half of a split device"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = "yes"'), "saturated must be true"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = []'), "saturated must be true"),
+    (lambda text: text.replace('units = 4', 'units = 4\nsaturated = [true]'), "saturated must be true"),
 ])
 def test_bad_design_file(tmp_path, change, message):
     with pytest.raises(design.DesignError, match=message):
