@@ -41,7 +41,7 @@ all: tables sizing compensate layout
 # which a fresh virtual environment lacks.
 $(INSTALLED): pyproject.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test,plot]'
 	@touch $@
 
 # ----------------------------------------------------------------------------
@@ -137,11 +137,15 @@ build/gds/%.gds: layout/%.py build/layout/pcells.gds $(COMPENSATED) layout/group
 	$(PYTHON) layout/$*.py $(COMPENSATED) build/layout/pcells.gds $@ build/layout/$*.groups.json
 
 # Views of the groups for the layout datasheet, committed in doc/layout
-views: $(LAID:%=doc/layout/%.png)
+views: $(LAID:%=doc/layout/%.png) doc/review/limit_cycle.png
 
 doc/layout/%.png: build/gds/%.gds layout/view.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r layout/view.py -rd gds=$< -rd out=$@
+
+# The single-zero variant held in its limit cycle, for the design review
+doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp $(COMP) | $(INSTALLED)
+	$(PYTHON) doc/review/limit_cycle.py build/netlist/r2r_opamp_single_zero.spice $@ --folder build/review/limit_cycle
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

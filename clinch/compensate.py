@@ -2,11 +2,13 @@
 # compensate.py   cascode compensation, its loop model and netlist variants
 # ============================================================================
 
+import hashlib
 import json
 import math
 import os
+import re
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -456,13 +458,13 @@ def least_cc(worst_pm, count, target_pm):
     return high
 
 
-def choose(worst_ugbw_by_form):
-    """The form with the most UGBW at its worst point, of the forms that some Cc
-    in the grid makes stable (None for the others)."""
+def preference(worst_ugbw_by_form):
+    """The forms that some Cc in the grid makes stable (the others are None), most
+    UGBW at their worst point first."""
     found = {form: ugbw for form, ugbw in worst_ugbw_by_form.items() if ugbw is not None}
     if not found:
         raise CompensationError("no Cc in the swept range keeps the target margin at every point in any form")
-    return max(found, key=found.get)
+    return sorted(found, key=found.get, reverse=True)
 
 
 def drawn_cc(cc_f):
@@ -471,83 +473,140 @@ def drawn_cc(cc_f):
 
 
 # ----------------------------------------------------------------------------
-# Step screen
+# Kick screen
 # ----------------------------------------------------------------------------
-# The follower steps between the common-mode ends of the row and back at the
-# typical point, loaded as in the loop row. A form that is stable in small
-# signal can still ring on in a limit cycle after a large step, which the loop
-# model cannot see, so such a form is never chosen.
+# A form that holds its margin in small signal can still keep a limit cycle
+# going once a large disturbance has started one, which the loop model cannot
+# see. Each stable form, in order of its worst UGBW, runs the sign-off bench of
+# the screen at the screen's points, and the first form that settles at every
+# point is chosen. A form stops at its first point that rings or cannot be
+# measured, so the points that rang in earlier runs are listed first.
 
-STEP_RISE, STEP_FALL, STEP_END = 1e-6, 6e-6, 12e-6
-STEP_PRINT  = 5e-9
-SETTLE_SPAN = 2e-6
-SETTLE_MV   = 20.0
-FOLLOW_MV   = 100.0
-
-
-def step_deck(sizing, netlist_path, cell, nodeset, load_pf, low, high, process, res, cap, temp, code=4):
-    vdd, low, temp = op.settings(sizing, low, code, temp)
-    lines = op.header(netlist_path, low, code, process, res, cap, temp, cell, "follower step")
-    lines += [".option method=gear reltol=1e-4", ""]
-    ramp = f"pwl(0 {op.number(low, 'low')} {STEP_RISE:g} {low!r} {STEP_RISE * 1.01:g} {op.number(high, 'high')} " \
-           f"{STEP_FALL:g} {high!r} {STEP_FALL * 1.0017:g} {low!r})"
-    lines += [line if not line.startswith("vinp") else f"vinp INP 0 {ramp}" for line in op.sources(vdd, low, code)]
-    lines += [f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}", f"cload OUT 0 {op.number(load_pf, 'load')}p"]
-    if nodeset:
-        lines.append(op.nodeset_line(nodeset))
-    high_from, low_from = STEP_FALL - SETTLE_SPAN, STEP_END - SETTLE_SPAN
-    lines += ["", ".control", f"tran {STEP_PRINT:g} {STEP_END:g}",
-              f"meas tran span_high_least min v(out) from={high_from:g} to={STEP_FALL:g}",
-              f"meas tran span_high_most max v(out) from={high_from:g} to={STEP_FALL:g}",
-              f"meas tran span_low_least min v(out) from={low_from:g} to={STEP_END:g}",
-              f"meas tran span_low_most max v(out) from={low_from:g} to={STEP_END:g}"]
-    for name in STEP_FIGURES:
-        lines += [f"let {name} = span_{name}", f"print {name}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def screen_bar(limits_path, row):
+    """The row's upper limit, which the screen holds the bench's ring_mv to."""
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompensationError(f"cannot read the limits file {limits_path}: {error}") from None
+    specs = [spec for spec in limits.get("spec", []) if spec.get("name") == row]
+    if not specs or not isinstance(specs[0].get("max"), (int, float)):
+        raise CompensationError(f"{limits_path} has no row {row} with a max")
+    return float(specs[0]["max"]), specs[0]["figure"].partition(".")[2]
 
 
-STEP_FIGURES = ("high_least", "high_most", "low_least", "low_most")
+def screen_points(limits_path, row, wanted):
+    """The (corner, temperature) points of the screen as points of the row."""
+    found = {(point["name"], float(point["temp"])): point for point in points(limits_path, row)}
+    missing = [f"{name} {temp:g}" for name, temp in wanted if (name, float(temp)) not in found]
+    if missing:
+        raise CompensationError(f"the screen point {', '.join(missing)} is not a point of the row {row}")
+    return [found[(name, float(temp))] for name, temp in wanted]
 
 
-def settled(figures, low, high):
-    """Spread in mV of the output over the last SETTLE_SPAN before each edge, within
-    SETTLE_MV where the form has settled, and the distance of its middle from the
-    level, within FOLLOW_MV where the follower follows. A systematic offset moves the
-    level but does not ring, so it is held to the looser bar."""
-    for name in STEP_FIGURES:
-        if name not in figures or not math.isfinite(figures[name]):
-            raise CompensationError(f"step figure {name} is missing or not a number")
-    spread_mv = 1000 * max(figures["high_most"] - figures["high_least"], figures["low_most"] - figures["low_least"])
-    error_mv = 1000 * max(abs((figures["high_most"] + figures["high_least"]) / 2 - high),
-                          abs((figures["low_most"] + figures["low_least"]) / 2 - low))
-    return {"spread_mv": spread_mv, "error_mv": error_mv,
-            "settled": spread_mv <= SETTLE_MV + ROUNDING and error_mv <= FOLLOW_MV + ROUNDING,
-            "low_v": low, "high_v": high, **{name: figures[name] for name in STEP_FIGURES}}
+def kick_deck(bench, netlist_path, point, vdd):
+    """The bench as sign-off runs it: models, temperature, supply and the cells first,
+    and $ROOT taken as the folder that the command runs in, the project's root."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise CompensationError(f"missing screen bench {bench}")
+    body = [line.replace("$ROOT", str(Path.cwd())) for line in bench.read_text().splitlines()[1:]]
+    lines = [f"* {bench.name} at {label(point)}"] + kit.model_lines(point["process"], point["res"], point["cap"])
+    lines += [f".temp {op.number(point['temp'], 'temperature')}", f".param vdd={op.number(vdd, 'vdd')}",
+              f'.include "{Path(netlist_path).resolve()}"']
+    return "\n".join(lines + body) + "\n"
 
 
-def step_job(job):
-    sizing, netlist, cell, nodeset, load_pf, low, high, point, folder = job
-    text = step_deck(sizing, netlist, cell, nodeset, load_pf, low, high, point["process"], point["res"],
-                     point["cap"], point["temp"])
-    result = spice.run(text, folder, name="step")
-    return settled(result.figures(STEP_FIGURES), low, high)
+def kick_job(job):
+    bench, netlist, point, vdd, figure, folder = job
+    try:
+        result = spice.run(kick_deck(bench, netlist, point, vdd), folder, name="screen")
+        return {"point": label(point), "ring_mv": result.figures([figure])[figure]}
+    except spice.SpiceError as error:
+        return {"point": label(point), "ring_mv": None, "reason": str(error)}
 
 
-def step_screen(sizing, netlist, compensation, cc_by_form, point, low, high, folder):
-    """Settling of each form after a step from low to high and back, at one point."""
-    folder = Path(folder)
-    nodeset = op.power_up(sizing, netlist, folder / "power_up", vcm=low, process=point["process"],
-                          res=point["res"], cap=point["cap"], temp=point["temp"])
-    jobs = []
-    for form, cc_pf in cc_by_form.items():
-        cell = variant_name(compensation.cell, form)
-        path = folder / form / f"{cell}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(variant_netlist(sizing, compensation, form, cc_pf, cell, "step screen"))
-        jobs.append((sizing, str(path), cell, nodeset, compensation.load_pf, low, high, point, str(folder / form)))
+def screened(results, bar_mv):
+    """A form settles where every point printed a ring within the bar. The worst
+    point is the first that failed, or else the one with the largest ring."""
+    if not results:
+        raise CompensationError("the screen ran no point")
+    failed = [result for result in results if result["ring_mv"] is None
+              or not math.isfinite(result["ring_mv"]) or result["ring_mv"] > bar_mv + ROUNDING]
+    worst_point = failed[0] if failed else max(results, key=lambda result: result["ring_mv"])
+    return {"settled": not failed, "points": len(results), "worst": worst_point, "bar_mv": bar_mv,
+            "runs": results}
+
+
+def screen_form(jobs, bar_mv):
+    """The screen of one form. No point is started after one has failed, because a
+    queued run cannot be taken back from a process pool."""
+    results, waiting = [], list(jobs)
     with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
-        return dict(zip(cc_by_form, pool.map(step_job, jobs)))
+        running = {pool.submit(kick_job, waiting.pop(0)) for _ in range(jobs_count(len(jobs)))}
+        while running:
+            finished, running = wait(running, return_when=FIRST_COMPLETED)
+            results += [future.result() for future in finished]
+            if waiting and screened(results, bar_mv)["settled"]:
+                running |= {pool.submit(kick_job, waiting.pop(0)) for _ in range(min(len(finished), len(waiting)))}
+    return screened(results, bar_mv)
+
+
+def screen_forms(order, screen):
+    """Screens the forms in the given order until one settles; the settled form,
+    or None, and the screen of each form that ran."""
+    done = {}
+    for form in order:
+        done[form] = screen(form)
+        if done[form]["settled"]:
+            return form, done
+    return None, done
+
+
+INCLUDE = re.compile(r'^\.include\s+"([^"]+)"', re.IGNORECASE | re.MULTILINE)
+
+
+def screen_key(decks, netlist_text):
+    """A digest of the decks, the netlist and every file that the decks include."""
+    digest = hashlib.sha256(netlist_text.encode())
+    for deck in decks:
+        digest.update(deck.encode())
+        for name in sorted(set(INCLUDE.findall(deck))):
+            path = Path(name)
+            digest.update(path.read_bytes() if path.is_file() else b"missing")
+    return digest.hexdigest()
+
+
+def kick_screen(sizing, compensation, order, cc_by_form, folder):
+    """Runs screen_forms on the forms in the given order, each at its own Cc. A form
+    whose decks, netlist and included files are those of its last screen in the
+    folder takes that screen's result, which saves the runs of an unchanged form."""
+    settings = compensation.screen
+    bar_mv, figure = screen_bar(compensation.limits, settings.row)
+    chosen_points = screen_points(compensation.limits, settings.row, settings.points)
+
+    def screen(form):
+        place = Path(folder) / form
+        place.mkdir(parents=True, exist_ok=True)
+        netlist = place / f"{compensation.cell}.spice"
+        text = variant_netlist(sizing, compensation, form, cc_by_form[form], compensation.cell, "kick screen")
+        decks = [kick_deck(settings.bench, netlist, point, sizing["vdd"]) for point in chosen_points]
+        key = screen_key(decks + [f"{figure} {bar_mv!r}"], text)
+        kept = place / "screen.json"
+        if kept.is_file():
+            try:
+                last = json.loads(kept.read_text())
+                if last["key"] == key:
+                    return dict(last["result"], reused=str(kept))
+            except (ValueError, KeyError, TypeError):
+                pass
+        netlist.write_text(text)
+        jobs = [(settings.bench, str(netlist), point, sizing["vdd"], figure,
+                 str(place / f"{point['name']}_temp{point['temp']:g}")) for point in chosen_points]
+        result = screen_form(jobs, bar_mv)
+        kept.write_text(json.dumps({"key": key, "result": result}, indent=2) + "\n")
+        return result
+
+    return screen_forms(order, screen)
 
 
 # ----------------------------------------------------------------------------
@@ -694,18 +753,20 @@ def run(design, sizing, netlist, folder):
         entry["stable"] = index is not None
         record["forms"][form] = entry
         worst_ugbw[form] = entry["at_cc"]["worst_ugbw_mhz"] if entry["stable"] else None
-    # Stable forms are screened for settling after a step between the common-mode ends.
-    common_modes = sorted({model["point"]["vcm"] for model in models if model["point"].get("vcm") is not None})
-    low, high = (common_modes[0], common_modes[-1]) if len(common_modes) > 1 else (0.1 * sizing["vdd"],
-                                                                                    0.9 * sizing["vdd"])
-    steps = step_screen(sizing, netlist, compensation,
-                        {form: entry["cc_pf"] for form, entry in record["forms"].items() if entry["stable"]},
-                        base["point"], low, high, Path(folder) / "step")
+    # Stable forms are screened in large signal, most worst-case UGBW first.
+    if compensation.screen is None:
+        raise CompensationError(f"{design.path} gives no [compensation.screen], and no form is chosen unscreened")
+    order = preference(worst_ugbw)
+    chosen, screens = kick_screen(sizing, compensation, order,
+                                  {form: record["forms"][form]["cc_pf"] for form in order}, Path(folder) / "screen")
     for form, entry in record["forms"].items():
-        entry["step"] = steps.get(form)
-        if entry["step"] is not None and not entry["step"]["settled"]:
-            worst_ugbw[form] = None
-    record["form"] = choose(worst_ugbw)
+        entry["screen"] = screens.get(form)
+    record["screen"] = {"bench": compensation.screen.bench, "row": compensation.screen.row,
+                        "points": [f"{name} {temp:g} C" for name, temp in compensation.screen.points]}
+    if chosen is None:
+        raise CompensationError("no stable form settles at every point of the screen: " + "; ".join(
+            f"{form} at {entry['worst']['point']}" for form, entry in screens.items()))
+    record["form"] = chosen
     record["cc_pf"] = record["forms"][record["form"]]["cc_pf"]
 
     # The mirror-branch tap is kept as a test of the model, at the chosen Cc.
@@ -722,8 +783,13 @@ def zero_text(zero):
     return f"{real:+.2f}{imaginary:+.2f}j" if abs(imaginary) > 1e-6 * max(1.0, abs(real)) else f"{real:+.2f}"
 
 
+def taken(result):
+    return f" (bar {result['bar_mv']:g} mV" + (f", taken from {result['reused']})" if result.get("reused") else ")")
+
+
 def report(record):
-    lines = [f"chosen: {record['form']} (most UGBW at its worst point of the forms that settle after a step), Cc {record['cc_pf']:.3f} pF on each of "
+    lines = [f"chosen: {record['form']} (most UGBW at its worst point of the forms that settle in the screen), "
+             f"Cc {record['cc_pf']:.3f} pF on each of "
              f"{', '.join(record['capacitors'])}; each form at its own Cc for {record['target_pm_deg']:g} deg "
              f"at the worst of {record['points']} points",
              f"{'form':<13}{'taps':<10}{'Cc pF':>7}{'worst PM deg':>14}  {'at':<20}{'worst UGBW MHz':>16}  {'at':<20}"]
@@ -733,13 +799,24 @@ def report(record):
             row = entry[key]
             lines.append(f"{form:<13}{taps:<10}{row['cc_pf']:>7.3f}{row['worst_pm_deg']:>14.1f}  "
                          f"{row['worst_pm_point']:<20}{row['worst_ugbw_mhz']:>16.2f}  {row['worst_ugbw_point']:<20}")
+    def ring(run):
+        if run["ring_mv"] is None:
+            return f"{run['point']}, no ring measured ({run.get('reason', 'no reason given')})"
+        return f"{run['point']}, ring {run['ring_mv']:.4g} mV"
+
+    screen = record["screen"]
+    lines.append(f"screen: {screen['bench']} at {len(screen['points'])} points ({', '.join(screen['points'])}), "
+                 f"each form stopping at its first point that fails")
     for form, entry in record["forms"].items():
-        step = entry.get("step")
-        if step is not None:
-            lines.append(f"step {step['low_v']:g} V to {step['high_v']:g} V and back at {record['typical']}: {form} "
-                         f"{'settles' if step['settled'] else 'does not settle'}, output spread "
-                         f"{step['spread_mv']:.1f} mV over the last {SETTLE_SPAN * 1e6:g} us before each edge "
-                         f"(bar {SETTLE_MV:g} mV), {step['error_mv']:.1f} mV from its level (bar {FOLLOW_MV:g} mV)")
+        result = entry.get("screen")
+        if result is None:
+            lines.append(f"  {form:<13}not screened")
+        elif result["settled"]:
+            lines.append(f"  {form:<13}settles at all {result['points']} points, worst {ring(result['worst'])}"
+                         f"{taken(result)}")
+        else:
+            failed = [ring(run) for run in result["runs"] if run["ring_mv"] is None or run["ring_mv"] > result["bar_mv"]]
+            lines.append(f"  {form:<13}fails at {'; '.join(failed)}{taken(result)}")
     lines.append("worst figures of each common mode:")
     for form, entry in record["forms"].items():
         for vcm, row in entry.get("by_common_mode", {}).items():

@@ -170,6 +170,14 @@ class Compensation:
     row: str
     devices: dict
     mirror_node: str
+    screen: "Screen" = None
+
+
+@dataclass
+class Screen:
+    bench: str
+    row: str
+    points: list
 
 
 @dataclass
@@ -603,7 +611,7 @@ def _names(table, key, where):
 def _compensation(table, elements, capacitors, cells):
     where = "compensation"
     _no_extra(table, ("cell", "capacitors", "output", "load_pf", "signal", "target_pm", "cc_pf",
-                      "limits", "row", "devices", "mirror_node", "mirror_tap") + COMPENSATION_FORMS, where)
+                      "limits", "row", "devices", "mirror_node", "mirror_tap", "screen") + COMPENSATION_FORMS, where)
     cell = _take(table, "cell", str, where)
     if cell not in cells:
         raise DesignError(f"{where}: unknown cell {cell}")
@@ -644,10 +652,28 @@ def _compensation(table, elements, capacitors, cells):
     target_pm = _number(table, "target_pm", where)
     if load_pf <= 0 or not 0 < target_pm < 90:
         raise DesignError(f"{where}: load_pf must be positive and target_pm between 0 and 90 deg")
+    screen = _screen(_take(table, "screen", dict, where), f"{where}.screen") if "screen" in table else None
     return Compensation(cell=cell, capacitors=caps, output=output, load_pf=load_pf, signal=signal,
                         forms=forms, target_pm=target_pm, cc_pf=tuple(float(v) for v in cc),
                         limits=_take(table, "limits", str, where), row=_take(table, "row", str, where),
-                        devices=roles, mirror_node=mirror_node)
+                        devices=roles, mirror_node=mirror_node, screen=screen)
+
+
+def _screen(table, where):
+    """The bench, row and points of the large-signal screen; a point is 'CORNER TEMP'."""
+    _no_extra(table, ("bench", "row", "points"), where)
+    points = []
+    for text in _names(table, "points", where):
+        words = text.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            points.append((words[0], float(words[1])))
+        except ValueError:
+            raise DesignError(f"{where}: point {text!r} is not 'CORNER TEMP'") from None
+    if len(set(points)) < len(points):
+        raise DesignError(f"{where}: a point is listed twice")
+    return Screen(bench=_take(table, "bench", str, where), row=_take(table, "row", str, where), points=points)
 
 
 def load(path):

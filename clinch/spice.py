@@ -18,10 +18,11 @@ class SpiceError(RuntimeError):
     pass
 
 
-# Lines that void a run even when ngspice exits with 0.
+# Lines that void a run even when ngspice exits with 0. A run halted by a stop
+# breakpoint of its deck says "simulation interrupted" and stands.
 FAULT = re.compile(
     r"^\s*error\b|\berror:|fatal|could not find|unknown subckt|unknown model|no such vector"
-    r"|timestep too small|singular matrix|simulation\(s\) aborted|simulation interrupted"
+    r"|timestep too small|singular matrix|simulation\(s\) aborted|interrupted due to error"
     r"|measure .* failed|no simulations run|source stepping failed",
     re.IGNORECASE)
 

@@ -411,3 +411,80 @@ table gives each finding with the fix taken and its cover.
      - low
      - The pair is interdigitated (BBABBB), and the groups file says so.
      - The arrangement entry of the groups file.
+
+
+7 Review of the large-signal behaviour
+======================================
+
+The single-zero form was signed off on its small-signal margins, and a
+follower step probe at the 21 points then found a limit cycle after a step
+into mid-supply (finding B5 of the plan's review). This review ran the kick,
+slew and inverting step benches of the sign-off on both forms, held the
+single-zero form in its limit cycle at tt and 27 C to see what sustains it
+(``make doc/review/limit_cycle.png``), and tried variants of the tap. The
+table gives the finding with the fix taken and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - B5
+     - After a 2 mA burst at 45 MHz forced on OUT, the single-zero follower
+       keeps oscillating at 45 MHz, about 2 V peak to peak, at every point
+       where it could be run, while every small-signal row holds. The slew
+       bench shows the same cycle after the 3.0 to 1.65 V step at tt -40 C
+       and at ff_wcs at all three temperatures.
+     - high
+     - The zero-pair form, which settles at every point, is signed off, and
+       ``clinch compensate`` chooses a form only after the kick bench has
+       settled it at fourteen points. The single-zero form stays a variant.
+     - The rows step_ring, step_settle, kick_ring and invert_ring at 21
+       points in every sign-off run, the screen of ``make compensate``, and
+       the fault unscreened_form, which takes the form with the most UGBW
+       unscreened and is caught by kick_ring.
+
+7.1 What holds the limit cycle
+------------------------------
+
+The figure below shows OUT and the two taps of the single-zero follower
+through two periods of the cycle, 3.5 us after a burst at tt and 27 C, drawn
+by ``make doc/review/limit_cycle.png``. The figures of this section were
+printed by the same run, over the last whole period.
+
+.. image:: review/limit_cycle.png
+
+In the cycle the drain-side halves of the split sources, M11B and M17B, are
+cut off for 70 % and 65 % of each 22.0 ns period. With nothing to hold them,
+the taps follow OUT (SN1 from 1.80 to 3.46 V, SP1 from -0.26 to 1.43 V, OUT
+from 0.92 to 2.77 V) and return current only near the peaks of OUT, where
+SN1 has climbed back above DN1 (M11B up to 81.7 uA) or SP1 has fallen below
+VSS (M17B up to 73.0 uA), past the clamp of the source-side half run in
+reverse (M11A up to 73.2 uA). The first harmonic of the current that M13
+returns into A lies 2.3 deg from OUT, and that which M15 draws from B
+176.1 deg, where the current of Cc would lead OUT by a quarter period. The
+loop through the output pair, Cc, the tap and the cascode has therefore lost
+the phase lead that makes Cc compensate, and A and B swing together (1.02 to
+2.74 V and 0.36 to 2.61 V), so that M25 and M26 take turns at 1.53 and
+1.30 mA and the control pair M19 and M20 is cut off for 68 % and 48 % of
+the period.
+
+The zero-pair form returns the current of Cc through M13 and M15 alone, and
+it settled from the same burst at every point of the kick bench. Three
+variants that keep the split-source tap were run with the burst in the
+review, each on the sizing of this revision at 1.23 pF: diode clamps of
+10 um by 0.5 um from SN1 to VDD and from SP1 to VSS left the cycle at 1081
+to 1260 mV at six points (tt at -40 and 27 C, ff_wcs 27 C, ss_wcs 125 C,
+ff_bcs 125 C, fs -40 C), halves of 2.5 and 0.5 um in place of 1.5 and 1.5 um
+left it at 1327 to 2126 mV at the same six points, and 2 kOhm in series with
+each Cc raised it to 2203 to 2644 mV at tt 27 C, ff_wcs -40 C and ss_wcs
+125 C. Two probes that return the current through one common-gate stage
+settled: Cc on the node between the halves of M13 and of M15, each split in
+two, at the same six points (3.51 MHz and 69.9 deg at ss_wcs, 125 C and
+3.0 V), and half of each Cc moved to DN1 and DP1, at the three points. Both
+carry input signal at the tap, so neither is a single-zero form, and the
+zero-pair form, which is built, laid out and checked, is signed off.

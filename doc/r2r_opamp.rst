@@ -57,8 +57,8 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 20, R1 (rppd, 41.4 kOhm) takes their VGS difference at 2 uA, and M41 and M42
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
-pulls SU low. Cascode compensation places C1 from the output to SN1 and C2 to
-SP1 (single-zero form), 1.23 pF each (section 4).
+pulls SU low. Cascode compensation places C1 from the output to the folding
+node DN1 and C2 to DP1 (zero-pair form), 0.91 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
@@ -287,17 +287,25 @@ capacitances, and solves the nodal equations of the signal nets with the
 loop opened at INN. The bias nets are taken as AC grounds. Cc is scaled at
 each point by the MIM corner, measured on the drawn square (0.900 at bcs,
 1.100 at wcs). Each form takes the least Cc, on a 10 fF grid, at which its
-worst point keeps 60 deg. Each stable form is then stepped from 0.3 to 3.0 V
-and back in the follower with 5 pF at tt. A form whose output still spreads
-over more than 20 mV in the last 2 us before each edge, or sits more than
-100 mV from its level there, is never chosen, because a form that is stable
-in small signal can still ring on in a limit cycle after a large step. Of the forms that settle, the one with the most UGBW at its
-worst point is signed off and written to netlist/r2r_opamp.spice, and every
-form is written as a variant (netlist/r2r_opamp_single_zero.spice,
-netlist/r2r_opamp_zero_pair.spice, netlist/r2r_opamp_mirror_tap.spice).
+worst point keeps 60 deg.
+
+A form that keeps its margin in small signal can still hold a limit cycle
+once a large disturbance has started one (section 7 and finding B5 of the
+design review). The stable forms are therefore run through the kick bench of
+the sign-off, most worst-case UGBW first, at the fourteen points where the
+single-zero form was first seen to ring (tt, ss_wcs, ff_bcs and ff_wcs at
+-40, 27 and 125 C, sf and fs at -40 C). A form fails at its first point that
+rings by more than the kick_ring limit or prints no ring, and no further
+point of it is started. The first form that settles at every point is signed
+off and written to netlist/r2r_opamp.spice, and every form is written as a
+variant (netlist/r2r_opamp_single_zero.spice,
+netlist/r2r_opamp_zero_pair.spice, netlist/r2r_opamp_mirror_tap.spice). A
+form whose netlist, bench and points are those of its last screen takes that
+screen's result.
 
 The run of ``make compensate`` on this revision gave the figures in the
-table below. The worst points are those of the loop model.
+table below. The worst points are those of the loop model, and the screen
+column gives the largest ring of the points that ran.
 
 .. list-table::
    :header-rows: 1
@@ -308,33 +316,30 @@ table below. The worst points are those of the loop model.
      - Cc
      - Worst PM
      - Worst UGBW
-     - Step
-   * - single_zero (signed off)
-     - SN1, SP1
-     - 1.23 pF
-     - 60.2 deg (ff_bcs, 125 C, 0.3 V)
-     - 6.65 MHz (ss_wcs, 125 C, 3.0 V)
-     - settles
-   * - zero_pair
+     - Kick screen
+   * - zero_pair (signed off)
      - DN1, DP1
      - 0.91 pF
      - 60.1 deg (ff_bcs, 125 C, 3.0 V)
      - 4.55 MHz (ss_wcs, 125 C, 3.0 V)
-     - settles
+     - settles at 14 points, 0.001 mV (fs, -40 C)
+   * - single_zero
+     - SN1, SP1
+     - 1.23 pF
+     - 60.2 deg (ff_bcs, 125 C, 0.3 V)
+     - 6.65 MHz (ss_wcs, 125 C, 3.0 V)
+     - rings at all 6 points run, up to 2337 mV (ff_wcs, -40 C)
    * - mirror_tap
      - DN2, DP2
-     - 1.23 pF
-     - -80.2 deg (ss_wcs, 27 C, 0.3 V)
+     - 0.91 pF
+     - -76.2 deg (ss_wcs, 27 C, 0.3 V)
      - unstable
      - not run
 
-The zero-pair form needs less Cc but gives less UGBW at its worst point
-(4.55 MHz against 6.65 MHz), so it stays a variant. With the sizing before the
-re-size of section 5 (summing sources at 0.35 V, cascodes at gm/ID 12), the
-single-zero form at 1.06 pF did not settle after the same step: 6 us after
-the falling edge its output still swung between 0.13 and 0.76 V with a period
-near 14 ns, and it powered up into the same oscillation. The zero-pair form
-was chosen then. The step screen keeps such a form out.
+The single-zero form gives 46 % more UGBW at its worst point, but it rings
+on after the burst, so the zero-pair form is signed off and the single-zero
+form stays a variant. Section 7 gives both forms through the sign-off
+benches.
 
 The zeros of each form at tt, 27 C and 1.65 V, from the loop model and from
 the hand expressions, are given in the table below. For the single-zero
@@ -406,15 +411,16 @@ phase margin.
      - 66.9 deg
      - pass
    * - mirror_tap
-     - 4.655 MHz
-     - 4.691 MHz
-     - -78.2 deg
-     - -79.9 deg
+     - 6.145 MHz
+     - 6.190 MHz
+     - -73.3 deg
+     - -76.1 deg
      - pass (unstable in both)
 
-With Cc halved, the model predicts 25.0 deg for the single-zero form at its
-worst point (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants that netlist
-and is caught by the phase margin row.
+With Cc halved, the model predicts 37.9 deg for the signed-off zero-pair form
+at its worst point (ff_bcs, 125 C, 0.3 V), and 25.0 deg for the single-zero
+form. The cc_halved fault plants the halved zero-pair netlist, and the phase
+margin row of the sign-off run catches it at 35.0 deg at the same point.
 
 5 Common-mode range and saturation
 ==================================
@@ -522,11 +528,12 @@ Every other marked device keeps more than 450 mV.
 
 Each binding row was measured on the schematic netlist by ``signoff run
 signoff/r2r_opamp.toml`` on this revision at the 21 points (the seven
-corners, each at -40, 27 and 125 C), with Cc at 1.23 pF. The loop and supply
-rows run once at each of the three common modes, 63 points each, and the
-offset row is taken from 40 fixed-seed mismatch samples at tt at each of its
-three common modes. The worst value of each row and the point that gave it
-are given in the table below.
+corners, each at -40, 27 and 125 C), with the zero-pair form at 0.91 pF. The
+loop and supply rows run once at each of the three common modes, 63 points
+each, the offset row is taken from 40 fixed-seed mismatch samples at tt at
+each of its three common modes, and the mismatch rows of the loop from 40
+samples at each of their four points. The worst value of each row and the
+point that gave it are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -544,13 +551,13 @@ are given in the table below.
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 6.72 MHz
+     - 4.47 MHz
      - ss_wcs, 125 C, 3.0 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 63.5 deg
-     - ff_bcs, 125 C, 0.3 V
+     - 60.9 deg
+     - ff_bcs, 125 C, 3.0 V
      - loopgain
    * - Supply current
      - max 150 uA
@@ -564,12 +571,12 @@ are given in the table below.
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 82.9 dB
+     - 79.8 dB
      - ff_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 83.4 dB
+     - 80.1 dB
      - ff_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
@@ -580,8 +587,43 @@ are given in the table below.
    * - Start-up settling
      - max 50 us
      - 10.0 us
-     - ss_wcs, -40 C
+     - ff_wcs, -40 C
      - startup
+   * - Ring after follower steps
+     - max 1 mV
+     - 0.001 mV
+     - tt, -40 C
+     - slew
+   * - Settling after a 0.1 V step
+     - max 500 ns
+     - 106.5 ns
+     - fs, 125 C
+     - slew
+   * - Ring after a burst on OUT
+     - max 1 mV
+     - 0.001 mV
+     - ss_bcs, 125 C
+     - kick
+   * - Ring of the inverting stage
+     - max 1 mV
+     - 0.284 mV
+     - ff_wcs, -40 C
+     - invstep
+   * - UGBW over mismatch
+     - min 4 MHz
+     - 1.70 MHz
+     - ss_wcs, 125 C, 3.0 V sample 34
+     - loopgain
+   * - Phase margin over mismatch
+     - min 55 deg
+     - 60.1 deg
+     - ff_bcs, 125 C, 3.0 V sample 29
+     - loopgain
+
+The UGBW row over mismatch is missed: 8 of its 160 samples fall under 4 MHz,
+all at ss_wcs, 125 C and 3.0 V, where the floating source M21 of the mirror
+branch carries only a small share of its branch and mismatch cuts it off
+(finding B6 of the design review). It stays open in signoff/pending.
 
 The worst figures of the loop and supply rows at each common mode of the same
 run are given in the table below.
@@ -597,26 +639,116 @@ run are given in the table below.
      - Supply current
    * - 0.3 V
      - 96.1 dB (ff_bcs, 125 C)
-     - 7.78 MHz (ss_wcs, 125 C)
-     - 63.5 deg (ff_bcs, 125 C)
+     - 5.10 MHz (ss_wcs, 125 C)
+     - 62.2 deg (ff_bcs, 125 C)
      - 101.8 uA (ss_bcs, 125 C)
    * - 1.65 V
      - 112.5 dB (ff_bcs, 125 C)
-     - 7.42 MHz (ss_wcs, 125 C)
-     - 65.9 deg (ff_bcs, 125 C)
+     - 4.87 MHz (ss_wcs, 125 C)
+     - 62.0 deg (ff_bcs, 125 C)
      - 89.8 uA (ss_bcs, 125 C)
    * - 3.0 V
      - 107.3 dB (ff_bcs, 125 C)
-     - 6.72 MHz (ss_wcs, 125 C)
-     - 68.2 deg (ss_bcs, 125 C)
+     - 4.47 MHz (ss_wcs, 125 C)
+     - 60.9 deg (ff_bcs, 125 C)
      - 99.2 uA (ff_bcs, 125 C)
 
-On this sizing the loop model gave 60.2 deg and 6.65 MHz at the same worst
-points, so it reads the phase margin 3.3 deg low there. The offset sigma of
-the same run is 1.68, 1.29 and 1.18 mV at 0.3, 1.65 and 3.0 V common mode,
-against 1.79, 1.45 and 1.33 mV on the sizing before the common units.
+On this sizing the loop model gave 60.1 deg and 4.55 MHz for the zero-pair
+form at its worst points, so it reads the phase margin 0.8 deg low and the
+UGBW 1.7 % high there. The offset sigma of the same run is 1.68, 1.29 and 1.18 mV at 0.3,
+1.65 and 3.0 V common mode.
 
-7 Open items
+7 Large-signal settling
+=======================
+
+Three benches check that the follower settles after large disturbances, each
+at the 21 points. The follower and the inverting stage are powered up first,
+and each later run starts from the operating point that the supply ramp
+reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - slew
+     - follower, CL 5 pF, input stepped from 1.65 V to 0.3, 3.0, 0.3, 3.0,
+       1.65, 1.75 and 1.65 V, each held 5 us, 10 ns edges
+     - sr_vus (lesser of the rising and falling slew between 0.5 and
+       2.8 V), ring_mv (largest peak-to-peak of OUT over the last 2 us of
+       a hold), settle_ns (from the 0.1 V step to the last time OUT lies
+       1 mV from its level)
+   * - kick
+     - follower at 1.65 V, CL 5 pF, 2 mA at 45 MHz forced into OUT for
+       0.5 us, then a 5 us hold
+     - ring_mv over the last 2 us of the hold
+   * - invstep
+     - inverting stage of gain -1, 200 kOhm and 2 pF in each arm, input
+       common mode 1.65 V, CL 5 pF, OUT stepped to 0.3, 3.0, 1.65, 3.0, 0.3
+       and 1.65 V, each held 5 us
+     - ring_mv over the last 2 us of every hold
+
+The time step of each run after the power-up is held to 5 ns, so that a
+limit cycle near 45 MHz is followed. A run that starts outside the normal
+state of the follower, or stops before the window of its ring, prints no
+figure. A kick run that still draws more than 1 mA from the supply 3 us
+after the burst is held in a limit cycle, and is stopped 0.1 us into the
+window of its ring, whose peak-to-peak is then read over that part. Such a
+ring can only be smaller than the ring over the whole window. The worst
+figures of the sign-off run of this revision are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - Slew
+     - Ring
+     - Settling
+   * - slew
+     - 3.23 V/us (ff_wcs, -40 C)
+     - 0.001 mV (tt, -40 C)
+     - 106.5 ns (fs, 125 C)
+   * - kick
+     - not measured
+     - 0.001 mV (ss_bcs, 125 C)
+     - not measured
+   * - invstep
+     - not measured
+     - 0.284 mV (ff_wcs, -40 C)
+     - not measured
+
+The two forms through the same benches are compared in the table below. The
+zero-pair figures are those of the sign-off run of this revision. The
+single-zero figures of the loop rows are those of the sign-off run of
+revision 91c5067, whose sizing and Cc are those of the variant, and its ring
+is that of the unscreened_form fault of this revision's sign-off run, which
+signs that form off and runs the kick bench on it at the 21 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 24 24 26
+
+   * - Form
+     - Cc
+     - Worst UGBW
+     - Worst PM
+     - Worst ring after the burst
+   * - zero_pair (signed off)
+     - 0.91 pF
+     - 4.47 MHz (ss_wcs, 125 C, 3.0 V)
+     - 60.9 deg (ff_bcs, 125 C, 3.0 V)
+     - 0.001 mV (ss_bcs, 125 C)
+   * - single_zero
+     - 1.23 pF
+     - 6.72 MHz (ss_wcs, 125 C, 3.0 V)
+     - 63.5 deg (ff_bcs, 125 C, 0.3 V)
+     - 2337 mV (ff_wcs, -40 C), and at least 993 mV at every one of the
+       21 points
+
+8 Open items
 ============
 
 Every part is laid out as a cell of its own and passes drc, lvs and pex

@@ -88,9 +88,9 @@ XM25 OUT A VDD VDD sg13_hv_pmos w=20u l=0.5u ng=10
 XM26 OUT B VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
 .ends
 
-.subckt r2r_comp_caps OUT SN1 SP1
-XC1 OUT SN1 cap_cmim w=28.58u l=28.58u
-XC2 OUT SP1 cap_cmim w=28.58u l=28.58u
+.subckt r2r_comp_caps OUT DN1 DP1
+XC1 OUT DN1 cap_cmim w=24.58u l=24.58u
+XC2 OUT DP1 cap_cmim w=24.58u l=24.58u
 .ends
 
 .subckt r2r_opamp VDD VSS INP INN OUT T0 T1 T2
@@ -102,5 +102,5 @@ Xr2r_trim VBP VBN0 VBN P1 N1 T0 S0 T1 S1 T2 S2 VDD VSS r2r_trim
 Xr2r_reference VBN0 VBP0 VR SU SU1 SU2 VDD VSS r2r_reference
 Xr2r_cascode_bias X2 VB2 VBN0 X3 VB3 VBP0 VS3 SWN VDD VSS r2r_cascode_bias
 Xr2r_output OUT A B VDD VSS r2r_output
-Xr2r_comp_caps OUT SN1 SP1 r2r_comp_caps
+Xr2r_comp_caps OUT DN1 DP1 r2r_comp_caps
 .ends

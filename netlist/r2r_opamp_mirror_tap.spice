@@ -89,8 +89,8 @@ XM26 OUT B VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
 .ends
 
 .subckt r2r_comp_caps OUT DN2 DP2
-XC1 OUT DN2 cap_cmim w=28.58u l=28.58u
-XC2 OUT DP2 cap_cmim w=28.58u l=28.58u
+XC1 OUT DN2 cap_cmim w=24.58u l=24.58u
+XC2 OUT DP2 cap_cmim w=24.58u l=24.58u
 .ends
 
 .subckt r2r_opamp_mirror_tap VDD VSS INP INN OUT T0 T1 T2

@@ -125,20 +125,20 @@ def test_least_cc_past_the_range_is_none():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choose_takes_the_most_ugbw(order):
+def test_preference_puts_the_most_ugbw_first(order):
     worst_ugbw = dict(list({"single_zero": 6.01, "zero_pair": 4.12}.items())[::order])
-    assert compensate.choose(worst_ugbw) == "single_zero"
+    assert compensate.preference(worst_ugbw) == ["single_zero", "zero_pair"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choose_passes_over_a_form_that_is_out(order):
+def test_preference_passes_over_a_form_that_is_out(order):
     worst_ugbw = dict(list({"single_zero": None, "zero_pair": 4.12}.items())[::order])
-    assert compensate.choose(worst_ugbw) == "zero_pair"
+    assert compensate.preference(worst_ugbw) == ["zero_pair"]
 
 
-def test_choose_without_any_form_fails():
+def test_preference_without_any_form_fails():
     with pytest.raises(compensate.CompensationError, match="no Cc"):
-        compensate.choose({"single_zero": None, "zero_pair": None})
+        compensate.preference({"single_zero": None, "zero_pair": None})
 
 
 # ----------------------------------------------------------------------------
@@ -226,45 +226,138 @@ def test_judge_zeros(model, passed):
 
 
 # ----------------------------------------------------------------------------
-# Step screen
+# Kick screen
 # ----------------------------------------------------------------------------
 
-def step_figures(high_least=3.0, high_most=3.0, low_least=0.3, low_most=0.3):
-    return {"high_least": high_least, "high_most": high_most, "low_least": low_least, "low_most": low_most}
+LIMITS = ROOT / "signoff" / "r2r_opamp.limits.toml"
 
 
-@pytest.mark.parametrize("figures, settled", [
-    (step_figures(), True),
-    (step_figures(high_least=2.981), True),
-    (step_figures(high_least=2.979), False),
-    (step_figures(low_most=0.3199), True),
-    (step_figures(low_most=0.3201), False),
-    (step_figures(low_least=0.125, low_most=0.759), False),
-    (step_figures(low_least=0.3399, low_most=0.3401), True),       # an offset does not ring
-    (step_figures(high_least=2.9, high_most=2.9), True),           # 100 mV from its level
-    (step_figures(high_least=2.8999, high_most=2.8999), False),    # just past
-    (step_figures(low_least=3.29, low_most=3.29), False),          # stuck at the rail
+def rings(*values):
+    return [{"point": f"point {number}", "ring_mv": value} for number, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values, settled", [
+    ((0.0, 1.0), True),              # on the bar
+    ((0.0, 1.0001), False),          # just past
+    ((2039.5,), False),
+    ((0.2, None), False),            # no ring printed
+    ((0.2, float("nan")), False),
 ])
-def test_settled_just_inside_and_past_the_bar(figures, settled):
-    assert compensate.settled(figures, 0.3, 3.0)["settled"] is settled
+def test_screened_just_inside_and_past_the_bar(values, settled):
+    assert compensate.screened(rings(*values), 1.0)["settled"] is settled
 
 
-@pytest.mark.parametrize("figures", [
-    {"high_least": 3.0, "high_most": 3.0, "low_least": 0.3},
-    step_figures(low_most=float("nan")),
-])
-def test_settled_of_a_missing_or_garbled_figure_fails(figures):
-    with pytest.raises(compensate.CompensationError, match="low_most"):
-        compensate.settled(figures, 0.3, 3.0)
+@pytest.mark.parametrize("order", [1, -1])
+def test_screened_names_the_largest_ring_in_both_orders(order):
+    results = rings(0.12, 0.83)[::order]
+    assert compensate.screened(results, 1.0)["worst"]["ring_mv"] == 0.83
 
 
-def test_step_deck_steps_between_the_ends():
-    sizing = {"vdd": 3.3, "temp": 27.0}
-    text = compensate.step_deck(sizing, ROOT / "tests" / "cases" / "op_mirror.spice", "r2r_opamp", None, 5.0,
-                                0.3, 3.0, "tt", "typ", "typ", 27.0)
-    assert "vinp INP 0 pwl(0 0.3 1e-06 0.3 1.01e-06 3.0 6e-06 3.0" in text
-    assert "cload OUT 0 5.0p" in text and "xdut VDD VSS INP OUT OUT T0 T1 T2 r2r_opamp" in text
-    assert "print low_most" in text
+@pytest.mark.parametrize("order", [1, -1])
+def test_screened_names_the_point_that_failed_in_both_orders(order):
+    results = rings(0.12, 1500.0)[::order]
+    assert compensate.screened(results, 1.0)["worst"]["ring_mv"] == 1500.0
+
+
+def test_screened_of_no_point_fails():
+    with pytest.raises(compensate.CompensationError, match="no point"):
+        compensate.screened([], 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_forms_stops_at_the_first_that_settles(order):
+    forms = ["single_zero", "zero_pair"][::order]
+    verdicts = {"single_zero": False, "zero_pair": True}
+    ran = []
+
+    def screen(form):
+        ran.append(form)
+        return {"settled": verdicts[form]}
+
+    chosen, done = compensate.screen_forms(forms, screen)
+    assert chosen == "zero_pair"
+    assert ran == forms[:forms.index("zero_pair") + 1] and list(done) == ran
+
+
+@pytest.mark.parametrize("first, points", [("kick_silent.sp", 1), ("kick_small.sp", 3)])
+def test_screen_form_starts_no_point_after_a_failure(tmp_path, monkeypatch, first, points):
+    monkeypatch.setattr(compensate, "jobs_count", lambda count: 1)
+    point = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
+    netlist = str(ROOT / "tests" / "cases" / "op_mirror.spice")
+    benches = [first, "kick_small.sp", "kick_small.sp"]
+    jobs = [(ROOT / "tests" / "cases" / bench, netlist, point, 1.0, "ring_mv", tmp_path / f"run{number}")
+            for number, bench in enumerate(benches)]
+    result = compensate.screen_form(jobs, 1.0)
+    assert result["points"] == points and result["settled"] is (points == 3)
+
+
+def test_screen_forms_without_a_settling_form_chooses_none():
+    chosen, done = compensate.screen_forms(["single_zero"], lambda form: {"settled": False})
+    assert chosen is None and list(done) == ["single_zero"]
+
+
+def test_screen_bar_and_figure_of_the_kick_row(tmp_path):
+    assert compensate.screen_bar(LIMITS, "kick_ring") == (1.0, "ring_mv")
+    with pytest.raises(compensate.CompensationError, match="no row dc_gain with a max"):
+        compensate.screen_bar(LIMITS, "dc_gain")
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = 'kick_ring'\n")
+    with pytest.raises(compensate.CompensationError, match="cannot read"):
+        compensate.screen_bar(path, "kick_ring")
+
+
+def test_screen_points_of_the_kick_row():
+    found = compensate.screen_points(LIMITS, "kick_ring", [("ff_wcs", -40.0), ("tt", 27.0)])
+    assert [(point["name"], point["process"], point["res"], point["temp"]) for point in found] == \
+        [("ff_wcs", "ff", "wcs", -40), ("tt", "tt", "typ", 27)]
+    with pytest.raises(compensate.CompensationError, match="nokit 27"):
+        compensate.screen_points(LIMITS, "kick_ring", [("nokit", 27.0)])
+    with pytest.raises(compensate.CompensationError, match="tt 85"):
+        compensate.screen_points(LIMITS, "kick_ring", [("tt", 85.0)])
+
+
+def test_kick_deck_puts_the_sign_off_header_before_the_bench():
+    point = {"name": "ff_wcs", "process": "ff", "res": "wcs", "cap": "wcs", "temp": -40}
+    text = compensate.kick_deck(ROOT / "benches" / "kick.sp", ROOT / "tests" / "cases" / "op_mirror.spice",
+                                point, 3.3)
+    lines = text.splitlines()
+    assert lines[0] == "* kick.sp at ff_wcs -40 C"
+    assert ".temp -40.0" in lines and ".param vdd=3.3" in lines
+    assert any("mos_ff" in line for line in lines) and any("cap_wcs" in line for line in lines)
+    assert "r2r_opamp burst on the output" not in text and "$ROOT" not in text
+    assert f'.include "{ROOT}/benches/follower_nodes.inc"' in lines
+    assert lines.index(".param vdd=3.3") < next(number for number, line in enumerate(lines) if line.startswith("xdut"))
+
+
+def test_screen_key_follows_the_included_files(tmp_path):
+    included = tmp_path / "nodes.inc"
+    included.write_text(".param ns_a=0\n")
+    deck = f'* deck\n.include "{included}"\n.end\n'
+    first = compensate.screen_key([deck], "netlist")
+    assert compensate.screen_key([deck], "netlist") == first
+    assert compensate.screen_key([deck], "other netlist") != first
+    included.write_text(".param ns_a=1\n")
+    assert compensate.screen_key([deck], "netlist") != first
+    included.unlink()
+    assert compensate.screen_key([deck], "netlist") != first
+
+
+def test_kick_deck_of_a_missing_bench_fails(tmp_path):
+    point = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
+    with pytest.raises(compensate.CompensationError, match="missing screen bench"):
+        compensate.kick_deck(tmp_path / "kick.sp", ROOT / "tests" / "cases" / "op_mirror.spice", point, 3.3)
+
+
+def test_kick_job_reads_the_figure_and_a_silent_run_fails(tmp_path):
+    point = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
+    netlist = str(ROOT / "tests" / "cases" / "op_mirror.spice")
+    read = compensate.kick_job((ROOT / "tests" / "cases" / "kick_small.sp", netlist, point, 3.3, "ring_mv",
+                                tmp_path / "small"))
+    assert read == {"point": "tt 27 C", "ring_mv": pytest.approx(3.3)}
+    silent = compensate.kick_job((ROOT / "tests" / "cases" / "kick_silent.sp", netlist, point, 3.3, "ring_mv",
+                                  tmp_path / "silent"))
+    assert silent["ring_mv"] is None and "missing ring_mv" in silent["reason"]
+    assert not compensate.screened([read, silent], 1.0)["settled"]
 
 
 # ----------------------------------------------------------------------------
@@ -383,6 +476,10 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (("cc_pf       = [0.2, 3.0, 0.01]", "cc_pf       = [3.0, 0.2, 0.01]"), "cc_pf must be"),
     (('mirror  = ["M18"]', 'mirror  = ["M99"]'), "unknown device M99"),
     (("target_pm   = 60.0", "target_pm   = 95.0"), "target_pm"),
+    (('points = ["tt 27", ', 'points = ["tt", '), "not 'CORNER TEMP'"),
+    (('points = ["tt 27", ', 'points = ["tt warm", '), "not 'CORNER TEMP'"),
+    (('points = ["tt 27", ', 'points = ["tt 125", '), "listed twice"),
+    (('row    = "kick_ring"', 'rows   = "kick_ring"'), "unknown key rows"),
 ])
 def test_bad_compensation_section(tmp_path, change, message):
     text = (ROOT / "designs" / "r2r_opamp.toml").read_text()

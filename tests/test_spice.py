@@ -67,3 +67,17 @@ GMIN_FAILED = "Warning: Dynamic gmin stepping failed\nWarning: True gmin steppin
 ])
 def test_failed_gmin_stepping_voids_only_without_a_later_aid(log, voided):
     assert spice.fault(log) == voided
+
+
+def test_run_halted_by_a_stop_breakpoint_stands(tmp_path):
+    deck = ("* ramp halted at 1 V\nv1 a 0 pwl(0 0 1m 2)\nr1 a 0 1k\n.control\nstop when v(a) > 1\n"
+            "tran 1u 1m\nlet ended = v(a)[length(time) - 1]\nprint ended\n.endc\n.end\n")
+    run = spice.run(deck, tmp_path)
+    assert "simulation interrupted" in run.text()
+    assert run.figures(["ended"])["ended"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_run_stopped_by_an_error_fails(tmp_path):
+    deck = "* floating node\nv1 a 0 1\nc1 a b 1n\n.control\ntran 1u 1m\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        spice.run(deck, tmp_path)

@@ -10,12 +10,12 @@ Two commands serve a fresh machine, run from the project's root.
 
 | Command | Result |
 |---|---|
-| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json, and the sizing with the chosen capacitors in build/r2r_opamp/compensated.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml |
+| `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json, and the sizing with the chosen capacitors in build/r2r_opamp/compensated.json), netlists (build/netlist) and layouts (build/gds) of the default design designs/r2r_opamp.toml. The compensation signs off the first form, by worst-case UGBW, that settles after the burst of the kick bench at the screen points of the design file |
 | `make test` | the unit tests, `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make views` (PNG views of the layout cells for the datasheet, committed in doc/layout), `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make views` (PNG views of the layout cells for the datasheet, committed in doc/layout, and the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png), `make signoff`, `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
@@ -26,7 +26,7 @@ The project needs the tools below on PATH, with the kit installed under PDK_ROOT
 | ngspice 45 | device sweeps and benches, with the kit's OSDI models |
 | KLayout 0.30 | the kit's PCells, run as `klayout -zz` |
 | signoff | the project's sign-off (DRC, LVS, extraction, benches over corners and mismatch) |
-| Python 3.11 (`make` installs numpy, scipy, gdstk, pytest and klayout) | the tool, the layout placer and the tests |
+| Python 3.11 (`make` installs numpy, scipy, gdstk, pytest, klayout and matplotlib) | the tool, the layout placer, the tests and the plots |
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. The specification is locked in signoff/r2r_opamp.limits.toml and signoff/sc_biquad.limits.toml, and is never edited here.
 
@@ -37,10 +37,10 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | clinch/ | the tool: kit facts, ngspice runner, device tables, design files, sizing, the control solve, the compensation and its loop model, and the checks |
-| benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up), run by signoff, and the follower nodesets that four of them include |
+| benches/ | ngspice benches of the op amp (loop gain, supply current, swing, supply rejection, offset, start-up, follower steps, a burst on the output, inverting steps), run by signoff, and the follower nodesets that seven of them include |
 | designs/ | design files (devices with role, gm/ID, length, current and terminal voltages, and cells) |
 | layout/ | the KLayout scripts of the PCells and the views, the gdstk drawing module of the groups, and one generator a cell |
 | netlist/ | schematic netlists written by `clinch size` and `clinch compensate` (the op amp as one instance of each part, every part on its own, and the compensation variants), committed |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheets, the device tables and the design review |
+| doc/ | datasheets, the device tables and the design review, with the probe that draws the review's limit cycle (doc/review) |
 | tests/ | unit tests; tests/cases holds inputs written here, with their generators, and tests/faults the deliberate test bugs that sign-off plants |
