@@ -94,7 +94,8 @@ netlist: $(COMP) $(NETLISTS) $(VARIANTS)
 # Own checks of the sizing
 # ----------------------------------------------------------------------------
 # A miss fails unless signoff/pending lists it as miss:sizing:DEVICE, or as
-# miss:regions:DEVICE for check-regions.
+# miss:regions:DEVICE (margin) or miss:share:DEVICE (floating source) for
+# check-regions.
 
 check-sizing: $(CHECKS)/check_sizing.json
 check-gm-match: $(CHECKS)/check_gm_match.json

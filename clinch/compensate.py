@@ -881,8 +881,8 @@ ZERO_LIMIT     = 0.10
 STEPS_A_DECADE = 40
 
 
-def loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp, code=4):
-    vdd, vcm, temp = op.settings(sizing, None, code, temp)
+def loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp, code=4, vcm=None):
+    vdd, vcm, temp = op.settings(sizing, vcm, code, temp)
     lines = op.header(netlist_path, vcm, code, process, res, cap, temp, cell, "loop gain")
     lines += op.sources(vdd, vcm, code)
     lines += [f"xdut VDD VSS INP INN OUT T0 T1 T2 {cell}", f"cload OUT 0 {op.number(load_pf, 'load')}p",
@@ -908,16 +908,16 @@ def read_loop(path, where=None):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, temp, nodeset):
+def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, temp, nodeset, vcm=None):
     folder = Path(folder)
-    result = spice.run(loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp),
+    result = spice.run(loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp, vcm=vcm),
                        folder, name="loop")
     frequencies, loop = read_loop(folder / "loop.txt", result.log)
     ugbw, pm = margins(frequencies, loop)
     return {"ugbw_mhz": float(ugbw / 1e6), "pm_deg": float(pm)}
 
 
-def judge(form, predicted, measured):
+def judge(form, predicted, measured, where=""):
     """A stable form must match the probe within the limits; the test form must be
     unstable in both, which holds the model's sense of the mirror-branch feedback."""
     ugbw_error = 100 * (predicted["ugbw_mhz"] / measured["ugbw_mhz"] - 1)
@@ -926,7 +926,7 @@ def judge(form, predicted, measured):
         passed = predicted["pm_deg"] < 0 and measured["pm_deg"] < 0
     else:
         passed = abs(ugbw_error) <= UGBW_LIMIT_PCT + ROUNDING and abs(pm_error) <= PM_LIMIT_DEG + ROUNDING
-    return {"form": form, "predicted": predicted, "measured": measured,
+    return {"form": form, "point": where, "predicted": predicted, "measured": measured,
             "ugbw_error_pct": ugbw_error, "pm_error_deg": pm_error, "pass": passed}
 
 
@@ -941,16 +941,16 @@ def judge_zeros(entry):
 
 
 def check_report(rows, zero_rows, record):
-    lines = [f"{'form':<13}{'Cc pF':>7}{'pred UGBW':>11}{'probe UGBW':>12}{'error %':>9}"
+    lines = [f"{'form':<13}{'at':<22}{'Cc pF':>7}{'pred UGBW':>11}{'probe UGBW':>12}{'error %':>9}"
              f"{'pred PM':>9}{'probe PM':>10}{'error deg':>11}  verdict"]
     for row in rows:
-        lines.append(f"{row['form']:<13}{record['forms'][row['form']]['cc_pf']:>7.3f}"
+        lines.append(f"{row['form']:<13}{row['point']:<22}{record['forms'][row['form']]['cc_pf']:>7.3f}"
                      f"{row['predicted']['ugbw_mhz']:>11.3f}{row['measured']['ugbw_mhz']:>12.3f}"
                      f"{row['ugbw_error_pct']:>+9.2f}{row['predicted']['pm_deg']:>9.1f}"
                      f"{row['measured']['pm_deg']:>10.1f}{row['pm_error_deg']:>+11.1f}  "
                      f"{'PASS' if row['pass'] else 'MISS'}")
-    lines.append(f"UGBW in MHz and PM in deg at {record['typical']}; limits {UGBW_LIMIT_PCT} % and "
-                 f"{PM_LIMIT_DEG} deg; {TEST_FORM} must read unstable in both")
+    lines.append(f"UGBW in MHz and PM in deg, every form at {record['typical']} and each stable form at its worst "
+                 f"UGBW point; limits {UGBW_LIMIT_PCT} % and {PM_LIMIT_DEG} deg; {TEST_FORM} must read unstable in both")
     for form, entry in record["forms"].items():
         if form == TEST_FORM:
             lines.append(f"{form}: worst predicted PM {entry['at_cc']['worst_pm_deg']:.1f} deg at the chosen Cc "
@@ -985,8 +985,12 @@ def load_record(path):
             for key in ("ugbw_mhz", "pm_deg"):
                 if not math.isfinite(float(entry["typical"][key])):
                     raise ValueError(key)
+                for result in entry["points"]:
+                    if not math.isfinite(float(result[key])):
+                        raise ValueError(f"{key} at {result['point']}")
             float(entry["cc_pf"])
             bool(entry["stable"])
+            str(entry["at_cc"]["worst_ugbw_point"])
         record["cc_pf"] = float(record["cc_pf"])
         record["netlist"] = str(record["netlist"])
     except (ValueError, KeyError, TypeError, AttributeError) as error:
@@ -1017,9 +1021,30 @@ def check_main(args):
         netlist = Path(args.netlists) / f"{cell}.spice"
         measured = probe_loop(sizing, netlist, cell, compensation.load_pf, folder / form,
                               sizing["corner"], "typ", "typ", sizing["temp"], nodeset)
-        row = judge(form, record["forms"][form]["typical"], measured)
+        row = judge(form, record["forms"][form]["typical"], measured, record["typical"])
         row["pass"] = row["pass"] and (form == TEST_FORM or record["forms"][form]["stable"])
         rows.append(row)
+
+    # Each stable form is probed again where its model puts the worst UGBW, because
+    # the bias there can differ from that of the typical point.
+    chosen = {label(point): point for point in points(compensation.limits, compensation.row)}
+    for form, entry in record["forms"].items():
+        if form == TEST_FORM or not entry["stable"]:
+            continue
+        where = entry["at_cc"]["worst_ugbw_point"]
+        if where not in chosen:
+            raise CompensationError(f"{args.compensation}: the worst point {where} of {form} is no point of the row")
+        point = chosen[where]
+        predicted = [result for result in entry["points"] if result["point"] == where]
+        if len(predicted) != 1:
+            raise CompensationError(f"{args.compensation} holds {len(predicted)} predictions of {form} at {where}")
+        place = folder / f"{form}_worst"
+        seed = op.power_up(sizing, record["netlist"], place / "power_up", vcm=point["vcm"],
+                           process=point["process"], res=point["res"], cap=point["cap"], temp=point["temp"])
+        cell = variant_name(compensation.cell, form)
+        measured = probe_loop(sizing, Path(args.netlists) / f"{cell}.spice", cell, compensation.load_pf, place,
+                              point["process"], point["res"], point["cap"], point["temp"], seed, vcm=point["vcm"])
+        rows.append(judge(form, predicted[0], measured, where))
     zero_rows = judge_zeros(record["forms"]["single_zero"]) if "single_zero" in record["forms"] else []
     passed = all(row["pass"] for row in rows + zero_rows) and bool(zero_rows)
     print(check_report(rows, zero_rows, record))

@@ -121,6 +121,7 @@ class Device:
     loop: object = None
     split: str = ""
     saturated: tuple = ()
+    share: dict = None
 
 
 @dataclass
@@ -246,7 +247,7 @@ def _device(table, index):
     name = _take(table, "name", str, where)
     where = f"device {name}"
     _no_extra(table, ("name", "role", "type", "gm_id", "gate", "w", "ng", "l", "id_ua", "vds", "vsb",
-                      "vcm", "code", "nets", "units", "finger", "loop_vgs", "split", "saturated"), where)
+                      "vcm", "code", "nets", "units", "finger", "loop_vgs", "split", "saturated", "share"), where)
     kind = _take(table, "type", str, where)
     try:
         kit.mos(kind)
@@ -307,7 +308,23 @@ def _device(table, index):
                   vcm=_number(table, "vcm", where, default=None) if "vcm" in table else None,
                   code=code, w_um=w_um, ng=ng, finger_w=finger_w,
                   loop=_number(table, "loop_vgs", where) if "loop_vgs" in table else None,
-                  split=split, saturated=saturated)
+                  split=split, saturated=saturated, share=_share(table, name, where))
+
+
+# A floating source in parallel with others carries at least the fraction least
+# of the current of the device of its branch that it names (of).
+def _share(table, name, where):
+    if "share" not in table:
+        return None
+    value = _take(table, "share", dict, where)
+    _no_extra(value, ("of", "least"), f"{where}: share")
+    of = _take(value, "of", str, f"{where}: share")
+    least = _take(value, "least", float, f"{where}: share")
+    if of == name:
+        raise DesignError(f"{where}: share must name another device of the branch, not {name} itself")
+    if not 0 < least <= 1:
+        raise DesignError(f"{where}: share least must lie above 0 and at most 1, not {least!r}")
+    return {"of": of, "least": least}
 
 
 # A split device is drawn as two series halves of half its length on one gate,
@@ -431,6 +448,12 @@ def _check_splits(devices):
         if device.split in nets or device.split in seen:
             raise DesignError(f"device {device.name}: split net {device.split} is used elsewhere")
         seen.add(device.split)
+
+
+def _check_shares(devices):
+    for device in devices.values():
+        if device.share and device.share["of"] not in devices:
+            raise DesignError(f"device {device.name}: share names {device.share['of']}, which is no device")
 
 
 # ----------------------------------------------------------------------------
@@ -717,6 +740,7 @@ def load(path):
         capacitors[capacitor.name] = elements[capacitor.name] = capacitor
     _check_gates(devices)
     _check_splits(devices)
+    _check_shares(devices)
 
     ratios = {}
     for index, table in enumerate(data.get("ratio", [])):

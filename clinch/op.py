@@ -132,10 +132,14 @@ def power_up(sizing, netlist_path, folder, cell="r2r_opamp", **deck_args):
 
 
 def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ", temp=None,
-         cell="r2r_opamp", nodeset=None, quantities=QUANTITIES, signed=False):
+         cell="r2r_opamp", nodeset=None, quantities=QUANTITIES, signed=False, codes=None):
+    """The operating point at the trim code, or at each of codes, whose figures are
+    printed under the prefix c<code>. (see read). The codes are reached in steps of
+    one from the code, each .op starting from the solution of the one before."""
     vdd, vcm, temp = settings(sizing, vcm, code, temp)
     if not sizing["devices"]:
         raise ValueError("the sizing holds no devices")
+    chain = codes_chain(code, codes)
     lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "operating point")
     lines += sources(vdd, vcm, code)
 
@@ -143,29 +147,56 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
     lines.append(f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}")
     if nodeset:
         lines.append(nodeset_line(nodeset))
-    lines += ["", ".control", "op"]
+    lines += ["", ".control"]
 
     parts = instance.parts(sizing, cell)
+    prints = []
     for name, device in instance.instances(sizing).items():
         if not NAME.match(name):
             raise ValueError(f"device name {name!r} cannot name an ngspice vector")
         if parts and device["device"] not in parts:
             raise ValueError(f"device {device['device']} lies in no part of {cell}")
         for quantity in quantities:
-            value = vector(name, device["model"], quantity, parts.get(device["device"], ""))
-            lines.append(f"let {figure(name, quantity)} = {value if signed else f'abs({value})'}")
-            lines.append(f"print {figure(name, quantity)}")
+            prints.append((figure(name, quantity),
+                           vector(name, device["model"], quantity, parts.get(device["device"], ""))))
+
+    for step, (at, printed) in enumerate(chain):
+        if step and at == code:
+            lines.append("reset")
+        else:
+            lines += [f"alter v{bit.lower()} = {vdd if at >> (len(TRIM_BITS) - 1 - place) & 1 else 0.0!r}"
+                      for place, bit in enumerate(TRIM_BITS)] if step else []
+        lines.append("op")
+        if not printed:
+            continue
+        prefix = "" if codes is None else f"c{at}."
+        for name, value in prints:
+            lines.append(f"let {prefix}{name} = {value if signed else f'abs({value})'}")
+            lines.append(f"print {prefix}{name}")
 
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read(text, sizing, where="output", quantities=QUANTITIES):
+def codes_chain(code, codes):
+    """(code, printed) for each .op: the code, then upwards to the greatest of codes,
+    and downwards to the least, after a reset to the code where it went up first."""
+    if codes is None:
+        return [(code, True)]
+    wanted = sorted(set(codes))
+    if not wanted or not all(isinstance(c, int) and not isinstance(c, bool) and 0 <= c <= 7 for c in wanted):
+        raise ValueError(f"codes {codes!r} are not trim codes from 0 to 7")
+    up = [(at, at in wanted) for at in range(code, max(wanted + [code]) + 1)]
+    down = [(at, at in wanted) for at in range(code - 1, min(wanted + [code]) - 1, -1)]
+    return up + ([(code, False)] if down and len(up) > 1 else []) + down
+
+
+def read(text, sizing, where="output", quantities=QUANTITIES, prefix=""):
     """Figures of every instance, and of every split device as a whole."""
     mos = instance.instances(sizing)
-    names = [figure(name, quantity) for name in mos for quantity in quantities]
+    names = [prefix + figure(name, quantity) for name in mos for quantity in quantities]
     found = spice.figures(text, names, where)
-    figures = {name: {quantity: found[figure(name, quantity)] for quantity in quantities} for name in mos}
+    figures = {name: {quantity: found[prefix + figure(name, quantity)] for quantity in quantities} for name in mos}
     for name, device in sizing["devices"].items():
         if device.get("split"):
             source_half, drain_half = device["split"]["halves"]

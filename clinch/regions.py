@@ -13,11 +13,15 @@ BAR_MV       = 50
 ROW          = "phase_margin"
 COMMON_MODES = (0.3, 1.65, 3.0)
 CODES        = (4, 2)
-QUANTITIES   = ("vds", "vdss")
+SHARE_CODES  = tuple(range(8))
+MARGIN       = ("vds", "vdss")
+QUANTITIES   = MARGIN + ("ids",)
 MISS_PREFIX  = "miss:regions:"
+SHARE_PREFIX = "miss:share:"
 
-# A margin that lands on the bar must pass, even after float rounding.
-ROUNDING_MV = 1e-9
+# A margin or share that lands on its bar must pass, even after float rounding.
+ROUNDING_MV    = 1e-9
+ROUNDING_SHARE = 1e-12
 
 # A marked common mode names a run within this many volts.
 VCM_MATCH = 1e-6
@@ -73,10 +77,73 @@ def marked(sizing, modes=COMMON_MODES):
 
 
 # ----------------------------------------------------------------------------
+# Current shares
+# ----------------------------------------------------------------------------
+
+def shared(sizing):
+    """The floating sources by device name, each with the device of its branch (of)
+    and the least share of that device's current that it must carry."""
+    devices = sizing["devices"]
+    found = {}
+    for name, device in devices.items():
+        share = device.get("share")
+        if share is None:
+            continue
+        if not isinstance(share, dict) or set(share) != {"of", "least"}:
+            raise RegionsError(f"share of {name} must give of and least, not {share!r}")
+        of, least = share["of"], share["least"]
+        if of not in devices or of == name:
+            raise RegionsError(f"share of {name} names {of!r}, which is no other device of the sizing")
+        if isinstance(least, bool) or not isinstance(least, (int, float)) or not 0 < least <= 1:
+            raise RegionsError(f"share least of {name} must lie above 0 and at most 1, not {least!r}")
+        found[name] = {"of": of, "least": float(least)}
+    return found
+
+
+def current(figures, name, where):
+    """|ID| in A of one device at one run."""
+    if name not in figures or "ids" not in figures[name]:
+        raise RegionsError(f"ids of {name} is missing from the .op figures at {where}")
+    value = figures[name]["ids"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RegionsError(f"ids of {name} at {where} is {value!r}")
+    return abs(value)
+
+
+def shares(sharing, run, figures):
+    """A row for each floating source at the run: its current over that of its branch."""
+    rows = []
+    for name, mark in sharing.items():
+        own, branch = current(figures, name, place(run)), current(figures, mark["of"], place(run))
+        if branch <= 0:
+            raise RegionsError(f"{mark['of']} carries no current at {place(run)}, so no share of it is read")
+        rows.append({"device": name, "of": mark["of"], "least": mark["least"], "id_ua": 1e6 * own,
+                     "branch_ua": 1e6 * branch, "share": own / branch, "at": run})
+    return rows
+
+
+def least_shares(rows):
+    """The row of least share of each floating source, least first."""
+    least = {}
+    for row in rows:
+        if row["device"] not in least or row["share"] < least[row["device"]]["share"]:
+            least[row["device"]] = row
+    return sorted(least.values(), key=lambda row: (row["share"], row["device"]))
+
+
+def share_passes(row):
+    return row["share"] >= row["least"] - ROUNDING_SHARE
+
+
+# ----------------------------------------------------------------------------
 # Margins
 # ----------------------------------------------------------------------------
 
-def runs(points, modes=COMMON_MODES, codes=CODES):
+# Every run of the check, margins at CODES and shares at every code.
+ALL_CODES = CODES + tuple(code for code in SHARE_CODES if code not in CODES)
+
+
+def runs(points, modes=COMMON_MODES, codes=ALL_CODES):
     """Every point at each trim code, and at each common mode where the point names none."""
     return [dict(point, vcm=vcm, code=code) for point in points
             for vcm in ([point["vcm"]] if point.get("vcm") is not None else modes) for code in codes]
@@ -91,7 +158,7 @@ def margin(figures, name, where):
     if name not in figures:
         raise RegionsError(f"{name} is missing from the .op figures at {where}")
     values = {}
-    for quantity in QUANTITIES:
+    for quantity in MARGIN:
         if quantity not in figures[name]:
             raise RegionsError(f"{quantity} of {name} is missing from the .op figures at {where}")
         value = figures[name][quantity]
@@ -134,34 +201,41 @@ def passes(row, bar_mv=BAR_MV):
 # Listed misses and verdict
 # ----------------------------------------------------------------------------
 
-def listed_misses(path):
-    return check.listed_misses(path, MISS_PREFIX)
+def listed_misses(path, prefix=MISS_PREFIX):
+    return check.listed_misses(path, prefix)
 
 
-def judge(least, failures, listed, marking, bar_mv=BAR_MV):
-    """Exit status, lines and the reasons of a miss. An unlisted device under the bar
-    fails, and so does a failed run, a marked instance without a margin, and a listed
-    device that passes or that is not marked, because its row must go."""
+def sort_listed(least, listed, known, prefix, noun, passed, describe):
+    """Lines and the reasons of a miss: an unlisted row that fails, and a listed
+    device that passes or that is not known, because its row must go."""
     lines, reasons = [], []
-    judged = {row["device"] for row in least}
     for row in least:
-        row["pass"] = passes(row, bar_mv)
+        row["pass"] = passed(row)
         row["listed"] = row["device"] in listed
-        text = f"{row['device']} {row['margin_mv']:.1f} mV at {place(row['at'])}"
+        text = describe(row)
         if not row["pass"] and row["listed"]:
             lines.append(f"listed miss {text}")
         elif not row["pass"]:
             lines.append(f"unlisted miss {text}")
             reasons.append(text)
         elif row["listed"]:
-            lines.append(f"{MISS_PREFIX}{row['device']} is listed but passes; remove the row")
-            reasons.append(f"stale {MISS_PREFIX}{row['device']}")
+            lines.append(f"{prefix}{row['device']} is listed but passes; remove the row")
+            reasons.append(f"stale {prefix}{row['device']}")
+    for name in sorted(listed - set(known)):
+        lines.append(f"{prefix}{name} is listed but no {noun} has that name")
+        reasons.append(f"stale {prefix}{name}")
+    return lines, reasons
 
-    for name in sorted(listed - set(marking)):
-        lines.append(f"{MISS_PREFIX}{name} is listed but no marked instance has that name")
-        reasons.append(f"stale {MISS_PREFIX}{name}")
+
+def judge(least, failures, listed, marking, bar_mv=BAR_MV):
+    """Exit status, lines and the reasons of a miss. An unlisted device under the bar
+    fails, and so does a failed run, a marked instance without a margin, and a listed
+    device that passes or that is not marked, because its row must go."""
+    lines, reasons = sort_listed(least, listed, marking, MISS_PREFIX, "marked instance",
+                                 lambda row: passes(row, bar_mv),
+                                 lambda row: f"{row['device']} {row['margin_mv']:.1f} mV at {place(row['at'])}")
     if not failures:
-        for name in sorted(set(marking) - judged):
+        for name in sorted(set(marking) - {row["device"] for row in least}):
             lines.append(f"{name} is marked but has no margin")
             reasons.append(f"{name} not judged")
     for failure in failures:
@@ -171,12 +245,42 @@ def judge(least, failures, listed, marking, bar_mv=BAR_MV):
     return not reasons, lines, reasons
 
 
-def verdict_line(passed, least, reasons, bar_mv=BAR_MV):
+def share_text(row):
+    return (f"{row['device']} {row['share']:.3f} of {row['of']} ({row['id_ua']:.2f} of {row['branch_ua']:.2f} uA) "
+            f"at {place(row['at'])}")
+
+
+def judge_shares(least, failures, listed, sharing):
+    """Lines and the reasons of a miss of the floating sources, as judge gives them for
+    the margins, with the bar that the sizing gives each source."""
+    lines, reasons = sort_listed(least, listed, sharing, SHARE_PREFIX, "floating source", share_passes,
+                                 lambda row: f"share {share_text(row)}, bar {row['least']:g}")
+    if not failures:
+        for name in sorted(set(sharing) - {row["device"] for row in least}):
+            lines.append(f"{name} is a floating source but has no share")
+            reasons.append(f"{name} share not judged")
+    return lines, reasons
+
+
+def verdict_line(passed, least, reasons, bar_mv=BAR_MV, least_share=()):
     if passed:
         row = least[0]
+        shares_text = f"; least share {share_text(least_share[0])}, bar {least_share[0]['least']:g}" if least_share else ""
         return (f"check-regions: PASS (least {row['device']} {row['margin_mv']:.1f} mV at {place(row['at'])}, "
-                f"bar {bar_mv} mV)")
+                f"bar {bar_mv} mV{shares_text})")
     return f"check-regions: MISS ({'; '.join(reasons)}; bar {bar_mv} mV)"
+
+
+def share_report(least):
+    lines = [f"{'device':<8}{'of':<6}{'share':>7}{'bar':>6}  {'corner':<8}{'temp C':>7}{'vcm V':>7}{'code':>5}"
+             f"{'ID uA':>9}{'branch uA':>11}  verdict"]
+    for row in least:
+        at = row["at"]
+        state = "PASS" if share_passes(row) else ("listed" if row.get("listed") else "MISS")
+        lines.append(f"{row['device']:<8}{row['of']:<6}{row['share']:>7.3f}{row['least']:>6.2f}  {at['name']:<8}"
+                     f"{at['temp']:>7g}{at['vcm']:>7.2f}{at['code']:>5}{row['id_ua']:>9.2f}{row['branch_ua']:>11.2f}"
+                     f"  {state}")
+    return "\n".join(lines)
 
 
 def report(least, bar_mv=BAR_MV):
@@ -195,34 +299,62 @@ def report(least, bar_mv=BAR_MV):
 # ----------------------------------------------------------------------------
 
 def run_folder(out, run):
-    return Path(out) / f"{run['name']}_temp{run['temp']:g}_vcm{run['vcm']:g}_code{run['code']}"
+    return Path(out) / f"{run['name']}_temp{run['temp']:g}_vcm{run['vcm']:g}"
 
 
-def run_op(job):
-    """Figures of one run, or the ngspice error that voided it."""
-    sizing, netlist, run, folder = job
+def run_codes(job):
+    """Figures of one point at each of its codes, or the ngspice error that voided
+    each. One power-up at code 4 seeds the operating point at code 4, and every other
+    code is reached from there in steps of one code, each from the solution before.
+    Where one of those steps fails, each code is solved from a power-up of its own."""
+    sizing, netlist, point, codes, folder = job
+    folder = Path(folder)
+    settings = {key: point[key] for key in ("vcm", "process", "res", "cap", "temp")}
     try:
-        figures = op.run(sizing, netlist, folder, quantities=QUANTITIES, vcm=run["vcm"], code=run["code"],
-                         process=run["process"], res=run["res"], cap=run["cap"], temp=run["temp"])
-    except spice.SpiceError as error:
-        return None, str(error)
-    return figures, None
+        nodeset = op.power_up(sizing, netlist, folder / "power_up", code=4, **settings)
+        deck = op.deck(sizing, netlist, code=4, codes=codes, nodeset=nodeset, quantities=QUANTITIES, **settings)
+        result = spice.run(deck, folder, name="op")
+        return [(op.read(result.text(), sizing, result.log, QUANTITIES, prefix=f"c{code}."), None)
+                for code in codes]
+    except spice.SpiceError:
+        pass
+    results = []
+    for code in codes:
+        try:
+            results.append((op.run(sizing, netlist, folder / f"code{code}", quantities=QUANTITIES, code=code,
+                                   **settings), None))
+        except spice.SpiceError as error:
+            results.append((None, str(error)))
+    return results
 
 
 def measure(sizing, netlist, chosen, folder):
-    jobs = [(sizing, str(netlist), run, str(run_folder(folder, run))) for run in chosen]
+    """The results of the runs in their order, one job for the codes of each point."""
+    groups = {}
+    for index, run in enumerate(chosen):
+        key = (run["name"], run["temp"], run["vcm"])
+        groups.setdefault(key, []).append(index)
+    jobs = [(sizing, str(netlist), chosen[indices[0]], [chosen[index]["code"] for index in indices],
+             str(run_folder(folder, chosen[indices[0]]))) for indices in groups.values()]
+    results = [None] * len(chosen)
     with ProcessPoolExecutor(max_workers=compensate.jobs_count(len(jobs))) as pool:
-        return list(pool.map(run_op, jobs))
+        for indices, found in zip(groups.values(), pool.map(run_codes, jobs)):
+            for index, result in zip(indices, found):
+                results[index] = result
+    return results
 
 
-def collect(marking, chosen, results):
-    rows, failures = [], []
+def collect(marking, sharing, chosen, results, codes=CODES):
+    """Margins at the runs of the margin codes, shares at every run, and failed runs."""
+    rows, share_rows, failures = [], [], []
     for run, (figures, error) in zip(chosen, results):
         if error is not None:
             failures.append({"at": run, "error": error})
             continue
-        rows += margins(marking, run, figures)
-    return rows, failures
+        if run["code"] in codes:
+            rows += margins(marking, run, figures)
+        share_rows += shares(sharing, run, figures)
+    return rows, share_rows, failures
 
 
 # ----------------------------------------------------------------------------
@@ -232,7 +364,9 @@ def collect(marking, chosen, results):
 def main(args):
     sizing = check.load_sizing(args.sizing)
     marking = marked(sizing)
+    sharing = shared(sizing)
     listed = listed_misses(args.pending) if args.pending else set()
+    listed_shares = listed_misses(args.pending, SHARE_PREFIX) if args.pending else set()
     netlist = Path(args.netlist)
     if not netlist.is_file():
         raise RegionsError(f"missing netlist {netlist}")
@@ -240,18 +374,25 @@ def main(args):
     out = Path(args.out)
 
     results = measure(sizing, netlist.resolve(), chosen, out / "check_regions")
-    rows, failures = collect(marking, chosen, results)
+    rows, share_rows, failures = collect(marking, sharing, chosen, results)
     least = worst(rows)
+    least_share = least_shares(share_rows)
     passed, lines, reasons = judge(least, failures, listed, marking)
+    share_lines, share_reasons = judge_shares(least_share, failures, listed_shares, sharing)
+    passed = passed and not share_reasons
+    lines, reasons = lines + share_lines, reasons + share_reasons
 
     print(report(least))
+    if sharing:
+        print(f"least share of each floating source at codes {SHARE_CODES[0]} to {SHARE_CODES[-1]}:")
+        print(share_report(least_share))
     if lines:
         print("\n".join(lines))
-    print(verdict_line(passed, least, reasons))
+    print(verdict_line(passed, least, reasons, least_share=least_share))
 
     record = {"generator": f"clinch {args.command}", "sizing": str(args.sizing), "netlist": str(args.netlist),
               "limits": str(args.limits), "row": ROW, "bar_mv": BAR_MV, "common_modes": list(COMMON_MODES),
-              "codes": list(CODES), "runs": len(chosen), "rows": least, "failures": failures, "lines": lines,
-              "verdict": check.verdict(passed)}
+              "codes": list(CODES), "share_codes": list(SHARE_CODES), "runs": len(chosen), "rows": least,
+              "shares": least_share, "failures": failures, "lines": lines, "verdict": check.verdict(passed)}
     check.write(out / "check_regions.json", record)
     return 0 if passed else 1

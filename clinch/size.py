@@ -103,6 +103,7 @@ def record(device, point, w_drawn, chosen, values, sized_by, stack=1.0, clamped=
             "net": device.split, "halves": [f"{device.name}{half}" for half in instance.HALVES],
             "l_um": round(device.l_um / 2, 4), "stack_factor": round(stack, 4)},
         "saturated": list(device.saturated) or None,
+        "share": device.share,
         "predicted": None if point is None else {
             "vgs": round(point.vgs, 4),
             "id_ua": round(point.id_w * w_drawn * stack * 1e6, 4),

@@ -81,10 +81,14 @@ def run(deck, folder, name="deck"):
     init = kit.spiceinit().read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
+    # The notes that ngspice writes to stderr are added after its output, because
+    # written as they come they can break into a printed line.
     env = dict(os.environ, PDK=kit.PDK, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         result = subprocess.run([executable(), "-b", deck_path.name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stdout=log, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
+    with open(log_path, "ab") as log:
+        log.write(b"\n" + result.stderr)
 
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:

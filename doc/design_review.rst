@@ -402,8 +402,8 @@ table gives each finding with the fix taken and its cover.
      - medium
      - M28 and M29 stay at two units of 2 fingers of 1 um (M29 18.8 % under
        the width its gm/ID asks), which gives 6.65 MHz in the loop model and
-       51.7 mV of least margin. The cause of the sensitivity is not
-       analysed on this revision.
+       51.7 mV of least margin. The cause of the sensitivity was found
+       later, with finding B6 (section 8).
      - ``make check-regions`` and the UGBW row at 63 points.
    * - L4
      - The reference pair M39, M40 has a ratio of 1 to 5, which has no
@@ -435,10 +435,11 @@ table gives the finding with the fix taken and its cover.
      - Cover
    * - B5
      - After a 2 mA burst at 45 MHz forced on OUT, the single-zero follower
-       keeps oscillating at 45 MHz, about 2 V peak to peak, at every point
-       where it could be run, while every small-signal row holds. The slew
-       bench shows the same cycle after the 3.0 to 1.65 V step at tt -40 C
-       and at ff_wcs at all three temperatures.
+       keeps oscillating near 45 MHz, 1.0 to 2.3 V peak to peak, at all 21
+       points on the sizing of revision a0c4b71 and at 20 of them on this
+       revision, while every small-signal row holds. On the earlier sizing
+       the slew bench showed the same cycle after the 3.0 to 1.65 V step at
+       tt -40 C and at ff_wcs at all three temperatures.
      - high
      - The zero-pair form, which settles at every point, is signed off, and
        ``clinch compensate`` chooses a form only after the kick bench has
@@ -453,30 +454,30 @@ table gives the finding with the fix taken and its cover.
 
 The figure below shows OUT and the two taps of the single-zero follower
 through two periods of the cycle, 3.5 us after a burst at tt and 27 C, drawn
-by ``make doc/review/limit_cycle.png``. The figures of this section were
-printed by the same run, over the last whole period.
+by ``make doc/review/limit_cycle.png`` on this revision. The figures of this
+section were printed by the same run, over the last whole period.
 
 .. image:: review/limit_cycle.png
 
 In the cycle the drain-side halves of the split sources, M11B and M17B, are
-cut off for 70 % and 65 % of each 22.0 ns period. With nothing to hold them,
-the taps follow OUT (SN1 from 1.80 to 3.46 V, SP1 from -0.26 to 1.43 V, OUT
-from 0.92 to 2.77 V) and return current only near the peaks of OUT, where
-SN1 has climbed back above DN1 (M11B up to 81.7 uA) or SP1 has fallen below
-VSS (M17B up to 73.0 uA), past the clamp of the source-side half run in
-reverse (M11A up to 73.2 uA). The first harmonic of the current that M13
-returns into A lies 2.3 deg from OUT, and that which M15 draws from B
-176.1 deg, where the current of Cc would lead OUT by a quarter period. The
+cut off for 70 % and 65 % of each 22.2 ns period. With nothing to hold them,
+the taps follow OUT (SN1 from 1.76 to 3.46 V, SP1 from -0.26 to 1.47 V, OUT
+from 0.91 to 2.80 V) and return current only near the peaks of OUT, where
+SN1 has climbed back above DN1 (M11B up to 82.7 uA) or SP1 has fallen below
+VSS (M17B up to 72.7 uA), past the clamp of the source-side half run in
+reverse (M11A up to 74.1 uA). The first harmonic of the current that M13
+returns into A lies 3.9 deg from OUT, and that which M15 draws from B
+174.3 deg, where the current of Cc would lead OUT by a quarter period. The
 loop through the output pair, Cc, the tap and the cascode has therefore lost
-the phase lead that makes Cc compensate, and A and B swing together (1.02 to
-2.74 V and 0.36 to 2.61 V), so that M25 and M26 take turns at 1.53 and
-1.30 mA and the control pair M19 and M20 is cut off for 68 % and 48 % of
+the phase lead that makes Cc compensate, and A and B swing together (0.98 to
+2.73 V and 0.29 to 2.61 V), so that M25 and M26 take turns at 1.60 and
+1.30 mA and the control pair M19 and M20 is cut off for 68 % and 49 % of
 the period.
 
 The zero-pair form returns the current of Cc through M13 and M15 alone, and
 it settled from the same burst at every point of the kick bench. Three
 variants that keep the split-source tap were run with the burst in the
-review, each on the sizing of this revision at 1.23 pF: diode clamps of
+review, each on the sizing of revision a0c4b71 at 1.23 pF: diode clamps of
 10 um by 0.5 um from SN1 to VDD and from SP1 to VSS left the cycle at 1081
 to 1260 mV at six points (tt at -40 and 27 C, ff_wcs 27 C, ss_wcs 125 C,
 ff_bcs 125 C, fs -40 C), halves of 2.5 and 0.5 um in place of 1.5 and 1.5 um
@@ -488,3 +489,64 @@ two, at the same six points (3.51 MHz and 69.9 deg at ss_wcs, 125 C and
 3.0 V), and half of each Cc moved to DN1 and DP1, at the three points. Both
 carry input signal at the tap, so neither is a single-zero form, and the
 zero-pair form, which is built, laid out and checked, is signed off.
+
+
+8 Review of the floating source of the mirror branch
+====================================================
+
+The plan's review traced a cliff in the worst UGBW to the floating source of
+the mirror branch (finding B6). This review read the currents of M21 and M22
+at trim codes 0 to 7 at ss_wcs and 125 C, tt and 27 C, and ff_bcs and 125 C,
+each at the three common modes, on the netlist of revision a0c4b71, ran the
+mismatch rows of the loop on that netlist and again without M22, and drew
+M28 and M29 at the width of their gm/ID. The table gives the finding with the
+fix taken and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - B6
+     - At ss_wcs, 125 C and 3.0 V the NMOS floating source M22 took 5.95 of
+       the 6.75 uA of the mirror branch at code 4, and all of it at code 7,
+       so that M21 was cut off and the mirror half stopped passing signal.
+       Mismatch reached the same state at code 4: 8 of 160 samples fell
+       under 4 MHz, the least at 1.70 MHz (ss_wcs, 125 C, 3.0 V, sample 34),
+       in the sign-off run of revision a0c4b71.
+     - high
+     - M22 is taken out, and M21 carries the whole branch, sized for it
+       (130 um, gm/ID 18). ``make check-regions`` holds the current of M21
+       to at least 0.3 of that of M14 at codes 0 to 7, and
+       ``make check-compensation`` also probes each stable form where the
+       model puts its worst UGBW.
+     - The rows ugbw_mismatch and phase_margin_mismatch, 40 samples at
+       ss_wcs and ff_bcs, 125 C, 0.3 and 3.0 V, in every sign-off run; the
+       share of M21 in ``make check-regions``; the probe at ss_wcs, 125 C,
+       3.0 V in ``make check-compensation``.
+
+M22 took the current that the gate drive VBN over the mirror gate L2 sets,
+and M21 the rest of the branch. VBN rises with the trim code, as the stack
+current runs from 2 to 5.5 uA, and L2 falls with the mirror current, which
+falls with the branch current at 3.0 V, where the NMOS pair on its switched
+tail takes most of the current of the top source. Both move the share of M22
+the same way, and at ss_wcs and 125 C it ran from 0.02 (0.3 V, code 0) to
+1.00 (3.0 V, code 7), at tt and 27 C from 0.01 to 1.00. A width of M22 scales
+all of these alike, so no width keeps both devices at 30 % of the branch.
+M22 passes no signal from L1, whose current it does not see, and M21 alone
+is the common-gate path from L1 to L2. With M22 taken out, M21 carries 6.75
+of 6.75 uA at ss_wcs, 125 C, 3.0 V at both codes 4 and 7, the worst UGBW of
+the loop model for the zero-pair form rises from 4.55 to 4.95 MHz at
+0.87 pF, and the model follows the probe there within 0.3 % (4.953 against
+4.937 MHz). This also explains finding L3: the width of M29 moved VBN and
+with it the share of M21. Drawn at its gm/ID width (five 1 um units), M29
+no longer moves the UGBW (4.91 against 4.95 MHz in the model), but it lowers
+the margin of M13 to 48.4 mV at ff_bcs, 125 C, 0.3 V and code 2, so M28 and
+M29 stay at 4 um. In the sign-off run of this revision every one of the 160
+samples of each mismatch row holds, the least UGBW at 4.72 MHz (ss_wcs,
+125 C, 3.0 V, sample 29) and the least phase margin at 59.8 deg (ff_bcs,
+125 C, 0.3 V, sample 31).

@@ -49,10 +49,10 @@ this revision.
        centroid
      - 82.8 x 92.7 um, 7677 um2
    * - r2r_class_ab
-     - M19 to M22
-     - control_p M19, M21 (BBABBBBBBABB) and control_n M20, M22
-       (AAABAABAABAAA) in one-finger units, common centroid
-     - 52.4 x 24.9 um, 1305 um2
+     - M19 to M21
+     - control_p M19, M21 in one-finger units (BBBABBBBBBBABBB, common
+       centroid); M20 alone in its own ring
+     - 42.3 x 23.7 um, 1002 um2
    * - r2r_trim
      - M27 to M38
      - mirror_p M28, M29 in units of 2 fingers (ABBA); sinks M27, M36,
@@ -75,9 +75,9 @@ this revision.
    * - r2r_comp_caps
      - C1, C2
      - none, two MIM capacitors side by side
-     - 62.6 x 29.8 um, 1863 um2
+     - 53.5 x 25.2 um, 1349 um2
 
-The nine cells hold 23886 um2 together, before the op amp is assembled.
+The nine cells hold 23069 um2 together, before the op amp is assembled.
 
 .. image:: layout/r2r_summing.png
    :width: 90 %
@@ -222,12 +222,12 @@ Cell               Wiring capacitance
 r2r_input_pairs    332.4 fF
 r2r_tails          215.8 fF
 r2r_summing        997.9 fF
-r2r_class_ab       127.1 fF
+r2r_class_ab       106.0 fF
 r2r_trim           170.4 fF
 r2r_reference      201.5 fF
 r2r_cascode_bias   162.6 fF
 r2r_output         16.9 fF
-r2r_comp_caps      29.1 fF
+r2r_comp_caps      23.9 fF
 =================  ==================
 
 The areas of section 1 are those of the groups file, and sign-off measures

@@ -48,17 +48,18 @@ through M32, M31, M20, M26 set the quiescent current of the output pair M25
 and M26. The stacks are fed from the trim branches: a 2 uA base sink (M27)
 and sinks of 0.5, 1 and 2 uA (M36 to M38) switched by T0, T1 and T2 (M33 to
 M35), mirrored into the VBN stack by M28. Code 4 gives the 4 uA of the stacks.
-The mirror branch holds a floating source of the same kind (M21, M22), in
-which M22 carries a fifth of the branch, so that it stays saturated at 3.0 V,
-where the NMOS pair on the switched tail leaves the mirror branch about
-6 uA.
+The mirror branch holds the floating source M21, a PMOS on VBP like M19,
+which carries the whole branch from L1 to the mirror gate L2. It has no NMOS
+beside it, because one on VBN would take a current set by VBN over L2 and
+starve M21 at 3.0 V and at the upper trim codes (section 5 and finding B6 of
+the design review).
 
 A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 20, R1 (rppd, 41.4 kOhm) takes their VGS difference at 2 uA, and M41 and M42
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to the folding
-node DN1 and C2 to DP1 (zero-pair form), 0.91 pF each (section 4).
+node DN1 and C2 to DP1 (zero-pair form), 0.87 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
@@ -97,8 +98,8 @@ below, with their matched groups.
      - sources_p (halves of M11 and M12), cascodes_p (M13, M14), cascodes_n
        (M15, M16), sources_n (halves of M17 and M18)
    * - r2r_class_ab
-     - M19 to M22
-     - control_p (M19, M21), control_n (M20, M22)
+     - M19 to M21
+     - control_p (M19, M21)
    * - r2r_trim
      - M27 to M38
      - mirror_p (M28, M29), sinks (M27, M36, M37, M38)
@@ -319,20 +320,20 @@ column gives the largest ring of the points that ran.
      - Kick screen
    * - zero_pair (signed off)
      - DN1, DP1
-     - 0.91 pF
-     - 60.1 deg (ff_bcs, 125 C, 3.0 V)
-     - 4.55 MHz (ss_wcs, 125 C, 3.0 V)
-     - settles at 14 points, 0.001 mV (fs, -40 C)
+     - 0.87 pF
+     - 60.2 deg (ff_bcs, 125 C, 3.0 V)
+     - 4.95 MHz (ss_wcs, 125 C, 3.0 V)
+     - settles at 14 points, 0.001 mV or less
    * - single_zero
      - SN1, SP1
      - 1.23 pF
-     - 60.2 deg (ff_bcs, 125 C, 0.3 V)
-     - 6.65 MHz (ss_wcs, 125 C, 3.0 V)
-     - rings at all 6 points run, up to 2337 mV (ff_wcs, -40 C)
+     - 60.4 deg (ff_bcs, 125 C, 0.3 V)
+     - 7.22 MHz (ss_wcs, 125 C, 3.0 V)
+     - rings at all 8 points run (nproc 8), 1609 to 2341 mV
    * - mirror_tap
      - DN2, DP2
-     - 0.91 pF
-     - -76.2 deg (ss_wcs, 27 C, 0.3 V)
+     - 0.87 pF
+     - -75.6 deg (ss_wcs, 27 C, 0.3 V)
      - unstable
      - not run
 
@@ -348,8 +349,8 @@ drain-side half and gds of the source-side half, which runs in triode), and
 Cx the capacitance of the tap. The zero-pair expression leaves out the
 class-AB coupling of the output gates A and B, and is printed without a
 verdict. The loop model of the zero-pair form has its right-half-plane zero
-at +54.37 MHz, and its zeros in the left half plane nearest the origin at
--22.51, -37.89 and -45.43 MHz and -31.21 +/- 83.89j MHz.
+at +54.86 MHz, and its zeros in the left half plane nearest the origin at
+-22.92, -38.10 and -47.03 MHz and -30.17 +/- 84.40j MHz.
 
 .. list-table::
    :header-rows: 1
@@ -364,61 +365,85 @@ at +54.37 MHz, and its zeros in the left half plane nearest the origin at
      - SN1
      - g_tap 469.1 uS, Cc 1.23 pF, Cx 439.7 fF
      - -44.72 MHz
-     - -44.67 MHz
+     - -44.66 MHz
    * - single_zero
      - SP1
      - g_tap 391.2 uS, Cc 1.23 pF, Cx 326.0 fF
      - -40.02 MHz
-     - -41.27 MHz
+     - -38.82 MHz
    * - zero_pair
      - DN1
-     - gmc 202.9 uS, gm2 196.6 uS, Cc 0.91 pF, C1 114.2 fF
-     - +/-98.60 MHz
+     - gmc 202.9 uS, gm2 196.6 uS, Cc 0.87 pF, C1 114.2 fF
+     - +/-100.85 MHz
      - see below
    * - zero_pair
      - DP1
-     - gmc 244.4 uS, gm2 193.5 uS, Cc 0.91 pF, C1 80.7 fF
-     - +/-127.72 MHz
+     - gmc 244.4 uS, gm2 193.5 uS, Cc 0.87 pF, C1 80.7 fF
+     - +/-130.64 MHz
      - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
 tt, 27 C and 1.65 V, seeded from one power-up of the sizing's netlist, and
-compares it with the model. It also holds each single-zero hand zero against
-the nearest zero of the model within 10 %. Its run on this revision gave the
-figures in the table below, against limits of 20 % in UGBW and 10 deg in
-phase margin.
+compares it with the model. Each stable form is probed again at the point
+where the model puts its worst UGBW, from a power-up at that point, because
+the bias of the floating source and of the summing branches there differs
+from that at tt. It also holds each single-zero hand zero against the nearest
+zero of the model within 10 %. Its run on this revision gave the figures in
+the table below, against limits of 20 % in UGBW and 10 deg in phase margin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 14 20 14 14 12 12 14
 
    * - Form
+     - Point
      - UGBW, model
      - UGBW, probe
      - PM, model
      - PM, probe
      - Verdict
    * - single_zero
-     - 9.296 MHz
-     - 9.570 MHz
-     - 68.0 deg
-     - 73.3 deg
+     - tt, 27 C, 1.65 V
+     - 9.369 MHz
+     - 9.601 MHz
+     - 68.3 deg
+     - 73.7 deg
      - pass
    * - zero_pair
-     - 6.178 MHz
-     - 6.229 MHz
-     - 66.6 deg
-     - 66.9 deg
+     - tt, 27 C, 1.65 V
+     - 6.456 MHz
+     - 6.509 MHz
+     - 65.8 deg
+     - 66.1 deg
      - pass
    * - mirror_tap
-     - 6.145 MHz
-     - 6.190 MHz
-     - -73.3 deg
-     - -76.1 deg
+     - tt, 27 C, 1.65 V
+     - 6.401 MHz
+     - 6.463 MHz
+     - -73.0 deg
+     - -75.8 deg
      - pass (unstable in both)
+   * - single_zero
+     - ss_wcs, 125 C, 3.0 V
+     - 7.219 MHz
+     - 7.225 MHz
+     - 74.3 deg
+     - 78.2 deg
+     - pass
+   * - zero_pair
+     - ss_wcs, 125 C, 3.0 V
+     - 4.953 MHz
+     - 4.937 MHz
+     - 66.5 deg
+     - 66.9 deg
+     - pass
 
-With Cc halved, the model predicts 37.9 deg for the signed-off zero-pair form
-at its worst point (ff_bcs, 125 C, 0.3 V), and 25.0 deg for the single-zero
+With the NMOS floating source M22 of the earlier sizing in the mirror branch,
+the model gave 4.55 MHz at ss_wcs, 125 C and 3.0 V for the zero-pair form,
+and the sign-off probe 4.47 MHz (section 5).
+
+With Cc halved, the model predicts 36.0 deg for the signed-off zero-pair form
+at its worst point (ff_bcs, 125 C, 0.3 V), and 24.9 deg for the single-zero
 form. The cc_halved fault plants the halved zero-pair netlist, and the phase
 margin row of the sign-off run catches it at 35.0 deg at the same point.
 
@@ -441,7 +466,7 @@ current).
      - Device
      - Floor
    * - tt, 27 C
-     - 6.05 uA
+     - 6.06 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
@@ -457,9 +482,9 @@ Every device that must stay saturated is marked in the design file, for all
 three common modes or for those where it conducts (the input pairs, the
 tails and the switches). ``make check-regions`` takes VDS minus VDSAT of each
 marked device from the operating point at the 21 points of the phase margin
-row, at 0.3, 1.65 and 3.0 V and at trim codes 4 and 2 (126 runs), and fails
-any device under 50 mV that signoff/pending does not list. Of a split device,
-the drain-side half is judged, because the source-side half runs in triode by
+row, at 0.3, 1.65 and 3.0 V and at trim codes 4 and 2, and fails any device
+under 50 mV that signoff/pending does not list. Of a split device, the
+drain-side half is judged, because the source-side half runs in triode by
 design. The output cascodes share the gate drive of the output devices with
 the summing sources: VSD of M13 is VSG of M25 less that of M11, and the
 fast hot corner at code 2, where the output pair carries the least current,
@@ -513,22 +538,60 @@ comparison.
      - ff_bcs, 125 C, 1.65 V, code 2
      - -19.4 mV
    * - M14
-     - 151.3 mV
+     - 162.5 mV
      - ff_wcs, 125 C, 0.3 V, code 2
      - -159.8 mV
-   * - M22
-     - 1349.3 mV
-     - ss_bcs, 125 C, 3.0 V, code 4
-     - -186.6 mV
 
-Every other marked device keeps more than 450 mV.
+Every other marked device keeps more than 450 mV. M28 and M29 are drawn at
+4 um, 19 % under the width of gm/ID 11, because at that width (five 1 um
+units) M13 keeps only 48.4 mV at ff_bcs, 125 C, 0.3 V and code 2. VBP then
+rises, and M25 runs with less VSG, which M11 and M13 share.
+
+The floating source M21 must carry its share of the mirror branch, the
+current of the cascode M14, at every code the trim can choose, because the
+mirror half stops passing signal above a few hundred kHz once it is cut off.
+The design file gives it a least share of 0.3, and ``make check-regions`` also
+reads the current of M21 and M14 at trim codes 0 to 7 at each of the same 63
+points (504 operating points). One power-up at code 4 seeds each point, the
+other codes are reached from it one code at a time, and a point whose steps
+fail is solved again at each code from a power-up of its own. The shares
+before and after M22 was taken out are given in the table below at
+ss_wcs, 125 C and 3.0 V, where the branch carries the least current. The
+figures before come from an operating point of the netlist of revision
+a0c4b71, which still held M22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Code
+     - M21 before
+     - M22 before
+     - M21 after
+     - M14 after
+   * - 4
+     - 0.80 uA (0.12)
+     - 5.95 uA (0.88)
+     - 6.75 uA (1.00)
+     - 6.75 uA
+   * - 7
+     - 0.00 uA (0.00)
+     - 6.75 uA (1.00)
+     - 6.75 uA (1.00)
+     - 6.75 uA
+
+The run of ``make check-regions`` on this revision gives M21 a least share of
+1.000 over the 504 operating points (10.69 of 10.69 uA at tt, -40 C, 0.3 V and
+code 4, the first of them), against the bar of 0.3. tests/test_regions.py
+holds the share that the check reads against the drain currents of a
+hand-written deck.
 
 6 Performance on the schematic
 ==============================
 
 Each binding row was measured on the schematic netlist by ``signoff run
 signoff/r2r_opamp.toml`` on this revision at the 21 points (the seven
-corners, each at -40, 27 and 125 C), with the zero-pair form at 0.91 pF. The
+corners, each at -40, 27 and 125 C), with the zero-pair form at 0.87 pF. The
 loop and supply rows run once at each of the three common modes, 63 points
 each, the offset row is taken from 40 fixed-seed mismatch samples at tt at
 each of its three common modes, and the mismatch rows of the loop from 40
@@ -551,12 +614,12 @@ point that gave it are given in the table below.
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.47 MHz
+     - 4.94 MHz
      - ss_wcs, 125 C, 3.0 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 60.9 deg
+     - 60.8 deg
      - ff_bcs, 125 C, 3.0 V
      - loopgain
    * - Supply current
@@ -576,12 +639,12 @@ point that gave it are given in the table below.
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 80.1 dB
+     - 80.3 dB
      - ff_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - 5.28 mV
+     - 5.27 mV
      - tt, 0.3 V
      - offset
    * - Start-up settling
@@ -592,38 +655,38 @@ point that gave it are given in the table below.
    * - Ring after follower steps
      - max 1 mV
      - 0.001 mV
-     - tt, -40 C
+     - tt, 125 C
      - slew
    * - Settling after a 0.1 V step
      - max 500 ns
-     - 106.5 ns
-     - fs, 125 C
+     - 105.3 ns
+     - ff_wcs, 125 C
      - slew
    * - Ring after a burst on OUT
      - max 1 mV
      - 0.001 mV
-     - ss_bcs, 125 C
+     - ss_bcs, 27 C
      - kick
    * - Ring of the inverting stage
      - max 1 mV
-     - 0.284 mV
+     - 0.257 mV
      - ff_wcs, -40 C
      - invstep
    * - UGBW over mismatch
      - min 4 MHz
-     - 1.70 MHz
-     - ss_wcs, 125 C, 3.0 V sample 34
+     - 4.72 MHz
+     - ss_wcs, 125 C, 3.0 V sample 29
      - loopgain
    * - Phase margin over mismatch
      - min 55 deg
-     - 60.1 deg
-     - ff_bcs, 125 C, 3.0 V sample 29
+     - 59.8 deg
+     - ff_bcs, 125 C, 0.3 V sample 31
      - loopgain
 
-The UGBW row over mismatch is missed: 8 of its 160 samples fall under 4 MHz,
-all at ss_wcs, 125 C and 3.0 V, where the floating source M21 of the mirror
-branch carries only a small share of its branch and mismatch cuts it off
-(finding B6 of the design review). It stays open in signoff/pending.
+Both mismatch rows hold at every one of their 160 samples. With the NMOS
+floating source M22 of revision a0c4b71 in the mirror branch, 8 samples fell
+under 4 MHz, the least at 1.70 MHz (ss_wcs, 125 C, 3.0 V, sample 34), where
+mismatch cut M21 off (section 5 and finding B6 of the design review).
 
 The worst figures of the loop and supply rows at each common mode of the same
 run are given in the table below.
@@ -639,23 +702,23 @@ run are given in the table below.
      - Supply current
    * - 0.3 V
      - 96.1 dB (ff_bcs, 125 C)
-     - 5.10 MHz (ss_wcs, 125 C)
-     - 62.2 deg (ff_bcs, 125 C)
+     - 5.33 MHz (ss_wcs, 125 C)
+     - 61.0 deg (ff_bcs, 125 C)
      - 101.8 uA (ss_bcs, 125 C)
    * - 1.65 V
      - 112.5 dB (ff_bcs, 125 C)
-     - 4.87 MHz (ss_wcs, 125 C)
-     - 62.0 deg (ff_bcs, 125 C)
+     - 5.09 MHz (ss_wcs, 125 C)
+     - 61.0 deg (ff_bcs, 125 C)
      - 89.8 uA (ss_bcs, 125 C)
    * - 3.0 V
      - 107.3 dB (ff_bcs, 125 C)
-     - 4.47 MHz (ss_wcs, 125 C)
-     - 60.9 deg (ff_bcs, 125 C)
+     - 4.94 MHz (ss_wcs, 125 C)
+     - 60.8 deg (ff_bcs, 125 C)
      - 99.2 uA (ff_bcs, 125 C)
 
-On this sizing the loop model gave 60.1 deg and 4.55 MHz for the zero-pair
-form at its worst points, so it reads the phase margin 0.8 deg low and the
-UGBW 1.7 % high there. The offset sigma of the same run is 1.68, 1.29 and 1.18 mV at 0.3,
+On this sizing the loop model gave 60.2 deg and 4.95 MHz for the zero-pair
+form at its worst points, so it reads the phase margin 0.6 deg low and the
+UGBW 0.2 % high there. The offset sigma of the same run is 1.67, 1.28 and 1.18 mV at 0.3,
 1.65 and 3.0 V common mode.
 
 7 Large-signal settling
@@ -708,24 +771,25 @@ figures of the sign-off run of this revision are given in the table below.
      - Ring
      - Settling
    * - slew
-     - 3.23 V/us (ff_wcs, -40 C)
-     - 0.001 mV (tt, -40 C)
-     - 106.5 ns (fs, 125 C)
+     - 3.38 V/us (ff_wcs, -40 C)
+     - 0.001 mV (tt, 125 C)
+     - 105.3 ns (ff_wcs, 125 C)
    * - kick
      - not measured
-     - 0.001 mV (ss_bcs, 125 C)
+     - 0.001 mV (ss_bcs, 27 C)
      - not measured
    * - invstep
      - not measured
-     - 0.284 mV (ff_wcs, -40 C)
+     - 0.257 mV (ff_wcs, -40 C)
      - not measured
 
-The two forms through the same benches are compared in the table below. The
-zero-pair figures are those of the sign-off run of this revision. The
-single-zero figures of the loop rows are those of the sign-off run of
-revision 91c5067, whose sizing and Cc are those of the variant, and its ring
-is that of the unscreened_form fault of this revision's sign-off run, which
-signs that form off and runs the kick bench on it at the 21 points.
+The two forms are compared in the table below. The zero-pair figures are
+those of the sign-off run of this revision. The single-zero figures of the
+loop are those of the loop model of ``make compensate`` on this revision, whose
+probe at the worst UGBW point reads 7.225 MHz and 78.2 deg (section 4), and
+its ring is that of the unscreened_form fault of this revision's sign-off
+run, which signs that form off and runs the kick bench on it at the 21
+points.
 
 .. list-table::
    :header-rows: 1
@@ -737,16 +801,16 @@ signs that form off and runs the kick bench on it at the 21 points.
      - Worst PM
      - Worst ring after the burst
    * - zero_pair (signed off)
-     - 0.91 pF
-     - 4.47 MHz (ss_wcs, 125 C, 3.0 V)
-     - 60.9 deg (ff_bcs, 125 C, 3.0 V)
-     - 0.001 mV (ss_bcs, 125 C)
+     - 0.87 pF
+     - 4.94 MHz (ss_wcs, 125 C, 3.0 V)
+     - 60.8 deg (ff_bcs, 125 C, 3.0 V)
+     - 0.001 mV (ss_bcs, 27 C)
    * - single_zero
      - 1.23 pF
-     - 6.72 MHz (ss_wcs, 125 C, 3.0 V)
-     - 63.5 deg (ff_bcs, 125 C, 0.3 V)
-     - 2337 mV (ff_wcs, -40 C), and at least 993 mV at every one of the
-       21 points
+     - 7.22 MHz (ss_wcs, 125 C, 3.0 V)
+     - 60.4 deg (ff_bcs, 125 C, 0.3 V)
+     - 2341 mV (ff_wcs, -40 C); rings by 1040 mV or more at 20 of the
+       21 points, and settles at fs, -40 C
 
 8 Open items
 ============

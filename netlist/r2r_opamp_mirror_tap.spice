@@ -39,8 +39,7 @@ XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=40u l=2.5u ng=4
 .subckt r2r_class_ab B VBP A VBN L2 L1 VDD VSS
 XM19 B VBP A VDD sg13_hv_pmos w=20u l=1u ng=2
 XM20 A VBN B VSS sg13_hv_nmos w=10u l=2u ng=10
-XM21 L2 VBP L1 VDD sg13_hv_pmos w=100u l=1u ng=10
-XM22 L1 VBN L2 VSS sg13_hv_nmos w=3u l=2u ng=3
+XM21 L2 VBP L1 VDD sg13_hv_pmos w=130u l=1u ng=13
 .ends
 
 .subckt r2r_trim VBP VBN0 VBN P1 N1 T0 S0 T1 S1 T2 S2 VDD VSS
@@ -89,8 +88,8 @@ XM26 OUT B VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
 .ends
 
 .subckt r2r_comp_caps OUT DN2 DP2
-XC1 OUT DN2 cap_cmim w=24.58u l=24.58u
-XC2 OUT DP2 cap_cmim w=24.58u l=24.58u
+XC1 OUT DN2 cap_cmim w=24.03u l=24.03u
+XC2 OUT DP2 cap_cmim w=24.03u l=24.03u
 .ends
 
 .subckt r2r_opamp_mirror_tap VDD VSS INP INN OUT T0 T1 T2

@@ -463,6 +463,20 @@ def test_missing_or_garbled_record_fails(tmp_path):
     path.write_text(json.dumps({"forms": {"single_zero": {"typical": {"ugbw_mhz": "x"}}}, "cc_pf": 1}))
     with pytest.raises(compensate.CompensationError, match="garbled"):
         compensate.load_record(path)
+    entry = {"typical": {"ugbw_mhz": 5.0, "pm_deg": 60.0}, "cc_pf": 0.9, "stable": True,
+             "at_cc": {"worst_ugbw_point": "ss_wcs 125 C 3 V"},
+             "points": [{"point": "ss_wcs 125 C 3 V", "ugbw_mhz": float("nan"), "pm_deg": 66.0}]}
+    path.write_text(json.dumps({"forms": {"zero_pair": entry}, "cc_pf": 0.9, "netlist": "x.spice"}))
+    with pytest.raises(compensate.CompensationError, match="ugbw_mhz at ss_wcs 125 C 3 V"):
+        compensate.load_record(path)
+    entry["points"][0]["ugbw_mhz"] = 4.9
+    del entry["at_cc"]
+    path.write_text(json.dumps({"forms": {"zero_pair": entry}, "cc_pf": 0.9, "netlist": "x.spice"}))
+    with pytest.raises(compensate.CompensationError, match="at_cc"):
+        compensate.load_record(path)
+    entry["at_cc"] = {"worst_ugbw_point": "ss_wcs 125 C 3 V"}
+    path.write_text(json.dumps({"forms": {"zero_pair": entry}, "cc_pf": 0.9, "netlist": "x.spice"}))
+    assert compensate.load_record(path)["forms"]["zero_pair"]["stable"]
 
 
 # ----------------------------------------------------------------------------

@@ -234,3 +234,32 @@ def test_series_of_two_halves_against_small_steps(tmp_path):
     assert whole["gm"] == pytest.approx(found["gm_step"], rel=0.02)
     assert whole["gds"] == pytest.approx(found["gds_step"], rel=0.05)
     assert whole["gm"] < 0.9 * lower["gm"]
+
+
+# ----------------------------------------------------------------------------
+# Operating points at several trim codes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, codes, chain", [
+    (4, [4, 2, 0, 7], [(4, True), (5, False), (6, False), (7, True), (4, False), (3, False), (2, True),
+                       (1, False), (0, True)]),
+    (4, [4, 5], [(4, True), (5, True)]),
+    (4, [1], [(4, False), (3, False), (2, False), (1, True)]),
+    (4, None, [(4, True)]),
+])
+def test_codes_are_reached_one_step_at_a_time(code, codes, chain):
+    assert op.codes_chain(code, codes) == chain
+
+
+@pytest.mark.parametrize("codes", [[], [8], [-1], [True], [2.0]])
+def test_codes_outside_the_trim_fail(codes):
+    with pytest.raises(ValueError, match="are not trim codes"):
+        op.codes_chain(4, codes)
+
+
+def test_deck_at_several_codes_prints_each_under_its_prefix():
+    lines = op.deck(SIZING, MIRROR, codes=[5, 3]).splitlines()
+    assert "print c5.m6.ids" in lines and "print c3.m6.ids" in lines
+    assert "print c4.m6.ids" not in lines and "print m6.ids" not in lines
+    assert lines.index("print c5.m6.ids") < lines.index("reset") < lines.index("alter vt2 = 0.0")
+    assert lines.index("alter vt2 = 0.0") < lines.index("print c3.m6.ids")

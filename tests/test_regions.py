@@ -95,9 +95,115 @@ def test_device_judged_only_at_its_common_modes():
 
 def test_runs_cross_points_common_modes_and_codes():
     chosen = regions.runs(regions.compensate.points(LIMITS, regions.ROW))
-    assert [(run["vcm"], run["code"]) for run in chosen] == [
-        (0.3, 4), (0.3, 2), (1.65, 4), (1.65, 2), (3.0, 4), (3.0, 2)]
+    codes = [4, 2, 0, 1, 3, 5, 6, 7]
+    assert [(run["vcm"], run["code"]) for run in chosen] == [(vcm, code) for vcm in (0.3, 1.65, 3.0)
+                                                             for code in codes]
     assert all(run["name"] == "tt" and run["temp"] == 27 for run in chosen)
+
+
+def test_margins_only_at_their_codes_and_shares_at_every_code():
+    mark, sharing = marking(M1=(1.65,)), {"M1": {"of": "M2", "least": 0.3}}
+    chosen = [at(code=code) for code in (4, 2, 0, 7)]
+    found = [({"M1": {"vds": 0.39, "vdss": 0.3, "ids": 1e-6}, "M2": {"ids": 2e-6}}, None) for _ in chosen]
+    rows, share_rows, failures = regions.collect(mark, sharing, chosen, found)
+    assert [row["at"]["code"] for row in rows] == [4, 2]
+    assert [row["at"]["code"] for row in share_rows] == [4, 2, 0, 7] and not failures
+
+
+# ----------------------------------------------------------------------------
+# Current shares of the floating sources
+# ----------------------------------------------------------------------------
+
+SHARING = {"M21": {"of": "M14", "least": 0.3}}
+
+
+def share_figures(own_ua, branch_ua):
+    """Drain currents as a PMOS reads them, negative."""
+    return {"M21": {"ids": -own_ua * 1e-6}, "M14": {"ids": -branch_ua * 1e-6}}
+
+
+@pytest.mark.parametrize("own_ua, passed", [(2.99, False), (3.0, True), (3.01, True), (0.0, False)])
+def test_share_bar(own_ua, passed):
+    rows = regions.shares(SHARING, at(), share_figures(own_ua, 10.0))
+    assert rows[0]["share"] == pytest.approx(own_ua / 10.0)
+    assert rows[0]["id_ua"] == pytest.approx(own_ua) and rows[0]["branch_ua"] == pytest.approx(10.0)
+    lines, reasons = regions.judge_shares(regions.least_shares(rows), [], set(), SHARING)
+    assert (not reasons) is passed
+    assert bool(lines) is not passed
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 6.0), (6.0, 4.0)])
+def test_least_share_in_both_orders(first, second):
+    rows = (regions.shares(SHARING, at(code=0), share_figures(first, 10.0))
+            + regions.shares(SHARING, at(code=7), share_figures(second, 10.0)))
+    least = regions.least_shares(rows)
+    assert len(least) == 1 and least[0]["share"] == pytest.approx(0.4)
+    assert least[0]["at"]["code"] == (0 if first < second else 7)
+
+
+@pytest.mark.parametrize("order", [("M21", "M22"), ("M22", "M21")])
+def test_two_sources_sorted_by_share_in_both_orders(order):
+    sharing = {name: {"of": "M14", "least": 0.3} for name in order}
+    found = {"M21": {"ids": 8e-6}, "M22": {"ids": 4e-6}, "M14": {"ids": 1.2e-5}}
+    least = regions.least_shares(regions.shares(sharing, at(), found))
+    assert [row["device"] for row in least] == ["M22", "M21"]
+    assert regions.share_report(least).splitlines()[1].startswith("M22")
+
+
+@pytest.mark.parametrize("found, message", [
+    ({"M14": {"ids": 1e-5}}, "ids of M21 is missing"),
+    ({"M21": {"ids": 1e-6}}, "ids of M14 is missing"),
+    ({"M21": {"ids": math.nan}, "M14": {"ids": 1e-5}}, "ids of M21 at .* is nan"),
+    ({"M21": {"ids": "1u"}, "M14": {"ids": 1e-5}}, "ids of M21 at .* is '1u'"),
+    ({"M21": {"ids": True}, "M14": {"ids": 1e-5}}, "ids of M21 at .* is True"),
+    ({"M21": {"ids": 1e-6}, "M14": {"ids": 0.0}}, "M14 carries no current"),
+])
+def test_missing_or_garbled_current_fails(found, message):
+    with pytest.raises(RegionsError, match=message):
+        regions.shares(SHARING, at(), found)
+
+
+def shared_sizing(**shares):
+    data = marked_sizing(M2=["all"])
+    for name, share in shares.items():
+        data["devices"][name]["share"] = share
+    return data
+
+
+def test_shares_of_the_sizing():
+    assert regions.shared(shared_sizing(M6={"of": "M5", "least": 0.25})) == {"M6": {"of": "M5", "least": 0.25}}
+    assert regions.shared(marked_sizing(M2=["all"])) == {}
+
+
+@pytest.mark.parametrize("share, message", [
+    ({"of": "M5"}, "must give of and least"),
+    (0.3, "must give of and least"),
+    ({"of": "M9", "least": 0.3}, "names 'M9', which is no other device"),
+    ({"of": "M6", "least": 0.3}, "names 'M6', which is no other device"),
+    ({"of": "M5", "least": 0.0}, "above 0 and at most 1"),
+    ({"of": "M5", "least": 1.2}, "above 0 and at most 1"),
+    ({"of": "M5", "least": True}, "above 0 and at most 1"),
+])
+def test_garbled_share_field_fails(share, message):
+    with pytest.raises(RegionsError, match=message):
+        regions.shared(shared_sizing(M6=share))
+
+
+def test_listed_share_miss_and_stale_rows(tmp_path):
+    least = regions.least_shares(regions.shares(SHARING, at(), share_figures(1.0, 10.0)))
+    listed = pending(tmp_path, "miss:share:M21  starved at code 7\nmiss:regions:M2  other check\n")
+    assert listed == {"M2"} and regions.listed_misses(tmp_path / "pending", regions.SHARE_PREFIX) == {"M21"}
+    lines, reasons = regions.judge_shares(least, [], {"M21"}, SHARING)
+    assert not reasons and lines[0].startswith("listed miss share M21 0.100 of M14")
+
+    passing = regions.least_shares(regions.shares(SHARING, at(), share_figures(5.0, 10.0)))
+    lines, reasons = regions.judge_shares(passing, [], {"M21", "M9"}, SHARING)
+    assert reasons == ["stale miss:share:M21", "stale miss:share:M9"]
+
+
+def test_floating_source_without_a_share_fails():
+    lines, reasons = regions.judge_shares([], [], set(), SHARING)
+    assert lines == ["M21 is a floating source but has no share"] and reasons == ["M21 share not judged"]
 
 
 # ----------------------------------------------------------------------------
@@ -217,7 +323,7 @@ def test_listed_device_that_is_not_marked_is_stale(tmp_path):
 def test_failed_run_fails_with_its_point():
     mark = marking(M1=(1.65,))
     chosen = [at(vcm=1.65, code=4), at(vcm=1.65, code=2)]
-    rows, failures = regions.collect(mark, chosen, [(figures(M1=90.0), None), (None, "ngspice reported 'x'")])
+    rows, _, failures = regions.collect(mark, {}, chosen, [(figures(M1=90.0), None), (None, "ngspice reported 'x'")])
     passed, lines, reasons = regions.judge(regions.worst(rows), failures, set(), mark)
     assert not passed and reasons == ["1 failed run"]
     assert lines == ["failed run at tt 27 C, 1.65 V, code 2: ngspice reported 'x'"]
@@ -232,7 +338,7 @@ def test_marked_device_without_margin_fails():
 # Real runs
 # ----------------------------------------------------------------------------
 
-HAND_DECK = """* op_mirror by hand, follower at 1.65 V, trim code 4, tt 27 C
+HAND_HEADER = """* op_mirror by hand, follower at 1.65 V, trim code 4, tt 27 C
 {models}
 .include "{netlist}"
 .temp 27
@@ -245,7 +351,9 @@ vt0  T0  0 0
 xdut VDD VSS INP OUT OUT T0 T1 T2 r2r_opamp
 .control
 op
-let m1_vds   = v(xdut.a)
+"""
+
+HAND_DECK = HAND_HEADER + """let m1_vds   = v(xdut.a)
 let m2_vds   = v(out)
 let m3_vds   = v(vdd) - v(xdut.a)
 let m5_vds   = v(vdd) - v(out)
@@ -265,7 +373,7 @@ print m1_vdsat m2_vdsat m3_vdsat m5_vdsat m6_vdsat
 def test_margin_against_a_hand_deck(tmp_path):
     data = marked_sizing(M1=["all"], M2=["all"], M3=["all"], M5=["all"], M6=["all"])
     run = at()
-    found, error = regions.run_op((data, str(MIRROR), run, str(tmp_path / "tool")))
+    [(found, error)] = regions.run_codes((data, str(MIRROR), run, [4], str(tmp_path / "tool")))
     assert error is None
     tool = {row["device"]: row["margin_mv"] for row in regions.margins(regions.marked(data), run, found)}
 
@@ -281,8 +389,8 @@ def test_margin_against_a_hand_deck(tmp_path):
 
 
 def test_spice_error_is_returned_with_no_figures(tmp_path):
-    found, error = regions.run_op((marked_sizing(M2=["all"]), str(BROKEN), at(), str(tmp_path)))
-    assert found is None and "ngspice" in error
+    found = regions.run_codes((marked_sizing(M2=["all"]), str(BROKEN), at(), [4, 2], str(tmp_path)))
+    assert len(found) == 2 and all(figure is None and "ngspice" in error for figure, error in found)
 
 
 def test_cli_fails_on_every_failed_run(tmp_path, capsys):
@@ -292,9 +400,9 @@ def test_cli_fails_on_every_failed_run(tmp_path, capsys):
                      "--out", str(tmp_path / "check")]) == 1
     out = capsys.readouterr().out.splitlines()
     assert "failed run at tt 27 C, 3 V, code 2: ngspice" in "\n".join(out)
-    assert out[-1] == "check-regions: MISS (6 failed runs; bar 50 mV)"
+    assert out[-1] == "check-regions: MISS (24 failed runs; bar 50 mV)"
     record = json.loads((tmp_path / "check" / "check_regions.json").read_text())
-    assert record["verdict"] == "MISS" and len(record["failures"]) == 6
+    assert record["verdict"] == "MISS" and len(record["failures"]) == 24
 
 
 @pytest.mark.parametrize("listing, status", [("", 1), ("miss:regions:M6  triode at code 4\n", 0)])
@@ -309,6 +417,42 @@ def test_cli_on_the_mirror(tmp_path, capsys, listing, status):
     assert out[-1].startswith("check-regions: PASS" if status == 0 else "check-regions: MISS (M6 ")
 
     record = json.loads((tmp_path / "check" / "check_regions.json").read_text())
-    assert record["runs"] == 6
+    assert record["runs"] == 24
     assert [row["device"] for row in record["rows"]][0] == "M6"
     assert record["rows"][0]["at"]["code"] == 4 and record["rows"][0]["at"]["vcm"] == 1.65
+
+
+HAND_SHARE_DECK = HAND_HEADER + """let m5_id = @n.xdut.xm5.nsg13_hv_pmos[ids]
+let m6_id = @n.xdut.xm6.nsg13_hv_nmos[ids]
+print m5_id m6_id
+.endc
+.end
+"""
+
+
+def test_share_against_a_hand_deck(tmp_path):
+    data = shared_sizing(M6={"of": "M5", "least": 0.1})
+    run = at()
+    [(found, error)] = regions.run_codes((data, str(MIRROR), run, [4], str(tmp_path / "tool")))
+    assert error is None
+    [row] = regions.shares(regions.shared(data), run, found)
+
+    deck = HAND_SHARE_DECK.format(models="\n".join(kit.model_lines("tt", "typ", "typ")), netlist=MIRROR.resolve())
+    hand = spice.run(deck, tmp_path / "hand").figures(["m5_id", "m6_id"])
+    assert row["share"] == pytest.approx(abs(hand["m6_id"]) / abs(hand["m5_id"]), rel=1e-3)
+    assert 0.05 < row["share"] < 0.95
+
+
+@pytest.mark.parametrize("listing, status", [("", 1), ("miss:share:M6  off while T2 is low\n", 0)])
+def test_cli_share_on_the_mirror(tmp_path, capsys, listing, status):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(shared_sizing(M6={"of": "M5", "least": 0.1})))
+    listed = tmp_path / "pending"
+    listed.write_text(listing)
+    assert cli.main(["check-regions", "--sizing", str(path), "--netlist", str(MIRROR), "--limits", str(LIMITS),
+                     "--out", str(tmp_path / "check"), "--pending", str(listed)]) == status
+    out = capsys.readouterr().out
+    assert "least share of each floating source at codes 0 to 7:" in out
+    record = json.loads((tmp_path / "check" / "check_regions.json").read_text())
+    [row] = record["shares"]
+    assert row["device"] == "M6" and row["at"]["code"] < 4 and row["share"] < 0.01

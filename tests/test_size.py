@@ -133,6 +133,12 @@ def test_saturation_marking_of_the_design(tmp_path):
     assert design.load(write(tmp_path, everywhere)).devices["MA"].saturated == ("all",)
 
 
+def test_share_of_the_project_design_reaches_the_sizing():
+    loaded = design.load(DESIGN)
+    assert loaded.devices["M21"].share == {"of": "M14", "least": 0.3}
+    assert all(device.share is None for name, device in loaded.devices.items() if name != "M21")
+
+
 def test_split_device_is_netlisted_as_two_halves(small_lut, tmp_path):
     path = write(tmp_path, PAIR.format(gm_id=18, l=1.0).replace('units = 4', 'units = 4\nsplit = "SM"'))
     sized = size.size(design.load(path), small_lut, tmp_path / "work")
@@ -162,6 +168,14 @@ def test_split_device_is_netlisted_as_two_halves(small_lut, tmp_path):
     (lambda text: text.replace('units = 4', 'units = 4\nsaturated = "yes"'), "saturated must be true"),
     (lambda text: text.replace('units = 4', 'units = 4\nsaturated = []'), "saturated must be true"),
     (lambda text: text.replace('units = 4', 'units = 4\nsaturated = [true]'), "saturated must be true"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = 0.3'), "'share' must be a dict"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = {of = "MA"}'), "missing key 'least'"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = {of = "MA", least = 0.3, most = 1}'),
+     "unknown key most"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = {of = "MA", least = 0.3}'), "not MA itself"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = {of = "MZ", least = 0.3}'), "MZ, which is no device"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = {of = "MZ", least = 0}'), "above 0 and at most 1"),
+    (lambda text: text.replace('units = 4', 'units = 4\nshare = {of = "MZ", least = 1.01}'), "above 0 and at most 1"),
 ])
 def test_bad_design_file(tmp_path, change, message):
     with pytest.raises(design.DesignError, match=message):
