@@ -453,7 +453,7 @@ table gives the finding with the fix taken and its cover.
 ------------------------------
 
 The figure below shows OUT and the two taps of the single-zero follower
-through two periods of the cycle, 3.5 us after a burst at tt and 27 C, drawn
+through two periods of the cycle, about 3 us after a burst at tt and 27 C, drawn
 by ``make doc/review/limit_cycle.png`` on this revision. The figures of this
 section were printed by the same run, over the last whole period.
 
@@ -486,7 +486,8 @@ each Cc raised it to 2203 to 2644 mV at tt 27 C, ff_wcs -40 C and ss_wcs
 125 C. Two probes that return the current through one common-gate stage
 settled: Cc on the node between the halves of M13 and of M15, each split in
 two, at the same six points (3.51 MHz and 69.9 deg at ss_wcs, 125 C and
-3.0 V), and half of each Cc moved to DN1 and DP1, at the three points. Both
+3.0 V), and half of each Cc moved to DN1 and DP1, at tt 27 C, ff_wcs -40 C
+and ss_wcs 125 C. Both
 carry input signal at the tap, so neither is a single-zero form, and the
 zero-pair form, which is built, laid out and checked, is signed off.
 
