@@ -13,7 +13,7 @@ SIZING  := build/r2r_opamp/sizing.json
 PARTS   := r2r_input_pairs r2r_tails r2r_summing r2r_class_ab r2r_trim r2r_reference r2r_cascode_bias \
            r2r_output r2r_comp_caps
 CELLS   := $(PARTS) r2r_opamp
-LAID    := $(PARTS)
+LAID    := $(PARTS) r2r_opamp
 CHECKS  := build/r2r_opamp/check
 
 KINDS   := nmos pmos
@@ -132,13 +132,25 @@ build/layout/pcells.gds: $(COMPENSATED) layout/pcells.py layout/sizing.py clinch
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(COMPENSATED) -rd out=$@
 
+# The whole op amp is placed and wired from the groups' cells and files.
+build/gds/r2r_opamp.gds build/layout/r2r_opamp.groups.json &: layout/r2r_opamp.py $(PARTS:%=build/gds/%.gds) \
+                                                           layout/drawing.py layout/groups.py layout/sizing.py \
+                                                           $(COMPENSATED) | $(INSTALLED)
+	$(PYTHON) layout/r2r_opamp.py $(COMPENSATED) build/gds build/layout build/gds/r2r_opamp.gds \
+	  build/layout/r2r_opamp.groups.json
+
 build/gds/%.gds: layout/%.py build/layout/pcells.gds $(COMPENSATED) layout/groups.py layout/drawing.py layout/sizing.py \
                  clinch/kit.py clinch/instance.py | $(INSTALLED)
 	@mkdir -p $(@D) build/layout
 	$(PYTHON) layout/$*.py $(COMPENSATED) build/layout/pcells.gds $@ build/layout/$*.groups.json
 
 # Views of the groups for the layout datasheet, committed in doc/layout
-views: $(LAID:%=doc/layout/%.png) doc/review/limit_cycle.png
+views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png
+
+# The floor plan: the block's own wiring, and each group as a named frame
+doc/layout/r2r_opamp_floor.png: build/gds/r2r_opamp.gds layout/view.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/view.py -rd gds=$< -rd out=$@ -rd depth=1
 
 doc/layout/%.png: build/gds/%.gds layout/view.py
 	@mkdir -p $(@D)
@@ -155,8 +167,10 @@ doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp 
 test: unit check-sizing check-gm-match check-compensation check-regions signoff
 
 # The table tests read the full tables in build/lut, the layout tests the compensated sizing.
+# The test files are spread over the cores, each file in one worker, so that a file's
+# shared fixtures are built once.
 unit: $(TABLES) $(COMPENSATED) | $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff: all
 	signoff run signoff/r2r_opamp.toml

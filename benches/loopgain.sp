@@ -23,12 +23,13 @@ iprobe 0    inn  dc 0  ac 0
 .include "$ROOT/benches/follower_nodes.inc"
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up.
-.option method=gear reltol=1e-4
+* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
+* from stalling on a fold node of the extracted netlist.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 * power-up
-tran 50n 100u uic
+tran 100n 60u uic
 let last = length(time) - 1
 foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
   let settled = v(xdut.$net)[last]
@@ -48,22 +49,35 @@ if (abs(follower_mv) gt 50) or ((switch_n gt -0.1) and (switch_p gt -0.1))
   echo "operating point is not the normal state, so no loop gain is measured"
 else
   * voltage injection
-  ac dec 20 1m 1g
-  let vx_v = v(inn)
-
-  * current injection
+  * Each excitation is swept twice: at 1 mHz alone for the gain at DC, and
+  * at 20 points a decade from 100 kHz to 1 GHz for the crossing, which lies
+  * above 1 MHz at every point. The plots are ac1 and ac2 (voltage, then
+  * current) at 1 mHz, and ac3 and ac4 over the sweep.
+  ac lin 1 1m 1m
+  let vx_low = v(inn)
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 20 1m 1g
+  ac lin 1 1m 1m
+  let ip_low = -i(vprobe)
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 20 100k 1g
+  let vx_v = v(inn)
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 100k 1g
   let ip_i = -i(vprobe)
 
-  * return ratio
-  let tv = (1 - ac1.vx_v) / ac1.vx_v
+  * Tian's loop gain from the two excitations
+  let tv_low = (1 - ac1.vx_low) / ac1.vx_low
+  let ti_low = -ac2.ip_low / (ac2.ip_low + 1)
+  let loop_low = (tv_low * ti_low - 1) / (tv_low + ti_low + 2)
+  let gain_low = db(loop_low)
+  let tv = (1 - ac3.vx_v) / ac3.vx_v
   let ti = -ip_i / (ip_i + 1)
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loop)
   let phase_deg = 180 / pi * cph(loop)
-  meas ac gain_low find gain_db at=1m
   meas ac ugbw when gain_db=0 cross=1
   meas ac phase_ugbw find phase_deg when gain_db=0 cross=1
   let dc_gain_db = gain_low

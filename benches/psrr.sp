@@ -19,12 +19,13 @@ cl     out  0  5p
 .include "$ROOT/benches/follower_nodes.inc"
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up.
-.option method=gear reltol=1e-4
+* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
+* from stalling on a fold node of the extracted netlist.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 * power-up
-tran 50n 100u uic
+tran 100n 60u uic
 let last = length(time) - 1
 foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
   let settled = v(xdut.$net)[last]

@@ -13,21 +13,22 @@ xdut   vdd vss inp out out vss vss vdd  r2r_opamp
 cl     out  0  5p
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up.
-.option method=gear reltol=1e-4
+* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
+* from stalling on a fold node of the extracted netlist.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-tran 50n 200u uic
+tran 100n 100u uic
 let idd = -i(vdd)
 
 * final state
-meas tran out_final find v(out) at=200u
-meas tran in_final find v(inp) at=200u
-meas tran idd_final find idd at=200u
-meas tran vbn0_final find v(xdut.vbn0) at=200u
-meas tran swn_final find v(xdut.swn) at=200u
-meas tran swp_final find v(xdut.swp) at=200u
-meas tran vbp0_final find v(xdut.vbp0) at=200u
+meas tran out_final find v(out) at=100u
+meas tran in_final find v(inp) at=100u
+meas tran idd_final find idd at=100u
+meas tran vbn0_final find v(xdut.vbn0) at=100u
+meas tran swn_final find v(xdut.swn) at=100u
+meas tran swp_final find v(xdut.swp) at=100u
+meas tran vbp0_final find v(xdut.vbp0) at=100u
 let follower_mv = 1000 * (out_final - in_final)
 * A current switch counts as conducting when its mirror gate (SWN, SWP) lies
 * within 0.1 V of the reference diode of its type (VBN0, VBP0).

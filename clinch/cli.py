@@ -62,6 +62,13 @@ def parser():
     regions.add_argument("--out", default="build/r2r_opamp/check")
     regions.add_argument("--pending", default=None,
                          help="a pending list whose miss:regions:DEVICE rows hold known misses")
+
+    wiring = commands.add_parser("wiring", help="sum the extracted wiring capacitance of nets of a flat netlist")
+    wiring.add_argument("netlist")
+    wiring.add_argument("--cell", default="r2r_opamp")
+    wiring.add_argument("--nets", nargs="+", required=True)
+    wiring.add_argument("--pairs", nargs="*", default=[], help="nets that should see alike wiring, as FIRST:SECOND")
+    wiring.add_argument("--out", default="build/r2r_opamp/check")
     return top
 
 
@@ -86,6 +93,9 @@ def main(argv=None):
         elif args.command == "check-regions":
             from . import regions
             return regions.main(args)
+        elif args.command == "wiring":
+            from . import wiring
+            return wiring.main(args)
     except (kit.KitError, RuntimeError, ValueError) as error:
         print(f"clinch {args.command}: {error}", file=sys.stderr)
         return 1

@@ -75,9 +75,10 @@ this revision.
    * - r2r_comp_caps
      - C1, C2
      - none, two MIM capacitors side by side
-     - 53.5 x 25.2 um, 1349 um2
+     - 55.6 x 30.3 um, 1682 um2
 
-The nine cells hold 23069 um2 together, before the op amp is assembled.
+The nine cells hold 23402 um2 together. Section 9 places them in the whole op
+amp.
 
 .. image:: layout/r2r_summing.png
    :width: 90 %
@@ -134,9 +135,14 @@ that its track passes over the near contact.
 
 C1 and C2 are drawn by the cmim PCell at the size that ``clinch
 compensate`` chose, side by side with 3 um between their Metal5 bottom
-plates. A TopMetal1 strap 2 um wide joins the top plates on OUT. The bottom
-plates are labelled on Metal5 with their taps (SN1 and SP1 in the signed-off
-form), and OUT is labelled on TopMetal1.
+plates. TopMetal1 fills the gap between the top plates, which share OUT, and
+runs on below the plates. Each bottom plate drops on a Metal5 tab 1 um wide,
+and the top plates on that TopMetal1 tab, to a via stack down to a Metal2 track
+below the plates. The tracks run to Metal3 columns on the left of the cell, as
+in every other cell, so that the block is wired to the capacitors in the
+same way as to the transistors. The tracks lie 2.0, 3.2 and 4.4 um below the
+plates, in the order of the tabs from the left (DN1, OUT, DP1 in the
+signed-off form), so that no track passes under another net's tab.
 
 5 Flow
 ======
@@ -171,7 +177,9 @@ layout/pcells.py           KLayout script that draws the units and passives
 layout/drawing.py          layers, rules, via stacks, tap rings and labels
 layout/groups.py           rows, dummies, sections, tracks, columns, groups file
 layout/r2r_*.py            one generator a cell
-layout/view.py             KLayout script that draws the PNG view of a cell
+layout/r2r_opamp.py        the floor plan of the whole op amp (section 9)
+layout/view.py             KLayout script that draws the PNG view of a cell,
+                           or with -rd depth=1 its floor plan with named frames
 =========================  =====================================================
 
 6 Groups file
@@ -197,7 +205,16 @@ groups[].units[]                  device, row, column (0 is the left dummy),
 groups[].dummies[]                row, column, cell, box of the Activ, and net
 singles[]                         the same keys for each unmatched device
 passives                          names of the passive devices
+ports                             net: layer, x, low, high and width of the
+                                  Metal3 column of each port
+rings[]                           every ring with its type, net, outer and inner
+                                  box, width and device kind
 ================================  =============================================
+
+The groups file of the whole op amp, build/layout/r2r_opamp.groups.json,
+holds the cell's bounding box and area, the channel's width, and for every
+group cell its side, origin and outline in the block, the trunk of each
+routed net, each stub and each supply strap.
 
 7 Schematic form for LVS
 ========================

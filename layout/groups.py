@@ -42,6 +42,8 @@ PLAN = {
     "psd_beyond_pad":    100,
     "psd_below_activ":   700,   # past the PCell's own pSD, which would leave notches
     "row_width":       60000,   # widest row that the arrangement aims for
+    "tie_reach":       19000,   # Activ of an NMOS unit to the nearest substrate tie (LU.b, 20 um)
+    "tie_clearance":     600,   # row's tracks to a tie across the section
 }
 
 SECTION_ORDER = ("nmos", "pmos")   # from the bottom up
@@ -241,12 +243,14 @@ class Row:
 
 @dataclasses.dataclass
 class Section:
-    """Every group of one device type, in one ring."""
+    """Every group of one device type, in one ring. ties holds the rows above which
+    a substrate tie crosses a ptap section."""
     kind: str
     ring: str
     ring_net: str
     rows: list
     bottom: int = 0
+    ties: list = dataclasses.field(default_factory=list)
 
     @property
     def width(self):
@@ -257,6 +261,46 @@ class Section:
         for index, row in enumerate(self.rows):
             row.index, row.bottom = index, y
             y = row.top + PLAN["track_pitch"] - PLAN["track_width"]
+            if index in self.ties:
+                y = row.top + 2 * PLAN["tie_clearance"] + PLAN["ring_width"]
+
+    def tie_bars(self):
+        """The ties across the section, from ring side to ring side."""
+        inner = self.inner
+        return [Box(inner.left, self.rows[index].top + PLAN["tie_clearance"], inner.right,
+                    self.rows[index].top + PLAN["tie_clearance"] + PLAN["ring_width"]) for index in sorted(self.ties)]
+
+    def farthest_gap(self):
+        """Where a ptap section's units lie beyond tie_reach of the ring and its ties,
+        the row above which a new tie would lie nearest the middle of that stretch;
+        None when every unit is within reach."""
+        inner = self.inner
+        lines = sorted([inner.bottom, inner.top] + [y for bar in self.tie_bars() for y in (bar.bottom, bar.top)])
+        for row in self.rows:
+            low, high = row.activ_bottom, row.activ_top
+            points = [low, high] + [(a + b) / 2 for a, b in zip(lines, lines[1:]) if low < (a + b) / 2 < high]
+            for y in points:
+                if min(abs(y - line) for line in lines) > PLAN["tie_reach"]:
+                    below = max(line for line in lines if line <= y)
+                    above = min(line for line in lines if line >= y)
+                    middle = (below + above) / 2
+                    gaps = [index for index in range(len(self.rows) - 1) if index not in self.ties]
+                    if not gaps:
+                        raise LayoutError(f"a row of the {self.kind} section is {to_um(high - low)} um tall, "
+                                          f"beyond the reach of a substrate tie on both sides")
+                    return min(gaps, key=lambda index: abs(self.rows[index].top - middle))
+        return None
+
+    def place_ties(self):
+        """Stack the rows, adding substrate ties across a ptap section until every
+        unit's Activ lies within tie_reach of the ring or a tie (the kit's LU.b)."""
+        self.stack()
+        while self.ring == "ptap":
+            gap = self.farthest_gap()
+            if gap is None:
+                break
+            self.ties.append(gap)
+            self.stack()
 
     @property
     def inner(self):
@@ -390,6 +434,14 @@ class Track:
     right: int
 
 
+def tie_bar(top, bar):
+    """A ptap bar that joins the ring's sides: Activ, contacts, Metal1 and pSD."""
+    rect(top, "Activ", bar)
+    rect(top, "Metal1", bar)
+    cuts_along(top, "Cont", bar, RULES["cont"], RULES["cont_pitch"], margin=RULES["cont_space"])
+    rect(top, "pSD", bar.grown(0, RULES["psd_over_ptap"]))
+
+
 def draw_section(top, section):
     """Units, dummies, ring, implant and wells; returns the tracks that leave the section.
     A track of the ring's net is tied to the ring at both ends instead."""
@@ -414,6 +466,8 @@ def draw_section(top, section):
                 leaving.append(Track(net, y, None, snap(row.width / 2)))
 
     outer = ring(top, section.ring, inner, PLAN["ring_width"])
+    for bar in section.tie_bars():
+        tie_bar(top, bar)
     if section.kind == "pmos":
         last = section.rows[-1]
         bottom = section.rows[0].activ_bottom - PLAN["psd_below_activ"]
@@ -501,7 +555,7 @@ def build(cell, sizing_path, pcells_path, passives=None):
     bottom, tracks, straps, rails = 0, [], [], {}
     for section in placed:
         section.bottom = bottom
-        section.stack()
+        section.place_ties()
         tracks += draw_section(top, section)
         outer = section.outer
         straps.append((section.ring_net, outer.left + PLAN["ring_width"] // 2, outer.bottom + PLAN["ring_width"] // 2))
@@ -550,7 +604,7 @@ def library(top):
 
 def ring_entry(section):
     return {"type": section.ring, "net": section.ring_net, "outer": section.outer.um(), "inner": section.inner.um(),
-            "width": to_um(PLAN["ring_width"])}
+            "width": to_um(PLAN["ring_width"]), "ties": [bar.um() for bar in section.tie_bars()]}
 
 
 def describe(top, drawn):
@@ -587,9 +641,14 @@ def describe(top, drawn):
                 groups.append(entry)
             else:
                 singles.append(entry)
+    # the port columns and the rings, from which the block is assembled
+    ports = {net: {"layer": "Metal3", "x": to_um(x), "low": to_um(low), "high": to_um(high),
+                   "width": to_um(PLAN["column_width"])}
+             for net, (x, low, high) in drawn.columns.items()}
+    rings = [dict(ring_entry(section), kind=section.kind) for section in drawn.sections]
     return {"cell": drawn.part.name, "unit": "um", "bbox": [round(value, 4) for value in (left, bottom, right, upper)],
             "area_um2": round((right - left) * (upper - bottom), 3), "groups": groups, "singles": singles,
-            "passives": [passive.name for passive in drawn.part.passives]}
+            "passives": [passive.name for passive in drawn.part.passives], "ports": ports, "rings": rings}
 
 
 def main(cell, argv, passives=None, builder=None):

@@ -12,6 +12,7 @@ MARGIN = 0.04
 
 gds_path = globals().get("gds")
 out_path = globals().get("out")
+depth = globals().get("depth")   # levels of hierarchy drawn; deeper cells show as named frames
 if not gds_path or not out_path:
     sys.stderr.write("view: give -rd gds=FILE and -rd out=FILE.png\n")
     sys.exit(1)
@@ -28,7 +29,17 @@ if not os.path.isfile(properties):
 view = pya.LayoutView()
 view.load_layout(gds_path, 0)
 view.load_layer_props(properties)
-view.max_hier()
+if depth is None:
+    view.max_hier()
+else:
+    if not depth.isdigit():
+        sys.stderr.write(f"view: depth {depth!r} is no whole number\n")
+        sys.exit(1)
+    view.min_hier_levels = 0
+    view.max_hier_levels = int(depth)
+    view.set_config("cell-box-visible", "true")
+    view.set_config("cell-box-color", "#000000")
+    view.set_config("cell-box-text-font", "2")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")

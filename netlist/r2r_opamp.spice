@@ -83,13 +83,13 @@ XM56 VS3 SWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 .ends
 
 .subckt r2r_output OUT A B VDD VSS
-XM25 OUT A VDD VDD sg13_hv_pmos w=20u l=0.5u ng=10
-XM26 OUT B VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
+XM25 OUT A VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15
+XM26 OUT B VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6
 .ends
 
 .subckt r2r_comp_caps OUT DN1 DP1
-XC1 OUT DN1 cap_cmim w=24.03u l=24.03u
-XC2 OUT DP1 cap_cmim w=24.03u l=24.03u
+XC1 OUT DN1 cap_cmim w=24.71u l=24.71u
+XC2 OUT DP1 cap_cmim w=24.71u l=24.71u
 .ends
 
 .subckt r2r_opamp VDD VSS INP INN OUT T0 T1 T2

@@ -1,0 +1,155 @@
+# ============================================================================
+# wiring.py   wiring capacitance and resistance of each net of an extracted netlist
+# ============================================================================
+"""Sums the extracted capacitance on each net of a flat netlist that signoff wrote.
+
+With resistance extracted, a net lies in pieces: the piece that bears the net's
+name and pieces named NET__SUFFIX, joined by resistors. Every capacitor that
+touches a piece counts for its net; a capacitor between two nets counts for both,
+and one between two pieces of a net once. A resistor must join pieces of one net.
+Devices, and the drawn capacitors (cap_cmim), which are subcircuits, are no wiring.
+"""
+
+import json
+from pathlib import Path
+
+GROUND = {"0", "gnd"}
+
+
+class WiringError(ValueError):
+    pass
+
+
+def value_of(text, where):
+    """A SPICE number with an optional scale suffix: 1.5f, 20.3, 4e-15."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    lowered = text.lower()
+    for suffix in sorted(scales, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[:-len(suffix)]) * scales[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lowered)
+    except ValueError:
+        raise WiringError(f"{where}: {text!r} is no number") from None
+
+
+def net_of(node):
+    return node.split("__", 1)[0].lower()
+
+
+def read(path, cell):
+    """{net: {"c_f": farads, "pieces": count}} of the subcircuit cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"extracted netlist {path} does not exist")
+    nets, inside, found, ended = {}, False, False, False
+    lines = path.read_text().splitlines()
+
+    def entry(net):
+        return nets.setdefault(net, {"c_f": 0.0, "pieces": set()})
+
+    # continuation lines join their card
+    cards = []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:])
+        else:
+            cards.append((number, line))
+
+    for number, line in cards:
+        words = line.split()
+        where = f"{path}:{number}"
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise WiringError(f"{where}: a .subckt line without a name")
+            inside = words[1].lower() == cell.lower()
+            found = found or inside
+            if inside:
+                for port in words[2:]:
+                    entry(net_of(port))["pieces"].add(port.lower())
+            continue
+        if head == ".ends":
+            ended = ended or inside
+            inside = False
+            continue
+        if not inside or head.startswith("."):
+            continue
+        kind = head[0]
+        if kind in "cr":
+            if len(words) < 4:
+                raise WiringError(f"{where}: {words[0]} needs two nodes and a value")
+            first, second = words[1].lower(), words[2].lower()
+            value = value_of(words[3], where)
+            if value < 0:
+                raise WiringError(f"{where}: {words[0]} has a negative value {words[3]}")
+            for node in (first, second):
+                if node not in GROUND:
+                    entry(net_of(node))["pieces"].add(node)
+            touched = {net_of(node) for node in (first, second) if node not in GROUND}
+            if kind == "c":
+                for net in touched:
+                    entry(net)["c_f"] += value
+            elif len(touched) != 1 or first == second:
+                raise WiringError(f"{where}: {words[0]} joins {first} and {second}, which are not one net")
+        elif kind == "x":
+            for node in words[1:]:
+                if "=" in node:
+                    break
+                if node.lower() not in GROUND:
+                    entry(net_of(node))["pieces"].add(node.lower())
+    if not found:
+        raise WiringError(f"{path} holds no subcircuit {cell}")
+    if not ended:
+        raise WiringError(f"{path}: subcircuit {cell} has no .ends")
+    return {net: {"c_f": values["c_f"], "pieces": len(values["pieces"])}
+            for net, values in nets.items()}
+
+
+def pairs_table(nets, pairs):
+    """Rows of matched pairs: (first, second, C first, C second, difference in % of the mean)."""
+    rows = []
+    for first, second in pairs:
+        missing = [net for net in (first, second) if net.lower() not in nets]
+        if missing:
+            raise WiringError(f"nets {', '.join(missing)} are not in the extracted netlist")
+        a, b = nets[first.lower()]["c_f"], nets[second.lower()]["c_f"]
+        mean = (a + b) / 2
+        rows.append((first, second, a, b, 0.0 if mean == 0 else 100 * (a - b) / mean))
+    return rows
+
+
+def main(args):
+    nets = read(args.netlist, args.cell)
+    chosen = [net.lower() for net in args.nets]
+    missing = [net for net in chosen if net not in nets]
+    if missing:
+        raise WiringError(f"nets {', '.join(missing)} are not in the extracted netlist {args.netlist}")
+    pairs = [tuple(pair.split(":")) for pair in args.pairs]
+    if any(len(pair) != 2 for pair in pairs):
+        raise WiringError("a pair is written FIRST:SECOND")
+    rows = pairs_table(nets, pairs)
+
+    lines = [f"wiring of {args.cell} in {args.netlist}", f"{'net':<8}{'C (fF)':>10}{'pieces':>8}"]
+    for net in chosen:
+        values = nets[net]
+        lines.append(f"{net.upper():<8}{values['c_f'] * 1e15:>10.2f}{values['pieces']:>8}")
+    lines.append("pairs (difference in % of their mean)")
+    for first, second, a, b, difference in rows:
+        lines.append(f"{first}/{second}: {a * 1e15:.2f} and {b * 1e15:.2f} fF, {difference:+.1f} %")
+    print("\n".join(lines))
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    record = {"netlist": str(args.netlist), "cell": args.cell,
+              "nets": {net.upper(): {"c_ff": round(nets[net]["c_f"] * 1e15, 3), "pieces": nets[net]["pieces"]}
+                       for net in chosen},
+              "pairs": [{"nets": [first, second], "c_ff": [round(a * 1e15, 3), round(b * 1e15, 3)],
+                         "difference_pct": round(difference, 2)} for first, second, a, b, difference in rows]}
+    (out / "wiring.json").write_text(json.dumps(record, indent=2) + "\n")
+    return 0
