@@ -28,7 +28,7 @@ LAYOUTS     := $(LAID:%=build/gds/%.gds)
 INSTALLED   := build/.installed
 
 .PHONY: all tables sizing compensate layout views netlist check-sizing check-gm-match check-compensation check-regions \
-        test unit signoff lock clean FORCE
+        wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
 all: tables sizing compensate layout
@@ -147,18 +147,28 @@ build/gds/%.gds: layout/%.py build/layout/pcells.gds $(COMPENSATED) layout/group
 # Views of the groups for the layout datasheet, committed in doc/layout
 views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png
 
-# The floor plan: the block's own wiring, and each group as a named frame
-doc/layout/r2r_opamp_floor.png: build/gds/r2r_opamp.gds layout/view.py
+# Drawn with the klayout Python module in the kit's layer colours. The floor plan
+# shows the block's own wiring, and each group as a named frame.
+doc/layout/r2r_opamp_floor.png: build/gds/r2r_opamp.gds layout/view.py | $(INSTALLED)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r layout/view.py -rd gds=$< -rd out=$@ -rd depth=1
+	$(PYTHON) layout/view.py $< $@ 1
 
-doc/layout/%.png: build/gds/%.gds layout/view.py
+doc/layout/%.png: build/gds/%.gds layout/view.py | $(INSTALLED)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r layout/view.py -rd gds=$< -rd out=$@
+	$(PYTHON) layout/view.py $< $@
 
 # The single-zero variant held in its limit cycle, for the design review
 doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp $(COMP) | $(INSTALLED)
 	$(PYTHON) doc/review/limit_cycle.py build/netlist/r2r_opamp_single_zero.spice $@ --folder build/review/limit_cycle
+
+# Wiring capacitance of the signal nets of the op amp, from the netlist that the
+# last sign-off run extracted (build/signoff/r2r_opamp/netlists); the fold nodes
+# and the output gates are compared in pairs.
+WIRED_NETS := DN1 DN2 DP1 DP2 A B L1 L2 SN1 SN2 SP1 SP2 OUT INP INN TAILN TAILP VB2 VB3 VBP VBN VBN0 VBP0
+
+wiring:
+	$(CLINCH) wiring build/signoff/r2r_opamp/netlists/r2r_opamp.spice --nets $(WIRED_NETS) \
+	  --pairs DN1:DN2 DP1:DP2 A:B SN1:SN2 SP1:SP2 --out $(CHECKS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -25,27 +25,44 @@ rf     inn  out  200k
 cf     inn  out  2p
 cl     out  0    5p
 
-* The nodesets and initial conditions are filled in from the power-up, so
-* that the run of the steps starts from the state that a supply ramp reaches.
+* The nodesets and initial conditions are filled in from the operating point,
+* or from a power-up where that is not the normal state, so that the run of
+* the steps starts from the state that a supply ramp reaches.
 .include "$ROOT/benches/follower_nodes.inc"
 .include "$ROOT/benches/follower_ics.inc"
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
-* from stalling on a fold node of the extracted netlist. The time step of the run of the steps is held to
-* 5 ns, so that a limit cycle near 45 MHz is followed and not damped away by
-* the integration.
+* nodes during power-up, and a shunt of 1 TOhm on every node keeps the
+* power-up from stalling on a fold node of the extracted netlist. The time
+* step of the run after it is held to 5 ns, so that a limit cycle near 45 MHz
+* is followed and not damped away by the integration.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-* power-up
-tran 100n 30u uic
-let last = length(time) - 1
-foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
-  let settled = v(xdut.$net)[last]
-  alterparam ns_$net = $&settled
+* operating point
+* The nodesets start at 0 V. Where the operating point from them is not the
+* normal state, the stage is powered up and the nodesets are taken from the
+* end of the ramp.
+op
+let start_mv = 1000 * (v(out) - v(cm))
+let start_n = v(xdut.swn) - v(xdut.vbn0)
+let start_p = v(xdut.vbp0) - v(xdut.swp)
+if (abs(start_mv) gt 50) or ((start_n gt -0.1) and (start_p gt -0.1))
+  echo "operating point from the nodesets is not the normal state, so the stage is powered up"
+  tran 100n 30u uic
+  let last = length(time) - 1
+  foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+    let settled = v(xdut.$net)[last]
+    alterparam ns_$net = $&settled
+  end
+  let supply = v(vdd)[last]
+else
+  foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+    let settled = v(xdut.$net)
+    alterparam ns_$net = $&settled
+  end
+  let supply = v(vdd)
 end
-let supply = v(vdd)[last]
 alterparam vstart = $&supply
 alterparam step = 1u
 reset

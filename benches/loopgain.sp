@@ -16,31 +16,39 @@ cl     out  0  5p
 vprobe inn  out  dc 0  ac 1
 iprobe 0    inn  dc 0  ac 0
 
-* The nodesets are filled in from a power-up transient before any operating
-* point is solved, so that the operating point is the state that a supply
-* ramp reaches. The input is held at 0 V through the ramp and moved to its
-* level afterwards.
+* The operating point must be the state that a supply ramp reaches. Where the
+* nodesets at 0 V do not lead to it, they are filled in from a power-up
+* transient, through which the input is held at 0 V and then moved to its
+* level.
 .include "$ROOT/benches/follower_nodes.inc"
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
+* nodes during power-up, and a shunt of 1 TOhm on every node keeps the power-up
 * from stalling on a fold node of the extracted netlist.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-* power-up
-tran 100n 60u uic
-let last = length(time) - 1
-foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
-  let settled = v(xdut.$net)[last]
-  alterparam ns_$net = $&settled
-end
-reset
-
 * operating point
 * A current switch counts as conducting when its mirror gate (SWN, SWP) lies
-* within 0.1 V of the reference diode of its type (VBN0, VBP0).
+* within 0.1 V of the reference diode of its type (VBN0, VBP0). The nodesets
+* start at 0 V. Where the operating point from them is not the normal state,
+* the follower is powered up and the nodesets are taken from the end of the
+* ramp.
 op
+let start_mv = 1000 * (v(out) - v(inp))
+let start_n = v(xdut.swn) - v(xdut.vbn0)
+let start_p = v(xdut.vbp0) - v(xdut.swp)
+if (abs(start_mv) gt 50) or ((start_n gt -0.1) and (start_p gt -0.1))
+  echo "operating point from the nodesets is not the normal state, so the follower is powered up"
+  tran 100n 60u uic
+  let last = length(time) - 1
+  foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+    let settled = v(xdut.$net)[last]
+    alterparam ns_$net = $&settled
+  end
+  reset
+  op
+end
 let follower_mv = 1000 * (v(out) - v(inp))
 let switch_n = v(xdut.swn) - v(xdut.vbn0)
 let switch_p = v(xdut.vbp0) - v(xdut.swp)
@@ -51,17 +59,20 @@ else
   * voltage injection
   * Each excitation is swept twice: at 1 mHz alone for the gain at DC, and
   * at 20 points a decade from 100 kHz to 1 GHz for the crossing, which lies
-  * above 1 MHz at every point. The plots are ac1 and ac2 (voltage, then
-  * current) at 1 mHz, and ac3 and ac4 over the sweep.
+  * above 1 MHz at every point. Each plot's name is kept, because a failed
+  * operating point before them shifts the numbers of the plots.
   ac lin 1 1m 1m
+  set plot_v_low = $curplot
   let vx_low = v(inn)
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac lin 1 1m 1m
+  set plot_i_low = $curplot
   let ip_low = -i(vprobe)
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 20 100k 1g
+  set plot_v = $curplot
   let vx_v = v(inn)
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
@@ -69,11 +80,11 @@ else
   let ip_i = -i(vprobe)
 
   * Tian's loop gain from the two excitations
-  let tv_low = (1 - ac1.vx_low) / ac1.vx_low
-  let ti_low = -ac2.ip_low / (ac2.ip_low + 1)
+  let tv_low = (1 - {$plot_v_low}.vx_low) / {$plot_v_low}.vx_low
+  let ti_low = -{$plot_i_low}.ip_low / ({$plot_i_low}.ip_low + 1)
   let loop_low = (tv_low * ti_low - 1) / (tv_low + ti_low + 2)
   let gain_low = db(loop_low)
-  let tv = (1 - ac3.vx_v) / ac3.vx_v
+  let tv = (1 - {$plot_v}.vx_v) / {$plot_v}.vx_v
   let ti = -ip_i / (ip_i + 1)
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loop)

@@ -12,31 +12,39 @@ vin    inp  0  dc {vdd/2}  pwl(0 0 20u 0 50u {vdd/2})
 xdut   vdd vss inp out out vss vss vdd  r2r_opamp
 cl     out  0  5p
 
-* The nodesets are filled in from a power-up transient before any operating
-* point is solved, so that the operating point is the state that a supply
-* ramp reaches. The input is held at 0 V through the ramp and moved to its
-* level afterwards.
+* The operating point must be the state that a supply ramp reaches. Where the
+* nodesets at 0 V do not lead to it, they are filled in from a power-up
+* transient, through which the input is held at 0 V and then moved to its
+* level.
 .include "$ROOT/benches/follower_nodes.inc"
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
+* nodes during power-up, and a shunt of 1 TOhm on every node keeps the power-up
 * from stalling on a fold node of the extracted netlist.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-* power-up
-tran 100n 60u uic
-let last = length(time) - 1
-foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
-  let settled = v(xdut.$net)[last]
-  alterparam ns_$net = $&settled
-end
-reset
-
 * operating point
 * A current switch counts as conducting when its mirror gate (SWN, SWP) lies
-* within 0.1 V of the reference diode of its type (VBN0, VBP0).
+* within 0.1 V of the reference diode of its type (VBN0, VBP0). The nodesets
+* start at 0 V. Where the operating point from them is not the normal state,
+* the follower is powered up and the nodesets are taken from the end of the
+* ramp.
 op
+let start_mv = 1000 * (v(out) - v(inp))
+let start_n = v(xdut.swn) - v(xdut.vbn0)
+let start_p = v(xdut.vbp0) - v(xdut.swp)
+if (abs(start_mv) gt 50) or ((start_n gt -0.1) and (start_p gt -0.1))
+  echo "operating point from the nodesets is not the normal state, so the follower is powered up"
+  tran 100n 60u uic
+  let last = length(time) - 1
+  foreach net vbn0 vbp0 vr su su1 su2 vb2 vb3 x2 x3 tailn tailp dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 a b l1 l2 vbp vbn p1 n1 swn swp s0 s1 s2 vs3
+    let settled = v(xdut.$net)[last]
+    alterparam ns_$net = $&settled
+  end
+  reset
+  op
+end
 let follower_mv = 1000 * (v(out) - v(inp))
 let switch_n = v(xdut.swn) - v(xdut.vbn0)
 let switch_p = v(xdut.vbp0) - v(xdut.swp)

@@ -23,7 +23,7 @@ cl     out  0    5p
 .include "$ROOT/benches/follower_nodes.inc"
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
-* nodes during power-up; a shunt of 1 TOhm on every node keeps the power-up
+* nodes during power-up, and a shunt of 1 TOhm on every node keeps the power-up
 * from stalling on a fold node of the extracted netlist.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 .csparam half={vdd/2}

@@ -88,12 +88,15 @@ def settings(sizing, vcm, code, temp):
     return vdd, vcm, temp
 
 
-# The supply ramps over RAMP and the run ends at END, in STEPS fixed steps.
+# The supply ramps over RAMP and the run ends at END, in STEPS fixed steps. At
+# -40 C the ramp can stall on DN1 (time step too small) at one step and pass at
+# a finer or a coarser one, so a stalled power-up is run again at those.
 RAMP, END, STEPS = 10e-6, 50e-6, 2500
+RETRY_STEPS = (2 * STEPS, STEPS // 2)
 
 
 def power_up_deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ",
-                  temp=None, cell="r2r_opamp"):
+                  temp=None, cell="r2r_opamp", steps=STEPS):
     """The follower powered up from zero, printing every net at the end of the run."""
     vdd, vcm, temp = settings(sizing, vcm, code, temp)
     lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "power-up")
@@ -102,7 +105,7 @@ def power_up_deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ
     lines += [".option method=gear reltol=1e-4", ""]
     lines += sources(vdd, vcm, code, ramp=f"{RAMP:g}")
     lines += [f"xdut VDD VSS INP OUT OUT T0 T1 T2 {cell}", "", ".control",
-              f"tran {END / STEPS:g} {END:g} uic"]
+              f"tran {END / steps:g} {END:g} uic"]
     for net in cell_nets(netlist_path, cell) + ["OUT"]:
         if not NAME.match(net):
             raise ValueError(f"net {net!r} cannot name an ngspice vector")
@@ -124,11 +127,18 @@ def probe(net):
 def power_up(sizing, netlist_path, folder, cell="r2r_opamp", **deck_args):
     """Node voltages of the follower after a supply ramp, which seed the .op, so that
     it finds the state that the circuit powers up into."""
-    text = power_up_deck(sizing, netlist_path, cell=cell, **deck_args)
-    nets = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran net.")]
-    result = spice.run(text, folder, name="power_up")
-    found = spice.figures(result.text(), nets, result.log)
-    return {name.removeprefix("net."): value for name, value in found.items()}
+    errors = []
+    for steps, name in zip((STEPS, *RETRY_STEPS), ("power_up", "power_up_finer", "power_up_coarser")):
+        text = power_up_deck(sizing, netlist_path, cell=cell, steps=steps, **deck_args)
+        nets = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran net.")]
+        try:
+            result = spice.run(text, folder, name=name)
+        except spice.SpiceError as error:
+            errors.append(f"{steps} steps: {error}")
+            continue
+        found = spice.figures(result.text(), nets, result.log)
+        return {net.removeprefix("net."): value for net, value in found.items()}
+    raise spice.SpiceError("the power-up failed at every step tried (" + "; ".join(errors) + ")")
 
 
 def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ", temp=None,

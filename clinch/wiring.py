@@ -41,11 +41,12 @@ def net_of(node):
 
 
 def read(path, cell):
-    """{net: {"c_f": farads, "pieces": count}} of the subcircuit cell."""
+    """({net: {"c_f": farads, "pieces": count}}, total farads) of the subcircuit cell,
+    where the total counts each capacitor once."""
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"extracted netlist {path} does not exist")
-    nets, inside, found, ended = {}, False, False, False
+    nets, inside, found, ended, total = {}, False, False, False, 0.0
     lines = path.read_text().splitlines()
 
     def entry(net):
@@ -93,6 +94,7 @@ def read(path, cell):
                     entry(net_of(node))["pieces"].add(node)
             touched = {net_of(node) for node in (first, second) if node not in GROUND}
             if kind == "c":
+                total += value
                 for net in touched:
                     entry(net)["c_f"] += value
             elif len(touched) != 1 or first == second:
@@ -108,7 +110,7 @@ def read(path, cell):
     if not ended:
         raise WiringError(f"{path}: subcircuit {cell} has no .ends")
     return {net: {"c_f": values["c_f"], "pieces": len(values["pieces"])}
-            for net, values in nets.items()}
+            for net, values in nets.items()}, total
 
 
 def pairs_table(nets, pairs):
@@ -125,7 +127,7 @@ def pairs_table(nets, pairs):
 
 
 def main(args):
-    nets = read(args.netlist, args.cell)
+    nets, total = read(args.netlist, args.cell)
     chosen = [net.lower() for net in args.nets]
     missing = [net for net in chosen if net not in nets]
     if missing:
@@ -139,6 +141,7 @@ def main(args):
     for net in chosen:
         values = nets[net]
         lines.append(f"{net.upper():<8}{values['c_f'] * 1e15:>10.2f}{values['pieces']:>8}")
+    lines.append(f"all wiring of the cell, each capacitor once: {total * 1e15:.1f} fF")
     lines.append("pairs (difference in % of their mean)")
     for first, second, a, b, difference in rows:
         lines.append(f"{first}/{second}: {a * 1e15:.2f} and {b * 1e15:.2f} fF, {difference:+.1f} %")
@@ -146,7 +149,7 @@ def main(args):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    record = {"netlist": str(args.netlist), "cell": args.cell,
+    record = {"netlist": str(args.netlist), "cell": args.cell, "total_ff": round(total * 1e15, 3),
               "nets": {net.upper(): {"c_ff": round(nets[net]["c_f"] * 1e15, 3), "pieces": nets[net]["pieces"]}
                        for net in chosen},
               "pairs": [{"nets": [first, second], "c_ff": [round(a * 1e15, 3), round(b * 1e15, 3)],

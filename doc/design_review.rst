@@ -551,3 +551,109 @@ M29 stay at 4 um. In the sign-off run of this revision every one of the 160
 samples of each mismatch row holds, the least UGBW at 4.72 MHz (ss_wcs,
 125 C, 3.0 V, sample 29) and the least phase margin at 59.8 deg (ff_bcs,
 125 C, 0.3 V, sample 31).
+
+
+9 Review of the assembled op amp
+================================
+
+Placing and wiring the nine group cells into the whole op amp (issue 05)
+gave the first extracted netlist of the block, and sign-off now runs every
+bench on it. This review ran ``signoff run`` on the assembled layout of
+revision 4dde11b with the floor plan of this revision, read the extracted
+netlist net by net (``clinch wiring``), laid the extracted wiring capacitance
+of each pair of nets over the schematic as capacitors to find which nets
+cost the phase margin, measured the distance of every N+ area to a substrate
+tie, and timed single bench runs on the extracted netlist. The table gives
+each finding with the fix taken and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - A1
+     - The phase margin fell from 60.8 deg on the schematic to 53.6 deg on
+       the extracted netlist (ff_bcs, 125 C, 0.3 V), and 6 of the 63 points
+       fell under the 55 deg row, all at 125 C in ff_bcs and ss_bcs. The
+       wiring puts about 150 fF on each output gate (A 148 fF, B 153 fF),
+       mostly inside r2r_summing (105 fF each): coupling to the fold nodes
+       of the cascodes M13 and M15 (DN1 54 fF, DN2 22 fF), to their gate
+       bias (VB2, VB3 about 20 fF) and to the supplies. The output pole of
+       cascode compensation falls with the gate capacitance.
+     - high
+     - The quiescent current of M25 and M26 rises from 15 to 22.5 uA, so
+       that the output gm keeps the pole, and the loop model, which is the
+       schematic's, is held to 63 deg instead of 60, for the 3 deg that the
+       extracted block keeps less than the model. Cc rises from 0.87 to
+       0.92 pF. Three other attempts are recorded below.
+     - The phase margin, UGBW and mismatch rows on the extracted netlist in
+       every sign-off run; ``make wiring`` for the gate capacitance.
+   * - A2
+     - The NMOS section of r2r_summing is 49.9 um tall, and the middle of its
+       rows lay 24.45 um from its ring, beyond the 20 um of the kit's rule
+       LU.b. The kit's deck passed it, because it flags only a transistor
+       that lies wholly beyond the reach of every tie.
+     - medium
+     - A ptap bar crosses a section from ring side to ring side in a gap
+       between two rows wherever a unit would lie beyond 19 um of the ring;
+       the worst N+ area of the block now lies 12.75 um from a tie.
+     - The tie tests, and a test that grows the ptap of the assembled case
+       until it covers every N+ area (at most 20 um). Issue 06 builds the
+       rule into ``make check-rules``.
+   * - A3
+     - The extracted netlist holds one transistor for each finger (778
+       against 275 instances of the schematic) and about 7100 equations. A
+       loop-gain run took 85 s against 2.3 s on the schematic, and the
+       whole specification, about 450 runs at 21 to 63 points, would have
+       taken hours.
+     - high
+     - The benches solve with KLU, power up with a 100 ns step ceiling over
+       60 us (30 us before a run of steps) instead of 50 ns over 100 us, and
+       the loop gain is swept at 1 mHz alone and at 20 points a decade from
+       100 kHz (164 points against 482). The swing ramp runs from the
+       operating point with a 0.5 us ceiling, and the start-up run ends at
+       100 us. The schematic figures of every row are unchanged to the last
+       printed digit by these changes. The 5 ns ceiling of the step, burst
+       and inverting benches stays.
+     - The CI step times; every row at every point.
+   * - A4
+     - On the extracted netlist the power-up stalled once ("timestep too
+       small" on a piece of DN1) at fs and -40 C in the swing bench, a run
+       that the schematic passed.
+     - medium
+     - Every bench adds a shunt of 1 TOhm from each node to ground (option
+       rshunt), which carries 1.6 pA at mid-supply and let the same run
+       pass.
+     - Every bench at every point in every sign-off run.
+
+The attempts on finding A1 are listed below. The figures of the
+design-space runs are those of the schematic with the extracted wiring of
+revision 4dde11b laid over it as capacitors between the nets that each
+coupling joins. That overlay gave 51.7 deg at ff_bcs, 125 C, 0.3 V against
+53.6 deg of the extracted netlist, which is 2 deg pessimistic.
+
+1. The port columns of A and B were given a free column on each side in
+   r2r_summing, r2r_class_ab and r2r_output. The gate capacitance moved
+   from 148 to 147 fF (A) and from 153 to 154 fF (B), so the coupling does
+   not lie in the columns, and the change was dropped.
+2. Cc alone: at 1.2 times Cc the overlay gave 58.4 deg but a worst UGBW of
+   4.16 MHz (ss_wcs, 125 C, 3.0 V), which mismatch would take under the
+   4 MHz row.
+3. The output devices alone at 1.5 and 2.0 times their width (and
+   quiescent current) gave 58.0 and 61.5 deg with the UGBW unchanged
+   (4.83 and 4.81 MHz). A quiescent current of 30 uA with a 64 deg target
+   stalled the power-up of ``make compensate`` at sf, 27 C, 0.3 V, and
+   22.5 uA with a 66 deg target needed 1.06 pF and left 4.15 MHz in the
+   model.
+4. 22.5 uA with a 63 deg target (0.92 pF) was taken: in a sign-off run of
+   the loop bench at ff_bcs, ss_bcs and ss_wcs on its extracted netlist it
+   kept 60.1 deg (ff_bcs, 125 C, 3.0 V) and 4.61 MHz (ss_wcs, 125 C, 3.0 V).
+
+The higher quiescent current costs supply current. The budget of the first
+review (section 1) held the output branch at 15 uA; it is 22.5 uA here,
+which the supply row absorbs (see the datasheet). Issue 07 chooses the trim
+target from this current.

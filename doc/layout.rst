@@ -47,7 +47,7 @@ this revision.
        M18, each half one unit, AC over DB; cascodes_p M13, M14 and
        cascodes_n M15, M16 in six units each, ABA, BAB, BAB, ABA; all common
        centroid
-     - 82.8 x 92.7 um, 7677 um2
+     - 82.8 x 94.1 um, 7793 um2
    * - r2r_class_ab
      - M19 to M21
      - control_p M19, M21 in one-finger units (BBBABBBBBBBABBB, common
@@ -71,13 +71,13 @@ this revision.
    * - r2r_output
      - M25, M26
      - none
-     - 17.8 x 14.5 um, 258 um2
+     - 22.2 x 14.5 um, 322 um2
    * - r2r_comp_caps
      - C1, C2
      - none, two MIM capacitors side by side
-     - 55.6 x 30.3 um, 1682 um2
+     - 56.9 x 31.0 um, 1762 um2
 
-The nine cells hold 23402 um2 together. Section 9 places them in the whole op
+The nine cells hold 23661 um2 together. Section 9 places them in the whole op
 amp.
 
 .. image:: layout/r2r_summing.png
@@ -103,6 +103,14 @@ order of the cell's ports. Where a ring's net is also needed as a signal (the
 gates of the start-up stack M45 to M47 on VSS), a Metal2 strap joins the
 ring to the net's column. Every port is labelled on its Metal3 column, and
 the ring nets VDD and VSS are labelled on the Metal1 of their ring.
+
+A section of NMOS devices that is taller than the reach of its ring gets a
+substrate tie across it: a ptap bar of the ring's width, with contacts and
+Metal1, from ring side to ring side in a gap of 1.7 um between two rows. The
+gap nearest the middle of the stretch that is out of reach is taken, until
+every unit's Activ lies within 19 um of the ring or a tie, 1 um inside the
+20 um of the kit's rule LU.b. Only the NMOS section of r2r_summing (two
+groups in six rows) needs one. The groups file gives the ties of each ring.
 
 One ThickGateOx box covers each section with its ring. The NWell of a PMOS
 section encloses its ring by 0.62 um, and one pSD box covers all its rows and
@@ -249,3 +257,44 @@ r2r_comp_caps      23.9 fF
 
 The areas of section 1 are those of the groups file, and sign-off measures
 the same areas from the GDS on its own (CELL.area_um2 in its report).
+
+9 The whole op amp
+==================
+
+layout/r2r_opamp.py places the nine group cells and wires them into the cell
+r2r_opamp from the compensated sizing and the groups files alone. The cells
+stand in two columns, 1 um apart, with a routing channel of 7.2 um between
+the columns. The left column holds r2r_reference, r2r_summing and
+r2r_input_pairs from the bottom up, and is mirrored, so that the port columns
+of every cell face the channel. The right column holds r2r_cascode_bias,
+r2r_tails, r2r_trim, r2r_class_ab, r2r_output and r2r_comp_caps. The input
+pairs sit on the summing circuit, the class-AB control and the output devices
+lie beside it, and the compensation capacitors lie between the output stage
+and the fold nodes that they tap. The floor plan below shows the block's own
+wiring, with each group cell as a named frame.
+
+.. image:: layout/r2r_opamp_floor.png
+   :width: 80 %
+
+Every net that joins two or more cells, and every signal port of the block
+(INP, INN, OUT, T0 to T2), leaves each of its cells on a Metal4 stub from its
+Metal3 port column to a Metal3 trunk in the channel. A stub lies at a height
+within its column at least 0.6 um from every other stub of the block, as near
+as it can to the middle of its net's columns, and the shortest columns
+choose first. The trunks are packed into ten slots of 0.6 um by the left-edge
+rule. 24 nets are routed in this way, with 52 stubs. Every port of the block
+is labelled on its trunk, VSS on the Metal5 spine and VDD on the TopMetal1
+spine.
+
+Every ring is fed from the top side of its far corner, away from the port
+columns, where no track of another net lies. Vias climb from the ring's
+Metal1 over 2 um of its side to a strap 2 um wide, Metal5 for a ptap ring on
+VSS and TopMetal1 for an ntap ring on VDD, which runs to a spine 2 um wide of
+its layer down the middle of the channel. The two spines lie over the trunks
+on layers that the signal wiring does not use. The straps of one layer either
+touch or keep the layer's wide-metal space, which the generator checks.
+
+The block is 167.8 x 174.8 um (29333 um2), against the 30000 um2 of the
+specification's stretch row. The worst N+ area lies 12.75 um from a substrate
+tie, in the NMOS section of r2r_summing, measured by growing the ptap of the
+assembled GDS until it covers every N+ area outside the NWell.

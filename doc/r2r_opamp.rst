@@ -59,7 +59,7 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to the folding
-node DN1 and C2 to DP1 (zero-pair form), 0.87 pF each (section 4).
+node DN1 and C2 to DP1 (zero-pair form), 0.92 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
@@ -170,8 +170,9 @@ carries 3.7 % more than k_p times the tail, and the sinks M27 and M38 carry
 sinks keep their ratio of 1 to 2 to 4 to 4. The stacks, fed by M27 and M38,
 then carry 3.73 uA at code 4 in place of 4.18 uA. M29 is drawn 18.8 % under
 the width that gm/ID 11 needs, because two 1 um fingers a unit come nearest,
-and the translinear loops predict 18.5 uA in M25 and 19.0 uA in M26, in place
-of 16.4 and 16.8 uA.
+and the translinear loops predict 27.7 uA in M25 and 28.5 uA in M26 at tt and
+27 C, against the quiescent current of 22.5 uA for which M25 and M26 are
+sized (30 um and 6 um).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +289,10 @@ capacitances, and solves the nodal equations of the signal nets with the
 loop opened at INN. The bias nets are taken as AC grounds. Cc is scaled at
 each point by the MIM corner, measured on the drawn square (0.900 at bcs,
 1.100 at wcs). Each form takes the least Cc, on a 10 fF grid, at which its
-worst point keeps 60 deg.
+worst point keeps 63 deg. The model is the schematic's, and the extracted
+block kept 3 deg less than the model at its worst point, because the wiring
+of the output gates lowers the output pole (section 8 and finding A1 of the
+design review), so the model is held 8 deg above the 55 deg row.
 
 A form that keeps its margin in small signal can still hold a limit cycle
 once a large disturbance has started one (section 7 and finding B5 of the
@@ -320,24 +324,24 @@ column gives the largest ring of the points that ran.
      - Kick screen
    * - zero_pair (signed off)
      - DN1, DP1
-     - 0.87 pF
-     - 60.2 deg (ff_bcs, 125 C, 3.0 V)
-     - 4.95 MHz (ss_wcs, 125 C, 3.0 V)
+     - 0.92 pF
+     - 63.2 deg (ff_bcs, 125 C, 3.0 V)
+     - 4.71 MHz (ss_wcs, 125 C, 3.0 V)
      - settles at 14 points, 0.001 mV or less
    * - single_zero
      - SN1, SP1
-     - 1.23 pF
-     - 60.4 deg (ff_bcs, 125 C, 0.3 V)
-     - 7.22 MHz (ss_wcs, 125 C, 3.0 V)
-     - rings at all 8 points run (nproc 8), 1609 to 2341 mV
+     - 1.14 pF
+     - 63.2 deg (ff_bcs, 125 C, 1.65 V)
+     - 7.63 MHz (ss_wcs, 125 C, 3.0 V)
+     - rings at all 8 points run (nproc 8), 2025 to 2446 mV
    * - mirror_tap
      - DN2, DP2
-     - 0.87 pF
-     - -75.6 deg (ss_wcs, 27 C, 0.3 V)
+     - 0.92 pF
+     - -77.7 deg (ss_wcs, 27 C, 0.3 V)
      - unstable
      - not run
 
-The single-zero form gives 46 % more UGBW at its worst point, but it rings
+The single-zero form gives 62 % more UGBW at its worst point, but it rings
 on after the burst, so the zero-pair form is signed off and the single-zero
 form stays a variant. Section 7 gives both forms through the sign-off
 benches.
@@ -349,8 +353,8 @@ drain-side half and gds of the source-side half, which runs in triode), and
 Cx the capacitance of the tap. The zero-pair expression leaves out the
 class-AB coupling of the output gates A and B, and is printed without a
 verdict. The loop model of the zero-pair form has its right-half-plane zero
-at +54.86 MHz, and its zeros in the left half plane nearest the origin at
--22.92, -38.10 and -47.03 MHz and -30.17 +/- 84.40j MHz.
+at +59.86 MHz, and its zeros in the left half plane nearest the origin at
+-22.89, -37.89 and -45.05 MHz and -31.52 +/- 89.00j MHz.
 
 .. list-table::
    :header-rows: 1
@@ -363,23 +367,23 @@ at +54.86 MHz, and its zeros in the left half plane nearest the origin at
      - Model
    * - single_zero
      - SN1
-     - g_tap 469.1 uS, Cc 1.23 pF, Cx 439.7 fF
-     - -44.72 MHz
-     - -44.66 MHz
+     - g_tap 469.1 uS, Cc 1.14 pF, Cx 439.7 fF
+     - -47.28 MHz
+     - -47.22 MHz
    * - single_zero
      - SP1
-     - g_tap 391.2 uS, Cc 1.23 pF, Cx 326.0 fF
-     - -40.02 MHz
-     - -38.82 MHz
+     - g_tap 391.2 uS, Cc 1.14 pF, Cx 326.0 fF
+     - -42.49 MHz
+     - -44.77 MHz
    * - zero_pair
      - DN1
-     - gmc 202.9 uS, gm2 196.6 uS, Cc 0.87 pF, C1 114.2 fF
-     - +/-100.85 MHz
+     - gmc 202.9 uS, gm2 294.9 uS, Cc 0.92 pF, C1 131.5 fF
+     - +/-111.94 MHz
      - see below
    * - zero_pair
      - DP1
-     - gmc 244.4 uS, gm2 193.5 uS, Cc 0.87 pF, C1 80.7 fF
-     - +/-130.64 MHz
+     - gmc 244.4 uS, gm2 290.2 uS, Cc 0.92 pF, C1 83.9 fF
+     - +/-152.56 MHz
      - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
@@ -404,43 +408,44 @@ the table below, against limits of 20 % in UGBW and 10 deg in phase margin.
      - Verdict
    * - single_zero
      - tt, 27 C, 1.65 V
-     - 9.369 MHz
-     - 9.601 MHz
-     - 68.3 deg
-     - 73.7 deg
+     - 9.957 MHz
+     - 10.247 MHz
+     - 69.6 deg
+     - 75.5 deg
      - pass
    * - zero_pair
      - tt, 27 C, 1.65 V
-     - 6.456 MHz
-     - 6.509 MHz
-     - 65.8 deg
-     - 66.1 deg
+     - 6.134 MHz
+     - 6.144 MHz
+     - 68.8 deg
+     - 69.7 deg
      - pass
    * - mirror_tap
      - tt, 27 C, 1.65 V
-     - 6.401 MHz
-     - 6.463 MHz
-     - -73.0 deg
-     - -75.8 deg
+     - 6.173 MHz
+     - 6.192 MHz
+     - -75.0 deg
+     - -77.4 deg
      - pass (unstable in both)
    * - single_zero
      - ss_wcs, 125 C, 3.0 V
-     - 7.219 MHz
-     - 7.225 MHz
-     - 74.3 deg
-     - 78.2 deg
+     - 7.629 MHz
+     - 7.648 MHz
+     - 75.0 deg
+     - 79.2 deg
      - pass
    * - zero_pair
      - ss_wcs, 125 C, 3.0 V
-     - 4.953 MHz
-     - 4.937 MHz
-     - 66.5 deg
-     - 66.9 deg
+     - 4.707 MHz
+     - 4.670 MHz
+     - 68.8 deg
+     - 69.6 deg
      - pass
 
 With the NMOS floating source M22 of the earlier sizing in the mirror branch,
-the model gave 4.55 MHz at ss_wcs, 125 C and 3.0 V for the zero-pair form,
-and the sign-off probe 4.47 MHz (section 5).
+the model gave 4.55 MHz at ss_wcs, 125 C and 3.0 V for the zero-pair form at
+0.87 pF and the quiescent current of 15 uA, and the sign-off probe 4.47 MHz
+(section 5).
 
 With Cc halved, the model predicts 36.0 deg for the signed-off zero-pair form
 at its worst point (ff_bcs, 125 C, 0.3 V), and 24.9 deg for the single-zero
@@ -466,15 +471,15 @@ current).
      - Device
      - Floor
    * - tt, 27 C
-     - 6.06 uA
+     - 6.03 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
-     - 6.59 uA
+     - 6.57 uA
      - M13
      - 2 uA
    * - ff_bcs, -40 C
-     - 6.10 uA
+     - 6.08 uA
      - M13
      - 2 uA
 

@@ -1,17 +1,6 @@
 # ============================================================================
 # r2r_opamp.py   floor plan of the op amp: the groups placed, wired and fed
 # ============================================================================
-"""The whole op amp from the sizing and the groups files alone.
-
-The group cells stand in two columns with a routing channel between them. The
-left column is mirrored, so that every cell's Metal3 port columns face the
-channel. A net that joins cells, and each signal port of the block, leaves each
-of its columns on a Metal4 stub to a Metal3 trunk in the channel. Every ring is
-fed from its top side on its far corner: a VSS ring by a Metal5 strap, a VDD ring
-by a TopMetal1 strap, to a Metal5 and a TopMetal1 spine down the channel.
-
-usage: r2r_opamp.py SIZING.json GDS_DIR GROUPS_DIR OUT.gds OUT.groups.json
-"""
 
 import dataclasses
 import json
@@ -27,9 +16,11 @@ from sizing import SizingError, read_json  # noqa: E402
 
 CELL = "r2r_opamp"
 
-# Bottom to top. The input pairs sit on the summing circuit, the class-AB control
-# and the output devices beside it, and the compensation capacitors between the
-# output stage and their taps on the fold nodes. The bias cells fill the bottom.
+# Two columns, bottom to top, around a routing channel. The left column is
+# mirrored so that every cell's port columns face the channel. The input pairs
+# sit on the summing circuit, the class-AB control and the output devices beside
+# it, and the compensation capacitors between the output stage and their taps on
+# the fold nodes.
 FLOOR = {
     "left":  ["r2r_reference", "r2r_summing", "r2r_input_pairs"],
     "right": ["r2r_cascode_bias", "r2r_tails", "r2r_trim", "r2r_class_ab", "r2r_output", "r2r_comp_caps"],

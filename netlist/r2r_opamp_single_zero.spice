@@ -26,8 +26,8 @@ XM11A SN1 VBP0 VDD VDD sg13_hv_pmos w=85u l=1.5u ng=17
 XM11B DN1 VBP0 SN1 VDD sg13_hv_pmos w=85u l=1.5u ng=17
 XM12A SN2 VBP0 VDD VDD sg13_hv_pmos w=85u l=1.5u ng=17
 XM12B DN2 VBP0 SN2 VDD sg13_hv_pmos w=85u l=1.5u ng=17
-XM13 A VB2 DN1 VDD sg13_hv_pmos w=102u l=0.5u ng=102
-XM14 L1 VB2 DN2 VDD sg13_hv_pmos w=102u l=0.5u ng=102
+XM13 A VB2 DN1 VDD sg13_hv_pmos w=100u l=0.5u ng=20
+XM14 L1 VB2 DN2 VDD sg13_hv_pmos w=100u l=0.5u ng=20
 XM15 B VB3 DP1 VSS sg13_hv_nmos w=78u l=1u ng=78
 XM16 L2 VB3 DP2 VSS sg13_hv_nmos w=78u l=1u ng=78
 XM17A SP1 L2 VSS VSS sg13_hv_nmos w=40u l=2.5u ng=4
@@ -88,8 +88,8 @@ XM26 OUT B VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6
 .ends
 
 .subckt r2r_comp_caps OUT SN1 SP1
-XC1 OUT SN1 cap_cmim w=27.51u l=27.51u
-XC2 OUT SP1 cap_cmim w=27.51u l=27.51u
+XC1 OUT SN1 cap_cmim w=27.39u l=27.39u
+XC2 OUT SP1 cap_cmim w=27.39u l=27.39u
 .ends
 
 .subckt r2r_opamp_single_zero VDD VSS INP INN OUT T0 T1 T2

@@ -489,7 +489,7 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (('mirror_tap  = ["DN2", "DP2"]', 'mirror_tap  = ["DN2", "VB3"]'), "not a signal net"),
     (("cc_pf       = [0.2, 3.0, 0.01]", "cc_pf       = [3.0, 0.2, 0.01]"), "cc_pf must be"),
     (('mirror  = ["M18"]', 'mirror  = ["M99"]'), "unknown device M99"),
-    (("target_pm   = 60.0", "target_pm   = 95.0"), "target_pm"),
+    (("target_pm   = 63.0", "target_pm   = 95.0"), "target_pm"),
     (('points = ["tt 27", ', 'points = ["tt", '), "not 'CORNER TEMP'"),
     (('points = ["tt 27", ', 'points = ["tt warm", '), "not 'CORNER TEMP'"),
     (('points = ["tt 27", ', 'points = ["tt 125", '), "listed twice"),

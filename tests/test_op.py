@@ -175,6 +175,38 @@ def test_power_up_deck_ramps_every_source():
     assert "meas tran net.out find v(OUT) at=5e-05" in text
 
 
+def stalling_run(stalls):
+    """A stand-in for spice.run that stalls on decks of the given time steps and
+    otherwise runs ngspice."""
+    real = spice.run
+    tried = []
+
+    def run(text, folder, name="deck"):
+        step = next(line.split()[1] for line in text.splitlines() if line.startswith("tran "))
+        tried.append((name, step))
+        if step in stalls:
+            raise spice.SpiceError(f"ngspice reported 'Timestep too small' at a step of {step}")
+        return real(text, folder, name=name)
+    return run, tried
+
+
+def test_stalled_power_up_runs_again_finer(tmp_path, monkeypatch):
+    run, tried = stalling_run({f"{op.END / op.STEPS:g}"})
+    monkeypatch.setattr(op.spice, "run", run)
+    nodes = op.power_up(SIZING, MIRROR, tmp_path)
+    assert [name for name, _ in tried] == ["power_up", "power_up_finer"]
+    assert tried[1][1] == f"{op.END / (2 * op.STEPS):g}" and "out" in nodes
+
+
+def test_power_up_that_stalls_at_every_step_fails(tmp_path, monkeypatch):
+    steps = [f"{op.END / count:g}" for count in (op.STEPS, *op.RETRY_STEPS)]
+    run, tried = stalling_run(set(steps))
+    monkeypatch.setattr(op.spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="failed at every step tried"):
+        op.power_up(SIZING, MIRROR, tmp_path)
+    assert [step for _, step in tried] == steps
+
+
 def test_seeded_op_equals_plain_op(tmp_path):
     seeded = op.run(SIZING, MIRROR, tmp_path / "seeded")
     plain = op.run(SIZING, MIRROR, tmp_path / "plain", seed=False)

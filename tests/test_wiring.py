@@ -22,7 +22,8 @@ def changed(tmp_path, old, new):
 
 
 def test_sums_match_the_hand_figures():
-    nets = wiring.read(CASE, "blk")
+    nets, total = wiring.read(CASE, "blk")
+    assert total == pytest.approx(7.5e-15)          # 1 + 2 + 0.5 + 3 + 1, each capacitor once
     assert nets["a"]["c_f"] == pytest.approx(4.5e-15)
     assert nets["b"]["c_f"] == pytest.approx(3.5e-15)
     assert nets["vss"]["c_f"] == pytest.approx(2e-15)
@@ -30,12 +31,12 @@ def test_sums_match_the_hand_figures():
 
 
 def test_another_cell_is_not_read():
-    assert wiring.read(CASE, "other")["a"]["c_f"] == pytest.approx(100e-15)
+    assert wiring.read(CASE, "other")[0]["a"]["c_f"] == pytest.approx(100e-15)
 
 
 @pytest.mark.parametrize("pair, difference", [(("A", "B"), 25.0), (("B", "A"), -25.0)])
 def test_pair_difference_keeps_its_sense(pair, difference):
-    (_, _, first, second, found), = wiring.pairs_table(wiring.read(CASE, "blk"), [pair])
+    (_, _, first, second, found), = wiring.pairs_table(wiring.read(CASE, "blk")[0], [pair])
     assert found == pytest.approx(difference)
     assert first > second if difference > 0 else first < second
 
@@ -46,6 +47,7 @@ def test_main_writes_the_record(tmp_path, capsys):
     record = json.loads((tmp_path / "wiring.json").read_text())
     assert record["nets"]["A"]["c_ff"] == pytest.approx(4.5)
     assert record["pairs"][0]["difference_pct"] == pytest.approx(25.0)
+    assert record["total_ff"] == pytest.approx(7.5)
     assert "A/B: 4.50 and 3.50 fF, +25.0 %" in capsys.readouterr().out
 
 
