@@ -25,13 +25,14 @@ COMP        := build/r2r_opamp/compensation.json
 COMPENSATED := build/r2r_opamp/compensated.json
 VARIANTS    := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r_opamp_$(form).spice)
 LAYOUTS     := $(LAID:%=build/gds/%.gds)
+LUMPED      := build/extracted/r2r_opamp_lumped.spice
 INSTALLED   := build/.installed
 
-.PHONY: all tables sizing compensate layout views netlist check-sizing check-gm-match check-compensation check-regions \
+.PHONY: all tables sizing compensate layout extracted views netlist check-sizing check-gm-match check-compensation check-regions \
         wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
-all: tables sizing compensate layout
+all: tables sizing compensate layout extracted
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -126,11 +127,24 @@ $(CHECKS)/check_regions.json: $(SIZING) $(COMP) clinch/regions.py clinch/op.py c
 
 layout: $(LAYOUTS)
 
+# The netlist of the whole op amp that the benches run (signoff/r2r_opamp.toml)
+extracted: $(LUMPED)
+
 # Every group is drawn from the compensated sizing, which holds the chosen Cc.
 build/layout/pcells.gds: $(COMPENSATED) layout/pcells.py layout/sizing.py clinch/kit.py clinch/instance.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(COMPENSATED) -rd out=$@
+
+# The netlist that the benches run: Magic's extraction of the whole op amp by
+# signoff extract (build/magic), lumped onto the schematic's devices by clinch
+# lumped. With lumped set empty, signoff extract writes Magic's netlist and not
+# the one that the configuration names.
+MAGIC := build/magic/r2r_opamp.spice
+
+$(LUMPED): build/gds/r2r_opamp.gds $(COMP) clinch/wiring.py signoff/r2r_opamp.toml | $(INSTALLED)
+	signoff extract -D lumped= --to $(dir $(MAGIC)) --out build/signoff/extract signoff/r2r_opamp.toml r2r_opamp
+	$(CLINCH) lumped $(MAGIC) build/netlist/r2r_opamp.spice --cell r2r_opamp --out $@
 
 # The whole op amp is placed and wired from the groups' cells and files.
 build/gds/r2r_opamp.gds build/layout/r2r_opamp.groups.json &: layout/r2r_opamp.py $(PARTS:%=build/gds/%.gds) \
@@ -161,13 +175,13 @@ doc/layout/%.png: build/gds/%.gds layout/view.py | $(INSTALLED)
 doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp $(COMP) | $(INSTALLED)
 	$(PYTHON) doc/review/limit_cycle.py build/netlist/r2r_opamp_single_zero.spice $@ --folder build/review/limit_cycle
 
-# Wiring capacitance of the signal nets of the op amp, from the netlist that the
-# last sign-off run extracted (build/signoff/r2r_opamp/netlists); the fold nodes
+# Wiring capacitance of the signal nets of the op amp, from the netlist that
+# Magic extracted in make extracted (build/magic); the fold nodes
 # and the output gates are compared in pairs.
 WIRED_NETS := DN1 DN2 DP1 DP2 A B L1 L2 SN1 SN2 SP1 SP2 OUT INP INN TAILN TAILP VB2 VB3 VBP VBN VBN0 VBP0
 
-wiring:
-	$(CLINCH) wiring build/signoff/r2r_opamp/netlists/r2r_opamp.spice --nets $(WIRED_NETS) \
+wiring: $(LUMPED)
+	$(CLINCH) wiring $(MAGIC) --nets $(WIRED_NETS) \
 	  --pairs DN1:DN2 DP1:DP2 A:B SN1:SN2 SP1:SP2 --out $(CHECKS)
 
 # ----------------------------------------------------------------------------

@@ -56,39 +56,29 @@ print follower_mv switch_n switch_p
 if (abs(follower_mv) gt 50) or ((switch_n gt -0.1) and (switch_p gt -0.1))
   echo "operating point is not the normal state, so no loop gain is measured"
 else
+  * Each sweep solves its operating point again from scratch, which costs
+  * more than the sweep on the extracted netlist, so each excitation is swept
+  * once. The first plot's name is kept, because a failed operating point
+  * before it shifts the numbers of the plots.
+
   * voltage injection
-  * Each excitation is swept twice: at 1 mHz alone for the gain at DC, and
-  * at 20 points a decade from 100 kHz to 1 GHz for the crossing, which lies
-  * above 1 MHz at every point. Each plot's name is kept, because a failed
-  * operating point before them shifts the numbers of the plots.
-  ac lin 1 1m 1m
-  set plot_v_low = $curplot
-  let vx_low = v(inn)
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac lin 1 1m 1m
-  set plot_i_low = $curplot
-  let ip_low = -i(vprobe)
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 20 100k 1g
+  ac dec 20 1m 1g
   set plot_v = $curplot
   let vx_v = v(inn)
+
+  * current injection
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 20 100k 1g
+  ac dec 20 1m 1g
   let ip_i = -i(vprobe)
 
   * Tian's loop gain from the two excitations
-  let tv_low = (1 - {$plot_v_low}.vx_low) / {$plot_v_low}.vx_low
-  let ti_low = -{$plot_i_low}.ip_low / ({$plot_i_low}.ip_low + 1)
-  let loop_low = (tv_low * ti_low - 1) / (tv_low + ti_low + 2)
-  let gain_low = db(loop_low)
   let tv = (1 - {$plot_v}.vx_v) / {$plot_v}.vx_v
   let ti = -ip_i / (ip_i + 1)
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loop)
   let phase_deg = 180 / pi * cph(loop)
+  meas ac gain_low find gain_db at=1m
   meas ac ugbw when gain_db=0 cross=1
   meas ac phase_ugbw find phase_deg when gain_db=0 cross=1
   let dc_gain_db = gain_low

@@ -69,6 +69,12 @@ def parser():
     wiring.add_argument("--nets", nargs="+", required=True)
     wiring.add_argument("--pairs", nargs="*", default=[], help="nets that should see alike wiring, as FIRST:SECOND")
     wiring.add_argument("--out", default="build/r2r_opamp/check")
+
+    lumped = commands.add_parser("lumped", help="the schematic's devices with the extracted capacitance between nets")
+    lumped.add_argument("extracted")
+    lumped.add_argument("schematic")
+    lumped.add_argument("--cell", default="r2r_opamp")
+    lumped.add_argument("--out", required=True)
     return top
 
 
@@ -96,6 +102,9 @@ def main(argv=None):
         elif args.command == "wiring":
             from . import wiring
             return wiring.main(args)
+        elif args.command == "lumped":
+            from . import wiring
+            return wiring.lumped_main(args)
     except (kit.KitError, RuntimeError, ValueError) as error:
         print(f"clinch {args.command}: {error}", file=sys.stderr)
         return 1

@@ -156,3 +156,129 @@ def main(args):
                          "difference_pct": round(difference, 2)} for first, second, a, b, difference in rows]}
     (out / "wiring.json").write_text(json.dumps(record, indent=2) + "\n")
     return 0
+
+
+# ----------------------------------------------------------------------------
+# Lumped netlist
+# ----------------------------------------------------------------------------
+# The schematic's devices, flattened, with the extracted capacitance summed
+# between each pair of nets. It drops the wire resistance of the extracted
+# netlist and the split of every device into its fingers, which make a run of
+# a bench ten times longer there.
+
+def couplings(path, cell):
+    """({(net, net): farads}, nets that meet a device) of the subcircuit. The nets of
+    each pair are in sorted order, and a capacitor between pieces of one net is left
+    out."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"extracted netlist {path} does not exist")
+    pairs, devices, inside, found = {}, set(), False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4:
+                raise WiringError(f"{path}:{number}: {words[0]} needs two nodes and a value")
+            first, second = sorted(net_of(node) for node in words[1:3])
+            value = value_of(words[3], f"{path}:{number}")
+            if first != second:
+                pairs[first, second] = pairs.get((first, second), 0.0) + value
+        elif inside and head.startswith("x"):
+            devices.update(net_of(word) for word in words[1:] if "=" not in word)
+    if not found:
+        raise WiringError(f"{path} holds no subcircuit {cell}")
+    return pairs, devices
+
+
+def subcircuits(path):
+    """{name: (ports, element lines)} of a hierarchical netlist."""
+    found, current = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def flattened(schematic, cell):
+    """Element lines of cell with every part instance expanded, in the top cell's nets."""
+    cells = subcircuits(schematic)
+    if cell not in cells:
+        raise WiringError(f"schematic {schematic} holds no subcircuit {cell}")
+    ports, elements = cells[cell]
+    lines = []
+    for words in elements:
+        name = words[-1]
+        if words[0][0].lower() == "x" and name in cells:
+            inner_ports, inner = cells[name]
+            nets = words[1:-1]
+            if len(nets) != len(inner_ports):
+                raise WiringError(f"{words[0]} gives {len(nets)} nets to {name}, which has {len(inner_ports)} ports")
+            mapping = dict(zip(inner_ports, nets))
+            for element in inner:
+                nodes = [word for word in element[1:] if "=" not in word][:-1]
+                rest = element[1 + len(nodes):]
+                unknown = [node for node in nodes if node not in mapping]
+                if unknown:
+                    raise WiringError(f"{element[0]} of {name} meets {', '.join(unknown)}, which is no port of {name}")
+                lines.append(" ".join([element[0], *(mapping[node] for node in nodes), *rest]))
+        else:
+            lines.append(" ".join(words))
+    return ports, lines
+
+
+def lumped_netlist(extracted, schematic, cell, command, name=None):
+    """The flat netlist of the schematic's devices with the extracted coupling
+    capacitors, the capacitance left out to metal that meets no device, and the
+    capacitance kept."""
+    ports, lines = flattened(schematic, cell)
+    pairs, devices = couplings(extracted, cell)
+    names = {port.lower(): port for port in ports}
+    for line in lines:
+        for word in line.split()[1:]:
+            if "=" not in word:
+                names.setdefault(word.lower(), word)
+    unknown = {net for pair in pairs for net in pair} - set(names)
+    wired = sorted(unknown & devices)
+    if wired:
+        raise WiringError(f"the extracted nets {', '.join(wired)} meet devices but are no nets of the schematic "
+                          f"of {cell}")
+    floating = sum(value for pair, value in pairs.items() if set(pair) & unknown)
+    pairs = {pair: value for pair, value in pairs.items() if not set(pair) & unknown}
+    text = ["* " + "=" * 76,
+            f"* {name or cell + '.spice'}   schematic devices with the extracted capacitance, generated",
+            "* " + "=" * 76,
+            f"* Written by '{command}' from {extracted} and {schematic}.",
+            "",
+            f".subckt {cell} {' '.join(ports)}"]
+    text += lines
+    for index, ((first, second), value) in enumerate(sorted(pairs.items())):
+        text.append(f"Cw{index} {names[first]} {names[second]} {value * 1e15:.4f}f")
+    text += [".ends", ""]
+    return "\n".join(text), floating, sum(pairs.values())
+
+
+def lumped_main(args):
+    command = f"clinch lumped {args.extracted} {args.schematic} --cell {args.cell} --out {args.out}"
+    out = Path(args.out)
+    text, floating, total = lumped_netlist(args.extracted, args.schematic, args.cell, command, out.name)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{out}: {args.cell} with {total * 1e15:.1f} fF of extracted capacitance between its nets, "
+          f"{floating * 1e15:.1f} fF to metal that meets no device left out")
+    return 0

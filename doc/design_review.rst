@@ -585,11 +585,12 @@ each finding with the fix taken and its cover.
        bias (VB2, VB3 about 20 fF) and to the supplies. The output pole of
        cascode compensation falls with the gate capacitance.
      - high
-     - The quiescent current of M25 and M26 rises from 15 to 22.5 uA, so
-       that the output gm keeps the pole, and the loop model, which is the
-       schematic's, is held to 63 deg instead of 60, for the 3 deg that the
-       extracted block keeps less than the model. Cc rises from 0.87 to
-       0.92 pF. Three other attempts are recorded below.
+     - M13 and M14 are drawn on 5 um fingers in four units instead of 1 um
+       fingers in six, which takes the wiring of A from 148 to 80 fF. The
+       quiescent current of M25 and M26 rises from 15 to 22.5 uA, so that
+       the output gm keeps the pole, and the loop model, which is the
+       schematic's, is held to 63 deg instead of 60. Cc rises from 0.87 to
+       0.91 pF. The attempts are recorded below.
      - The phase margin, UGBW and mismatch rows on the extracted netlist in
        every sign-off run; ``make wiring`` for the gate capacitance.
    * - A2
@@ -605,21 +606,30 @@ each finding with the fix taken and its cover.
        until it covers every N+ area (at most 20 um). Issue 06 builds the
        rule into ``make check-rules``.
    * - A3
-     - The extracted netlist holds one transistor for each finger (778
-       against 275 instances of the schematic) and about 7100 equations. A
-       loop-gain run took 85 s against 2.3 s on the schematic, and the
-       whole specification, about 450 runs at 21 to 63 points, would have
-       taken hours.
+     - Magic's extracted netlist holds one transistor for each finger (778
+       against 275 instances of the schematic), every wire's resistance and
+       about 7100 equations. A loop-gain run took 85 s against 2.3 s on the
+       schematic, each operating point about 660 Newton iterations, and each
+       AC sweep solves its operating point again from scratch. In the
+       sign-off run of revision 27941ea (615 transistors) the first 144 of
+       the specification's 530 runs took 14 min at 8 cores, before the
+       faults, which simulate rows again.
      - high
-     - The benches solve with KLU, power up with a 100 ns step ceiling over
-       60 us (30 us before a run of steps) instead of 50 ns over 100 us, and
-       the loop gain is swept at 1 mHz alone and at 20 points a decade from
-       100 kHz (164 points against 482). The swing ramp runs from the
-       operating point with a 0.5 us ceiling, and the start-up run ends at
-       100 us. The schematic figures of every row are unchanged to the last
-       printed digit by these changes. The 5 ns ceiling of the step, burst
-       and inverting benches stays.
-     - The CI step times; every row at every point.
+     - The benches run on the project's own netlist of the block (``clinch
+       lumped``, ``extracted`` in the sign-off configuration): the schematic's
+       devices with the capacitance of Magic's extraction summed between each
+       pair of nets, 2241 of its 2253 fF (12 fF to a poly piece of the rppd
+       head that meets no device is left out). Sign-off matches it against
+       the schematic and holds its capacitance to Magic's. It leaves out the
+       wire resistance, and read the phase margin 1.8 deg lower than Magic's
+       netlist at ff_bcs, 125 C, 3.0 V (59.8 against 61.6 deg) and the UGBW
+       the same at ss_wcs, 125 C, 3.0 V (4.644 MHz in both). Every bench
+       also starts from an operating point found from its nodesets, and
+       powers up only where that is not the normal state, and the loop gain
+       is swept once for each excitation.
+     - The comparison at those points (doc/layout.rst), the sign-off's
+       match and capacitance check of the netlist in every run, and the CI
+       step times.
    * - A4
      - On the extracted netlist the power-up stalled once ("timestep too
        small" on a piece of DN1) at fs and -40 C in the swing bench, a run
@@ -649,9 +659,20 @@ coupling joins. That overlay gave 51.7 deg at ff_bcs, 125 C, 0.3 V against
    stalled the power-up of ``make compensate`` at sf, 27 C, 0.3 V, and
    22.5 uA with a 66 deg target needed 1.06 pF and left 4.15 MHz in the
    model.
-4. 22.5 uA with a 63 deg target (0.92 pF) was taken: in a sign-off run of
-   the loop bench at ff_bcs, ss_bcs and ss_wcs on its extracted netlist it
-   kept 60.1 deg (ff_bcs, 125 C, 3.0 V) and 4.61 MHz (ss_wcs, 125 C, 3.0 V).
+4. 22.5 uA with a 63 deg target (0.92 pF), with M13 to M16 still on 1 um
+   fingers, kept 60.1 deg (ff_bcs, 125 C, 3.0 V) and 4.61 MHz (ss_wcs,
+   125 C, 3.0 V) in a sign-off run of the loop bench at ff_bcs, ss_bcs and
+   ss_wcs on its extracted netlist.
+5. M13 to M16 on 5 um fingers in four units took the wiring of A to 81 fF and
+   of B to 103 fF, and the same run kept 62.7 deg and 4.61 MHz, but the
+   tables then ask for 120 um of M15 and M16, and M16 kept only 46.9 mV over
+   VDSAT (ff_bcs, 125 C, 3.0 V, code 2). On 2 um fingers (104 um) the
+   power-up of ``make compensate`` stalled on DN1 at fs, -40 C, 0.3 V, which
+   a run at a finer or a coarser step passes; the own checks now run a
+   stalled power-up again at both.
+6. M13 and M14 alone on 5 um fingers were taken, with 22.5 uA and 63 deg
+   (0.91 pF). The sign-off run of this revision gives its figures in the
+   datasheet.
 
 The higher quiescent current costs supply current. The budget of the first
 review (section 1) held the output branch at 15 uA; it is 22.5 uA here,

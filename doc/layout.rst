@@ -44,10 +44,10 @@ this revision.
    * - r2r_summing
      - M11 to M18 (12 instances)
      - sources_p and sources_n, the halves of M11 and M12 and of M17 and
-       M18, each half one unit, AC over DB; cascodes_p M13, M14 and
-       cascodes_n M15, M16 in six units each, ABA, BAB, BAB, ABA; all common
-       centroid
-     - 82.8 x 94.1 um, 7793 um2
+       M18, each half one unit, AC over DB; cascodes_p M13, M14 in four
+       units of five 5 um fingers each, ABABBABA; cascodes_n M15, M16 in six
+       units each, ABA, BAB, BAB, ABA; all common centroid
+     - 82.8 x 82.5 um, 6832 um2
    * - r2r_class_ab
      - M19 to M21
      - control_p M19, M21 in one-finger units (BBBABBBBBBBABBB, common
@@ -75,9 +75,9 @@ this revision.
    * - r2r_comp_caps
      - C1, C2
      - none, two MIM capacitors side by side
-     - 56.9 x 31.0 um, 1762 um2
+     - 56.7 x 30.8 um, 1747 um2
 
-The nine cells hold 23661 um2 together. Section 9 places them in the whole op
+The nine cells hold 22686 um2 together. Section 9 places them in the whole op
 amp.
 
 .. image:: layout/r2r_summing.png
@@ -263,7 +263,7 @@ the same areas from the GDS on its own (CELL.area_um2 in its report).
 
 layout/r2r_opamp.py places the nine group cells and wires them into the cell
 r2r_opamp from the compensated sizing and the groups files alone. The cells
-stand in two columns, 1 um apart, with a routing channel of 7.2 um between
+stand in two columns, 1 um apart, with a routing channel of 7.8 um between
 the columns. The left column holds r2r_reference, r2r_summing and
 r2r_input_pairs from the bottom up, and is mirrored, so that the port columns
 of every cell face the channel. The right column holds r2r_cascode_bias,
@@ -281,8 +281,8 @@ Every net that joins two or more cells, and every signal port of the block
 Metal3 port column to a Metal3 trunk in the channel. A stub lies at a height
 within its column at least 0.6 um from every other stub of the block, as near
 as it can to the middle of its net's columns, and the shortest columns
-choose first. The trunks are packed into ten slots of 0.6 um by the left-edge
-rule. 24 nets are routed in this way, with 52 stubs. Every port of the block
+choose first. The trunks are packed into eleven slots of 0.6 um by the
+left-edge rule. 24 nets are routed in this way, with 52 stubs. Every port of the block
 is labelled on its trunk, VSS on the Metal5 spine and VDD on the TopMetal1
 spine.
 
@@ -294,7 +294,58 @@ its layer down the middle of the channel. The two spines lie over the trunks
 on layers that the signal wiring does not use. The straps of one layer either
 touch or keep the layer's wide-metal space, which the generator checks.
 
-The block is 167.8 x 174.8 um (29333 um2), against the 30000 um2 of the
+The block is 168.4 x 174.7 um (29416 um2), against the 30000 um2 of the
 specification's stretch row. The worst N+ area lies 12.75 um from a substrate
 tie, in the NMOS section of r2r_summing, measured by growing the ptap of the
 assembled GDS until it covers every N+ area outside the NWell.
+
+10 Extraction
+=============
+
+Sign-off extracts r2r_opamp with Magic, with the resistance of every wire
+(parasitics "rc"). That netlist holds 615 transistors, one for each finger,
+4048 resistors and 1276 capacitors, and a bench runs about ten times longer
+on it than on the schematic. Each operating point takes about 660 Newton
+iterations there, and each AC sweep solves its operating point again.
+
+The benches therefore run on the project's own netlist of the block, which
+``make extracted`` writes to build/extracted/r2r_opamp_lumped.spice. ``signoff
+extract`` writes Magic's netlist to build/magic, and ``clinch lumped`` sums
+its capacitors between each pair of nets, the pieces of a net taken as one,
+and adds them to the schematic's devices, flattened out of their parts. A capacitor to a
+piece of metal that meets no device is left out (12.1 fF to a poly piece at
+the head of the rppd R1). The lumped netlist holds 2241 fF of the 2253 fF
+that Magic extracted, and sign-off matches it against the schematic in LVS
+and holds its capacitance to Magic's on every run.
+
+The lumped netlist leaves out the resistance of the wires. The loop bench was
+run on both netlists at ff_bcs and ss_wcs, each at the three temperatures and
+common modes, and the worst figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - Magic, resistance and capacitance
+     - Lumped capacitance
+     - Point
+   * - Phase margin
+     - 61.6 deg
+     - 59.8 deg
+     - ff_bcs, 125 C, 3.0 V
+   * - UGBW
+     - 4.644 MHz
+     - 4.644 MHz
+     - ss_wcs, 125 C, 3.0 V
+   * - DC gain
+     - 96.00 dB
+     - 96.09 dB
+     - ff_bcs, 125 C, 0.3 V
+
+The lumped netlist reads the phase margin 1.8 deg low, because a coupling
+capacitor between the pieces of two nets is lumped to their ends. ``make
+wiring`` gives the wiring capacitance of each signal net from Magic's
+netlist. Its sum over all capacitors, each counted once, is 2253.1 fF, the
+wiring_fF that sign-off reported for the cell when it simulated Magic's
+netlist of this layout.

@@ -59,7 +59,7 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to the folding
-node DN1 and C2 to DP1 (zero-pair form), 0.92 pF each (section 4).
+node DN1 and C2 to DP1 (zero-pair form), 0.91 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
 gm over that of the input pair, and they carry six times the current of an
@@ -163,7 +163,9 @@ finger allows, against 10 % for a device sized by gm/ID.
 The devices of a matched group are drawn on one finger width and, where the
 design file gives units, in units of one size, so that they can be
 interdigitated. The devices that were re-sized for this are given in the
-table below, from the sizing of this revision. M24 and the trim sinks share
+table below, from the sizing of this revision. M13 and M14 were first drawn on
+1 um fingers in six units, and are drawn on 5 um fingers for the wiring of
+the output gate A (section 8). M24 and the trim sinks share
 the gate of their reference, so their width error is a current error. M24
 carries 3.7 % more than k_p times the tail, and the sinks M27 and M38 carry
 6.7 % less than their 2 uA, as M36 and M37 already did, so that the four
@@ -200,8 +202,8 @@ sized (30 um and 6 um).
      - 5 um
    * - M13, M14
      - 102 um, 102 and 103 um, 103
-     - 102 um, 102, 6
-     - 1 um
+     - 100 um, 20, 4
+     - 5 um
    * - M15, M16
      - 79 um, 79 and 78 um, 78
      - 78 um, 78, 6
@@ -324,20 +326,20 @@ column gives the largest ring of the points that ran.
      - Kick screen
    * - zero_pair (signed off)
      - DN1, DP1
-     - 0.92 pF
-     - 63.2 deg (ff_bcs, 125 C, 3.0 V)
-     - 4.71 MHz (ss_wcs, 125 C, 3.0 V)
+     - 0.91 pF
+     - 63.0 deg (ff_bcs, 125 C, 3.0 V)
+     - 4.75 MHz (ss_wcs, 125 C, 3.0 V)
      - settles at 14 points, 0.001 mV or less
    * - single_zero
      - SN1, SP1
-     - 1.14 pF
-     - 63.2 deg (ff_bcs, 125 C, 1.65 V)
-     - 7.63 MHz (ss_wcs, 125 C, 3.0 V)
+     - 1.13 pF
+     - 63.0 deg (ff_bcs, 125 C, 1.65 V)
+     - 7.68 MHz (ss_wcs, 125 C, 3.0 V)
      - rings at all 8 points run (nproc 8), 2025 to 2446 mV
    * - mirror_tap
      - DN2, DP2
-     - 0.92 pF
-     - -77.7 deg (ss_wcs, 27 C, 0.3 V)
+     - 0.91 pF
+     - -77.5 deg (ss_wcs, 27 C, 0.3 V)
      - unstable
      - not run
 
@@ -353,8 +355,8 @@ drain-side half and gds of the source-side half, which runs in triode), and
 Cx the capacitance of the tap. The zero-pair expression leaves out the
 class-AB coupling of the output gates A and B, and is printed without a
 verdict. The loop model of the zero-pair form has its right-half-plane zero
-at +59.86 MHz, and its zeros in the left half plane nearest the origin at
--22.89, -37.89 and -45.05 MHz and -31.52 +/- 89.00j MHz.
+at +60.03 MHz, and its zeros in the left half plane nearest the origin at
+-22.87, -37.78 and -45.04 MHz and -31.43 +/- 89.19j MHz.
 
 .. list-table::
    :header-rows: 1
@@ -367,23 +369,23 @@ at +59.86 MHz, and its zeros in the left half plane nearest the origin at
      - Model
    * - single_zero
      - SN1
-     - g_tap 469.1 uS, Cc 1.14 pF, Cx 439.7 fF
-     - -47.28 MHz
-     - -47.22 MHz
+     - g_tap 469.1 uS, Cc 1.13 pF, Cx 439.7 fF
+     - -47.57 MHz
+     - -47.50 MHz
    * - single_zero
      - SP1
-     - g_tap 391.2 uS, Cc 1.14 pF, Cx 326.0 fF
-     - -42.49 MHz
-     - -44.77 MHz
+     - g_tap 391.2 uS, Cc 1.13 pF, Cx 326.0 fF
+     - -42.77 MHz
+     - -45.16 MHz
    * - zero_pair
      - DN1
-     - gmc 202.9 uS, gm2 294.9 uS, Cc 0.92 pF, C1 131.5 fF
-     - +/-111.94 MHz
+     - gmc 200.1 uS, gm2 294.9 uS, Cc 0.91 pF, C1 129.3 fF
+     - +/-112.70 MHz
      - see below
    * - zero_pair
      - DP1
-     - gmc 244.4 uS, gm2 290.2 uS, Cc 0.92 pF, C1 83.9 fF
-     - +/-152.56 MHz
+     - gmc 244.3 uS, gm2 290.3 uS, Cc 0.91 pF, C1 83.9 fF
+     - +/-153.36 MHz
      - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
@@ -408,38 +410,38 @@ the table below, against limits of 20 % in UGBW and 10 deg in phase margin.
      - Verdict
    * - single_zero
      - tt, 27 C, 1.65 V
-     - 9.957 MHz
-     - 10.247 MHz
-     - 69.6 deg
-     - 75.5 deg
+     - 10.029 MHz
+     - 10.332 MHz
+     - 69.4 deg
+     - 75.3 deg
      - pass
    * - zero_pair
      - tt, 27 C, 1.65 V
-     - 6.134 MHz
-     - 6.144 MHz
-     - 68.8 deg
-     - 69.7 deg
+     - 6.194 MHz
+     - 6.204 MHz
+     - 68.6 deg
+     - 69.6 deg
      - pass
    * - mirror_tap
      - tt, 27 C, 1.65 V
-     - 6.173 MHz
-     - 6.192 MHz
-     - -75.0 deg
-     - -77.4 deg
+     - 6.234 MHz
+     - 6.252 MHz
+     - -74.8 deg
+     - -77.2 deg
      - pass (unstable in both)
    * - single_zero
      - ss_wcs, 125 C, 3.0 V
-     - 7.629 MHz
-     - 7.648 MHz
-     - 75.0 deg
-     - 79.2 deg
+     - 7.682 MHz
+     - 7.704 MHz
+     - 74.9 deg
+     - 79.1 deg
      - pass
    * - zero_pair
      - ss_wcs, 125 C, 3.0 V
-     - 4.707 MHz
-     - 4.670 MHz
-     - 68.8 deg
-     - 69.6 deg
+     - 4.750 MHz
+     - 4.713 MHz
+     - 68.7 deg
+     - 69.5 deg
      - pass
 
 With the NMOS floating source M22 of the earlier sizing in the mirror branch,
@@ -447,10 +449,11 @@ the model gave 4.55 MHz at ss_wcs, 125 C and 3.0 V for the zero-pair form at
 0.87 pF and the quiescent current of 15 uA, and the sign-off probe 4.47 MHz
 (section 5).
 
-With Cc halved, the model predicts 36.0 deg for the signed-off zero-pair form
-at its worst point (ff_bcs, 125 C, 0.3 V), and 24.9 deg for the single-zero
-form. The cc_halved fault plants the halved zero-pair netlist, and the phase
-margin row of the sign-off run catches it at 35.0 deg at the same point.
+With Cc halved, the model predicts 43.4 deg for the signed-off zero-pair form
+at its worst point (ff_bcs, 125 C, 1.65 V), and 28.8 deg for the single-zero
+form (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants the halved zero-pair
+netlist and draws the layout with it, and the phase margin row of the
+sign-off run catches it on the extracted netlist at CCHALVED_FIGURE.
 
 5 Common-mode range and saturation
 ==================================
@@ -594,14 +597,16 @@ hand-written deck.
 6 Performance on the schematic
 ==============================
 
-Each binding row was measured on the schematic netlist by ``signoff run
-signoff/r2r_opamp.toml`` on this revision at the 21 points (the seven
-corners, each at -40, 27 and 125 C), with the zero-pair form at 0.87 pF. The
-loop and supply rows run once at each of the three common modes, 63 points
-each, the offset row is taken from 40 fixed-seed mismatch samples at tt at
-each of its three common modes, and the mismatch rows of the loop from 40
-samples at each of their four points. The worst value of each row and the
-point that gave it are given in the table below.
+Each binding row was measured on the schematic netlist by ``signoff sim
+signoff/r2r_opamp.toml BENCH --schematic`` for every bench on this revision,
+at the 21 points (the seven corners, each at -40, 27 and 125 C), with the
+zero-pair form at 0.91 pF. The loop and supply rows run once at each of the
+three common modes, 63 points each, the offset row is taken from 40
+fixed-seed mismatch samples at tt at each of its three common modes, and the
+mismatch rows of the loop from 40 samples at each of their four points. The
+worst value of each row and the point that gave it are given in the table
+below. Section 8 gives the same rows on the extracted netlist, which is the
+sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -619,32 +624,32 @@ point that gave it are given in the table below.
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.94 MHz
+     - 4.72 MHz
      - ss_wcs, 125 C, 3.0 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 60.8 deg
+     - 64.2 deg
      - ff_bcs, 125 C, 3.0 V
      - loopgain
    * - Supply current
      - max 150 uA
-     - 101.8 uA
-     - ss_bcs, 125 C, 0.3 V
+     - 116.8 uA
+     - ff_bcs, 125 C, 3.0 V
      - supply
    * - Output swing
      - min 2.9 V
-     - 3.13 V
+     - 3.18 V
      - ss_bcs, 125 C
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 79.8 dB
+     - 79.5 dB
      - ff_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 80.3 dB
+     - 79.9 dB
      - ff_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
@@ -655,46 +660,48 @@ point that gave it are given in the table below.
    * - Start-up settling
      - max 50 us
      - 10.0 us
-     - ff_wcs, -40 C
+     - ss_wcs, -40 C
      - startup
    * - Ring after follower steps
      - max 1 mV
      - 0.001 mV
-     - tt, 125 C
+     - ss_wcs, -40 C
      - slew
    * - Settling after a 0.1 V step
      - max 500 ns
-     - 105.3 ns
-     - ff_wcs, 125 C
+     - 97.9 ns
+     - fs, 125 C
      - slew
    * - Ring after a burst on OUT
      - max 1 mV
      - 0.001 mV
-     - ss_bcs, 27 C
+     - ss_wcs, 125 C
      - kick
    * - Ring of the inverting stage
      - max 1 mV
-     - 0.257 mV
+     - 0.285 mV
      - ff_wcs, -40 C
      - invstep
    * - UGBW over mismatch
      - min 4 MHz
-     - 4.72 MHz
+     - 4.50 MHz
      - ss_wcs, 125 C, 3.0 V sample 29
      - loopgain
    * - Phase margin over mismatch
      - min 55 deg
-     - 59.8 deg
-     - ff_bcs, 125 C, 0.3 V sample 31
+     - 63.7 deg
+     - ff_bcs, 125 C, 3.0 V sample 31
      - loopgain
 
 Both mismatch rows hold at every one of their 160 samples. With the NMOS
 floating source M22 of revision a0c4b71 in the mirror branch, 8 samples fell
 under 4 MHz, the least at 1.70 MHz (ss_wcs, 125 C, 3.0 V, sample 34), where
-mismatch cut M21 off (section 5 and finding B6 of the design review).
+mismatch cut M21 off (section 5 and finding B6 of the design review). The
+supply current rose from 101.8 uA with the quiescent current of 15 uA to
+116.8 uA (finding A1).
 
 The worst figures of the loop and supply rows at each common mode of the same
-run are given in the table below.
+runs are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -707,24 +714,24 @@ run are given in the table below.
      - Supply current
    * - 0.3 V
      - 96.1 dB (ff_bcs, 125 C)
-     - 5.33 MHz (ss_wcs, 125 C)
-     - 61.0 deg (ff_bcs, 125 C)
-     - 101.8 uA (ss_bcs, 125 C)
+     - 5.07 MHz (ss_wcs, 125 C)
+     - 66.4 deg (ff_bcs, 125 C)
+     - 111.8 uA (ss_bcs, 125 C)
    * - 1.65 V
-     - 112.5 dB (ff_bcs, 125 C)
-     - 5.09 MHz (ss_wcs, 125 C)
-     - 61.0 deg (ff_bcs, 125 C)
-     - 89.8 uA (ss_bcs, 125 C)
+     - 112.6 dB (ff_bcs, 125 C)
+     - 4.85 MHz (ss_wcs, 125 C)
+     - 65.5 deg (ff_bcs, 125 C)
+     - 102.4 uA (ff_bcs, 125 C)
    * - 3.0 V
-     - 107.3 dB (ff_bcs, 125 C)
-     - 4.94 MHz (ss_wcs, 125 C)
-     - 60.8 deg (ff_bcs, 125 C)
-     - 99.2 uA (ff_bcs, 125 C)
+     - 107.9 dB (ff_bcs, 125 C)
+     - 4.72 MHz (ss_wcs, 125 C)
+     - 64.2 deg (ff_bcs, 125 C)
+     - 116.8 uA (ff_bcs, 125 C)
 
-On this sizing the loop model gave 60.2 deg and 4.95 MHz for the zero-pair
-form at its worst points, so it reads the phase margin 0.6 deg low and the
-UGBW 0.2 % high there. The offset sigma of the same run is 1.67, 1.28 and 1.18 mV at 0.3,
-1.65 and 3.0 V common mode.
+On this sizing the loop model gave 63.0 deg and 4.75 MHz for the zero-pair
+form at its worst points, so it reads the phase margin 1.2 deg low and the
+UGBW 0.7 % high there. The offset sigma of the same runs is 1.67, 1.28 and
+1.18 mV at 0.3, 1.65 and 3.0 V common mode.
 
 7 Large-signal settling
 =======================

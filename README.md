@@ -2,7 +2,7 @@
 
 clinch-sizer sizes analog blocks by gm/ID for the 3.3 V devices of the IHP SG13G2 kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a compact rail-to-rail class-AB op amp with an NMOS and a PMOS input pair, a folded-cascode summing circuit and cascode compensation, after Hogervorst et al. (IEEE JSSC, 1994). A switched-capacitor low-pass biquad built around two copies of the op amp follows it.
 
-The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The op amp is written as a subcircuit `r2r_opamp` with one instance of each of its parts, which the design file lists as cells with their matched groups. Every part is laid out as a cell of its own from the compensated sizing, with its matched sets in common-centroid or interdigitated rows, a dummy at each row end and a guard ring around each device type. layout/r2r_opamp.py places the nine cells in two columns around a routing channel and wires them into the whole op amp, which passes DRC, LVS and extraction with wire resistance in sign-off, and every bench of the specification runs on its extracted netlist (doc/layout.rst, doc/r2r_opamp.rst).
+The tool sweeps each device type in ngspice into lookup tables, sizes every device of a design file from its gm/ID, length, current and terminal voltages, writes the schematic netlist, and draws the layout from the kit's PCells. The op amp is written as a subcircuit `r2r_opamp` with one instance of each of its parts, which the design file lists as cells with their matched groups. Every part is laid out as a cell of its own from the compensated sizing, with its matched sets in common-centroid or interdigitated rows, a dummy at each row end and a guard ring around each device type. layout/r2r_opamp.py places the nine cells in two columns around a routing channel and wires them into the whole op amp, which passes DRC, LVS and extraction with wire resistance in sign-off. Every bench of the specification runs on the project's own netlist of the extracted block, the schematic's devices with Magic's capacitance summed between each pair of nets, which `make extracted` writes with `signoff extract` and `clinch lumped` (doc/layout.rst, doc/r2r_opamp.rst).
 
 ## Commands
 
@@ -15,7 +15,7 @@ Two commands serve a fresh machine, run from the project's root.
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest, pytest-xdist and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, and the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from the netlist of the last sign-off run, with the fold nodes and output gates compared in pairs), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, and the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
