@@ -237,8 +237,9 @@ by LVS for the same reason.
 8 Sign-off
 ==========
 
-Every cell passed drc (the kit's KLayout deck), lvs with sizes, and pex in
-``signoff run signoff/r2r_opamp.toml`` on this revision. The extracted wiring
+Every cell, and the whole op amp, passed drc (the kit's KLayout deck), lvs
+with sizes, and pex in ``signoff run signoff/r2r_opamp.toml`` on this
+revision. The extracted wiring
 capacitance of each cell is given in the table below.
 
 =================  ==================
@@ -246,13 +247,14 @@ Cell               Wiring capacitance
 =================  ==================
 r2r_input_pairs    332.4 fF
 r2r_tails          215.8 fF
-r2r_summing        997.9 fF
+r2r_summing        775.9 fF
 r2r_class_ab       106.0 fF
 r2r_trim           170.4 fF
 r2r_reference      201.5 fF
 r2r_cascode_bias   162.6 fF
-r2r_output         16.9 fF
-r2r_comp_caps      23.9 fF
+r2r_output         23.1 fF
+r2r_comp_caps      32.1 fF
+r2r_opamp          2253.1 fF (Magic), 2241.0 fF (lumped)
 =================  ==================
 
 The areas of section 1 are those of the groups file, and sign-off measures

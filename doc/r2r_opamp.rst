@@ -453,7 +453,8 @@ With Cc halved, the model predicts 43.4 deg for the signed-off zero-pair form
 at its worst point (ff_bcs, 125 C, 1.65 V), and 28.8 deg for the single-zero
 form (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants the halved zero-pair
 netlist and draws the layout with it, and the phase margin row of the
-sign-off run catches it on the extracted netlist at CCHALVED_FIGURE.
+sign-off run catches it on the extracted netlist at 32.8 deg (ff_bcs, 125 C,
+0.3 V), at every one of the 63 points under 55 deg.
 
 5 Common-mode range and saturation
 ==================================
@@ -765,14 +766,16 @@ reached.
        and 1.65 V, each held 5 us
      - ring_mv over the last 2 us of every hold
 
-The time step of each run after the power-up is held to 5 ns, so that a
-limit cycle near 45 MHz is followed. A run that starts outside the normal
-state of the follower, or stops before the window of its ring, prints no
-figure. A kick run that still draws more than 1 mA from the supply 3 us
+Each run starts from the operating point that the nodesets lead to, or from
+a power-up where that is not the normal state. Its time step is held to
+5 ns, so that a limit cycle near 45 MHz is followed. A run that starts
+outside the normal state of the follower, or stops before the window of its
+ring, prints no figure. A kick run that still draws more than 1 mA from the supply 3 us
 after the burst is held in a limit cycle, and is stopped 0.1 us into the
 window of its ring, whose peak-to-peak is then read over that part. Such a
 ring can only be smaller than the ring over the whole window. The worst
-figures of the sign-off run of this revision are given in the table below.
+figures on the schematic of the runs of section 6 are given in the table
+below, and section 8 gives them on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -783,25 +786,24 @@ figures of the sign-off run of this revision are given in the table below.
      - Ring
      - Settling
    * - slew
-     - 3.38 V/us (ff_wcs, -40 C)
-     - 0.001 mV (tt, 125 C)
-     - 105.3 ns (ff_wcs, 125 C)
+     - 3.23 V/us (ff_wcs, -40 C)
+     - 0.001 mV (ss_wcs, -40 C)
+     - 97.9 ns (fs, 125 C)
    * - kick
      - not measured
-     - 0.001 mV (ss_bcs, 27 C)
+     - 0.001 mV (ss_wcs, 125 C)
      - not measured
    * - invstep
      - not measured
-     - 0.257 mV (ff_wcs, -40 C)
+     - 0.285 mV (ff_wcs, -40 C)
      - not measured
 
 The two forms are compared in the table below. The zero-pair figures are
-those of the sign-off run of this revision. The single-zero figures of the
-loop are those of the loop model of ``make compensate`` on this revision, whose
-probe at the worst UGBW point reads 7.225 MHz and 78.2 deg (section 4), and
-its ring is that of the unscreened_form fault of this revision's sign-off
-run, which signs that form off and runs the kick bench on it at the 21
-points.
+those on the schematic of section 6. The single-zero figures of the loop
+are those of the loop model of ``make compensate`` on this revision, whose
+probe at the worst UGBW point reads 7.704 MHz and 79.1 deg (section 4), and
+its ring is the largest of the kick screen of ``make compensate``, which ran
+on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -813,23 +815,179 @@ points.
      - Worst PM
      - Worst ring after the burst
    * - zero_pair (signed off)
-     - 0.87 pF
-     - 4.94 MHz (ss_wcs, 125 C, 3.0 V)
-     - 60.8 deg (ff_bcs, 125 C, 3.0 V)
-     - 0.001 mV (ss_bcs, 27 C)
+     - 0.91 pF
+     - 4.72 MHz (ss_wcs, 125 C, 3.0 V)
+     - 64.2 deg (ff_bcs, 125 C, 3.0 V)
+     - 0.001 mV (ss_wcs, 125 C)
    * - single_zero
-     - 1.23 pF
-     - 7.22 MHz (ss_wcs, 125 C, 3.0 V)
-     - 60.4 deg (ff_bcs, 125 C, 0.3 V)
-     - 2341 mV (ff_wcs, -40 C); rings by 1040 mV or more at 20 of the
-       21 points, and settles at fs, -40 C
+     - 1.13 pF
+     - 7.68 MHz (ss_wcs, 125 C, 3.0 V)
+     - 63.0 deg (ff_bcs, 125 C, 1.65 V)
+     - 2446 mV (ff_wcs, -40 C); rings at all 8 points of the screen that ran
 
-8 Open items
+On the extracted netlist the single-zero form settles after the burst at all
+21 points (0 mV, the unscreened_form fault of the sign-off run of this
+revision), so the limit cycle that decided the form is seen on the schematic
+only. The zero-pair form stays signed off, because it settles on both.
+
+8 Layout and extraction
+=======================
+
+The nine group cells are placed and wired into the cell r2r_opamp by
+layout/r2r_opamp.py (doc/layout.rst, sections 9 and 10). The floor plan below
+is drawn from the GDS in the kit's layer colours by ``make views`` with the
+klayout Python module (doc/layout/r2r_opamp_floor.png, from
+layout/view.py), with each group cell as a named frame over the block's own
+wiring.
+
+.. image:: layout/r2r_opamp_floor.png
+   :width: 80 %
+
+The block is 168.4 x 174.7 um (29416 um2), and it passes the kit's DRC deck,
+LVS with sizes against its hierarchical schematic, and extraction with
+resistance and capacitance in ``signoff run signoff/r2r_opamp.toml`` on this
+revision. Magic extracts 2253 fF of wiring capacitance. The wiring
+capacitance of the signal nets, each coupling counted on both of its nets, is
+given in the table below, from ``make wiring`` on Magic's netlist of this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Net
+     - Wiring capacitance
+   * - DN1
+     - 136.3 fF
+   * - DN2
+     - 112.6 fF
+   * - DP1
+     - 214.6 fF
+   * - DP2
+     - 200.3 fF
+   * - A
+     - 80.3 fF
+   * - B
+     - 155.0 fF
+   * - L1
+     - 63.1 fF
+   * - L2
+     - 234.6 fF
+   * - SN1
+     - 63.7 fF
+   * - SN2
+     - 44.8 fF
+   * - SP1
+     - 48.6 fF
+   * - SP2
+     - 34.8 fF
+   * - OUT
+     - 31.7 fF
+   * - INP
+     - 114.9 fF
+   * - INN
+     - 138.9 fF
+
+The fold nodes of a side differ by 19 % (DN1 against DN2) and 7 % (DP1
+against DP2), because DN1 and DP1 also run to the compensation capacitors.
+B carries 75 fF more than A, because the NMOS cascodes M15 and M16 stay on
+1 um fingers.
+
+The benches run on the project's lumped netlist of that extraction, which
+reads the phase margin 1.8 deg lower than Magic's netlist at its worst point
+(doc/layout.rst, section 10). The worst figure of every binding row on the
+schematic (section 6) and on the extracted netlist, from ``signoff run
+signoff/r2r_opamp.toml`` on this revision, are given in the table below with
+their points. Every binding row is met after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 31 31
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - DC gain
+     - min 80 dB
+     - 96.1 dB (ff_bcs, 125 C, 0.3 V)
+     - 96.1 dB (ff_bcs, 125 C, 0.3 V)
+   * - Unity-gain bandwidth
+     - min 4 MHz
+     - 4.72 MHz (ss_wcs, 125 C, 3.0 V)
+     - 4.64 MHz (ss_wcs, 125 C, 3.0 V)
+   * - Phase margin
+     - min 55 deg
+     - 64.2 deg (ff_bcs, 125 C, 3.0 V)
+     - 59.8 deg (ff_bcs, 125 C, 3.0 V)
+   * - Supply current
+     - max 150 uA
+     - 116.8 uA (ff_bcs, 125 C, 3.0 V)
+     - 116.8 uA (ff_bcs, 125 C, 3.0 V)
+   * - Output swing
+     - min 2.9 V
+     - 3.18 V (ss_bcs, 125 C)
+     - 3.18 V (ss_bcs, 125 C)
+   * - PSRR from VDD
+     - min 60 dB
+     - 79.5 dB (ff_wcs, 125 C)
+     - 79.2 dB (ff_wcs, 125 C)
+   * - PSRR from VSS
+     - min 60 dB
+     - 79.9 dB (ff_wcs, 125 C)
+     - 79.9 dB (ff_wcs, 125 C)
+   * - Offset, mean +/- 3 sigma
+     - +/- 6 mV
+     - 5.27 mV (tt, 0.3 V)
+     - 5.27 mV (tt, 0.3 V)
+   * - Start-up settling
+     - max 50 us
+     - 10.0 us (ss_wcs, -40 C)
+     - 10.4 us (ss_wcs, -40 C)
+   * - Ring after follower steps
+     - max 1 mV
+     - 0.001 mV (ss_wcs, -40 C)
+     - 0.001 mV (ff_bcs, 125 C)
+   * - Settling after a 0.1 V step
+     - max 500 ns
+     - 97.9 ns (fs, 125 C)
+     - 123.4 ns (ff_wcs, 125 C)
+   * - Ring after a burst on OUT
+     - max 1 mV
+     - 0.001 mV (ss_wcs, 125 C)
+     - 0.001 mV (ff_wcs, 125 C)
+   * - Ring of the inverting stage
+     - max 1 mV
+     - 0.285 mV (ff_wcs, -40 C)
+     - 0.426 mV (ff_wcs, -40 C)
+   * - UGBW over mismatch
+     - min 4 MHz
+     - 4.50 MHz (ss_wcs, 125 C, 3.0 V, sample 29)
+     - 4.43 MHz (ss_wcs, 125 C, 3.0 V, sample 29)
+   * - Phase margin over mismatch
+     - min 55 deg
+     - 63.7 deg (ff_bcs, 125 C, 3.0 V, sample 31)
+     - 58.8 deg (ff_bcs, 125 C, 3.0 V, sample 31)
+   * - Slew rate (stretch)
+     - min 3 V/us
+     - 3.23 V/us (ff_wcs, -40 C)
+     - 3.04 V/us (ff_wcs, -40 C)
+   * - Area (stretch)
+     - max 30000 um2
+     - not drawn
+     - 29416 um2
+
+The extraction costs 4.4 deg of phase margin at the worst point and 1.7 % of
+UGBW. The settling after the 0.1 V step and the ring of the inverting stage
+grow, and stay well within their limits.
+
+9 Open items
 ============
 
-Every part is laid out as a cell of its own and passes drc, lvs and pex
-(doc/layout.rst), but the parts are not yet assembled into the op amp, so
-every row above holds on the schematic alone and stays open in
-signoff/pending. Cc is sized at code 4, while the trim may choose code 2 at
-the fast hot corner, so the loop rows at the chosen code stay open under
-sizer:trim:code_per_corner.
+Cc is sized at code 4, while the trim may choose another code at the fast
+hot corner, so the loop rows at the chosen code stay open under
+sizer:trim:code_per_corner and the *_at_trim rows. The fault unscreened_form
+is not caught on the extracted netlist, because the single-zero form settles
+there (section 7), and is listed in signoff/pending. The layout intent check
+and the own rule scripts (guard rings, dummies, LU.b, wide-metal spacing) are
+not built yet.

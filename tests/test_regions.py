@@ -399,7 +399,7 @@ def test_cli_fails_on_every_failed_run(tmp_path, capsys):
     assert cli.main(["check-regions", "--sizing", str(path), "--netlist", str(BROKEN), "--limits", str(LIMITS),
                      "--out", str(tmp_path / "check")]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert "failed run at tt 27 C, 3 V, code 2: ngspice" in "\n".join(out)
+    assert "failed run at tt 27 C, 3 V, code 2: the power-up failed at every step tried" in "\n".join(out)
     assert out[-1] == "check-regions: MISS (24 failed runs; bar 50 mV)"
     record = json.loads((tmp_path / "check" / "check_regions.json").read_text())
     assert record["verdict"] == "MISS" and len(record["failures"]) == 24
