@@ -128,32 +128,16 @@ def margins(frequencies, loop):
 # Op amp model
 # ----------------------------------------------------------------------------
 
-def subcircuits(netlist_path):
-    """Ports and instance lines of every subcircuit of a netlist, by name."""
-    found, current = {}, None
-    for line in Path(netlist_path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            current = found[words[1]] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "Xx":
-            current["lines"].append(words)
-    return found
-
-
 def mos_terminals(netlist_path, cell):
     """d, g, s and b of every MOS instance in the cell, through its parts, keyed by
     instance name. A net inside a part that is not one of its ports takes the path
     of the part's instance."""
-    cells = subcircuits(netlist_path)
+    cells = spice.subcircuits(netlist_path)
     models = {mos.model for mos in kit.MOS.values()}
     terminals = {}
 
     def expand(name, nets, prefix):
-        for words in cells[name]["lines"]:
+        for words in (line for line in cells[name]["lines"] if line[0][0] in "Xx"):
             pins = [word for word in words[1:] if "=" not in word]
             target, pins = pins[-1], [nets.get(pin, prefix + pin) for pin in pins[:-1]]
             if target in models and len(pins) == 4:

@@ -155,3 +155,20 @@ def read_wrdata(path, columns, where=None):
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"{path} holds a value that is not finite")
     return data
+
+
+def subcircuits(netlist_path):
+    """Ports and element lines, split into words, of every subcircuit of a netlist,
+    by name."""
+    found, current = {}, None
+    for line in Path(netlist_path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            current = found[words[1]] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return found

@@ -13,6 +13,8 @@ Devices, and the drawn capacitors (cap_cmim), which are subcircuits, are no wiri
 import json
 from pathlib import Path
 
+from . import spice
+
 GROUND = {"0", "gnd"}
 
 
@@ -198,34 +200,19 @@ def couplings(path, cell):
     return pairs, devices
 
 
-def subcircuits(path):
-    """{name: (ports, element lines)} of a hierarchical netlist."""
-    found, current = {}, None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(words)
-    return found
-
-
 def flattened(schematic, cell):
     """Element lines of cell with every part instance expanded, in the top cell's nets."""
-    cells = subcircuits(schematic)
+    if not Path(schematic).is_file():
+        raise WiringError(f"schematic {schematic} does not exist")
+    cells = spice.subcircuits(schematic)
     if cell not in cells:
         raise WiringError(f"schematic {schematic} holds no subcircuit {cell}")
-    ports, elements = cells[cell]
+    ports, elements = cells[cell]["ports"], cells[cell]["lines"]
     lines = []
     for words in elements:
         name = words[-1]
         if words[0][0].lower() == "x" and name in cells:
-            inner_ports, inner = cells[name]
+            inner_ports, inner = cells[name]["ports"], cells[name]["lines"]
             nets = words[1:-1]
             if len(nets) != len(inner_ports):
                 raise WiringError(f"{words[0]} gives {len(nets)} nets to {name}, which has {len(inner_ports)} ports")

@@ -153,16 +153,13 @@ def read_plan(sizing_path, gds_dir, groups_dir):
 # ----------------------------------------------------------------------------
 
 def stack(placed):
-    """Each column from y = 0 upwards; returns the block's top."""
-    tops = []
+    """Each column from y = 0 upwards."""
     for side in FLOOR:
         y = 0
         for cell in (cell for cell in placed if cell.side == side):
             _, bottom, _, top = cell.bbox
             cell.origin_y = y - bottom
             y += top - bottom + PLAN["cell_gap"]
-        tops.append(y - PLAN["cell_gap"])
-    return max(tops)
 
 
 def routed_nets(block, placed):
@@ -311,7 +308,7 @@ def check_straps(straps):
 
 def build(sizing_path, gds_dir, groups_dir):
     block, placed = read_plan(sizing_path, gds_dir, groups_dir)
-    height = stack(placed)
+    stack(placed)
     nets = routed_nets(block, placed)
     ports = [port for port in block["ports"] if port not in SUPPLIES]
     stubs = stubs_of(nets, placed)
@@ -373,9 +370,8 @@ def build(sizing_path, gds_dir, groups_dir):
                    for net, (_, low, high) in trunks.items()},
         "stubs": [{"net": stub.net, "cell": stub.cell.name, "x": to_um(stub.x), "y": to_um(stub.y)} for stub in stubs],
         "straps": [{"net": net, "cell": cell, "box": strap.um()} for net, cell, strap in straps],
-        "groups": [], "singles": [],
     }
-    return library, described, height
+    return library, described
 
 
 def main(argv):
@@ -384,7 +380,7 @@ def main(argv):
         return 2
     sizing_path, gds_dir, groups_dir, gds_path, groups_path = map(Path, argv[1:])
     try:
-        library, described, _ = build(sizing_path, gds_dir, groups_dir)
+        library, described = build(sizing_path, gds_dir, groups_dir)
     except (SizingError, LayoutError) as error:
         sys.stderr.write(f"{CELL}: {error}\n")
         return 1

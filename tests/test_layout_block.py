@@ -121,24 +121,26 @@ def test_garbled_groups_file_fails(case_cells, tmp_path):
     assert run.returncode == 1 and "no valid JSON" in run.stderr
 
 
-def test_groups_file_without_ports_fails(case_cells, tmp_path):
-    folder = copied(case_cells, tmp_path)
-    path = folder / "r2r_tails.groups.json"
-    described = json.loads(path.read_text())
+def drop_ports(described):
     del described["ports"]
-    path.write_text(json.dumps(described))
-    run, _, _ = assemble(CASE, folder, tmp_path)
-    assert run.returncode == 1 and "has no ports" in run.stderr
 
 
-def test_a_port_without_its_column_fails(case_cells, tmp_path):
-    folder = copied(case_cells, tmp_path)
-    path = folder / "r2r_class_ab.groups.json"
-    described = json.loads(path.read_text())
+def drop_column(described):
     del described["ports"]["VBN"]
+
+
+@pytest.mark.parametrize("cell, change, words", [
+    ("r2r_tails", drop_ports, "has no ports"),
+    ("r2r_class_ab", drop_column, "r2r_class_ab has no port column for VBN"),
+])
+def test_groups_file_without_a_port_fails(case_cells, tmp_path, cell, change, words):
+    folder = copied(case_cells, tmp_path)
+    path = folder / f"{cell}.groups.json"
+    described = json.loads(path.read_text())
+    change(described)
     path.write_text(json.dumps(described))
     run, _, _ = assemble(CASE, folder, tmp_path)
-    assert run.returncode == 1 and "r2r_class_ab has no port column for VBN" in run.stderr
+    assert run.returncode == 1 and words in run.stderr
 
 
 def test_a_part_outside_the_floor_plan_fails(case_cells, tmp_path):
