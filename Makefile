@@ -8,6 +8,11 @@ KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
+# numpy's BLAS would start a thread for every core in each process; the jobs and
+# the test workers are spread over the cores already
+export OPENBLAS_NUM_THREADS ?= 1
+export OMP_NUM_THREADS      ?= 1
+
 DESIGN  := designs/r2r_opamp.toml
 SIZING  := build/r2r_opamp/sizing.json
 PARTS   := r2r_input_pairs r2r_tails r2r_summing r2r_class_ab r2r_trim r2r_reference r2r_cascode_bias \
@@ -29,7 +34,7 @@ LUMPED      := build/extracted/r2r_opamp_lumped.spice
 INSTALLED   := build/.installed
 
 .PHONY: all tables sizing compensate layout extracted views netlist check-sizing check-gm-match check-compensation check-regions \
-        wiring test unit signoff lock clean FORCE
+        check-layout check-rules wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
 all: tables sizing compensate layout extracted
@@ -185,10 +190,29 @@ wiring: $(LUMPED)
 	  --pairs DN1:DN2 DP1:DP2 A:B SN1:SN2 SP1:SP2 --out $(CHECKS)
 
 # ----------------------------------------------------------------------------
+# Own checks of the layouts
+# ----------------------------------------------------------------------------
+# check-layout holds every built layout against its groups file: a closed guard
+# ring of the right type on the right net around each group, and a tied dummy of
+# the same finger and gate length at each row end of a matched set. check-rules
+# measures LU.b and the wide-metal spaces in the project's own KLayout Python. A
+# miss fails unless signoff/pending lists it as miss:layout:CELL:GROUP or
+# miss:rules:CELL:RULE.
+
+check-layout: $(CHECKS)/check_layout.json
+check-rules: $(CHECKS)/check_rules.json
+
+$(CHECKS)/check_layout.json: $(LAYOUTS) clinch/intent.py clinch/gds.py signoff/pending | $(INSTALLED)
+	$(CLINCH) check-layout $(LAID) --gds build/gds --groups build/layout --out $(CHECKS) --pending signoff/pending
+
+$(CHECKS)/check_rules.json: $(LAYOUTS) clinch/rules.py clinch/gds.py signoff/pending | $(INSTALLED)
+	$(CLINCH) check-rules $(LAYOUTS) --out $(CHECKS) --pending signoff/pending
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit check-sizing check-gm-match check-compensation check-regions signoff
+test: unit check-sizing check-gm-match check-compensation check-regions check-layout check-rules signoff
 
 # The table tests read the full tables in build/lut, the layout tests the compensated sizing.
 # The test files are spread over the cores, each file in one worker, so that a file's

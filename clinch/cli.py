@@ -63,6 +63,11 @@ def parser():
     regions.add_argument("--pending", default=None,
                          help="a pending list whose miss:regions:DEVICE rows hold known misses")
 
+    from . import intent, rules
+    intent.add_arguments(commands.add_parser("check-layout", help="hold the guard rings and dummies of layouts "
+                                             "against their groups files"))
+    rules.add_arguments(commands.add_parser("check-rules", help="measure LU.b and the wide-metal spaces of layouts"))
+
     wiring = commands.add_parser("wiring", help="sum the extracted wiring capacitance of nets of a flat netlist")
     wiring.add_argument("netlist")
     wiring.add_argument("--cell", default="r2r_opamp")
@@ -99,6 +104,12 @@ def main(argv=None):
         elif args.command == "check-regions":
             from . import regions
             return regions.main(args)
+        elif args.command == "check-layout":
+            from . import intent
+            return intent.main(args)
+        elif args.command == "check-rules":
+            from . import rules
+            return rules.main(args)
         elif args.command == "wiring":
             from . import wiring
             return wiring.main(args)

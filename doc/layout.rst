@@ -222,7 +222,10 @@ rings[]                           every ring with its type, net, outer and inner
 The groups file of the whole op amp, build/layout/r2r_opamp.groups.json,
 holds the cell's bounding box and area, the channel's width, and for every
 group cell its side, origin and outline in the block, the trunk of each
-routed net, each stub and each supply strap.
+routed net, each stub and each supply strap. It also holds the groups and
+singles of every group cell, named CELL/GROUP, with their units, dummies and
+rings moved to the block's coordinates, so that the layout-intent check
+(section 11) runs on the assembled block as well as on each cell.
 
 7 Schematic form for LVS
 ========================
@@ -298,8 +301,7 @@ touch or keep the layer's wide-metal space, which the generator checks.
 
 The block is 168.4 x 174.7 um (29416 um2), against the 30000 um2 of the
 specification's stretch row. The worst N+ area lies 12.75 um from a substrate
-tie, in the NMOS section of r2r_summing, measured by growing the ptap of the
-assembled GDS until it covers every N+ area outside the NWell.
+tie, in the NMOS section of r2r_summing (section 11).
 
 10 Extraction
 =============
@@ -351,3 +353,95 @@ wiring`` gives the wiring capacitance of each signal net from Magic's
 netlist. Its sum over all capacitors, each counted once, is 2253.1 fF, the
 wiring_fF that sign-off reported for the cell when it simulated Magic's
 netlist of this layout.
+
+11 Own checks of the layout
+===========================
+
+Two checks of the project's own read the built GDS files with the klayout
+Python module. ``make check-layout`` holds each layout against its groups
+file, and ``make check-rules`` measures two of the kit's rules. Both print
+one line a group or rule, end with a PASS or MISS line, and fail on a
+missing or garbled GDS or groups file. A miss that signoff/pending lists as
+miss:layout:CELL:GROUP or miss:rules:CELL:RULE is printed as listed.
+
+The layout-intent check flattens the cell and confirms the following for
+every group and single of the groups file.
+
+- Each unit's Activ is drawn at the box that the file gives, crossed by a gate.
+- The units and dummies lie in the holes of one closed tap ring, p+ (Activ
+  under pSD, outside the NWell) around NMOS and n+ (Activ in the NWell,
+  without pSD) around PMOS, and the ring's outline is the file's.
+- The ring is on VSS (NMOS) or VDD (PMOS). Nets are traced from the ring's
+  Activ through the contacts, metals and vias to the labels. The poly under
+  PolyRes and the MIM plate are left out, so that a resistor or a capacitor
+  does not join its two nets.
+- Every PMOS unit lies inside the NWell, and no NMOS unit touches one.
+- In a matched set, the nearest Activ within 1 um of each row end is a dummy.
+  It has the finger width and the gate length of the unit beside it, and its
+  gate and every diffusion piece are on the ring's net, so LVS drops it.
+
+It runs on the nine cells and on r2r_opamp, whose groups file carries every
+cell's groups in the block's coordinates. r2r_comp_caps holds no transistor
+and has no group. On this revision all 74 groups pass, 37 in the cells and
+37 in the block. The faults missing_guard_ring and missing_dummy leave the
+n+ ring of the PMOS input pair out, or the left dummy of the first row of
+the NMOS input pair, and check-layout fails on each in sign-off.
+
+The rule check measures the figures below on every layout.
+
+================  ===============================================================
+Rule              Measured figure
+================  ===============================================================
+LU.b              the greatest distance from any point of N+ Activ outside the
+                  NWell to the nearest substrate tie (Activ under pSD outside the
+                  NWell, with a contact), at most 20 um
+Metal1.e          the least space from Metal1 wider than 0.3 um to other Metal1
+                  facing it over a run above 1 um, at least 0.22 um
+Metal2.e to 5.e   the same for Metal2 to Metal5 wider than 0.39 um, at least 0.24 um
+Metal1.f to 5.f   width and run both above 10 um, at least 0.6 um
+TopMetal2.bR      TopMetal2 wider than 5 um, run above 50 um, at least 5 um
+================  ===============================================================
+
+LU.b is found by bisection, to 1 nm, on the distance by which the ties are
+grown, each tie piece by a polygon inscribed in a circle, so that a figure is
+never too small. A wide part is found as in the kit's deck, by shrinking the
+metal by half the width and growing it back. The spaces are searched up to
+2 um beyond the limit (10 um for TopMetal2) in the projection metric, the run
+is the overlap of the two facing edges, and the limits of width and run are
+strict. The figures of the run of ``make check-rules`` on this revision are
+given in the table below. Every other rule had nothing to judge, because no
+metal of the layer is that wide, or no wide metal has a neighbour within the
+search distance. No layout has TopMetal2.
+
+==================  ========================  ===================================
+Cell                LU.b, worst (place)       Metal1.e, least (place, run)
+==================  ========================  ===================================
+r2r_input_pairs     4.45 um (-16.26, 4.95)    0.605 um (-37.90, 19.68), 1.95 um
+r2r_tails           7.05 um (1.92, 7.55)      0.605 um (-29.36, 22.57), 4.95 um
+r2r_summing         12.75 um (-6.11, 35.15)   0.605 um (-35.34, 58.77), 4.95 um
+r2r_class_ab        2.15 um (0.00, 2.65)      0.605 um (-17.78, 15.88), 9.95 um
+r2r_trim            4.85 um (-2.41, 11.15)    0.810 um (-4.93, 31.50), 3.94 um
+r2r_reference       12.05 um (-0.44, 12.75)   0.605 um (-12.42, 6.08), 4.95 um
+r2r_cascode_bias    5.45 um (-9.41, 5.95)     0.605 um (25.97, 6.17), 3.95 um
+r2r_output          2.15 um (0.00, 2.65)      0.605 um (-8.63, 10.68), 1.95 um
+r2r_comp_caps       no N+ area                no Metal1
+r2r_opamp           12.75 um (-52.17, 82.61)  0.605 um (13.12, 119.81), 9.95 um
+==================  ========================  ===================================
+
+On r2r_opamp the least Metal2.e space is 2.12 um (28.38, 143.29) over a run
+of 2.0 um, and the least Metal5.e space 2.10 um (38.63, 146.00) over 1.4 um,
+the same as in r2r_comp_caps. The worst LU.b place of the block is the N+
+area of r2r_summing in the mirrored left column. The 0.605 um figures of
+Metal1.e are notches, a ring's side facing a tie strap of its own polygon.
+Counted between separate shapes only, the least Metal1.e space is 0.81 um.
+
+The checks leave every other rule to the kit's deck, which sign-off runs.
+Note two differences from the deck. Its LU.b flags only an N+ FET that lies
+wholly beyond 20 um of every tie, while this check holds every part of the
+N+ area. Its wide-metal rules run KLayout's two-layer separation with
+shielding, in which the edge of the wide copy hides the line it was taken
+from, so two wide lines closer than the wide-metal space are not flagged
+(a probe with two 0.4 um Metal1 lines 0.2 um apart, run by ``klayout -b``,
+gave no marker, and one for a 0.2 um line at the same space). This check runs
+without shielding and counts notches as well.
+

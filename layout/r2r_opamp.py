@@ -136,7 +136,7 @@ def read_plan(sizing_path, gds_dir, groups_dir):
                 groups = json.loads(groups_path.read_text())
             except json.JSONDecodeError as error:
                 raise LayoutError(f"groups file {groups_path} is no valid JSON: {error}") from None
-            for key in ("bbox", "ports", "rings"):
+            for key in ("bbox", "ports", "rings", "groups", "singles"):
                 if key not in groups:
                     raise LayoutError(f"groups file {groups_path} has no {key}; draw {name} again")
             library = gdstk.read_gds(str(gds_path))
@@ -370,8 +370,28 @@ def build(sizing_path, gds_dir, groups_dir):
                    for net, (_, low, high) in trunks.items()},
         "stubs": [{"net": stub.net, "cell": stub.cell.name, "x": to_um(stub.x), "y": to_um(stub.y)} for stub in stubs],
         "straps": [{"net": net, "cell": cell, "box": strap.um()} for net, cell, strap in straps],
+        "groups": [entry for cell in placed for entry in placed_groups(cell, "groups")],
+        "singles": [entry for cell in placed for entry in placed_groups(cell, "singles")],
     }
     return library, described
+
+
+def placed_groups(cell, key):
+    """A part's groups with their units, dummies and ring in the block's coordinates."""
+    def moved(box):
+        return cell.box(*(to_nm(value) for value in box)).um()
+
+    found = []
+    for group in cell.groups[key]:
+        entry = dict(group, name=f"{cell.name}/{group['name']}", cell=cell.name)
+        entry["units"] = [dict(unit, bbox=moved(unit["bbox"]), mirrored=unit["mirrored"] != cell.mirrored)
+                          for unit in group["units"]]
+        entry["dummies"] = [dict(dummy, bbox=moved(dummy["bbox"])) for dummy in group["dummies"]]
+        ring = group["ring"]
+        entry["ring"] = dict(ring, outer=moved(ring["outer"]), inner=moved(ring["inner"]),
+                             ties=[moved(tie) for tie in ring["ties"]])
+        found.append(entry)
+    return found
 
 
 def main(argv):
