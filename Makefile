@@ -26,6 +26,7 @@ CORNERS := tt ss ff sf fs
 TABLES  := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/lut/$(kind)_$(corner).npz))
 
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
+TRIM        := build/r2r_opamp/trim.json
 COMP        := build/r2r_opamp/compensation.json
 COMPENSATED := build/r2r_opamp/compensated.json
 VARIANTS    := $(foreach form,single_zero zero_pair mirror_tap,build/netlist/r2r_opamp_$(form).spice)
@@ -33,11 +34,11 @@ LAYOUTS     := $(LAID:%=build/gds/%.gds)
 LUMPED      := build/extracted/r2r_opamp_lumped.spice
 INSTALLED   := build/.installed
 
-.PHONY: all tables sizing compensate layout extracted views netlist check-sizing check-gm-match check-compensation check-regions \
-        check-layout check-rules wiring test unit signoff lock clean FORCE
+.PHONY: all tables sizing trim compensate layout extracted views netlist check-sizing check-gm-match check-compensation \
+        check-regions check-trim check-layout check-rules wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
-all: tables sizing compensate layout extracted
+all: tables sizing trim compensate layout extracted
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -78,6 +79,20 @@ $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py cli
 	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist $(if $(CLAMPING),--clamp)
 
 # ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+# clinch trim chooses the quiescent target and the code of every point from the
+# operating point at 1.65 V and the tables, and holds its prediction against the
+# simulated current (build/r2r_opamp/trim.json). It writes the record where the
+# prediction misses, and check-trim fails on it. The compensation models each
+# point at the chosen code and the codes beside it as well as at code 4.
+
+trim: $(TRIM)
+
+$(TRIM): $(SIZING) $(TABLES) clinch/trim.py clinch/op.py clinch/lut.py signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(CLINCH) trim $(DESIGN) --sizing $(SIZING) --out build/r2r_opamp
+
+# ----------------------------------------------------------------------------
 # Compensation
 # ----------------------------------------------------------------------------
 # clinch compensate rewrites build/netlist/r2r_opamp.spice and the part that holds
@@ -87,10 +102,10 @@ $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py cli
 
 compensate: $(COMP)
 
-$(COMP) $(COMPENSATED) $(VARIANTS) &: $(SIZING) clinch/compensate.py clinch/op.py clinch/size.py \
+$(COMP) $(COMPENSATED) $(VARIANTS) &: $(SIZING) $(TRIM) clinch/compensate.py clinch/op.py clinch/size.py \
                                       clinch/instance.py signoff/r2r_opamp.limits.toml | $(INSTALLED)
 	$(CLINCH) compensate $(DESIGN) --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out build \
-	  --netlists build/netlist
+	  --netlists build/netlist --trim $(TRIM)
 
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
 netlist: $(COMP) $(NETLISTS) $(VARIANTS)
@@ -107,6 +122,7 @@ check-sizing: $(CHECKS)/check_sizing.json
 check-gm-match: $(CHECKS)/check_gm_match.json
 check-compensation: $(CHECKS)/check_compensation.json
 check-regions: $(CHECKS)/check_regions.json
+check-trim: $(CHECKS)/check_trim.json
 
 # With CLAMP=1 the sizing is judged without compensating first: the netlist may then lack
 # the chosen Cc, which the .op does not see.
@@ -120,6 +136,11 @@ $(CHECKS)/check_gm_match.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py
 $(CHECKS)/check_compensation.json: $(COMP) $(VARIANTS) clinch/compensate.py clinch/op.py
 	$(CLINCH) check-compensation $(DESIGN) --sizing $(SIZING) --compensation $(COMP) --netlists build/netlist \
 	  --out $(CHECKS)
+
+# Every code of every point at 1.65 V, against the code that clinch trim chose, on
+# the netlist that clinch trim wrote from the sizing
+$(CHECKS)/check_trim.json: $(TRIM) clinch/trim.py clinch/op.py
+	$(CLINCH) check-trim --trim $(TRIM) --sizing $(SIZING) --netlist build/r2r_opamp/trim/r2r_opamp.spice --out $(CHECKS)
 
 $(CHECKS)/check_regions.json: $(SIZING) $(COMP) clinch/regions.py clinch/op.py clinch/compensate.py \
                               signoff/r2r_opamp.limits.toml signoff/pending
@@ -164,7 +185,8 @@ build/gds/%.gds: layout/%.py build/layout/pcells.gds $(COMPENSATED) layout/group
 	$(PYTHON) layout/$*.py $(COMPENSATED) build/layout/pcells.gds $@ build/layout/$*.groups.json
 
 # Views of the groups for the layout datasheet, committed in doc/layout
-views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png
+views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png doc/trim/quiescent.png \
+       doc/trim/choice.rst
 
 # Drawn with the klayout Python module in the kit's layer colours. The floor plan
 # shows the block's own wiring, and each group as a named frame.
@@ -179,6 +201,14 @@ doc/layout/%.png: build/gds/%.gds layout/view.py | $(INSTALLED)
 # The single-zero variant held in its limit cycle, for the design review
 doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp $(COMP) | $(INSTALLED)
 	$(PYTHON) doc/review/limit_cycle.py build/netlist/r2r_opamp_single_zero.spice $@ --folder build/review/limit_cycle
+
+# The trim: the current at every code and point from make check-trim, and the
+# table of the choice that clinch trim wrote
+doc/trim/quiescent.png: $(CHECKS)/check_trim.json doc/trim/quiescent.py | $(INSTALLED)
+	$(PYTHON) doc/trim/quiescent.py $< $@
+
+doc/trim/choice.rst: $(TRIM)
+	cp build/r2r_opamp/trim_table.rst $@
 
 # Wiring capacitance of the signal nets of the op amp, from the netlist that
 # Magic extracted in make extracted (build/magic); the fold nodes
@@ -212,7 +242,7 @@ $(CHECKS)/check_rules.json: $(LAYOUTS) clinch/rules.py clinch/gds.py signoff/pen
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit check-sizing check-gm-match check-compensation check-regions check-layout check-rules signoff
+test: unit check-sizing check-gm-match check-compensation check-regions check-trim check-layout check-rules signoff
 
 # The table tests read the full tables in build/lut, the layout tests the compensated sizing.
 # The test files are spread over the cores, each file in one worker, so that a file's

@@ -34,6 +34,8 @@ def parser():
     compensate.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
     compensate.add_argument("--out", default="build")
     compensate.add_argument("--netlists", default="build/netlist")
+    compensate.add_argument("--trim", default=None,
+                            help="the trim record whose chosen codes, and the codes beside them, are modelled too")
 
     check = commands.add_parser("check-compensation",
                                 help="compare the loop model with a loop-gain probe of both forms at typical")
@@ -67,6 +69,27 @@ def parser():
     intent.add_arguments(commands.add_parser("check-layout", help="hold the guard rings and dummies of layouts "
                                              "against their groups files"))
     rules.add_arguments(commands.add_parser("check-rules", help="measure LU.b and the wide-metal spaces of layouts"))
+
+    trim = commands.add_parser("trim", help="choose the trim code of every point and the quiescent target")
+    trim.add_argument("design")
+    trim.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+    trim.add_argument("--limits", default="signoff/r2r_opamp.limits.toml")
+    trim.add_argument("--lut", default="build/lut")
+    trim.add_argument("--out", default="build/r2r_opamp")
+
+    check = commands.add_parser("check-trim", help="hold the chosen code of every point against the best of all codes")
+    check.add_argument("--trim", default="build/r2r_opamp/trim.json")
+    check.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+    check.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
+    check.add_argument("--limits", default="signoff/r2r_opamp.limits.toml")
+    check.add_argument("--out", default="build/r2r_opamp/check")
+
+    bench = commands.add_parser("trim-bench", help="the sign-off benches trim and trimloop, run by signoff")
+    bench.add_argument("bench", choices=("trim", "trimloop"))
+    bench.add_argument("--record", default="build/r2r_opamp/trim.json")
+    bench.add_argument("--sizing", default="build/r2r_opamp/compensated.json")
+    bench.add_argument("--lut", default="build/lut")
+    bench.add_argument("--root", default=".")
 
     wiring = commands.add_parser("wiring", help="sum the extracted wiring capacitance of nets of a flat netlist")
     wiring.add_argument("netlist")
@@ -110,6 +133,15 @@ def main(argv=None):
         elif args.command == "check-rules":
             from . import rules
             return rules.main(args)
+        elif args.command == "trim":
+            from . import trim
+            return trim.main(args)
+        elif args.command == "check-trim":
+            from . import trim
+            return trim.check_main(args)
+        elif args.command == "trim-bench":
+            from . import trim
+            return trim.bench_main(args)
         elif args.command == "wiring":
             from . import wiring
             return wiring.main(args)

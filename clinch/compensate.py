@@ -377,15 +377,37 @@ def mim_factor(cap_corner, side_um, folder):
 
 
 def point_op(job):
-    sizing, netlist, point, folder = job
+    sizing, netlist, point, code, folder = job
     figures = op.run(sizing, netlist, folder, quantities=SMALL_SIGNAL, signed=True, vcm=point.get("vcm"),
-                     process=point["process"], res=point["res"], cap=point["cap"], temp=point["temp"])
+                     process=point["process"], res=point["res"], cap=point["cap"], temp=point["temp"], code=code)
     return figures
 
 
-def point_folder(out, point):
+def point_folder(out, point, code=4):
     common_mode = "" if point.get("vcm") is None else f"_vcm{point['vcm']}"
-    return Path(out) / "op" / f"{point['name']}_temp{point['temp']}{common_mode}"
+    return Path(out) / "op" / f"{point['name']}_temp{point['temp']}{common_mode}{'' if code == 4 else f'_code{code}'}"
+
+
+def trim_codes(path, points):
+    """The codes at which each point is modelled: code 4, at which every binding row
+    runs, and the code that clinch trim chose for the point's corner and temperature
+    with the codes one above and one below it, at which the rows at the trim run."""
+    if path is None:
+        return {index: [4] for index in range(len(points))}
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        chosen = {row["point"]: int(row["code"]) for row in record["points"]}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CompensationError(f"cannot read the trim codes of {path}: {error}") from None
+    found = {}
+    for index, point in enumerate(points):
+        key = f"{point['name']} {point['temp']:g} C"
+        if key not in chosen:
+            raise CompensationError(f"{path} chooses no code for {key}")
+        code = chosen[key]
+        found[index] = sorted({4} | {at for at in (code - 1, code, code + 1) if 0 <= at <= 7})
+    return found
 
 
 def jobs_count(count):
@@ -410,7 +432,8 @@ def worst(results):
 def at_every_point(models, compensation, form, cc_f):
     """Predictions at each point, with the MIM corner applied to Cc."""
     return [dict(predict(model["figures"], model["terminals"], compensation, form, cc_f * model["mim"]),
-                 point=model["label"], vcm=model["point"].get("vcm")) for model in models]
+                 point=model["label"], site=label(model["point"]), code=model.get("code", 4),
+                 vcm=model["point"].get("vcm")) for model in models]
 
 
 def summary(results, cc_f):
@@ -665,17 +688,21 @@ def label(point):
     return f"{point['name']} {point['temp']:g} C{common_mode}"
 
 
-def build_models(sizing, netlist, compensation, folder):
-    """Small-signal figures of every point of the row, from the .op after a power-up."""
+def build_models(sizing, netlist, compensation, folder, trim=None):
+    """Small-signal figures of every point of the row at each of its codes (see
+    trim_codes), from the .op after a power-up."""
     chosen = points(compensation.limits, compensation.row)
+    codes = trim_codes(trim, chosen)
     side = sizing["capacitors"][compensation.capacitors[0]]["w_um"]
     factors = {cap: mim_factor(cap, side, Path(folder) / "mim") for cap in sorted({p["cap"] for p in chosen})}
-    jobs = [(sizing, str(netlist), point, str(point_folder(folder, point))) for point in chosen]
+    runs = [(point, code) for index, point in enumerate(chosen) for code in codes[index]]
+    jobs = [(sizing, str(netlist), point, code, str(point_folder(folder, point, code))) for point, code in runs]
     with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         figures = list(pool.map(point_op, jobs))
     terminals = mos_terminals(netlist, compensation.cell)
-    return [{"label": label(point), "point": point, "figures": found, "terminals": terminals,
-             "mim": factors[point["cap"]]} for point, found in zip(chosen, figures)]
+    return [{"label": label(point) + ("" if code == 4 else f" code {code}"), "point": point, "code": code,
+             "figures": found, "terminals": terminals, "mim": factors[point["cap"]]}
+            for (point, code), found in zip(runs, figures)]
 
 
 def typical(models, sizing):
@@ -683,7 +710,7 @@ def typical(models, sizing):
     names common modes."""
     for model in models:
         point = model["point"]
-        if (point["process"] == sizing["corner"] and point["res"] == "typ" and point["cap"] == "typ"
+        if model.get("code", 4) == 4 and (point["process"] == sizing["corner"] and point["res"] == "typ" and point["cap"] == "typ"
                 and float(point["temp"]) == float(sizing["temp"])
                 and (point.get("vcm") is None or float(point["vcm"]) == float(sizing["vdd"]) / 2)):
             return model
@@ -704,11 +731,11 @@ def form_entry(models, base, compensation, form, cc_f):
             "points": results, "points_half_cc": half}
 
 
-def run(design, sizing, netlist, folder):
+def run(design, sizing, netlist, folder, trim=None):
     compensation = design.compensation
     if compensation is None:
         raise CompensationError(f"{design.path} has no [compensation] section")
-    models = build_models(sizing, netlist, compensation, folder)
+    models = build_models(sizing, netlist, compensation, folder, trim)
     base = typical(models, sizing)
     least, greatest, step = compensation.cc_pf
     grid = np.arange(least, greatest + step / 2, step) * 1e-12
@@ -717,7 +744,8 @@ def run(design, sizing, netlist, folder):
     record = {"generator": "clinch compensate", "design": str(design.path),
               "target_pm_deg": compensation.target_pm, "capacitors": compensation.capacitors,
               "mim_factor": {model["point"]["cap"]: model["mim"] for model in models},
-              "typical": base["label"], "points": len(models), "forms": {},
+              "typical": base["label"], "points": len({label(model["point"]) for model in models}),
+              "models": len(models), "trim": None if trim is None else str(trim), "forms": {},
               "named": {}}
     worst_ugbw = {}
     for form in compensation.forms:
@@ -837,7 +865,7 @@ def main(args):
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / f"{design.compensation.cell}.spice"
     netlist.write_text(size.netlist(sizing, design.compensation.cell, args.design))
-    record = run(design, sizing, netlist, work)
+    record = run(design, sizing, netlist, work, args.trim)
     record.update(sizing=str(args.sizing), netlist=str(netlist))
     (folder / "compensation.json").write_text(json.dumps(record, indent=2) + "\n")
     print(f"wrote {folder / 'compensation.json'}")
@@ -892,10 +920,10 @@ def read_loop(path, where=None):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, temp, nodeset, vcm=None):
+def probe_loop(sizing, netlist_path, cell, load_pf, folder, process, res, cap, temp, nodeset, vcm=None, code=4):
     folder = Path(folder)
-    result = spice.run(loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp, vcm=vcm),
-                       folder, name="loop")
+    result = spice.run(loop_deck(sizing, netlist_path, cell, nodeset, load_pf, process, res, cap, temp, code=code,
+                                 vcm=vcm), folder, name="loop")
     frequencies, loop = read_loop(folder / "loop.txt", result.log)
     ugbw, pm = margins(frequencies, loop)
     return {"ugbw_mhz": float(ugbw / 1e6), "pm_deg": float(pm)}
@@ -1016,18 +1044,20 @@ def check_main(args):
         if form == TEST_FORM or not entry["stable"]:
             continue
         where = entry["at_cc"]["worst_ugbw_point"]
-        if where not in chosen:
-            raise CompensationError(f"{args.compensation}: the worst point {where} of {form} is no point of the row")
-        point = chosen[where]
         predicted = [result for result in entry["points"] if result["point"] == where]
         if len(predicted) != 1:
             raise CompensationError(f"{args.compensation} holds {len(predicted)} predictions of {form} at {where}")
+        site, code = predicted[0].get("site", where), predicted[0].get("code", 4)
+        if site not in chosen:
+            raise CompensationError(f"{args.compensation}: the worst point {where} of {form} is no point of the row")
+        point = chosen[site]
         place = folder / f"{form}_worst"
-        seed = op.power_up(sizing, record["netlist"], place / "power_up", vcm=point["vcm"],
+        seed = op.power_up(sizing, record["netlist"], place / "power_up", vcm=point["vcm"], code=code,
                            process=point["process"], res=point["res"], cap=point["cap"], temp=point["temp"])
         cell = variant_name(compensation.cell, form)
         measured = probe_loop(sizing, Path(args.netlists) / f"{cell}.spice", cell, compensation.load_pf, place,
-                              point["process"], point["res"], point["cap"], point["temp"], seed, vcm=point["vcm"])
+                              point["process"], point["res"], point["cap"], point["temp"], seed, vcm=point["vcm"],
+                              code=code)
         rows.append(judge(form, predicted[0], measured, where))
     zero_rows = judge_zeros(record["forms"]["single_zero"]) if "single_zero" in record["forms"] else []
     passed = all(row["pass"] for row in rows + zero_rows) and bool(zero_rows)

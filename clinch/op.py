@@ -67,13 +67,18 @@ def sources(vdd, vcm, code, ramp=None):
     return lines
 
 
-def header(netlist_path, vcm, code, process, res, cap, temp, cell, what):
+def header(netlist_path, vcm, code, process, res, cap, temp, cell, what, preamble=None):
+    """Title, models, netlist and temperature. A preamble, such as the header file of
+    a sign-off bench, stands for the models and the temperature."""
     netlist = Path(netlist_path).resolve()
     if not netlist.is_file():
         raise spice.SpiceError(f"missing netlist {netlist}")
     lines = [f"* {cell} {what}, unity follower at {vcm:g} V, trim code {code}, {process} {temp} C"]
-    lines += kit.model_lines(process, res, cap)
-    lines += [f'.include "{netlist}"', f".temp {number(temp, 'temperature')}", ""]
+    if preamble is None:
+        lines += kit.model_lines(process, res, cap)
+        lines += [f'.include "{netlist}"', f".temp {number(temp, 'temperature')}", ""]
+    else:
+        lines += [*preamble, f'.include "{netlist}"', ""]
     return lines
 
 
@@ -96,10 +101,10 @@ RETRY_STEPS = (2 * STEPS, STEPS // 2)
 
 
 def power_up_deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ",
-                  temp=None, cell="r2r_opamp", steps=STEPS):
+                  temp=None, cell="r2r_opamp", steps=STEPS, preamble=None):
     """The follower powered up from zero, printing every net at the end of the run."""
     vdd, vcm, temp = settings(sizing, vcm, code, temp)
-    lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "power-up")
+    lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "power-up", preamble)
 
     # Gear integration, because the trapezoidal rule stalls on the ramp at some sizes.
     lines += [".option method=gear reltol=1e-4", ""]
@@ -142,7 +147,7 @@ def power_up(sizing, netlist_path, folder, cell="r2r_opamp", **deck_args):
 
 
 def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="typ", temp=None,
-         cell="r2r_opamp", nodeset=None, quantities=QUANTITIES, signed=False, codes=None):
+         cell="r2r_opamp", nodeset=None, quantities=QUANTITIES, signed=False, codes=None, preamble=None):
     """The operating point at the trim code, or at each of codes, whose figures are
     printed under the prefix c<code>. (see read). The codes are reached in steps of
     one from the code, each .op starting from the solution of the one before."""
@@ -150,7 +155,7 @@ def deck(sizing, netlist_path, vcm=None, code=4, process="tt", res="typ", cap="t
     if not sizing["devices"]:
         raise ValueError("the sizing holds no devices")
     chain = codes_chain(code, codes)
-    lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "operating point")
+    lines = header(netlist_path, vcm, code, process, res, cap, temp, cell, "operating point", preamble)
     lines += sources(vdd, vcm, code)
 
     # INN and OUT share a net, which closes the follower.

@@ -32,10 +32,22 @@ GMIN_FAILED = re.compile(r"gmin stepping failed", re.IGNORECASE)
 STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
 
 
-def fault(text):
-    """First line of an ngspice log that voids the run, or None."""
+# A sign-off bench deck judges its own operating point, and prints no figure
+# outside the normal state, so there a failed stepping that ngspice's transient
+# operating point recovered does not void the run, as in sign-off.
+STEPPING_FAILED = re.compile(r"stepping failed", re.IGNORECASE)
+RECOVERED       = re.compile(r"transient op finished successfully", re.IGNORECASE)
+
+
+def fault(text, recovered=False):
+    """First line of an ngspice log that voids the run, or None. With recovered, a
+    failed stepping does not void a run in which a transient operating point
+    finished."""
+    recovered = recovered and RECOVERED.search(text) is not None
     pending = None
     for line in text.splitlines():
+        if recovered and STEPPING_FAILED.search(line):
+            continue
         if FAULT.search(line):
             return line.strip()
         if GMIN_FAILED.search(line):
@@ -70,7 +82,7 @@ def executable():
     return path
 
 
-def run(deck, folder, name="deck"):
+def run(deck, folder, name="deck", recovered=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -93,7 +105,7 @@ def run(deck, folder, name="deck"):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}; see {log_path}")
-    line = fault(text)
+    line = fault(text, recovered)
     if line is not None:
         raise SpiceError(f"ngspice reported '{line}'; see {log_path}")
     return Run(folder, deck_path, log_path)

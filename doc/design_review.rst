@@ -602,9 +602,9 @@ each finding with the fix taken and its cover.
      - A ptap bar crosses a section from ring side to ring side in a gap
        between two rows wherever a unit would lie beyond 19 um of the ring;
        the worst N+ area of the block now lies 12.75 um from a tie.
-     - The tie tests, and a test that grows the ptap of the assembled case
-       until it covers every N+ area (at most 20 um). Issue 06 builds the
-       rule into ``make check-rules``.
+     - The tie tests, and ``make check-rules``, which measures the distance
+       of every part of every N+ area to its nearest tie on every built
+       layout (12.75 um on the block, doc/layout.rst section 11).
    * - A3
      - Magic's extracted netlist holds one transistor for each finger (778
        against 275 instances of the schematic), every wire's resistance and
@@ -676,5 +676,76 @@ coupling joins. That overlay gave 51.7 deg at ff_bcs, 125 C, 0.3 V against
 
 The higher quiescent current costs supply current. The budget of the first
 review (section 1) held the output branch at 15 uA; it is 22.5 uA here,
-which the supply row absorbs (see the datasheet). Issue 07 chooses the trim
-target from this current.
+which the supply row absorbs (see the datasheet). The trim target is chosen
+from this current (section 10).
+
+10 Review of the trim
+=====================
+
+The trim choice was built as the plan asks, from the operating point of the
+follower at 1.65 V and code 4, and the choice was worked through the
+prediction of the current at every code, the loop model at every code of
+five points at 125 C and -40 C, and the sign-off benches trim and trimloop
+at ff_bcs. The figures are those of ``make trim``, ``make check-trim`` and
+``make compensate`` on this revision unless a run is named. The table gives
+each finding with the fix taken and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - At code 4 the quiescent current runs from 24.75 uA (ss_wcs, -40 C) to
+       38.42 uA (ff_bcs, 125 C) at 1.65 V, and 29.63 uA at tt and 27 C. With
+       the target at the typical current, the fast hot points would choose
+       code 3 and be held at code 2 as well, where the phase margin falls
+       (finding B2). In the loop model the phase margin rises with the code
+       at every point tried (63.0 deg at code 4 to 63.9 deg at code 7 at
+       ff_bcs, 125 C, 3.0 V), while the UGBW barely moves (4.75 to
+       4.74 MHz at ss_wcs, 125 C, 3.0 V).
+     - high
+     - The target is the least current on a 0.5 uA grid at which every point
+       chooses a code above 4, 42.5 uA, so that no point runs under code 4,
+       at which Cc is sized. Codes 5 to 7 are chosen. Cc is sized over
+       code 4 and the chosen codes with their neighbours and stays at
+       0.910 pF. The supply current rises at the trim, at most to
+       137.0 uA at ff_bcs, 125 C, 3.0 V and code 6, against 116.8 uA at code 4 and the 150 uA row.
+     - The rows at the trim at 63 points and three codes in every sign-off
+       run, and check-trim.
+   * - T2
+     - The first prediction held the VSB of every stack device and the VGS
+       of the control device fixed. It read -22 % at code 0 and +7.5 % at
+       code 7 against the simulated current, and the error grew with the
+       distance from code 4 at every point.
+     - medium
+     - The upper stack device's VSB rises with the VGS of the one below it,
+       and the control device, whose source is the output gate, sees its VSB
+       move with the output's VGS, found by a fixed-point iteration. The
+       prediction now lies within -6.3 % (code 0) and +2.2 % (code 7) of
+       the simulated current.
+     - ``make trim`` holds the prediction to 5 % at the chosen code at every
+       point and to 8 % at every code at tt and 27 C.
+   * - T3
+     - At the chosen code the current at 3.0 V is 1.31 to 1.45 times that at
+       1.65 V and at 0.3 V 0.78 to 0.82 times (finding B8), so the code
+       chosen at 1.65 V leaves the current outside the band at 40 of the 63
+       points, all at the common-mode ends.
+     - medium
+     - Not fixed. The control-pair current would have to be made
+       independent of the switch state, which changes the summing circuit.
+       The stretch row trimmed_quiescent lists the misses with its figures.
+     - The trim bench at 63 points in every sign-off run.
+   * - T4
+     - The smallest devices of the translinear loops (M32 at 0.5 um2, M29
+       and M26 at 2 and 3 um2) set the mismatch spread of the quiescent
+       current (finding B7), and were not enlarged.
+     - medium
+     - Open. The rows at the trim hold at the codes beside the chosen one,
+       which covers a part whose own current moves it by one code.
+     - None yet; listed in the datasheet's open items.
+

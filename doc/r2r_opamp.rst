@@ -981,13 +981,112 @@ The extraction costs 4.4 deg of phase margin at the worst point and 1.7 % of
 UGBW. The settling after the 0.1 V step and the ring of the inverting stage
 grow, and stay well within their limits.
 
-9 Open items
-============
+9 Trim
+======
 
-Cc is sized at code 4, while the trim may choose another code at the fast
-hot corner, so the loop rows at the chosen code stay open under
-sizer:trim:code_per_corner and the *_at_trim rows. The fault unscreened_form
-is not caught on the extracted netlist, because the single-zero form settles
-there (section 7), and is listed in signoff/pending. The layout intent check
-and the own rule scripts (guard rings, dummies, LU.b, wide-metal spacing) are
-not built yet.
+The trim code is chosen once for each point, from the operating point of the
+follower at 1.65 V and code 4. ``make trim`` (``clinch trim``) runs that
+operating point at the 21 points and predicts the quiescent current of M25
+and M26 at every code from it and from the tables. A code adds its value, in
+units of a quarter of the current of the T2 switch, to the VBP stack, which
+M28 copies into the VBN stack. The VGS of each stack device is looked up at
+its new current, with its VSB raised by the VGS of the stack device below it,
+and the change of the stack's VGS moves the VGS of the output device. The
+control device (M19, M20), whose source is the output gate, sees its VSB
+move with it and takes back part of the change. The code whose predicted
+mean of the two output currents lies nearest the target is chosen, and of
+two equally near the higher one, which gives the output stage more gm. The
+sign-off benches trim and trimloop choose the code in the same way, from the
+operating point at 1.65 V of the netlist under sign-off.
+
+The target is 42.5 uA. It is the least current, on a 0.5 uA grid, at which
+every point chooses a code above 4, so that the code below the chosen one,
+at which the rows at the trim are also held, is never below code 4. At
+code 4 the current spreads from 24.75 uA (ss_wcs, -40 C) to 38.42 uA
+(ff_bcs, 125 C), and code 4 is the code at which Cc is sized and every
+binding row runs. The trim step of the sizing is kept. The sinks add 0.5, 1
+and 2 uA to the 2 uA base sink, and one code moves the current by 19.9 to
+20.6 % about code 4. Codes 5 to 7 then reach the band at every point, the
+point with the least current at code 7 (39.34 uA, -7.4 %).
+
+Cc is sized over code 4 and over the chosen code and the codes one above and
+one below it at each of the 63 points of the phase-margin row (216 models).
+The phase margin rises with the code, so code 4 still sets Cc, which stays
+at 0.910 pF. The loop model's worst UGBW moves from code 4 to code 7 at
+ss_wcs, 125 C, 3.0 V (4.74 MHz, against 4.75 MHz at code 4).
+
+The choice at each point is given in the table below, from ``make trim`` on
+this revision. The prediction lies 0.6 to 2.2 % above the current simulated
+at the chosen code, within the 5 % that ``make trim`` holds it to. At tt and
+27 C it lies -5.4 % (code 0) to +2.0 % (code 7) from the simulated current at
+every code, within 8 %.
+
+.. include:: trim/choice.rst
+
+``make check-trim`` simulates all eight codes at every point and compares
+the chosen code with the code whose current lies nearest the target. The
+chosen code was the best one at all 21 points in the run of this revision.
+The quiescent current against the code is drawn below from that run, with
+the chosen code circled and the band shaded.
+
+.. image:: trim/quiescent.png
+   :width: 100 %
+
+The figures of the rows at the trim are given in the table below, from
+``signoff run signoff/r2r_opamp.toml --only spec`` on this revision, each at
+the worst of the chosen code and the codes beside it, against the same rows
+at code 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 42
+
+   * - Row
+     - At code 4
+     - At the trim
+     - Point and code of the figure at the trim
+   * - DC gain
+     - 96.09 dB
+     - 93.82 dB
+     - ff_bcs, 125 C, 0.3 V, code 6 (chosen 5)
+   * - UGBW
+     - 4.644 MHz
+     - 4.613 MHz
+     - ss_wcs, 125 C, 3.0 V, code 7 (chosen 6)
+   * - Phase margin
+     - 59.79 deg
+     - 59.79 deg
+     - ff_bcs, 125 C, 3.0 V, code 4 (chosen 5)
+   * - Supply current
+     - 116.8 uA
+     - 137.0 uA
+     - ff_bcs, 125 C, 3.0 V, code 6 (chosen 5)
+
+All four rows at the trim hold at every one of their 177 runs (63 points,
+at three codes each except where the chosen code is 7). The phase margin at
+the trim is never below that at code 4, because no point runs under code 4.
+The higher current lowers the gain of the output stage and costs up to
+2.3 dB of DC gain and 20 uA of supply current.
+
+The current moves with the common mode more than with the corner (finding B8
+of the design review), so one code cannot hold the band at all three common
+modes. At the chosen code the current at 0.3 V is 0.78 to 0.82 times
+that at 1.65 V, and at 3.0 V 1.31 to 1.45 times. In the same run the error
+to the target lay within -7.4 and +8.1 % at 1.65 V at all 21 points, between
+-26.5 and -13.2 % at 0.3 V, where only ff_bcs and ss_bcs at 125 C stay in
+the band, and between +25.4 and +45.2 % at 3.0 V, where no point does. The
+stretch row trimmed_quiescent therefore misses at 40 of its 63 points, the
+worst at ss_bcs, -40 C, 3.0 V, and is listed in signoff/pending. It can be
+met only if the control-pair current is made independent of the state of the
+current switches.
+
+10 Open items
+=============
+
+The fault unscreened_form is not caught on the extracted netlist, because
+the single-zero form settles there (section 7), and is listed in
+signoff/pending. The stretch row trimmed_quiescent misses at the common-mode
+ends (section 9). The smallest devices of the translinear loops (M32 at
+0.5 um2, M29 at 2 um2 and M26 at 3 um2) have not been enlarged to narrow the
+mismatch spread of the quiescent current, and the rows at the trim are not
+run with mismatch.

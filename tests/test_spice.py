@@ -69,6 +69,19 @@ def test_failed_gmin_stepping_voids_only_without_a_later_aid(log, voided):
     assert spice.fault(log) == voided
 
 
+RECOVERED = GMIN_FAILED + "Warning: source stepping failed\nNote: Transient op started\n"
+
+
+@pytest.mark.parametrize("log, voided", [
+    (RECOVERED + "Note: Transient op finished successfully\n", None),
+    (RECOVERED, "Warning: source stepping failed"),
+    (RECOVERED + "Note: Transient op finished successfully\nError: no such vector idd\n", "Error: no such vector idd"),
+])
+def test_bench_deck_stands_where_the_transient_operating_point_recovered(log, voided):
+    assert spice.fault(log, recovered=True) == voided
+    assert spice.fault(log) is not None
+
+
 def test_run_halted_by_a_stop_breakpoint_stands(tmp_path):
     deck = ("* ramp halted at 1 V\nv1 a 0 pwl(0 0 1m 2)\nr1 a 0 1k\n.control\nstop when v(a) > 1\n"
             "tran 1u 1m\nlet ended = v(a)[length(time) - 1]\nprint ended\n.endc\n.end\n")

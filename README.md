@@ -11,11 +11,11 @@ Two commands serve a fresh machine, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json, and the sizing with the chosen capacitors in build/r2r_opamp/compensated.json), netlists (build/netlist) and layouts (build/gds, the nine group cells and the whole op amp r2r_opamp) of the default design designs/r2r_opamp.toml. The compensation signs off the first form, by worst-case UGBW, that settles after the burst of the kick bench at the screen points of the design file |
-| `make test` | the unit tests (spread over the cores by pytest-xdist), `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes, and the share of its branch current that each floating source carries at trim codes 0 to 7), `make check-layout` (every built layout against its groups file: a closed guard ring of the right type on the right net around each group, and a tied dummy of the same finger and gate length at each row end of a matched set), `make check-rules` (LU.b and the wide-metal spaces of every built layout, measured in the project's own KLayout Python), then `signoff run signoff/r2r_opamp.toml` on the views just built |
+| `make test` | the unit tests (spread over the cores by pytest-xdist), `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes, and the share of its branch current that each floating source carries at trim codes 0 to 7), `make check-trim` (the code that `make trim` chose at each of the 21 points against the best of all eight codes simulated at 1.65 V, and the prediction of `make trim` against its simulated current), `make check-layout` (every built layout against its groups file: a closed guard ring of the right type on the right net around each group, and a tied dummy of the same finger and gate length at each row end of a matched set), `make check-rules` (LU.b and the wide-metal spaces of every built layout, measured in the project's own KLayout Python), then `signoff run signoff/r2r_opamp.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest, pytest-xdist and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make compensate`, `make layout`, `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, and the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them), `make layout`, `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, and the quiescent current at every trim code with the table of the choice, doc/trim), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
 
 ## Requirements
 
