@@ -743,9 +743,15 @@ each finding with the fix taken and its cover.
    * - T4
      - The smallest devices of the translinear loops (M32 at 0.5 um2, M29
        and M26 at 2 and 3 um2) set the mismatch spread of the quiescent
-       current (finding B7), and were not enlarged.
+       current (finding B7, 13.1 % sigma at code 4 on an earlier sizing).
      - medium
-     - Open. The rows at the trim hold at the codes beside the chosen one,
-       which covers a part whose own current moves it by one code.
-     - None yet; listed in the datasheet's open items.
+     - Not enlarged. A part is trimmed from its own current, and 40
+       mismatch samples of the trim bench at tt, 27 C and 1.65 V (``signoff
+       sim signoff/r2r_opamp.toml trim --corner tt --samples 40`` on revision
+       48f3289) chose codes 5 to 7 and left the current -8.8 to +5.0 % from
+       the target (sigma 3.9 %), every sample in the band. The rows at the
+       trim hold at the codes beside the chosen one, which covers the code
+       that mismatch moves.
+     - The rows at the trim at three codes; no mismatch row runs at the
+       trim.
 

@@ -1087,6 +1087,6 @@ The fault unscreened_form is not caught on the extracted netlist, because
 the single-zero form settles there (section 7), and is listed in
 signoff/pending. The stretch row trimmed_quiescent misses at the common-mode
 ends (section 9). The smallest devices of the translinear loops (M32 at
-0.5 um2, M29 at 2 um2 and M26 at 3 um2) have not been enlarged to narrow the
-mismatch spread of the quiescent current, and the rows at the trim are not
-run with mismatch.
+0.5 um2, M29 at 2 um2 and M26 at 3 um2) have not been enlarged, because the
+trim takes up their mismatch at 1.65 V (finding T4 of the design review),
+and the rows at the trim are not run with mismatch.
