@@ -754,4 +754,16 @@ each finding with the fix taken and its cover.
        that mismatch moves.
      - The rows at the trim at three codes; no mismatch row runs at the
        trim.
+   * - T5
+     - CI of revision 48f3289 on a clean clone took 1952 s at 8 cores
+       (tables 218 s, layout with compensation 273 s, tests and sign-off
+       1442 s, of which the faults took 883 s and the specification 341 s).
+       Its CPU time gives at least 6411 s on 2 cores, against the 60 min of
+       the plan. Before the trim, revision 8a7f58f took 1181 s and at least
+       3578 s on 2 cores. The trim benches add about 180 s of sign-off at
+       8 cores, the compensation models about three times as many operating
+       points, and each fault that compensates again pays for them.
+     - medium
+     - Open. CI ends within 60 min on this machine.
+     - The step times that .ci/run prints.
 
