@@ -1006,8 +1006,9 @@ code 4 the current spreads from 24.75 uA (ss_wcs, -40 C) to 38.42 uA
 (ff_bcs, 125 C), and code 4 is the code at which Cc is sized and every
 binding row runs. The trim step of the sizing is kept. The sinks add 0.5, 1
 and 2 uA to the 2 uA base sink, and one code moves the current by 19.9 to
-20.6 % about code 4. Codes 5 to 7 then reach the band at every point, the
-point with the least current at code 7 (39.34 uA, -7.4 %).
+20.6 % about code 4. Codes 5 to 7 then reach the band at every point. The
+point with the least current, ss_wcs at -40 C, reaches 39.34 uA (-7.4 %) at
+code 7.
 
 Cc is sized over code 4 and over the chosen code and the codes one above and
 one below it at each of the 63 points of the phase-margin row (216 models).
