@@ -273,6 +273,28 @@ def measure(sizing, netlist, folder):
 
 
 # ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def read_object(path, what, keys, error, hint=""):
+    """The JSON object of a record that holds keys, or error(message) for a missing,
+    garbled or short one; hint says how to write it."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"missing {what} {path}{hint}")
+    try:
+        found = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as failed:
+        raise error(f"{what} {path} is no valid JSON ({failed})") from None
+    if not isinstance(found, dict):
+        raise error(f"{what} {path} holds no object")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise error(f"{what} {path} has no {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Listed misses
 # ----------------------------------------------------------------------------
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import importlib
 import sys
 
 from . import kit
@@ -106,52 +107,33 @@ def parser():
     return top
 
 
+# module and function of each command; the modules are imported only when run
+COMMANDS = {
+    "lut":                ("lut", "main"),
+    "size":               ("size", "main"),
+    "compensate":         ("compensate", "main"),
+    "check-compensation": ("compensate", "check_main"),
+    "check-sizing":       ("check", "main"),
+    "check-gm-match":     ("check", "main"),
+    "check-regions":      ("regions", "main"),
+    "check-layout":       ("intent", "main"),
+    "check-rules":        ("rules", "main"),
+    "trim":               ("trim", "main"),
+    "check-trim":         ("trim", "check_main"),
+    "trim-bench":         ("trim", "bench_main"),
+    "wiring":             ("wiring", "main"),
+    "lumped":             ("wiring", "lumped_main"),
+}
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    module, function = COMMANDS[args.command]
     try:
-        if args.command == "lut":
-            from . import lut
-            lut.main(args)
-        elif args.command == "size":
-            from . import size
-            size.main(args)
-        elif args.command == "compensate":
-            from . import compensate
-            compensate.main(args)
-        elif args.command == "check-compensation":
-            from . import compensate
-            return compensate.check_main(args)
-        elif args.command in ("check-sizing", "check-gm-match"):
-            from . import check
-            return check.main(args)
-        elif args.command == "check-regions":
-            from . import regions
-            return regions.main(args)
-        elif args.command == "check-layout":
-            from . import intent
-            return intent.main(args)
-        elif args.command == "check-rules":
-            from . import rules
-            return rules.main(args)
-        elif args.command == "trim":
-            from . import trim
-            return trim.main(args)
-        elif args.command == "check-trim":
-            from . import trim
-            return trim.check_main(args)
-        elif args.command == "trim-bench":
-            from . import trim
-            return trim.bench_main(args)
-        elif args.command == "wiring":
-            from . import wiring
-            return wiring.main(args)
-        elif args.command == "lumped":
-            from . import wiring
-            return wiring.lumped_main(args)
+        return getattr(importlib.import_module(f".{module}", __package__), function)(args) or 0
     except (kit.KitError, RuntimeError, ValueError) as error:
         print(f"clinch {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

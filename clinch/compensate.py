@@ -392,17 +392,18 @@ def trim_codes(path, points):
     """The codes at which each point is modelled: code 4, at which every binding row
     runs, and the code that clinch trim chose for the point's corner and temperature
     with the codes one above and one below it, at which the rows at the trim run."""
+    from .trim import TrimError, read_record
+    from .trim import label as trim_label
+
     if path is None:
         return {index: [4] for index in range(len(points))}
-    path = Path(path)
     try:
-        record = json.loads(path.read_text())
-        chosen = {row["point"]: int(row["code"]) for row in record["points"]}
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        chosen = {row["point"]: int(row["code"]) for row in read_record(path)["points"]}
+    except (TrimError, KeyError, TypeError, ValueError) as error:
         raise CompensationError(f"cannot read the trim codes of {path}: {error}") from None
     found = {}
     for index, point in enumerate(points):
-        key = f"{point['name']} {point['temp']:g} C"
+        key = trim_label(point)
         if key not in chosen:
             raise CompensationError(f"{path} chooses no code for {key}")
         code = chosen[key]
@@ -710,8 +711,8 @@ def typical(models, sizing):
     names common modes."""
     for model in models:
         point = model["point"]
-        if model.get("code", 4) == 4 and (point["process"] == sizing["corner"] and point["res"] == "typ" and point["cap"] == "typ"
-                and float(point["temp"]) == float(sizing["temp"])
+        if (model.get("code", 4) == 4 and point["process"] == sizing["corner"] and point["res"] == "typ"
+                and point["cap"] == "typ" and float(point["temp"]) == float(sizing["temp"])
                 and (point.get("vcm") is None or float(point["vcm"]) == float(sizing["vdd"]) / 2)):
             return model
     raise CompensationError("the row has no typical point at the sizing's corner and temperature")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .check import CheckError, listed_misses
+from .check import CheckError, listed_misses, read_object
 from .gds import Flat, GdsError
 
 # ring of each device type, as the plan draws it
@@ -32,18 +32,7 @@ class IntentError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_groups(path):
-    path = Path(path)
-    if not path.is_file():
-        raise IntentError(f"groups file {path} does not exist")
-    try:
-        described = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise IntentError(f"groups file {path} is no valid JSON: {error}") from None
-    if not isinstance(described, dict):
-        raise IntentError(f"groups file {path} holds no object")
-    for key in ("cell", "groups", "singles"):
-        if key not in described:
-            raise IntentError(f"groups file {path} has no {key}")
+    described = read_object(path, "groups file", ("cell", "groups", "singles"), IntentError)
     for entry in described["groups"] + described["singles"]:
         for key in ("name", "device_type", "ring", "units", "dummies"):
             if key not in entry:
@@ -124,7 +113,7 @@ class Layers:
 
 def inner_point(polygon):
     """A point inside a polygon, in um."""
-    piece = db.Region(polygon).decompose_convex_to_region().each().__next__()
+    piece = next(iter(db.Region(polygon).decompose_convex_to_region().each()))
     return piece.bbox().center()
 
 

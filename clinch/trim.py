@@ -410,18 +410,10 @@ def judge(chosen, measured, target_ua, band):
 
 
 def read_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TrimError(f"missing trim record {path}; run make trim")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise TrimError(f"trim record {path} is no valid JSON ({error})") from None
-    if not isinstance(record, dict):
-        raise TrimError(f"trim record {path} holds no object")
-    for key in ("target_ua", "band_pct", "points", "passed"):
-        if key not in record:
-            raise TrimError(f"trim record {path} has no {key}")
+    from .check import read_object
+
+    record = read_object(path, "trim record", ("target_ua", "band_pct", "points", "passed"), TrimError,
+                         "; run make trim")
     target = record["target_ua"]
     if not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
         raise TrimError(f"trim record {path} gives the target {target!r}")

@@ -3,36 +3,14 @@
 # ============================================================================
 
 import dataclasses
+import sys
+from pathlib import Path
 
 import gdstk
 
-# ----------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ----------------------------------------------------------------------------
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from clinch.kit import LAYERS, TEXT_TYPE  # noqa: E402
 
-LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "nSD":         (7, 0),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "pSD":         (14, 0),
-    "Via1":        (19, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "NWell":       (31, 0),
-    "ThickGateOx": (44, 0),
-    "Via3":        (49, 0),
-    "Metal4":      (50, 0),
-    "Via4":        (66, 0),
-    "Metal5":      (67, 0),
-    "MIM":         (36, 0),
-    "TopVia1":     (125, 0),
-    "TopMetal1":   (126, 0),
-}
-
-TEXT_TYPE = 25
 METALS    = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS      = ["Via1", "Via2", "Via3", "Via4"]
 

@@ -2,6 +2,7 @@
 # conftest.py   shared fixtures of the unit tests
 # ============================================================================
 
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,14 @@ import pytest
 from clinch import kit, spice
 
 CASES = Path(__file__).parent / "cases"
+
+
+def case_generator(name):
+    """A generator script of tests/cases, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 OP_DECK = """* one device at a fixed bias
 {models}

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -12,19 +11,19 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from clinch.check import read_object  # noqa: E402
+
 TEMPS = (-40, 27, 125)
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"missing {path}; run make check-trim")
+    record = read_object(path, "check-trim record", ("target_ua", "band_pct", "points"), SystemExit,
+                         "; run make check-trim")
     try:
-        record = json.loads(path.read_text())
         rows = [(row["process"], row["point"].split()[0], float(row["temp"]), int(row["code"]),
                  [float(row["measured_ua"][str(code)]) for code in range(8)]) for row in record["points"]]
         return float(record["target_ua"]), float(record["band_pct"]), rows
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"garbled {path}: {error!r}") from None
 
 

@@ -1,23 +1,21 @@
 # ============================================================================
 # make_intent_cases.py   small layouts for the layout intent check
 # ============================================================================
-# Generates tests/cases/intent/CASE.gds and CASE.groups.json:
+# Writes CASE.gds and CASE.groups.json into FOLDER (build/cases/intent by
+# default); the tests write them once a session:
 #   python3 tests/cases/make_intent_cases.py [FOLDER]
 
-import datetime
 import json
 import sys
 from pathlib import Path
 
 import gdstk
 
-OUT = Path(__file__).resolve().parent / "intent"
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from clinch.kit import LAYERS, TEXT_TYPE  # noqa: E402
 
-# GDS headers carry a time; a fixed one keeps the files the same from run to run
-STAMP = datetime.datetime(2000, 1, 1)
+OUT = Path(__file__).resolve().parents[2] / "build" / "cases" / "intent"
 
-LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "pSD": 14, "NWell": 31}
-TEXT_TYPE = 25
 
 # ----------------------------------------------------------------------------
 # Geometry in nm
@@ -39,7 +37,8 @@ def um(value):
 
 
 def box(cell, layer, left, bottom, right, top):
-    cell.add(gdstk.rectangle((um(left), um(bottom)), (um(right), um(top)), layer=LAYERS[layer]))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((um(left), um(bottom)), (um(right), um(top)), layer=number, datatype=datatype))
     return [um(left), um(bottom), um(right), um(top)]
 
 
@@ -87,7 +86,7 @@ def ring(cell, kind, inner, net, sides=("bottom", "top", "left", "right"), label
             cut(cell, step, (y0 + y1) // 2) if horizontal else cut(cell, (x0 + x1) // 2, step)
     if label:
         cell.add(gdstk.Label(net, (um(outer[0] + RING // 2), um((outer[1] + outer[3]) // 2)),
-                             layer=LAYERS["Metal1"], texttype=TEXT_TYPE))
+                             layer=LAYERS["Metal1"][0], texttype=TEXT_TYPE))
     return [um(value) for value in outer], [um(value) for value in inner]
 
 
@@ -195,7 +194,7 @@ def write(name, nmos_options, pmos_options, out):
     cell = library.new_cell(name)
     groups = [group(cell, "pair_n", "nmos", (0, 0), nmos_options),
               group(cell, "pair_p", "pmos", (0, 12000), pmos_options)]
-    library.write_gds(str(out / f"{name}.gds"), timestamp=STAMP)
+    library.write_gds(str(out / f"{name}.gds"))
     described = {"cell": name, "unit": "um", "generator": "tests/cases/make_intent_cases.py",
                  "groups": groups, "singles": []}
     (out / f"{name}.groups.json").write_text(json.dumps(described, indent=2) + "\n")

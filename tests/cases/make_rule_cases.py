@@ -1,5 +1,5 @@
 # ============================================================================
-# make_rule_cases.py   writes tests/cases/rules/*.gds for check-rules
+# make_rule_cases.py   small layouts for check-rules
 # ============================================================================
 
 import sys
@@ -9,9 +9,9 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from clinch.gds import LAYERS  # noqa: E402
+from clinch.kit import LAYERS  # noqa: E402
 
-FOLDER = Path(__file__).parent / "rules"
+FOLDER = Path(__file__).resolve().parents[2] / "build" / "cases" / "rules"
 COMMAND = "python3 tests/cases/make_rule_cases.py"
 
 # Just past a limit
