@@ -8,6 +8,11 @@ KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
+# Each recipe that runs a step of the flow prints its wall and CPU time, and
+# appends it to $(CLINCH_TIMES), which .ci/run prints at its end.
+export CLINCH_TIMES ?= build/times.txt
+TIMED   = $(PYTHON) -m clinch.times run
+
 # numpy's BLAS would start a thread for every core in each process; the jobs and
 # the test workers are spread over the cores already
 export OPENBLAS_NUM_THREADS ?= 1
@@ -58,7 +63,7 @@ $(INSTALLED): pyproject.toml
 tables: $(TABLES)
 
 $(TABLES) &: clinch/lut.py clinch/kit.py clinch/spice.py | $(INSTALLED)
-	$(CLINCH) lut --out build/lut
+	$(TIMED) tables -- $(CLINCH) lut --out build/lut
 
 # ----------------------------------------------------------------------------
 # Sizing and schematic netlists
@@ -76,7 +81,8 @@ sizing: $(SIZING) $(NETLISTS)
 
 $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py clinch/control.py \
                          clinch/op.py clinch/instance.py $(DRAFT:%=FORCE) | $(INSTALLED)
-	$(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist $(if $(CLAMPING),--clamp)
+	$(TIMED) sizing -- $(CLINCH) size $(DESIGN) --lut build/lut --out build --netlists build/netlist \
+	  $(if $(CLAMPING),--clamp)
 
 # ----------------------------------------------------------------------------
 # Trim
@@ -86,29 +92,53 @@ $(SIZING) $(NETLISTS) &: $(DESIGN) $(TABLES) clinch/size.py clinch/design.py cli
 # simulated current (build/r2r_opamp/trim.json). It writes the record where the
 # prediction misses, and check-trim fails on it. The compensation models each
 # point at the chosen code and the codes beside it as well as at code 4.
+#
+# The power-ups that seed the operating points are kept in $(CACHE), keyed by the
+# deck and the netlist's content, so that trim, the compensation models and
+# check-trim, which run the same netlist, power up each point once.
+
+CACHE := build/cache
 
 trim: $(TRIM)
 
-$(TRIM): $(SIZING) $(TABLES) clinch/trim.py clinch/op.py clinch/lut.py signoff/r2r_opamp.limits.toml | $(INSTALLED)
-	$(CLINCH) trim $(DESIGN) --sizing $(SIZING) --out build/r2r_opamp
+$(TRIM): $(SIZING) $(TABLES) clinch/trim.py clinch/op.py clinch/points.py clinch/lut.py \
+         signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(TIMED) trim -- $(CLINCH) trim $(DESIGN) --sizing $(SIZING) --out build/r2r_opamp --cache $(CACHE)
 
 # ----------------------------------------------------------------------------
 # Compensation
 # ----------------------------------------------------------------------------
-# clinch compensate rewrites build/netlist/r2r_opamp.spice and the part that holds
-# the capacitors, build/netlist/r2r_comp_caps.spice, with the chosen form and Cc,
-# beside the variants. It also writes the sizing with those capacitors in place
-# (build/r2r_opamp/compensated.json), from which the layout is drawn.
+# clinch compensate runs in three stages, so that a change below one stage reruns
+# only that stage and those after it:
+#   models  the loop model's .op figures of every point and code (MODELS)
+#   choose  the least Cc of each form over the models, and the kick screen, which
+#           picks the form (build/r2r_opamp/compensation.json)
+#   write   build/netlist/r2r_opamp.spice and the part that holds the capacitors,
+#           build/netlist/r2r_comp_caps.spice, with the chosen form and Cc, beside
+#           the variants, and the sizing with those capacitors in place
+#           (build/r2r_opamp/compensated.json), from which the layout is drawn
 
-compensate: $(COMP)
+MODELS := build/r2r_opamp/compensate/models.json
+SCREEN := benches/kick.sp $(wildcard benches/*.inc)
 
-$(COMP) $(COMPENSATED) $(VARIANTS) &: $(SIZING) $(TRIM) clinch/compensate.py clinch/op.py clinch/size.py \
-                                      clinch/instance.py signoff/r2r_opamp.limits.toml | $(INSTALLED)
-	$(CLINCH) compensate $(DESIGN) --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out build \
-	  --netlists build/netlist --trim $(TRIM)
+compensate: $(COMPENSATED)
+
+$(MODELS): $(SIZING) $(TRIM) $(DESIGN) clinch/loop.py clinch/points.py clinch/op.py clinch/size.py clinch/spice.py \
+           clinch/instance.py signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(TIMED) compensate-models -- $(CLINCH) compensate $(DESIGN) --stage models --sizing $(SIZING) --out build \
+	  --trim $(TRIM) --cache $(CACHE)
+
+$(COMP): $(MODELS) $(SIZING) $(DESIGN) clinch/choice.py clinch/screen.py clinch/variants.py clinch/loop.py \
+         clinch/points.py clinch/size.py $(SCREEN) signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(TIMED) compensate-choose -- $(CLINCH) compensate $(DESIGN) --stage choose --sizing $(SIZING) --out build
+
+$(COMPENSATED) $(VARIANTS) &: $(COMP) $(SIZING) $(DESIGN) clinch/writer.py clinch/variants.py clinch/size.py \
+                              | $(INSTALLED)
+	$(TIMED) compensate-write -- $(CLINCH) compensate $(DESIGN) --stage write --sizing $(SIZING) --out build \
+	  --netlists build/netlist
 
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
-netlist: $(COMP) $(NETLISTS) $(VARIANTS)
+netlist: $(COMPENSATED) $(NETLISTS) $(VARIANTS)
 	cp $(NETLISTS) $(VARIANTS) netlist/
 
 # ----------------------------------------------------------------------------
@@ -124,28 +154,37 @@ check-compensation: $(CHECKS)/check_compensation.json
 check-regions: $(CHECKS)/check_regions.json
 check-trim: $(CHECKS)/check_trim.json
 
-# With CLAMP=1 the sizing is judged without compensating first: the netlist may then lack
-# the chosen Cc, which the .op does not see.
-$(CHECKS)/check_sizing.json: $(SIZING) $(if $(CLAMPING),,$(COMP)) clinch/check.py clinch/op.py signoff/pending
-	$(CLINCH) check-sizing --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS) \
-	  --pending signoff/pending
+# The .op does not see Cc, so the checks of the sizing run on whichever netlist of
+# the op amp was written last, the sizing's or the compensated one, and do not
+# wait for the compensation.
+$(CHECKS)/check_sizing.json: $(SIZING) clinch/check.py clinch/op.py signoff/pending
+	$(TIMED) check-sizing -- $(CLINCH) check-sizing --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice \
+	  --out $(CHECKS) --pending signoff/pending
 
-$(CHECKS)/check_gm_match.json: $(SIZING) $(COMP) clinch/check.py clinch/op.py
-	$(CLINCH) check-gm-match --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice --out $(CHECKS)
-
-$(CHECKS)/check_compensation.json: $(COMP) $(VARIANTS) clinch/compensate.py clinch/op.py
-	$(CLINCH) check-compensation $(DESIGN) --sizing $(SIZING) --compensation $(COMP) --netlists build/netlist \
+$(CHECKS)/check_gm_match.json: $(SIZING) clinch/check.py clinch/op.py
+	$(TIMED) check-gm-match -- $(CLINCH) check-gm-match --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice \
 	  --out $(CHECKS)
+
+$(CHECKS)/check_compensation.json: $(COMP) $(VARIANTS) clinch/compensate.py clinch/choice.py clinch/loop.py \
+                                   clinch/writer.py clinch/op.py
+	$(TIMED) check-compensation -- $(CLINCH) check-compensation $(DESIGN) --sizing $(SIZING) --compensation $(COMP) \
+	  --netlists build/netlist --out $(CHECKS)
 
 # Every code of every point at 1.65 V, against the code that clinch trim chose, on
 # the netlist that clinch trim wrote from the sizing
-$(CHECKS)/check_trim.json: $(TRIM) clinch/trim.py clinch/op.py
-	$(CLINCH) check-trim --trim $(TRIM) --sizing $(SIZING) --netlist build/r2r_opamp/trim/r2r_opamp.spice --out $(CHECKS)
+$(CHECKS)/check_trim.json: $(TRIM) clinch/trim.py clinch/op.py clinch/points.py
+	$(TIMED) check-trim -- $(CLINCH) check-trim --trim $(TRIM) --sizing $(SIZING) \
+	  --netlist build/r2r_opamp/trim/r2r_opamp.spice --out $(CHECKS) --cache $(CACHE)
 
-$(CHECKS)/check_regions.json: $(SIZING) $(COMP) clinch/regions.py clinch/op.py clinch/compensate.py \
+# The margins at every point of the phase-margin row, on the netlist that clinch
+# trim wrote from the sizing. It differs from the compensated netlist only by the
+# capacitors, which the .op does not see, and its power-ups are those of the
+# compensation models, taken from $(CACHE).
+$(CHECKS)/check_regions.json: $(SIZING) $(TRIM) clinch/regions.py clinch/op.py clinch/points.py \
                               signoff/r2r_opamp.limits.toml signoff/pending
-	$(CLINCH) check-regions --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice \
-	  --limits signoff/r2r_opamp.limits.toml --out $(CHECKS) --pending signoff/pending
+	$(TIMED) check-regions -- $(CLINCH) check-regions --sizing $(SIZING) \
+	  --netlist build/r2r_opamp/trim/r2r_opamp.spice --limits signoff/r2r_opamp.limits.toml --out $(CHECKS) \
+	  --pending signoff/pending --cache $(CACHE)
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -156,11 +195,26 @@ layout: $(LAYOUTS)
 # The netlist of the whole op amp that the benches run (signoff/r2r_opamp.toml)
 extracted: $(LUMPED)
 
-# Every group is drawn from the compensated sizing, which holds the chosen Cc.
-build/layout/pcells.gds: $(COMPENSATED) layout/pcells.py layout/sizing.py clinch/kit.py clinch/instance.py
+# Each part is drawn from its own slice of the compensated sizing, which
+# layout/slices.py rewrites only when its text changes, so that a new Cc redraws
+# r2r_comp_caps alone. The stamp keeps the slicer from running on every make, and
+# a slice that has gone missing is written again.
+SLICES := $(PARTS:%=build/layout/slices/%.json)
+PCELLS := $(PARTS:%=build/layout/%.pcells.gds)
+
+build/layout/slices.stamp: $(COMPENSATED) layout/slices.py layout/sizing.py | $(INSTALLED)
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$(COMPENSATED) -rd out=$@
+	$(PYTHON) layout/slices.py $(COMPENSATED) build/layout/slices
+	@touch $@
+
+$(SLICES): build/layout/slices.stamp
+	@test -f $@ || $(PYTHON) layout/slices.py $(COMPENSATED) $(@D)
+
+# The unit transistors and passives of each part, from SG13_dev
+$(PCELLS): build/layout/%.pcells.gds: build/layout/slices/%.json layout/pcells.py layout/sizing.py clinch/kit.py \
+                                      clinch/instance.py | $(INSTALLED)
+	$(TIMED) pcells-$* -- env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$< -rd out=$@ -rd cells=$*
 
 # The netlist that the benches run: Magic's extraction of the whole op amp by
 # signoff extract (build/magic), lumped onto the schematic's devices by clinch
@@ -168,21 +222,23 @@ build/layout/pcells.gds: $(COMPENSATED) layout/pcells.py layout/sizing.py clinch
 # the one that the configuration names.
 MAGIC := build/magic/r2r_opamp.spice
 
-$(LUMPED): build/gds/r2r_opamp.gds $(COMP) clinch/wiring.py signoff/r2r_opamp.toml | $(INSTALLED)
-	signoff extract -D lumped= --to $(dir $(MAGIC)) --out build/signoff/extract signoff/r2r_opamp.toml r2r_opamp
+$(LUMPED): build/gds/r2r_opamp.gds $(COMPENSATED) clinch/wiring.py signoff/r2r_opamp.toml | $(INSTALLED)
+	$(TIMED) extracted -- signoff extract -D lumped= --to $(dir $(MAGIC)) --out build/signoff/extract \
+	  signoff/r2r_opamp.toml r2r_opamp
 	$(CLINCH) lumped $(MAGIC) build/netlist/r2r_opamp.spice --cell r2r_opamp --out $@
 
 # The whole op amp is placed and wired from the groups' cells and files.
 build/gds/r2r_opamp.gds build/layout/r2r_opamp.groups.json &: layout/r2r_opamp.py $(PARTS:%=build/gds/%.gds) \
                                                            layout/drawing.py layout/groups.py layout/sizing.py \
                                                            $(COMPENSATED) | $(INSTALLED)
-	$(PYTHON) layout/r2r_opamp.py $(COMPENSATED) build/gds build/layout build/gds/r2r_opamp.gds \
-	  build/layout/r2r_opamp.groups.json
+	$(TIMED) layout-r2r_opamp -- $(PYTHON) layout/r2r_opamp.py $(COMPENSATED) build/gds build/layout \
+	  build/gds/r2r_opamp.gds build/layout/r2r_opamp.groups.json
 
-build/gds/%.gds: layout/%.py build/layout/pcells.gds $(COMPENSATED) layout/groups.py layout/drawing.py layout/sizing.py \
-                 clinch/kit.py clinch/instance.py | $(INSTALLED)
+build/gds/%.gds: layout/%.py build/layout/slices/%.json build/layout/%.pcells.gds layout/groups.py layout/drawing.py \
+                 layout/sizing.py clinch/kit.py clinch/instance.py | $(INSTALLED)
 	@mkdir -p $(@D) build/layout
-	$(PYTHON) layout/$*.py $(COMPENSATED) build/layout/pcells.gds $@ build/layout/$*.groups.json
+	$(TIMED) layout-$* -- $(PYTHON) layout/$*.py build/layout/slices/$*.json build/layout/$*.pcells.gds $@ \
+	  build/layout/$*.groups.json
 
 # Views of the groups for the layout datasheet, committed in doc/layout
 views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png doc/trim/quiescent.png \
@@ -199,7 +255,7 @@ doc/layout/%.png: build/gds/%.gds layout/view.py | $(INSTALLED)
 	$(PYTHON) layout/view.py $< $@
 
 # The single-zero variant held in its limit cycle, for the design review
-doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp $(COMP) | $(INSTALLED)
+doc/review/limit_cycle.png: doc/review/limit_cycle.py doc/review/limit_cycle.sp $(VARIANTS) | $(INSTALLED)
 	$(PYTHON) doc/review/limit_cycle.py build/netlist/r2r_opamp_single_zero.spice $@ --folder build/review/limit_cycle
 
 # The trim: the current at every code and point from make check-trim, and the
@@ -233,10 +289,11 @@ check-layout: $(CHECKS)/check_layout.json
 check-rules: $(CHECKS)/check_rules.json
 
 $(CHECKS)/check_layout.json: $(LAYOUTS) clinch/intent.py clinch/gds.py signoff/pending | $(INSTALLED)
-	$(CLINCH) check-layout $(LAID) --gds build/gds --groups build/layout --out $(CHECKS) --pending signoff/pending
+	$(TIMED) check-layout -- $(CLINCH) check-layout $(LAID) --gds build/gds --groups build/layout --out $(CHECKS) \
+	  --pending signoff/pending
 
 $(CHECKS)/check_rules.json: $(LAYOUTS) clinch/rules.py clinch/gds.py signoff/pending | $(INSTALLED)
-	$(CLINCH) check-rules $(LAYOUTS) --out $(CHECKS) --pending signoff/pending
+	$(TIMED) check-rules -- $(CLINCH) check-rules $(LAYOUTS) --out $(CHECKS) --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -248,11 +305,11 @@ test: unit check-sizing check-gm-match check-compensation check-regions check-tr
 # The test files are spread over the cores, each file in one worker, so that a file's
 # shared fixtures are built once.
 unit: $(TABLES) $(COMPENSATED) | $(INSTALLED)
-	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
+	$(TIMED) unit -- $(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff: all
-	signoff run signoff/r2r_opamp.toml
-	signoff run signoff/sc_biquad.toml
+	$(TIMED) signoff-r2r_opamp -- signoff run signoff/r2r_opamp.toml
+	$(TIMED) signoff-sc_biquad -- signoff run signoff/sc_biquad.toml
 
 # Pending rows that the lock allows
 # A row stays when its key is on the locked list or matches a wildcard key

@@ -9,6 +9,10 @@ import sys
 from . import kit
 
 
+CACHE_HELP = ("a folder of power-up results keyed by the deck and the netlist's content, which commands "
+              "running the same netlist share")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="clinch", description="gm/ID sizing for the SG13G2 3.3 V devices")
     commands = top.add_subparsers(dest="command", required=True)
@@ -31,12 +35,16 @@ def parser():
 
     compensate = commands.add_parser("compensate", help="size Cc over the corners and write both forms")
     compensate.add_argument("design")
+    compensate.add_argument("--stage", default="all", choices=("all", "models", "choose", "write"),
+                            help="models: the loop model of every point and code (compensate/models.json); "
+                                 "choose: the form and Cc, with the kick screen (compensation.json); write: "
+                                 "the netlists and the compensated sizing; all: the three in turn")
     compensate.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
-    compensate.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
     compensate.add_argument("--out", default="build")
     compensate.add_argument("--netlists", default="build/netlist")
     compensate.add_argument("--trim", default=None,
                             help="the trim record whose chosen codes, and the codes beside them, are modelled too")
+    compensate.add_argument("--cache", default=None, help=CACHE_HELP)
 
     check = commands.add_parser("check-compensation",
                                 help="compare the loop model with a loop-gain probe of both forms at typical")
@@ -65,6 +73,7 @@ def parser():
     regions.add_argument("--out", default="build/r2r_opamp/check")
     regions.add_argument("--pending", default=None,
                          help="a pending list whose miss:regions:DEVICE rows hold known misses")
+    regions.add_argument("--cache", default=None, help=CACHE_HELP)
 
     from . import intent, rules
     intent.add_arguments(commands.add_parser("check-layout", help="hold the guard rings and dummies of layouts "
@@ -77,6 +86,7 @@ def parser():
     trim.add_argument("--limits", default="signoff/r2r_opamp.limits.toml")
     trim.add_argument("--lut", default="build/lut")
     trim.add_argument("--out", default="build/r2r_opamp")
+    trim.add_argument("--cache", default=None, help=CACHE_HELP)
 
     check = commands.add_parser("check-trim", help="hold the chosen code of every point against the best of all codes")
     check.add_argument("--trim", default="build/r2r_opamp/trim.json")
@@ -84,6 +94,7 @@ def parser():
     check.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
     check.add_argument("--limits", default="signoff/r2r_opamp.limits.toml")
     check.add_argument("--out", default="build/r2r_opamp/check")
+    check.add_argument("--cache", default=None, help=CACHE_HELP)
 
     bench = commands.add_parser("trim-bench", help="the sign-off benches trim and trimloop, run by signoff")
     bench.add_argument("bench", choices=("trim", "trimloop"))

@@ -2,12 +2,13 @@
 # regions.py   saturation margins of the marked devices
 # ============================================================================
 
-import json
 import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import check, compensate, instance, op, spice
+from . import check, instance, op, spice
+from .points import jobs_count
+from .points import points as row_points
 
 BAR_MV       = 50
 ROW          = "phase_margin"
@@ -307,14 +308,14 @@ def run_codes(job):
     each. One power-up at code 4 seeds the operating point at code 4, and every other
     code is reached from there in steps of one code, each from the solution before.
     Where one of those steps fails, each code is solved from a power-up of its own."""
-    sizing, netlist, point, codes, folder = job
+    sizing, netlist, point, codes, folder, cache = job
     folder = Path(folder)
     settings = {key: point[key] for key in ("vcm", "process", "res", "cap", "temp")}
     try:
-        nodeset = op.power_up(sizing, netlist, folder / "power_up", code=4, **settings)
+        nodeset = op.power_up(sizing, netlist, folder / "power_up", code=4, cache=cache, **settings)
         deck = op.deck(sizing, netlist, code=4, codes=codes, nodeset=nodeset, quantities=QUANTITIES, **settings)
         result = spice.run(deck, folder, name="op")
-        return [(op.read(result.text(), sizing, result.log, QUANTITIES, prefix=f"c{code}."), None)
+        return [(op.read(result.text(), sizing, result.log, QUANTITIES, code=code), None)
                 for code in codes]
     except spice.SpiceError:
         pass
@@ -322,22 +323,22 @@ def run_codes(job):
     for code in codes:
         try:
             results.append((op.run(sizing, netlist, folder / f"code{code}", quantities=QUANTITIES, code=code,
-                                   **settings), None))
+                                   cache=cache, **settings), None))
         except spice.SpiceError as error:
             results.append((None, str(error)))
     return results
 
 
-def measure(sizing, netlist, chosen, folder):
+def measure(sizing, netlist, chosen, folder, cache=None):
     """The results of the runs in their order, one job for the codes of each point."""
     groups = {}
     for index, run in enumerate(chosen):
         key = (run["name"], run["temp"], run["vcm"])
         groups.setdefault(key, []).append(index)
     jobs = [(sizing, str(netlist), chosen[indices[0]], [chosen[index]["code"] for index in indices],
-             str(run_folder(folder, chosen[indices[0]]))) for indices in groups.values()]
+             str(run_folder(folder, chosen[indices[0]])), cache) for indices in groups.values()]
     results = [None] * len(chosen)
-    with ProcessPoolExecutor(max_workers=compensate.jobs_count(len(jobs))) as pool:
+    with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         for indices, found in zip(groups.values(), pool.map(run_codes, jobs)):
             for index, result in zip(indices, found):
                 results[index] = result
@@ -370,10 +371,10 @@ def main(args):
     netlist = Path(args.netlist)
     if not netlist.is_file():
         raise RegionsError(f"missing netlist {netlist}")
-    chosen = runs(compensate.points(args.limits, ROW))
+    chosen = runs(row_points(args.limits, ROW))
     out = Path(args.out)
 
-    results = measure(sizing, netlist.resolve(), chosen, out / "check_regions")
+    results = measure(sizing, netlist.resolve(), chosen, out / "check_regions", args.cache)
     rows, share_rows, failures = collect(marking, sharing, chosen, results)
     least = worst(rows)
     least_share = least_shares(share_rows)

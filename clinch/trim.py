@@ -9,8 +9,10 @@ import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import compensate, op, spice
+from . import op, spice
 from .lut import LutError, Table
+from .points import jobs_count, read_limits
+from .points import points as row_points
 
 CHOICE_VCM  = 1.65
 CODES       = tuple(range(8))
@@ -194,7 +196,7 @@ def error_pct(current, target_ua):
 
 def choice_points(limits_path):
     """The 21 points of the trim row at the common mode of the choice."""
-    points = [point for point in compensate.points(limits_path, ROW)
+    points = [point for point in row_points(limits_path, ROW)
               if point["vcm"] is not None and math.isclose(point["vcm"], CHOICE_VCM)]
     if not points:
         raise TrimError(f"{limits_path}: the row {ROW} has no point at {CHOICE_VCM} V")
@@ -203,7 +205,7 @@ def choice_points(limits_path):
 
 def band_pct(limits_path):
     """The half width of the row's band, in percent."""
-    for spec in compensate.tomllib.loads(Path(limits_path).read_text()).get("spec", []):
+    for spec in read_limits(limits_path).get("spec", []):
         if spec.get("name") == ROW:
             low, high = spec.get("min"), spec.get("max")
             if low is None or high is None or -low != high:
@@ -224,23 +226,25 @@ def load_tables(folder, process):
     return {kind: Table.load(kind, process, folder) for kind in ("nmos", "pmos")}
 
 
-def operating_point(sizing, netlist, point, folder, code=4, codes=None):
+def operating_point(sizing, netlist, point, folder, code=4, codes=None, cache=None):
     """Figures at one code, or at each of codes. The codes are reached in steps from
     code 4 in one run, and where a step fails, each code is solved from a power-up
     of its own."""
     settings = {key: point[key] for key in ("process", "res", "cap", "temp")}
     if codes is None:
-        return op.run(sizing, netlist, folder, quantities=QUANTITIES, vcm=CHOICE_VCM, code=code, **settings)
+        return op.run(sizing, netlist, folder, quantities=QUANTITIES, vcm=CHOICE_VCM, code=code, cache=cache,
+                      **settings)
     try:
-        nodeset = op.power_up(sizing, netlist, Path(folder) / "power_up", code=4, vcm=CHOICE_VCM, **settings)
+        nodeset = op.power_up(sizing, netlist, Path(folder) / "power_up", code=4, vcm=CHOICE_VCM, cache=cache,
+                              **settings)
         deck = op.deck(sizing, netlist, code=4, codes=codes, nodeset=nodeset, quantities=QUANTITIES,
                        vcm=CHOICE_VCM, **settings)
         result = spice.run(deck, folder, name="op")
-        return {at: op.read(result.text(), sizing, result.log, QUANTITIES, prefix=f"c{at}.") for at in codes}
+        return {at: op.read(result.text(), sizing, result.log, QUANTITIES, code=at) for at in codes}
     except spice.SpiceError:
         pass
     return {at: op.run(sizing, netlist, Path(folder) / f"code{at}", quantities=QUANTITIES, vcm=CHOICE_VCM, code=at,
-                       **settings) for at in codes}
+                       cache=cache, **settings) for at in codes}
 
 
 def quiescent(figures, sizing):
@@ -249,15 +253,18 @@ def quiescent(figures, sizing):
 
 
 def predict_job(job):
-    sizing, netlist, point, lut, folder = job
-    figures = operating_point(sizing, netlist, point, Path(folder) / "code4")
+    sizing, netlist, point, lut, folder, cache = job
+    figures = operating_point(sizing, netlist, point, Path(folder) / "code4", cache=cache)
     predicted, stack = predict(figures, sizing, load_tables(lut, point["process"]), point["temp"])
     return predicted, stack
 
 
 def simulate_job(job):
-    sizing, netlist, point, code, folder = job
-    return quiescent(operating_point(sizing, netlist, point, Path(folder) / f"code{code}", code=code), sizing)
+    """The current at the chosen code, reached in steps from the power-up at code 4
+    that the prediction ran."""
+    sizing, netlist, point, code, folder, cache = job
+    found = operating_point(sizing, netlist, point, Path(folder) / f"code{code}", codes=[code], cache=cache)
+    return quiescent(found[code], sizing)
 
 
 # ----------------------------------------------------------------------------
@@ -272,25 +279,26 @@ def typical(points, sizing):
     raise TrimError("the trim row has no point at the sizing's corner and temperature")
 
 
-def run(sizing, netlist, limits, lut, folder):
+def run(sizing, netlist, limits, lut, folder, cache=None):
     """Target, step and the code of every point, with the prediction held against
     the simulated current at the chosen code, and at every code of the typical point."""
     points = choice_points(limits)
     band = band_pct(limits)
     folder = Path(folder)
-    jobs = [(sizing, str(netlist), point, str(lut), str(point_folder(folder, point))) for point in points]
-    with ProcessPoolExecutor(max_workers=compensate.jobs_count(len(jobs))) as pool:
+    jobs = [(sizing, str(netlist), point, str(lut), str(point_folder(folder, point)), cache) for point in points]
+    with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         found = list(pool.map(predict_job, jobs))
     predictions = [predicted for predicted, _ in found]
     target = choose_target(predictions)
     chosen = [choose({code: predicted[code]["iq"] * 1e6 for code in CODES}, target) for predicted in predictions]
 
     # second simulation at the chosen code, and every code of the typical point
-    jobs = [(sizing, str(netlist), point, code, str(point_folder(folder, point))) for point, code in zip(points, chosen)]
-    with ProcessPoolExecutor(max_workers=compensate.jobs_count(len(jobs))) as pool:
+    jobs = [(sizing, str(netlist), point, code, str(point_folder(folder, point)), cache)
+            for point, code in zip(points, chosen)]
+    with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         simulated = list(pool.map(simulate_job, jobs))
     base = typical(points, sizing)
-    sweep = operating_point(sizing, netlist, base, point_folder(folder, base) / "codes", codes=CODES)
+    sweep = operating_point(sizing, netlist, base, point_folder(folder, base) / "codes", codes=CODES, cache=cache)
     base_prediction = predictions[points.index(base)]
 
     rows = []
@@ -369,7 +377,7 @@ def main(args):
         work.mkdir(parents=True, exist_ok=True)
         path = work / f"{CELL}.spice"
         path.write_text(netlist(sizing, CELL, args.design))
-        record = run(sizing, path, args.limits, args.lut, work)
+        record = run(sizing, path, args.limits, args.lut, work, args.cache)
     except (TrimError, CheckError, spice.SpiceError, OSError) as error:
         print(f"trim: {error}")
         print("trim: MISS")
@@ -421,19 +429,19 @@ def read_record(path):
 
 
 def sweep_job(job):
-    sizing, netlist, point, folder = job
-    found = operating_point(sizing, netlist, point, Path(folder) / "codes", codes=CODES)
+    sizing, netlist, point, folder, cache = job
+    found = operating_point(sizing, netlist, point, Path(folder) / "codes", codes=CODES, cache=cache)
     return {code: quiescent(figures, sizing) for code, figures in found.items()}
 
 
-def check(sizing, netlist, limits, record, folder):
+def check(sizing, netlist, limits, record, folder, cache=None):
     points = choice_points(limits)
     chosen = {row.get("point"): row.get("code") for row in record["points"]}
     missing = [label(point) for point in points if label(point) not in chosen]
     if missing:
         raise TrimError(f"the trim record has no code for {', '.join(missing)}")
-    jobs = [(sizing, str(netlist), point, str(point_folder(folder, point))) for point in points]
-    with ProcessPoolExecutor(max_workers=compensate.jobs_count(len(jobs))) as pool:
+    jobs = [(sizing, str(netlist), point, str(point_folder(folder, point)), cache) for point in points]
+    with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         measured = list(pool.map(sweep_job, jobs))
     rows = []
     for point, currents in zip(points, measured):
@@ -461,7 +469,7 @@ def check_main(args):
     try:
         record = read_record(args.trim)
         sizing = load_sizing(args.sizing)
-        found = check(sizing, args.netlist, args.limits, record, Path(args.out) / "check_trim")
+        found = check(sizing, args.netlist, args.limits, record, Path(args.out) / "check_trim", args.cache)
     except (TrimError, CheckError, spice.SpiceError, OSError) as error:
         print(f"check-trim: {error}")
         print("check-trim: MISS")

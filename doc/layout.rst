@@ -156,15 +156,20 @@ signed-off form), so that no track passes under another net's tab.
 ======
 
 The kit's PCells are drawn first by KLayout, then placed and wired by gdstk.
-``make layout`` runs, from the compensated sizing:
+Each part is drawn from its own slice of the compensated sizing, which holds
+the part's cell entry and its devices, and which ``layout/slices.py`` rewrites
+only when its text changes, so that Make redraws only the parts whose devices
+changed (a new Cc redraws r2r_comp_caps and the assembled op amp alone).
+``make layout`` runs, for r2r_tails:
 
 .. code-block:: sh
 
+   python3 layout/slices.py build/r2r_opamp/compensated.json build/layout/slices
    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-     klayout -zz -r layout/pcells.py -rd sizing=build/r2r_opamp/compensated.json \
-     -rd out=build/layout/pcells.gds
-   python3 layout/r2r_tails.py build/r2r_opamp/compensated.json \
-     build/layout/pcells.gds build/gds/r2r_tails.gds \
+     klayout -zz -r layout/pcells.py -rd sizing=build/layout/slices/r2r_tails.json \
+     -rd out=build/layout/r2r_tails.pcells.gds -rd cells=r2r_tails
+   python3 layout/r2r_tails.py build/layout/slices/r2r_tails.json \
+     build/layout/r2r_tails.pcells.gds build/gds/r2r_tails.gds \
      build/layout/r2r_tails.groups.json
 
 and the same for every other cell. ``pcells.py`` writes one static cell per

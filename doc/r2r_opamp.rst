@@ -303,7 +303,9 @@ the sign-off, most worst-case UGBW first, at the fourteen points where the
 single-zero form was first seen to ring (tt, ss_wcs, ff_bcs and ff_wcs at
 -40, 27 and 125 C, sf and fs at -40 C). A form fails at its first point that
 rings by more than the kick_ring limit or prints no ring, and no further
-point of it is started. The first form that settles at every point is signed
+point of it is started. The first point of a form runs alone, and the others
+share the cores once it has settled, because a form that holds a limit cycle
+rings there first. The first form that settles at every point is signed
 off and written to netlist/r2r_opamp.spice, and every form is written as a
 variant (netlist/r2r_opamp_single_zero.spice,
 netlist/r2r_opamp_zero_pair.spice, netlist/r2r_opamp_mirror_tap.spice). A
@@ -335,7 +337,7 @@ column gives the largest ring of the points that ran.
      - 1.13 pF
      - 63.0 deg (ff_bcs, 125 C, 1.65 V)
      - 7.68 MHz (ss_wcs, 125 C, 3.0 V)
-     - rings at all 8 points run (nproc 8), 2025 to 2446 mV
+     - rings at tt, 27 C, the first point, by 2248 mV
    * - mirror_tap
      - DN2, DP2
      - 0.91 pF
@@ -823,7 +825,7 @@ on the schematic.
      - 1.13 pF
      - 7.68 MHz (ss_wcs, 125 C, 3.0 V)
      - 63.0 deg (ff_bcs, 125 C, 1.65 V)
-     - 2446 mV (ff_wcs, -40 C); rings at all 8 points of the screen that ran
+     - 2248 mV (tt, 27 C), the one point of the screen that ran
 
 On the extracted netlist the single-zero form settles after the burst at all
 21 points (0 mV, the unscreened_form fault of the sign-off run of this

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from clinch import compensate, design, size, spice
+from clinch import choice, compensate, design, loop, points, screen, size, spice, variants
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def two_pole_network(gm1, r1, c1, gm2, r2, c2):
     """IN drives a transconductor into N1, which drives a second one into N2."""
-    network = compensate.Network(["N1", "N2"], "IN")
+    network = loop.Network(["N1", "N2"], "IN")
     network.transconductance("N1", "0", "IN", "0", gm1)
     network.conductance("N1", "0", 1 / r1)
     network.capacitance("N1", "0", c1)
@@ -36,7 +36,7 @@ def test_two_pole_loop_against_hand_calculation():
     network = two_pole_network(gm1, r1, c1, gm2, r2, c2)
 
     # Two inversions make the loop gain the response at N2 itself.
-    ugbw, pm = compensate.margins(compensate.FREQUENCIES, network.response("N2"))
+    ugbw, pm = loop.margins(loop.FREQUENCIES, network.response("N2"))
 
     # By hand: A0 = 1e4, poles at 1.59 kHz and 15.9 MHz; the unity-gain
     # frequency solves A0 = sqrt(1 + (f/p1)^2) sqrt(1 + (f/p2)^2).
@@ -64,10 +64,10 @@ def test_network_poles_of_two_pole_case():
 
 
 def test_charge_matrix_of_a_capacitor_equals_the_capacitor():
-    plain = compensate.Network(["A"], "IN")
+    plain = loop.Network(["A"], "IN")
     plain.conductance("A", "0", 1e-6)
     plain.capacitance("IN", "A", 1e-12)
-    charged = compensate.Network(["A"], "IN")
+    charged = loop.Network(["A"], "IN")
     charged.conductance("A", "0", 1e-6)
 
     # cXY = -dQX/dVY off the diagonal, as the kit's figures give them.
@@ -83,20 +83,20 @@ def test_charge_matrix_of_a_capacitor_equals_the_capacitor():
 
 def test_loop_that_never_falls_to_one_fails():
     frequencies = np.logspace(3, 6, 31)
-    with pytest.raises(compensate.CompensationError, match="never falls to 1"):
-        compensate.margins(frequencies, np.full(31, 10.0 + 0j))
+    with pytest.raises(loop.CompensationError, match="never falls to 1"):
+        loop.margins(frequencies, np.full(31, 10.0 + 0j))
 
 
 def test_loop_below_one_at_the_start_fails():
     frequencies = np.logspace(3, 6, 31)
-    with pytest.raises(compensate.CompensationError, match="does not exceed 1"):
-        compensate.margins(frequencies, np.full(31, 0.5 + 0j))
+    with pytest.raises(loop.CompensationError, match="does not exceed 1"):
+        loop.margins(frequencies, np.full(31, 0.5 + 0j))
 
 
 def test_margin_of_a_turned_phase_reads_negative():
     frequencies = np.logspace(3, 9, 601)
     right_half_plane = 1e4 / (1 - 1j * frequencies / 1e3)
-    ugbw, pm = compensate.margins(frequencies, right_half_plane)
+    ugbw, pm = loop.margins(frequencies, right_half_plane)
     assert ugbw == pytest.approx(1e7, rel=0.01)
     assert pm == pytest.approx(-90, abs=0.5)
 
@@ -109,36 +109,36 @@ def test_margin_of_a_turned_phase_reads_negative():
 def test_worst_point_in_both_orders(order):
     results = [{"pm_deg": 61.0, "ugbw_mhz": 4.2, "point": "ss_wcs 125 C"},
                {"pm_deg": 58.0, "ugbw_mhz": 6.1, "point": "ff_bcs 125 C"}][::order]
-    least_pm, least_ugbw = compensate.worst(results)
+    least_pm, least_ugbw = choice.worst(results)
     assert least_pm["point"] == "ff_bcs 125 C"
     assert least_ugbw["point"] == "ss_wcs 125 C"
 
 
 def test_least_cc_by_bisection():
     margins_by_step = [40, 45, 52, 59.9, 60.0, 63, 70]
-    assert compensate.least_cc(lambda step: margins_by_step[step], len(margins_by_step), 60) == 4
-    assert compensate.least_cc(lambda step: margins_by_step[step], len(margins_by_step), 40) == 0
+    assert choice.least_cc(lambda step: margins_by_step[step], len(margins_by_step), 60) == 4
+    assert choice.least_cc(lambda step: margins_by_step[step], len(margins_by_step), 40) == 0
 
 
 def test_least_cc_past_the_range_is_none():
-    assert compensate.least_cc(lambda step: [40, 50, 59.9][step], 3, 60) is None
+    assert choice.least_cc(lambda step: [40, 50, 59.9][step], 3, 60) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_preference_puts_the_most_ugbw_first(order):
     worst_ugbw = dict(list({"single_zero": 6.01, "zero_pair": 4.12}.items())[::order])
-    assert compensate.preference(worst_ugbw) == ["single_zero", "zero_pair"]
+    assert choice.preference(worst_ugbw) == ["single_zero", "zero_pair"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_preference_passes_over_a_form_that_is_out(order):
     worst_ugbw = dict(list({"single_zero": None, "zero_pair": 4.12}.items())[::order])
-    assert compensate.preference(worst_ugbw) == ["zero_pair"]
+    assert choice.preference(worst_ugbw) == ["zero_pair"]
 
 
 def test_preference_without_any_form_fails():
-    with pytest.raises(compensate.CompensationError, match="no Cc"):
-        compensate.preference({"single_zero": None, "zero_pair": None})
+    with pytest.raises(loop.CompensationError, match="no Cc"):
+        choice.preference({"single_zero": None, "zero_pair": None})
 
 
 # ----------------------------------------------------------------------------
@@ -160,7 +160,7 @@ def test_current_buffer_zero_against_hand_calculation():
     """Cc into a tap whose current a common-gate stage carries on into N1 gives the
     left-half-plane zero -g_tap / (Cc + Cx)."""
     gm1, gm2, g_tap, cc, cx = 100e-6, 1e-3, 400e-6, 1e-12, 0.3e-12
-    network = compensate.Network(["N1", "N2", "T"], "IN")
+    network = loop.Network(["N1", "N2", "T"], "IN")
     network.transconductance("N1", "0", "IN", "0", gm1)
     network.conductance("N1", "0", 1e-7)
     network.capacitance("N1", "0", 50e-15)
@@ -194,21 +194,21 @@ TERMINALS = {
 
 
 def test_tap_conductance_sums_source_and_drain_sides():
-    assert compensate.tap_conductance(FIGURES, TERMINALS, "T") == pytest.approx(250e-6 + 170e-6 + 80e-6 + 1e-6)
-    assert compensate.tap_conductance(FIGURES, TERMINALS, "D") == pytest.approx(1e-6 + 130e-6 + 50e-6 + 2e-6)
-    assert compensate.followers(TERMINALS, "T") == ["MB"]
+    assert loop.tap_conductance(FIGURES, TERMINALS, "T") == pytest.approx(250e-6 + 170e-6 + 80e-6 + 1e-6)
+    assert loop.tap_conductance(FIGURES, TERMINALS, "D") == pytest.approx(1e-6 + 130e-6 + 50e-6 + 2e-6)
+    assert loop.followers(TERMINALS, "T") == ["MB"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_nearest_zero_in_both_orders(order):
     model = [[-24.7, 0.0], [-54.0, 0.0], [77.5, 0.0]][::order]
-    chosen, ratio = compensate.nearest_zero(model, -50.0)
+    chosen, ratio = loop.nearest_zero(model, -50.0)
     assert chosen == [-54.0, 0.0] and ratio == pytest.approx(54 / 50)
 
 
 def test_nearest_zero_of_no_zeros_fails():
-    with pytest.raises(compensate.CompensationError, match="no zero"):
-        compensate.nearest_zero([], -50.0)
+    with pytest.raises(loop.CompensationError, match="no zero"):
+        loop.nearest_zero([], -50.0)
 
 
 @pytest.mark.parametrize("model, passed", [
@@ -244,24 +244,24 @@ def rings(*values):
     ((0.2, float("nan")), False),
 ])
 def test_screened_just_inside_and_past_the_bar(values, settled):
-    assert compensate.screened(rings(*values), 1.0)["settled"] is settled
+    assert screen.screened(rings(*values), 1.0)["settled"] is settled
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_screened_names_the_largest_ring_in_both_orders(order):
     results = rings(0.12, 0.83)[::order]
-    assert compensate.screened(results, 1.0)["worst"]["ring_mv"] == 0.83
+    assert screen.screened(results, 1.0)["worst"]["ring_mv"] == 0.83
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_screened_names_the_point_that_failed_in_both_orders(order):
     results = rings(0.12, 1500.0)[::order]
-    assert compensate.screened(results, 1.0)["worst"]["ring_mv"] == 1500.0
+    assert screen.screened(results, 1.0)["worst"]["ring_mv"] == 1500.0
 
 
 def test_screened_of_no_point_fails():
-    with pytest.raises(compensate.CompensationError, match="no point"):
-        compensate.screened([], 1.0)
+    with pytest.raises(loop.CompensationError, match="no point"):
+        screen.screened([], 1.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -270,55 +270,58 @@ def test_screen_forms_stops_at_the_first_that_settles(order):
     verdicts = {"single_zero": False, "zero_pair": True}
     ran = []
 
-    def screen(form):
+    def screen_of(form):
         ran.append(form)
         return {"settled": verdicts[form]}
 
-    chosen, done = compensate.screen_forms(forms, screen)
+    chosen, done = screen.screen_forms(forms, screen_of)
     assert chosen == "zero_pair"
     assert ran == forms[:forms.index("zero_pair") + 1] and list(done) == ran
 
 
-@pytest.mark.parametrize("first, points", [("kick_silent.sp", 1), ("kick_small.sp", 3)])
-def test_screen_form_starts_no_point_after_a_failure(tmp_path, monkeypatch, first, points):
-    monkeypatch.setattr(compensate, "jobs_count", lambda count: 1)
+# With three cores the first point still runs alone, so a form that fails there
+# starts no other run.
+@pytest.mark.parametrize("cores", [1, 3])
+@pytest.mark.parametrize("first, count", [("kick_silent.sp", 1), ("kick_small.sp", 3)])
+def test_screen_form_starts_no_point_after_a_failure(tmp_path, monkeypatch, first, count, cores):
+    monkeypatch.setattr(screen, "jobs_count", lambda jobs: cores)
     point = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
     netlist = str(ROOT / "tests" / "cases" / "op_mirror.spice")
     benches = [first, "kick_small.sp", "kick_small.sp"]
     jobs = [(ROOT / "tests" / "cases" / bench, netlist, point, 1.0, "ring_mv", tmp_path / f"run{number}")
             for number, bench in enumerate(benches)]
-    result = compensate.screen_form(jobs, 1.0)
-    assert result["points"] == points and result["settled"] is (points == 3)
+    result = screen.screen_form(jobs, 1.0)
+    assert result["points"] == count and result["settled"] is (count == 3)
 
 
 def test_screen_forms_without_a_settling_form_chooses_none():
-    chosen, done = compensate.screen_forms(["single_zero"], lambda form: {"settled": False})
+    chosen, done = screen.screen_forms(["single_zero"], lambda form: {"settled": False})
     assert chosen is None and list(done) == ["single_zero"]
 
 
 def test_screen_bar_and_figure_of_the_kick_row(tmp_path):
-    assert compensate.screen_bar(LIMITS, "kick_ring") == (1.0, "ring_mv")
-    with pytest.raises(compensate.CompensationError, match="no row dc_gain with a max"):
-        compensate.screen_bar(LIMITS, "dc_gain")
+    assert screen.screen_bar(LIMITS, "kick_ring") == (1.0, "ring_mv")
+    with pytest.raises(loop.CompensationError, match="no row dc_gain with a max"):
+        screen.screen_bar(LIMITS, "dc_gain")
     path = tmp_path / "limits.toml"
     path.write_text("[[spec]\nname = 'kick_ring'\n")
-    with pytest.raises(compensate.CompensationError, match="cannot read"):
-        compensate.screen_bar(path, "kick_ring")
+    with pytest.raises(loop.CompensationError, match="cannot read"):
+        screen.screen_bar(path, "kick_ring")
 
 
 def test_screen_points_of_the_kick_row():
-    found = compensate.screen_points(LIMITS, "kick_ring", [("ff_wcs", -40.0), ("tt", 27.0)])
+    found = screen.screen_points(LIMITS, "kick_ring", [("ff_wcs", -40.0), ("tt", 27.0)])
     assert [(point["name"], point["process"], point["res"], point["temp"]) for point in found] == \
         [("ff_wcs", "ff", "wcs", -40), ("tt", "tt", "typ", 27)]
-    with pytest.raises(compensate.CompensationError, match="nokit 27"):
-        compensate.screen_points(LIMITS, "kick_ring", [("nokit", 27.0)])
-    with pytest.raises(compensate.CompensationError, match="tt 85"):
-        compensate.screen_points(LIMITS, "kick_ring", [("tt", 85.0)])
+    with pytest.raises(loop.CompensationError, match="nokit 27"):
+        screen.screen_points(LIMITS, "kick_ring", [("nokit", 27.0)])
+    with pytest.raises(loop.CompensationError, match="tt 85"):
+        screen.screen_points(LIMITS, "kick_ring", [("tt", 85.0)])
 
 
 def test_kick_deck_puts_the_sign_off_header_before_the_bench():
     point = {"name": "ff_wcs", "process": "ff", "res": "wcs", "cap": "wcs", "temp": -40}
-    text = compensate.kick_deck(ROOT / "benches" / "kick.sp", ROOT / "tests" / "cases" / "op_mirror.spice",
+    text = screen.kick_deck(ROOT / "benches" / "kick.sp", ROOT / "tests" / "cases" / "op_mirror.spice",
                                 point, 3.3)
     lines = text.splitlines()
     assert lines[0] == "* kick.sp at ff_wcs -40 C"
@@ -333,31 +336,31 @@ def test_screen_key_follows_the_included_files(tmp_path):
     included = tmp_path / "nodes.inc"
     included.write_text(".param ns_a=0\n")
     deck = f'* deck\n.include "{included}"\n.end\n'
-    first = compensate.screen_key([deck], "netlist")
-    assert compensate.screen_key([deck], "netlist") == first
-    assert compensate.screen_key([deck], "other netlist") != first
+    first = screen.screen_key([deck], "netlist")
+    assert screen.screen_key([deck], "netlist") == first
+    assert screen.screen_key([deck], "other netlist") != first
     included.write_text(".param ns_a=1\n")
-    assert compensate.screen_key([deck], "netlist") != first
+    assert screen.screen_key([deck], "netlist") != first
     included.unlink()
-    assert compensate.screen_key([deck], "netlist") != first
+    assert screen.screen_key([deck], "netlist") != first
 
 
 def test_kick_deck_of_a_missing_bench_fails(tmp_path):
     point = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
-    with pytest.raises(compensate.CompensationError, match="missing screen bench"):
-        compensate.kick_deck(tmp_path / "kick.sp", ROOT / "tests" / "cases" / "op_mirror.spice", point, 3.3)
+    with pytest.raises(loop.CompensationError, match="missing screen bench"):
+        screen.kick_deck(tmp_path / "kick.sp", ROOT / "tests" / "cases" / "op_mirror.spice", point, 3.3)
 
 
 def test_kick_job_reads_the_figure_and_a_silent_run_fails(tmp_path):
     point = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
     netlist = str(ROOT / "tests" / "cases" / "op_mirror.spice")
-    read = compensate.kick_job((ROOT / "tests" / "cases" / "kick_small.sp", netlist, point, 3.3, "ring_mv",
+    read = screen.kick_job((ROOT / "tests" / "cases" / "kick_small.sp", netlist, point, 3.3, "ring_mv",
                                 tmp_path / "small"))
     assert read == {"point": "tt 27 C", "ring_mv": pytest.approx(3.3)}
-    silent = compensate.kick_job((ROOT / "tests" / "cases" / "kick_silent.sp", netlist, point, 3.3, "ring_mv",
+    silent = screen.kick_job((ROOT / "tests" / "cases" / "kick_silent.sp", netlist, point, 3.3, "ring_mv",
                                   tmp_path / "silent"))
     assert silent["ring_mv"] is None and "missing ring_mv" in silent["reason"]
-    assert not compensate.screened([read, silent], 1.0)["settled"]
+    assert not screen.screened([read, silent], 1.0)["settled"]
 
 
 # ----------------------------------------------------------------------------
@@ -381,12 +384,12 @@ XM3 OUT IN VSS VSS sg13_hv_pmos w=1u l=1u ng=1
 def test_terminals_through_parts(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(HIERARCHY)
-    terminals = compensate.mos_terminals(path, "top")
+    terminals = loop.mos_terminals(path, "top")
     assert terminals == {"M1": {"d": "OUT", "g": "IN", "s": "VSS", "b": "VSS"},
                          "M2": {"d": "xhalf.INNER", "g": "IN", "s": "OUT", "b": "VSS"},
                          "M3": {"d": "OUT", "g": "IN", "s": "VSS", "b": "VSS"}}
-    with pytest.raises(compensate.CompensationError, match="no MOS device in a subcircuit nokit_cell"):
-        compensate.mos_terminals(path, "nokit_cell")
+    with pytest.raises(loop.CompensationError, match="no MOS device in a subcircuit nokit_cell"):
+        loop.mos_terminals(path, "nokit_cell")
 
 
 def sizing_with_parts():
@@ -403,12 +406,12 @@ def sizing_with_parts():
 def test_compensated_part_takes_the_nets_of_its_taps():
     chosen = SimpleNamespace(capacitors=["C1"], output="OUT")
     sizing = sizing_with_parts()
-    changed = compensate.compensated(sizing, chosen, ["SN1"], 1.0)
+    changed = variants.compensated(sizing, chosen, ["SN1"], 1.0)
     assert changed["cells"]["caps"]["ports"] == ["OUT", "SN1"]
     assert changed["capacitors"]["C1"]["n"] == "SN1"
     assert changed["capacitors"]["C1"]["drawn_pf"] == pytest.approx(1.0, rel=0.01)
     assert sizing["cells"]["caps"]["ports"] == ["OUT", "DN1"]
-    assert compensate.compensated(sizing, chosen, ["DN1"], 1.0)["cells"]["caps"]["ports"] == ["OUT", "DN1"]
+    assert variants.compensated(sizing, chosen, ["DN1"], 1.0)["cells"]["caps"]["ports"] == ["OUT", "DN1"]
     text = size.netlist(changed, "top", "test")
     assert "Xcaps OUT SN1 caps" in text and "XC1 OUT SN1 cap_cmim" in text
 
@@ -457,22 +460,22 @@ def test_garbled_loop_output_fails(tmp_path):
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
-    with pytest.raises(compensate.CompensationError, match="missing"):
+    with pytest.raises(loop.CompensationError, match="missing"):
         compensate.load_record(tmp_path / "compensation.json")
     path = tmp_path / "compensation.json"
     path.write_text(json.dumps({"forms": {"single_zero": {"typical": {"ugbw_mhz": "x"}}}, "cc_pf": 1}))
-    with pytest.raises(compensate.CompensationError, match="garbled"):
+    with pytest.raises(loop.CompensationError, match="garbled"):
         compensate.load_record(path)
     entry = {"typical": {"ugbw_mhz": 5.0, "pm_deg": 60.0}, "cc_pf": 0.9, "stable": True,
              "at_cc": {"worst_ugbw_point": "ss_wcs 125 C 3 V"},
              "points": [{"point": "ss_wcs 125 C 3 V", "ugbw_mhz": float("nan"), "pm_deg": 66.0}]}
     path.write_text(json.dumps({"forms": {"zero_pair": entry}, "cc_pf": 0.9, "netlist": "x.spice"}))
-    with pytest.raises(compensate.CompensationError, match="ugbw_mhz at ss_wcs 125 C 3 V"):
+    with pytest.raises(loop.CompensationError, match="ugbw_mhz at ss_wcs 125 C 3 V"):
         compensate.load_record(path)
     entry["points"][0]["ugbw_mhz"] = 4.9
     del entry["at_cc"]
     path.write_text(json.dumps({"forms": {"zero_pair": entry}, "cc_pf": 0.9, "netlist": "x.spice"}))
-    with pytest.raises(compensate.CompensationError, match="at_cc"):
+    with pytest.raises(loop.CompensationError, match="at_cc"):
         compensate.load_record(path)
     entry["at_cc"] = {"worst_ugbw_point": "ss_wcs 125 C 3 V"}
     path.write_text(json.dumps({"forms": {"zero_pair": entry}, "cc_pf": 0.9, "netlist": "x.spice"}))
@@ -505,14 +508,47 @@ def test_bad_compensation_section(tmp_path, change, message):
 
 
 def test_points_of_the_row():
-    points = compensate.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "phase_margin")
-    assert len(points) == 63
-    assert {point["temp"] for point in points} == {-40, 27, 125}
-    assert {point["vcm"] for point in points} == {0.3, 1.65, 3.0}
+    found = points.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "phase_margin")
+    assert len(found) == 63
+    assert {point["temp"] for point in found} == {-40, 27, 125}
+    assert {point["vcm"] for point in found} == {0.3, 1.65, 3.0}
 
 
 def test_points_of_a_missing_row_fail(tmp_path):
-    with pytest.raises(compensate.CompensationError, match="no row"):
-        compensate.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "no_such_row")
-    with pytest.raises(compensate.CompensationError, match="cannot read"):
-        compensate.points(tmp_path / "missing.toml", "phase_margin")
+    with pytest.raises(points.PointsError, match="no row"):
+        points.points(ROOT / "signoff" / "r2r_opamp.limits.toml", "no_such_row")
+    with pytest.raises(points.PointsError, match="cannot read"):
+        points.points(tmp_path / "missing.toml", "phase_margin")
+
+
+# ----------------------------------------------------------------------------
+# Models file
+# ----------------------------------------------------------------------------
+
+MODEL = {"label": "tt 27 C 1.65 V", "point": {"name": "tt", "temp": 27, "vcm": 1.65}, "code": 4,
+         "figures": {"MA": {"gm": 1e-4}}, "mim": 1.0}
+
+
+def test_models_file_keeps_the_terminals_once(tmp_path):
+    path = tmp_path / "models.json"
+    terminals = {"MA": {"d": "OUT", "g": "IN", "s": "0", "b": "0"}}
+    models = [dict(MODEL, terminals=terminals), dict(MODEL, code=5, label="tt 27 C 1.65 V code 5", terminals=terminals)]
+    loop.write_models(path, models, netlist="r2r_opamp.spice", trim=None)
+    assert json.loads(path.read_text())["terminals"] == terminals
+    record = loop.read_models(path)
+    assert [model["code"] for model in record["models"]] == [4, 5]
+    assert all(model["terminals"] == terminals for model in record["models"])
+    assert record["netlist"] == "r2r_opamp.spice"
+
+
+@pytest.mark.parametrize("text", ["{garbled", '{"terminals": {"MA": {}}, "models": []}',
+                                  '{"terminals": {"MA": {}}, "models": [{"label": "tt"}]}',
+                                  '{"terminals": {"MA": {}}, "models": [{"label": "tt", "point": {}, "code": 4, '
+                                  '"figures": {}, "mim": "many"}]}'])
+def test_a_garbled_models_file_fails(tmp_path, text):
+    path = tmp_path / "models.json"
+    path.write_text(text)
+    with pytest.raises(loop.CompensationError, match="garbled"):
+        loop.read_models(path)
+    with pytest.raises(loop.CompensationError, match="missing"):
+        loop.read_models(tmp_path / "none.json")

@@ -94,7 +94,7 @@ def test_device_judged_only_at_its_common_modes():
 
 
 def test_runs_cross_points_common_modes_and_codes():
-    chosen = regions.runs(regions.compensate.points(LIMITS, regions.ROW))
+    chosen = regions.runs(regions.row_points(LIMITS, regions.ROW))
     codes = [4, 2, 0, 1, 3, 5, 6, 7]
     assert [(run["vcm"], run["code"]) for run in chosen] == [(vcm, code) for vcm in (0.3, 1.65, 3.0)
                                                              for code in codes]
@@ -373,7 +373,7 @@ print m1_vdsat m2_vdsat m3_vdsat m5_vdsat m6_vdsat
 def test_margin_against_a_hand_deck(tmp_path):
     data = marked_sizing(M1=["all"], M2=["all"], M3=["all"], M5=["all"], M6=["all"])
     run = at()
-    [(found, error)] = regions.run_codes((data, str(MIRROR), run, [4], str(tmp_path / "tool")))
+    [(found, error)] = regions.run_codes((data, str(MIRROR), run, [4], str(tmp_path / "tool"), None))
     assert error is None
     tool = {row["device"]: row["margin_mv"] for row in regions.margins(regions.marked(data), run, found)}
 
@@ -389,7 +389,7 @@ def test_margin_against_a_hand_deck(tmp_path):
 
 
 def test_spice_error_is_returned_with_no_figures(tmp_path):
-    found = regions.run_codes((marked_sizing(M2=["all"]), str(BROKEN), at(), [4, 2], str(tmp_path)))
+    found = regions.run_codes((marked_sizing(M2=["all"]), str(BROKEN), at(), [4, 2], str(tmp_path), None))
     assert len(found) == 2 and all(figure is None and "ngspice" in error for figure, error in found)
 
 
@@ -433,7 +433,7 @@ print m5_id m6_id
 def test_share_against_a_hand_deck(tmp_path):
     data = shared_sizing(M6={"of": "M5", "least": 0.1})
     run = at()
-    [(found, error)] = regions.run_codes((data, str(MIRROR), run, [4], str(tmp_path / "tool")))
+    [(found, error)] = regions.run_codes((data, str(MIRROR), run, [4], str(tmp_path / "tool"), None))
     assert error is None
     [row] = regions.shares(regions.shared(data), run, found)
 

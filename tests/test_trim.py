@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from clinch import compensate, trim
+from clinch import loop, trim
 from clinch.lut import Point
 
 # ----------------------------------------------------------------------------
@@ -208,8 +208,8 @@ def test_compensation_models_the_chosen_codes_and_code_4(tmp_path):
     path.write_text(json.dumps({"target_ua": 42.5, "band_pct": 15, "passed": True,
                                 "points": [{"point": "ff_bcs 125 C", "code": 5}, {"point": "ss_wcs -40 C", "code": 7},
                                            {"point": "tt 27 C", "code": 0}]}))
-    assert compensate.trim_codes(path, POINTS) == {0: [4, 5, 6], 1: [4, 6, 7], 2: [0, 1, 4]}
-    assert compensate.trim_codes(None, POINTS) == {0: [4], 1: [4], 2: [4]}
+    assert loop.trim_codes(path, POINTS) == {0: [4, 5, 6], 1: [4, 6, 7], 2: [0, 1, 4]}
+    assert loop.trim_codes(None, POINTS) == {0: [4], 1: [4], 2: [4]}
 
 
 @pytest.mark.parametrize("text", ["{garbled", '{"points": [{"point": "ff_bcs 125 C", "code": 5}]}',
@@ -218,8 +218,8 @@ def test_compensation_models_the_chosen_codes_and_code_4(tmp_path):
 def test_compensation_refuses_a_garbled_or_short_trim_record(tmp_path, text):
     path = tmp_path / "trim.json"
     path.write_text(text)
-    with pytest.raises(compensate.CompensationError):
-        compensate.trim_codes(path, POINTS)
+    with pytest.raises(loop.CompensationError):
+        loop.trim_codes(path, POINTS)
 
 
 # ----------------------------------------------------------------------------

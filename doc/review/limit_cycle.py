@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clinch import compensate, spice
+from clinch import screen, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "doc" / "review" / "limit_cycle.sp"
@@ -79,7 +79,7 @@ def main():
     parser.add_argument("--folder", default="build/review/limit_cycle")
     args = parser.parse_args()
 
-    result = spice.run(compensate.kick_deck(DECK, args.netlist, POINT, VDD), args.folder, name="limit_cycle")
+    result = spice.run(screen.kick_deck(DECK, args.netlist, POINT, VDD), args.folder, name="limit_cycle")
     table = result.table("cycle.txt", len(COLUMNS))
     data = {"time": table[:, 0], **{name: table[:, number + 1] for number, name in enumerate(COLUMNS)}}
     starts = cycles(data["time"], data["out"])

@@ -15,7 +15,7 @@ Two commands serve a fresh machine, run from the project's root.
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest, pytest-xdist and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them), `make layout`, `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, and the quiescent current at every trim code with the table of the choice, doc/trim), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`.
+Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them, in three stages that make reruns apart: the loop models of every point and code in build/r2r_opamp/compensate/models.json, the choice of form and Cc with the kick screen, and the writer of the netlists and the compensated sizing), `make layout` (each part from its own slice of the compensated sizing in build/layout/slices, so that only the parts whose devices changed are drawn again), `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, and the quiescent current at every trim code with the table of the choice, doc/trim), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`. Every step of the flow prints its wall and CPU time as a `time:` line and appends it to build/times.txt; `.ci/run` ends with those times, the time of each sign-off check and the build and judging time of each planted fault (`python3 -m clinch.times report`), and a bound for two cores.
 
 ## Requirements
 
