@@ -764,6 +764,149 @@ each finding with the fix taken and its cover.
        8 cores, the compensation models about three times as many operating
        points, and each fault that compensates again pays for them.
      - medium
-     - Open. CI ends within 60 min on this machine.
-     - The step times that .ci/run prints.
+     - Fixed (section 11). Make reruns only the stages below a patched file,
+       the operating points print their saved vectors at once, and the
+       power-ups are shared between the commands. A clean clone of c5b18c6
+       took 1060 s at 8 cores, with a bound of 2584 s on 2 cores.
+     - The step, check and fault times that .ci/run prints, and one run on
+       two cores.
+
+11 Review of the CI time
+========================
+
+The CI time of the assembled and trimmed op amp was reviewed against section
+7 of the plan after a clean clone of da398e8 took 1709 s at 8 cores, with a
+bound of 5768 s on 2 cores (finding DR8 again). The CPU time of every step,
+own check and fault was read from its run, and the repeated and oversized
+work was cut without a row, point, common mode, code, sample, fault or check
+being dropped. The table gives each finding with the fix taken and its cover.
+Figures of c5b18c6 are those of its clean-clone CI run at 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - A fault rebuilt the whole flow below the compensation. cc_halved,
+       unscreened_form and narrowed_input_offset each ran the trim, the loop
+       models of 216 points and codes with a power-up each, the kick screen,
+       ten layouts and the extraction (about 1470 CPU s), and
+       control_nmos_unadjusted ran the trim and the compensation again before
+       check-gm-match, although the .op does not see Cc.
+     - high
+     - The compensation runs in three make stages: the models
+       (build/r2r_opamp/compensate/models.json), the choice of form and Cc with
+       the kick screen, and the writer of the netlists and the compensated
+       sizing. Each part is drawn from its own slice of the compensated
+       sizing, which is rewritten only when its text changes. check-sizing and
+       check-gm-match depend on the sizing alone. cc_halved now rebuilds the
+       writer, r2r_comp_caps, the assembled op amp and the extraction in
+       12.6 CPU s, unscreened_form the choice and the same in 36 CPU s,
+       control_nmos_unadjusted the sizing in 12 CPU s, and
+       narrowed_input_offset, whose patch changes the sizer, the whole flow in
+       477 CPU s.
+     - The fault table that .ci/run prints names the stages that each fault
+       rebuilt. Each fault is caught by the same check as before.
+   * - C2
+     - An operating point printed each device figure with a let and a print,
+       which took 4.8 of the 5.3 s of a model run at four codes. The .op
+       itself took 0.5 s.
+     - medium
+     - The device figures are saved, and printed whole after each .op under a
+       line that names the code. A reset forgets the saved list, so the list
+       follows each reset again. The figures are equal to the last printed
+       digit at tt, 27 C, 1.65 V and codes 4 to 7, and at the eight codes of
+       check-trim at tt and 27 C.
+     - test_op.py (the block of each code, in both orders, and the saves
+       after a reset), and check-trim and check-regions, whose figures equal
+       those of the flow of da398e8.
+   * - C3
+     - The same power-up ran in clinch trim, the compensation models,
+       check-trim and check-regions, whose netlists hold the same text, and the
+       models powered up again at every code of a point.
+     - medium
+     - Power-ups are kept in build/cache, keyed by the deck and the content of
+       the netlist. The models reach the codes of a point from one power-up at
+       code 4 (63 power-ups in place of 216), as check-trim and check-regions
+       did already, and clinch trim reaches the chosen code from its power-up
+       at code 4. check-regions runs on the netlist of clinch trim, which
+       differs from the compensated one only by the capacitors. The loop
+       figures stay within 0.02 % (phase margin at ff_wcs, 125 C, 0.3 V and
+       code 6, 74.641 against 74.627 deg), and the current of clinch trim at
+       the chosen code within 0.1 % (tt, 125 C, 39.879 against 39.915 uA),
+       inside the tolerance of the .op.
+     - test_op.py (a hit at another path, a miss at another netlist, point or
+       code, a garbled file), and the figures of check-trim and check-regions.
+   * - C4
+     - The kick screen started a point on every core at once, so a form that
+       rings ran eight transients of about 31 s where the first one decides.
+     - low
+     - The first point of a form runs alone, and the others share the cores
+       once it has settled. The single-zero form now stops after tt, 27 C
+       (2248 mV).
+     - test_compensate.py (no point is started after the first fails, at one
+       core and at three).
+
+The steps of CI are compared with section 7 of the plan in the table below.
+The bound on 2 cores of a step is the greater of its wall time and half its
+CPU time at 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 16 18
+
+   * - Step
+     - da398e8 at 8 cores (wall, CPU)
+     - c5b18c6 at 8 cores (wall, CPU)
+     - Planned at 2 cores
+     - Bound of c5b18c6 at 2 cores
+   * - installs
+     - 18 s, 17 s
+     - 9 s, 8 s
+     - 1 min
+     - 9 s
+   * - tables
+     - 132 s, 982 s
+     - 146 s, 1094 s
+     - 8 min
+     - 547 s
+   * - sizing
+     - 10 s, 10 s
+     - 13 s, 13 s
+     - 0.2 min
+     - 13 s
+   * - layout (trim, compensation, ten layouts)
+     - 231 s, 1470 s
+     - 198 s, 540 s
+     - 10 min
+     - 270 s
+   * - test: unit tests, own checks and extraction
+     - about 180 s wall
+     - 132 s, 389 s
+     - 8 min
+     - 1745 s for the whole test step
+   * - test: sign-off, 20 items and 10 faults
+     - 277 s and 840 s wall
+     - 248 s and 307 s wall, 3098 s CPU
+     - 23 min
+     -
+   * - total
+     - 1709 s
+     - 1060 s
+     - 50 min and 10 min for the filter
+     - 2584 s (43 min)
+
+What still takes more than 5 % of the bound is the sign-off of the op amp
+(1549 s of it on 2 cores, of which the specification takes 248 s and the
+faults 307 s of wall time at 8 cores), the tables (547 s) and the layout step
+(270 s, mostly the compensation models, 181 CPU s, and the choice with its
+kick screen, 202 CPU s). Of the faults, narrowed_input_offset rebuilds the
+whole flow because its patch changes the sizer, and the rows of cc_halved
+and unscreened_form take 108 s and 138 s of wall time to judge, which is
+sign-off's own work on the phase-margin and kick rows.
 
