@@ -132,8 +132,8 @@ $(COMP): $(MODELS) $(SIZING) $(DESIGN) clinch/choice.py clinch/screen.py clinch/
          clinch/points.py clinch/size.py $(SCREEN) signoff/r2r_opamp.limits.toml | $(INSTALLED)
 	$(TIMED) compensate-choose -- $(CLINCH) compensate $(DESIGN) --stage choose --sizing $(SIZING) --out build
 
-$(COMPENSATED) $(VARIANTS) &: $(COMP) $(SIZING) $(DESIGN) clinch/writer.py clinch/variants.py clinch/size.py \
-                              | $(INSTALLED)
+$(COMPENSATED) $(VARIANTS) &: $(COMP) $(SIZING) $(DESIGN) clinch/writer.py clinch/variants.py clinch/loop.py \
+                              clinch/size.py | $(INSTALLED)
 	$(TIMED) compensate-write -- $(CLINCH) compensate $(DESIGN) --stage write --sizing $(SIZING) --out build \
 	  --netlists build/netlist
 

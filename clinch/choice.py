@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import size
-from .loop import (CompensationError, hand_zeros, model_zeros, named, predict, read_models)
+from .loop import CompensationError, hand_zeros, model_zeros, named, predict, read_models, stage_inputs
 from .points import label
 from .screen import kick_screen
 from .variants import variant_name
@@ -224,17 +224,9 @@ def report(record):
 
 
 def main(args):
-    from . import check
-    from . import design as design_file
-
-    design = design_file.load(args.design)
-    if design.compensation is None:
-        raise CompensationError(f"{design.path} has no [compensation] section")
-    sizing = check.load_sizing(args.sizing)
-    folder = Path(args.out) / design.name
+    design, sizing, folder = stage_inputs(args)
     work = folder / "compensate"
-    models_path = work / "models.json"
-    models = read_models(models_path)
+    models = read_models(work / "models.json")
     record = run(design, sizing, models["models"], work, models.get("trim"))
     record.update(sizing=str(args.sizing), netlist=str(models.get("netlist")))
     (folder / "compensation.json").write_text(json.dumps(record, indent=2) + "\n")

@@ -344,29 +344,16 @@ def mim_factor(cap_corner, side_um, folder):
     return values[cap_corner] / values["typ"]
 
 
-def point_folder(out, point, code=4):
+def point_folder(out, point):
     common_mode = "" if point.get("vcm") is None else f"_vcm{point['vcm']}"
-    return Path(out) / "op" / f"{point['name']}_temp{point['temp']}{common_mode}{'' if code == 4 else f'_code{code}'}"
+    return Path(out) / "op" / f"{point['name']}_temp{point['temp']}{common_mode}"
 
 
 def point_op(job):
-    """Figures at each of the codes of one point. The codes are reached in steps
-    from code 4 in one run after a power-up at code 4; where a step fails, each
-    code is solved from a power-up of its own."""
     sizing, netlist, point, codes, folder, cache = job
-    settings = dict(vcm=point.get("vcm"), process=point["process"], res=point["res"], cap=point["cap"],
-                    temp=point["temp"])
-    if codes != [4]:
-        try:
-            nodeset = op.power_up(sizing, netlist, Path(folder) / "power_up", code=4, cache=cache, **settings)
-            deck = op.deck(sizing, netlist, code=4, codes=codes, nodeset=nodeset, quantities=SMALL_SIGNAL, **settings)
-            result = spice.run(deck, folder, name="op")
-            return {at: op.read(result.text(), sizing, result.log, SMALL_SIGNAL, code=at, signed=True) for at in codes}
-        except spice.SpiceError:
-            pass
-    return {at: op.run(sizing, netlist, Path(folder) / f"code{at}" if len(codes) > 1 else folder,
-                       quantities=SMALL_SIGNAL, signed=True, code=at, cache=cache, **settings)
-            for at in codes}
+    return op.run_codes(sizing, netlist, folder, codes, quantities=SMALL_SIGNAL, signed=True, cache=cache,
+                        vcm=point.get("vcm"), process=point["process"], res=point["res"], cap=point["cap"],
+                        temp=point["temp"])
 
 
 def trim_codes(path, chosen_points):
@@ -421,13 +408,12 @@ def write_models(path, models, **facts):
 
 def read_models(path):
     """The models file, each model with the shared terminals in place."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompensationError(f"missing {path}; run 'make compensate' first")
+    from .check import read_object
+
+    record = read_object(path, "models file", ("terminals", "models"), CompensationError,
+                         "; run 'make compensate' first")
     try:
-        record = json.loads(path.read_text())
-        terminals = record["terminals"]
-        models = record["models"]
+        terminals, models = record["terminals"], record["models"]
         if not isinstance(models, list) or not models or not terminals:
             raise ValueError("no model")
         for model in models:
@@ -438,27 +424,33 @@ def read_models(path):
                 raise ValueError(f"mim of {model['label']}")
             model["terminals"] = terminals
     except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise CompensationError(f"garbled {path}: {error!r}") from None
+        raise CompensationError(f"garbled models file {path}: {error!r}") from None
     return record
 
 
-def models_main(args):
+def stage_inputs(args):
+    """The design, the sizing and the design's build folder of a stage of clinch
+    compensate."""
     from . import check
     from . import design as design_file
 
     design = design_file.load(args.design)
     if design.compensation is None:
         raise CompensationError(f"{design.path} has no [compensation] section")
-    sizing = check.load_sizing(args.sizing)
+    return design, check.load_sizing(args.sizing), Path(args.out) / design.name
+
+
+def models_main(args):
+    design, sizing, folder = stage_inputs(args)
 
     # The models run on the sizing's own netlist, with Cc on the design file's taps,
     # never on a netlist that an earlier run of the writer rewrote.
-    work = Path(args.out) / design.name / "compensate"
+    work = folder / "compensate"
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / f"{design.compensation.cell}.spice"
     netlist.write_text(size.netlist(sizing, design.compensation.cell, args.design))
     models = build_models(sizing, netlist, design.compensation, work, args.trim, args.cache)
     path = work / "models.json"
-    write_models(path, models, generator=f"clinch compensate-models {args.design}", sizing=str(args.sizing),
+    write_models(path, models, generator=f"clinch compensate --stage models {args.design}", sizing=str(args.sizing),
                  netlist=str(netlist), trim=None if args.trim is None else str(args.trim))
     print(f"wrote {path}, {len(models)} models at {len({label(model['point']) for model in models})} points")

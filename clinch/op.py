@@ -409,6 +409,32 @@ def series(upper, lower):
     return whole
 
 
+def run_codes(sizing, netlist_path, folder, codes, quantities=QUANTITIES, signed=False, cache=None, strict=True,
+              **deck_args):
+    """Device figures at each of codes, by code. The codes are reached in steps from
+    code 4 in one run after a power-up at code 4. Where a step fails, each code is
+    solved from a power-up of its own, and a code that fails there as well raises
+    its SpiceError, or with strict False stands as that error."""
+    folder = Path(folder)
+    try:
+        nodeset = power_up(sizing, netlist_path, folder / "power_up", code=4, cache=cache, **deck_args)
+        text = deck(sizing, netlist_path, code=4, codes=codes, nodeset=nodeset, quantities=quantities, **deck_args)
+        result = spice.run(text, folder, name="op")
+        return {at: read(result.text(), sizing, result.log, quantities, code=at, signed=signed) for at in codes}
+    except spice.SpiceError:
+        pass
+    found = {}
+    for at in codes:
+        try:
+            found[at] = run(sizing, netlist_path, folder / f"code{at}", quantities=quantities, signed=signed,
+                            cache=cache, code=at, **deck_args)
+        except spice.SpiceError as error:
+            if strict:
+                raise
+            found[at] = error
+    return found
+
+
 def run(sizing, netlist_path, folder, seed=True, quantities=QUANTITIES, signed=False, cache=None, **deck_args):
     """Device figures of the .op, as magnitudes unless signed; with seed, the .op starts
     from a power-up run, which is read from cache where it holds one."""

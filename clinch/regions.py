@@ -304,29 +304,13 @@ def run_folder(out, run):
 
 
 def run_codes(job):
-    """Figures of one point at each of its codes, or the ngspice error that voided
-    each. One power-up at code 4 seeds the operating point at code 4, and every other
-    code is reached from there in steps of one code, each from the solution before.
-    Where one of those steps fails, each code is solved from a power-up of its own."""
+    """Figures of one point at each of its codes (see op.run_codes), or the ngspice
+    error that voided each."""
     sizing, netlist, point, codes, folder, cache = job
-    folder = Path(folder)
     settings = {key: point[key] for key in ("vcm", "process", "res", "cap", "temp")}
-    try:
-        nodeset = op.power_up(sizing, netlist, folder / "power_up", code=4, cache=cache, **settings)
-        deck = op.deck(sizing, netlist, code=4, codes=codes, nodeset=nodeset, quantities=QUANTITIES, **settings)
-        result = spice.run(deck, folder, name="op")
-        return [(op.read(result.text(), sizing, result.log, QUANTITIES, code=code), None)
-                for code in codes]
-    except spice.SpiceError:
-        pass
-    results = []
-    for code in codes:
-        try:
-            results.append((op.run(sizing, netlist, folder / f"code{code}", quantities=QUANTITIES, code=code,
-                                   cache=cache, **settings), None))
-        except spice.SpiceError as error:
-            results.append((None, str(error)))
-    return results
+    found = op.run_codes(sizing, netlist, folder, codes, quantities=QUANTITIES, cache=cache, strict=False, **settings)
+    return [(None, str(found[code])) if isinstance(found[code], spice.SpiceError) else (found[code], None)
+            for code in codes]
 
 
 def measure(sizing, netlist, chosen, folder, cache=None):

@@ -227,24 +227,13 @@ def load_tables(folder, process):
 
 
 def operating_point(sizing, netlist, point, folder, code=4, codes=None, cache=None):
-    """Figures at one code, or at each of codes. The codes are reached in steps from
-    code 4 in one run, and where a step fails, each code is solved from a power-up
-    of its own."""
+    """Figures at one code, or at each of codes, reached in steps from code 4 (see
+    op.run_codes)."""
     settings = {key: point[key] for key in ("process", "res", "cap", "temp")}
     if codes is None:
         return op.run(sizing, netlist, folder, quantities=QUANTITIES, vcm=CHOICE_VCM, code=code, cache=cache,
                       **settings)
-    try:
-        nodeset = op.power_up(sizing, netlist, Path(folder) / "power_up", code=4, vcm=CHOICE_VCM, cache=cache,
-                              **settings)
-        deck = op.deck(sizing, netlist, code=4, codes=codes, nodeset=nodeset, quantities=QUANTITIES,
-                       vcm=CHOICE_VCM, **settings)
-        result = spice.run(deck, folder, name="op")
-        return {at: op.read(result.text(), sizing, result.log, QUANTITIES, code=at) for at in codes}
-    except spice.SpiceError:
-        pass
-    return {at: op.run(sizing, netlist, Path(folder) / f"code{at}", quantities=QUANTITIES, vcm=CHOICE_VCM, code=at,
-                       cache=cache, **settings) for at in codes}
+    return op.run_codes(sizing, netlist, folder, codes, quantities=QUANTITIES, cache=cache, vcm=CHOICE_VCM, **settings)
 
 
 def quiescent(figures, sizing):

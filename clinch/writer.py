@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from . import size
-from .loop import CompensationError
+from .loop import CompensationError, stage_inputs
 from .variants import capacitor_parts, compensated, variant_name, variant_netlist
 
 
@@ -32,7 +32,6 @@ def write_netlists(sizing, compensation, record, folder, source):
                 path.write_text(size.netlist(chosen, part, source, command="clinch compensate"))
                 written.append(path)
     return written
-
 
 
 def load_record(path):
@@ -60,14 +59,7 @@ def load_record(path):
 
 
 def main(args):
-    from . import check
-    from . import design as design_file
-
-    design = design_file.load(args.design)
-    if design.compensation is None:
-        raise CompensationError(f"{design.path} has no [compensation] section")
-    sizing = check.load_sizing(args.sizing)
-    folder = Path(args.out) / design.name
+    design, sizing, folder = stage_inputs(args)
     record = load_record(folder / "compensation.json")
     for path in write_netlists(sizing, design.compensation, record, args.netlists, args.design):
         print(f"wrote {path}")

@@ -818,7 +818,8 @@ Figures of c5b18c6 are those of its clean-clone CI run at 8 cores.
        itself took 0.5 s.
      - medium
      - The device figures are saved, and printed whole after each .op under a
-       line that names the code. A reset forgets the saved list, so the list
+       line that names the code. One function (op.run_codes) runs the codes of
+       a point for clinch trim, the models, check-trim and check-regions. A reset forgets the saved list, so the list
        follows each reset again. The figures are equal to the last printed
        digit at tt, 27 C, 1.65 V and codes 4 to 7, and at the eight codes of
        check-trim at tt and 27 C.
@@ -836,8 +837,9 @@ Figures of c5b18c6 are those of its clean-clone CI run at 8 cores.
        did already, and clinch trim reaches the chosen code from its power-up
        at code 4. check-regions runs on the netlist of clinch trim, which
        differs from the compensated one only by the capacitors. The loop
-       figures stay within 0.02 % (phase margin at ff_wcs, 125 C, 0.3 V and
-       code 6, 74.641 against 74.627 deg), and the current of clinch trim at
+       figures stay within 0.02 % at the chosen Cc and within 0.07 % at half
+       of it (phase margin at ff_wcs, 125 C, 0.3 V and code 6, 74.641 against
+       74.627 deg and 45.496 against 45.463 deg), and the current of clinch trim at
        the chosen code within 0.1 % (tt, 125 C, 39.879 against 39.915 uA),
        inside the tolerance of the .op.
      - test_op.py (a hit at another path, a miss at another netlist, point or

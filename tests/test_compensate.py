@@ -548,7 +548,7 @@ def test_models_file_keeps_the_terminals_once(tmp_path):
 def test_a_garbled_models_file_fails(tmp_path, text):
     path = tmp_path / "models.json"
     path.write_text(text)
-    with pytest.raises(loop.CompensationError, match="garbled"):
+    with pytest.raises(loop.CompensationError, match="models file"):
         loop.read_models(path)
-    with pytest.raises(loop.CompensationError, match="missing"):
+    with pytest.raises(loop.CompensationError, match="missing models file"):
         loop.read_models(tmp_path / "none.json")
