@@ -39,11 +39,11 @@ LAYOUTS     := $(LAID:%=build/gds/%.gds)
 LUMPED      := build/extracted/r2r_opamp_lumped.spice
 INSTALLED   := build/.installed
 
-.PHONY: all tables sizing trim compensate layout extracted views netlist check-sizing check-gm-match check-compensation \
+.PHONY: all tables sizing trim compensate layout extracted filter filter-runs views netlist check-sizing check-gm-match check-compensation \
         check-regions check-trim check-layout check-rules wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
-all: tables sizing trim compensate layout extracted
+all: tables sizing trim compensate layout extracted filter
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -137,9 +137,49 @@ $(COMPENSATED) $(VARIANTS) &: $(COMP) $(SIZING) $(DESIGN) clinch/writer.py clinc
 	$(TIMED) compensate-write -- $(CLINCH) compensate $(DESIGN) --stage write --sizing $(SIZING) --out build \
 	  --netlists build/netlist
 
+# ----------------------------------------------------------------------------
+# Switched-capacitor biquad
+# ----------------------------------------------------------------------------
+# clinch filter solves the biquad in z from its charge equations, chooses the
+# capacitors in whole units and the trim LSB, sizes the switches from the tables,
+# and writes the prediction at every code and the network around two r2r_opamp
+# instances.
+
+FILTER_DESIGN := designs/sc_biquad.toml
+PREDICTION    := build/sc_biquad/prediction.json
+FILTER_NET    := build/netlist/sc_biquad.spice
+
+filter: $(PREDICTION) $(FILTER_NET)
+
+$(PREDICTION) $(FILTER_NET) build/sc_biquad/prediction.rst &: $(FILTER_DESIGN) $(TABLES) clinch/biquad.py \
+                                                             clinch/network.py clinch/switches.py clinch/fit.py \
+                                                             clinch/size.py clinch/lut.py | $(INSTALLED)
+	$(TIMED) filter -- $(CLINCH) filter $(FILTER_DESIGN) --lut build/lut --out build --netlists build/netlist
+
+# |H(z)| at the lowest, untrimmed and highest codes, for the datasheet
+doc/sc_biquad/response.png: $(PREDICTION) doc/sc_biquad/response.py | $(INSTALLED)
+	$(PYTHON) doc/sc_biquad/response.py $< $@
+
+doc/sc_biquad/prediction.rst: $(PREDICTION)
+	cp build/sc_biquad/prediction.rst $@
+
+# The step bench around two schematics of the op amp, outside CI: at the typical
+# corner at codes 8, 0 and 15, and at the slow and cold corner at code 8. Each
+# run takes a few minutes.
+FILTER_RUNS := build/sc_biquad/runs
+
+filter-runs: $(PREDICTION) $(FILTER_NET) $(COMPENSATED)
+	$(CLINCH) filter-step $(FILTER_DESIGN) --code 8 --corner tt --passives typ --temp 27 --out $(FILTER_RUNS)/tt_27
+	$(CLINCH) filter-step $(FILTER_DESIGN) --code 0 --corner tt --passives typ --temp 27 \
+	  --out $(FILTER_RUNS)/tt_27_code0
+	$(CLINCH) filter-step $(FILTER_DESIGN) --code 15 --corner tt --passives typ --temp 27 \
+	  --out $(FILTER_RUNS)/tt_27_code15
+	$(CLINCH) filter-step $(FILTER_DESIGN) --code 8 --corner ss --passives wcs --temp -40 \
+	  --out $(FILTER_RUNS)/ss_wcs_-40
+
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
-netlist: $(COMPENSATED) $(NETLISTS) $(VARIANTS)
-	cp $(NETLISTS) $(VARIANTS) netlist/
+netlist: $(COMPENSATED) $(NETLISTS) $(VARIANTS) $(FILTER_NET)
+	cp $(NETLISTS) $(VARIANTS) $(FILTER_NET) netlist/
 
 # ----------------------------------------------------------------------------
 # Own checks of the sizing
@@ -242,7 +282,7 @@ build/gds/%.gds: layout/%.py build/layout/slices/%.json build/layout/%.pcells.gd
 
 # Views of the groups for the layout datasheet, committed in doc/layout
 views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png doc/trim/quiescent.png \
-       doc/trim/choice.rst
+       doc/trim/choice.rst doc/sc_biquad/response.png doc/sc_biquad/prediction.rst
 
 # Drawn with the klayout Python module in the kit's layer colours. The floor plan
 # shows the block's own wiring, and each group as a named frame.

@@ -110,6 +110,18 @@ def parser():
     wiring.add_argument("--pairs", nargs="*", default=[], help="nets that should see alike wiring, as FIRST:SECOND")
     wiring.add_argument("--out", default="build/r2r_opamp/check")
 
+    filter_ = commands.add_parser("filter", help="solve the biquad in z, choose its capacitors and switches, and "
+                                                 "write its netlist and prediction")
+    filter_.add_argument("design")
+    filter_.add_argument("--lut", default="build/lut")
+    filter_.add_argument("--out", default="build")
+    filter_.add_argument("--netlists", default="build/netlist")
+
+    from . import filterbench, fit
+    fit.add_arguments(commands.add_parser("fit", help="f0 and Q from the samples of a step response"))
+    filterbench.add_arguments(commands.add_parser("filter-step", help="run the biquad's step bench at one corner "
+                                                                      "and fit f0 and Q"))
+
     lumped = commands.add_parser("lumped", help="the schematic's devices with the extracted capacitance between nets")
     lumped.add_argument("extracted")
     lumped.add_argument("schematic")
@@ -134,6 +146,9 @@ COMMANDS = {
     "trim-bench":         ("trim", "bench_main"),
     "wiring":             ("wiring", "main"),
     "lumped":             ("wiring", "lumped_main"),
+    "filter":             ("network", "main"),
+    "fit":                ("fit", "main"),
+    "filter-step":        ("filterbench", "main"),
 }
 
 

@@ -313,15 +313,17 @@ def mim_capacitance(side_um):
     return kit.MIM_F_PER_UM2 * side_um ** 2 + kit.MIM_F_PER_UM * 4 * side_um
 
 
+def mim_side(c_pf):
+    """The side of a square plate: area and edge terms of the model card solved for it."""
+    a, b, c = kit.MIM_F_PER_UM2, 4 * kit.MIM_F_PER_UM, -c_pf * 1e-12
+    return max(round(float((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a)), 2), kit.MIM_SIDE_MIN_UM)
+
+
 def size_capacitor(capacitor, c_pf):
     where = f"capacitor {capacitor.name}"
     if c_pf <= 0:
         raise ValueError(f"{where}: its capacitance comes out at {c_pf:.4g} pF")
-
-    # A square plate: area and edge terms of the model card solved for the side.
-    a, b, c = kit.MIM_F_PER_UM2, 4 * kit.MIM_F_PER_UM, -c_pf * 1e-12
-    side = round((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a), 2)
-    side = max(side, kit.MIM_SIDE_MIN_UM)
+    side = mim_side(c_pf)
     return {"model": kit.CAPACITOR, "role": capacitor.role, **capacitor.nets, "w_um": side,
             "l_um": side, "c_pf": round(c_pf, 4), "drawn_pf": round(mim_capacitance(side) * 1e12, 4)}
 

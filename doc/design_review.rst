@@ -85,8 +85,9 @@ and its row stays in signoff/pending until that part lands.
      - medium
      - A unit is switched in while its bit is low, C = C_fixed +
        (15 - code) C_lsb, with C_lsb at least C_fixed / 38.
-     - Planned: sc_biquad trim_up and trim_down, and a unit test of the
-       z-domain trim span at codes 0, 8 and 15.
+     - tests/test_biquad.py holds the span of the chosen capacitors at codes
+       0, 8 and 15 to at least 16 % each way (+30.87 % and -21.21 %). The
+       rows trim_up and trim_down are planned with the sign-off trim bench.
    * - DR7
      - gm/ID is not monotonic in VGS below its peak (18.9 rising to 20.7 at
        125 C), so a request of 20 has two solutions, and a request of 22 has
@@ -912,3 +913,81 @@ whole flow because its patch changes the sizer, and the rows of cc_halved
 and unscreened_form take 108 s and 138 s of wall time to judge, which is
 sign-off's own work on the phase-margin and kick rows.
 
+12 Review of the filter plan
+============================
+
+Before the filter was built, its plan was reviewed by one reviewer who had
+only the requirements and the plan. The reviewer built the planned network
+around two copies of the signed-off op amp netlist at transistor level, with
+switch sizes of its own, ran it in ngspice at tt, ss_wcs and ff_bcs, and
+fitted the samples as the plan describes. Light loading of the op amp in the
+filter was checked and is no fault (phase margin 65.8 deg at 5 pF and 70.6 deg
+at 0.3 pF, ff_bcs and 125 C). The table gives each finding with its failing
+case, the fix taken into the plan, and the test or run that covers it. The
+runs named there are those of ``make filter-runs`` and ``clinch filter-step``
+on the revision that built the filter, around two schematics of the op amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - At the default reltol the sampled output leaves an exact second-order
+       recursion by 135 to 220 uV rms, and the response decays in about 11
+       samples, so f0 moved by +0.04, +1.05 and +9.85 % as the fit window
+       started 0, 10 and 20 periods after the step (tt, 27 C, code 8).
+     - high
+     - The step bench runs at reltol 1e-4 and steps once both op amps have
+       left the rails. The fit starts at the third sample after the step,
+       prints its rms residual and refuses one over 50 uV.
+     - tests/test_fit.py: poles at Q 0.707, 0.4 and 5 with 20 uV rms of
+       noise within 0.1 % (at the test's fixed seed), 150 uV refused, and
+       windows 0 and 10 periods late within 0.5 % on synthetic samples and
+       on the tt 27 C run (tests/cases/biquad_step_tt.txt, 10005.3 and
+       9984.6 Hz). That run left a residual of 21.2 uV. The residual of the
+       sign-off benches is planned with them.
+   * - F2
+     - At ss_wcs, -40 C and code 8, with the complements of the code bits
+       made by inverters inside the filter, a run stopped at 15 us with
+       "timestep too small" on the complement of D3.
+     - medium
+     - The slow and cold case is run before the benches are frozen, with no
+       ideal element in the filter.
+     - The ss_wcs -40 C run at code 8, with the inverters inside the filter,
+       completed (f0 +0.188 % and Q -0.088 % against the prediction, a
+       residual of 17.2 uV; section 5 of the filter's datasheet). The stretch rows at ss_wcs and
+       ff_bcs are planned with the sign-off step bench.
+   * - F3
+     - The span rule C_lsb >= C_fixed / 38 came from the 1 / C estimate. On
+       the exact mapping s = fs ln z, 38 fixed units with a 1-unit LSB span
+       only -14.6 % down.
+     - medium
+     - The LSB is chosen from the z-domain solve at codes 0 and 15, with at
+       least one point over 15 %.
+     - tests/test_biquad.py: 38 fixed units with a 1-unit LSB fail the span
+       (-14.66 %), the chosen set spans +30.87 % and -21.21 %, and the 1 / C
+       estimate by hand for 32 fixed units and a 1-unit LSB lies within 2
+       points of the exact span.
+   * - F4
+     - Rounded to whole units at 39 units, the damping and coupling
+       capacitors (7.59 and 5.12 units needed) give 9.79 kHz and Q 0.745
+       against 10 kHz and 0.707.
+     - medium
+     - The integrating capacitor at code 8, the coupling, damping and input
+       capacitors and the LSB are chosen together, for f0 and Q within 1 %
+       of the target and a span of at least 16 % each way.
+     - tests/test_biquad.py: the case at 39 units, and the chosen set, 57
+       units at code 8 with 4, 4, 14 and 11 units and a 2-unit LSB
+       (-0.03 % in f0 and +0.69 % in Q).
+
+The choice among the sets that meet F3 and F4 was not in the plan. The tool
+takes the least total of units, with no capacitor under 4 units and with the
+first integrator's peak gain no higher than the output's. The least set
+without these two rules has a 2-unit input capacitor, and the review's set of
+51 units lets V1 peak 1.14 times higher than VOUT. The chosen set takes 179
+units against 163 for the review's.
