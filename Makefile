@@ -250,10 +250,14 @@ build/layout/slices.stamp: $(COMPENSATED) layout/slices.py layout/sizing.py | $(
 $(SLICES): build/layout/slices.stamp
 	@test -f $@ || $(PYTHON) layout/slices.py $(COMPENSATED) $(@D)
 
-# The unit transistors and passives of each part, from SG13_dev
+# The unit transistors and passives of each part, from SG13_dev. The kit's PCell
+# library writes each preprocessed module to the temporary folder under a fixed
+# name and removes it after loading, so two KLayout runs that share a folder can
+# remove the file under each other; each part gets a folder of its own.
 $(PCELLS): build/layout/%.pcells.gds: build/layout/slices/%.json layout/pcells.py layout/sizing.py clinch/kit.py \
                                       clinch/instance.py | $(INSTALLED)
-	$(TIMED) pcells-$* -- env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	@mkdir -p build/layout/tmp/$*
+	$(TIMED) pcells-$* -- env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=build/layout/tmp/$* \
 	  $(KLAYOUT) -zz -r layout/pcells.py -rd sizing=$< -rd out=$@ -rd cells=$*
 
 # The netlist that the benches run: Magic's extraction of the whole op amp by

@@ -173,6 +173,29 @@ def test_dc_gain_is_one_at_every_code(design, model, choice):
         assert entry["dc_gain"] == pytest.approx(1.0, abs=1e-9)
 
 
+def test_target_tolerance_just_past(design, model, choice):
+    judged = biquad.judge(model, choice, design)
+    tight = copy.deepcopy(design)
+    tight["target"]["q_tolerance_pct"] = abs(judged["q_error_pct"]) - 0.01
+    assert any(miss.startswith("Q ") for miss in biquad.judge(model, choice, tight)["misses"])
+    tight["target"]["q_tolerance_pct"] = abs(judged["q_error_pct"]) + 0.01
+    tight["target"]["f0_tolerance_pct"] = abs(judged["f0_error_pct"]) - 0.001
+    assert [miss[:3] for miss in biquad.judge(model, choice, tight)["misses"]] == ["f0 "]
+
+
+def test_internal_peak_by_hand_at_dc(model, choice, design):
+    """At DC the second integrator holds CC V1 = -CD VOUT, so V1 / VOUT = -CD / CC."""
+    values = biquad.values_at(choice, 8, 4)
+    ratio = (model.response(values, [0.0], 500e3, internal=True) / model.response(values, [0.0], 500e3))[0]
+    assert ratio.real == pytest.approx(-choice["damping"] / choice["coupling"], rel=1e-9)
+    peak = biquad.internal_peak(model, values, 500e3)
+    assert choice["damping"] / choice["coupling"] <= peak <= design["capacitor"]["internal_peak"]
+
+    loose = copy.deepcopy(design)
+    loose["capacitor"]["internal_peak"] = peak - 0.001
+    assert any("V1 peaks" in miss for miss in biquad.judge(model, choice, loose)["misses"])
+
+
 def test_least_total_is_chosen_in_either_order():
     small = (150, 0.5, {"name": "small"})
     large = (160, 0.1, {"name": "large"})

@@ -119,6 +119,19 @@ def test_sustained_sinusoid():
         fit.fit(samples, FS)
 
 
+def test_window_of_the_least_count_is_fitted():
+    found = fit.fit(response(0.707, count=26, f0_hz=50e3), FS)
+    assert found.count == fit.MINIMUM
+    assert found.f0_hz == pytest.approx(50e3, rel=1e-2)
+
+
+def test_transient_left_just_under_and_just_over_one_percent():
+    bound = fit.SETTLED ** (1 / 100)
+    fit.check_poles((cmath.rect(bound * 0.9999, 0.1), cmath.rect(bound * 0.9999, -0.1)), 100)
+    with pytest.raises(fit.FitError, match="does not settle within the window"):
+        fit.check_poles((complex(bound * 1.0001, 0.0), complex(0.5, 0.0)), 100)
+
+
 def test_slow_transient_does_not_settle():
     with pytest.raises(fit.FitError, match="does not settle within the window"):
         fit.fit(response(5.0, count=300), FS)
