@@ -27,7 +27,7 @@ def poles(f0_hz, q):
     return cmath.exp(w * (-1 / (2 * q) + root)), cmath.exp(w * (-1 / (2 * q) - root))
 
 
-def recursion(z1, z2, count, level=1.65, step=0.4, offset=3e-3, noise_v=20e-6):
+def recursion(z1, z2, count, level=1.65, step=0.4, offset=3e-3, noise_v=20e-6, seed=SEED):
     """The step from level to level + step, each with an offset, run through the
     recursion of the two poles, with Gaussian noise on every sample."""
     a1, a2 = (z1 + z2).real, -(z1 * z2).real
@@ -35,7 +35,7 @@ def recursion(z1, z2, count, level=1.65, step=0.4, offset=3e-3, noise_v=20e-6):
     y = [level + offset] * 2
     for _ in range(count):
         y.append(a1 * y[-1] + a2 * y[-2] + c)
-    return np.array(y[2:]) + np.random.default_rng(SEED).normal(0, noise_v, count)
+    return np.array(y[2:]) + np.random.default_rng(seed).normal(0, noise_v, count)
 
 
 def response(q, count=120, f0_hz=F0, **options):
@@ -52,6 +52,18 @@ def test_f0_and_q_within_a_tenth_of_a_percent(q, count):
     assert found.f0_hz == pytest.approx(F0, rel=1e-3)
     assert found.q == pytest.approx(q, rel=1e-3)
     assert found.count == count - 2 and found.start == 2
+
+
+NOISE_MISS = "miss:fit_noise_seeds in signoff/pending"
+
+
+@pytest.mark.xfail(strict=True, reason=NOISE_MISS)
+@pytest.mark.parametrize("q, count", [(0.707, 120), (0.4, 120)])
+def test_f0_and_q_within_a_tenth_of_a_percent_at_twenty_seeds(q, count):
+    for seed in range(1, 21):
+        found = fit.fit(response(q, count, seed=seed), FS)
+        assert found.f0_hz == pytest.approx(F0, rel=1e-3), seed
+        assert found.q == pytest.approx(q, rel=1e-3), seed
 
 
 def test_noiseless_fit_returns_the_recursion():
