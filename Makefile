@@ -39,7 +39,7 @@ LAYOUTS     := $(LAID:%=build/gds/%.gds)
 LUMPED      := build/extracted/r2r_opamp_lumped.spice
 INSTALLED   := build/.installed
 
-.PHONY: all tables sizing trim compensate layout extracted filter filter-runs views netlist check-sizing check-gm-match check-compensation \
+.PHONY: all tables sizing trim compensate layout extracted filter filter-runs filter-sine step-samples views netlist check-sizing check-gm-match check-compensation \
         check-regions check-trim check-layout check-rules wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
@@ -163,19 +163,30 @@ doc/sc_biquad/response.png: $(PREDICTION) doc/sc_biquad/response.py | $(INSTALLE
 doc/sc_biquad/prediction.rst: $(PREDICTION)
 	cp build/sc_biquad/prediction.rst $@
 
-# The step bench around two schematics of the op amp, outside CI: at the typical
-# corner at codes 8, 0 and 15, and at the slow and cold corner at code 8. Each
-# run takes a few minutes.
+# The sampled step response at codes 0, 8 and 15, kept from the trim bench's run
+# at tt of the last sign-off (step-samples), and drawn with the fitted recursion
+step-samples:
+	$(PYTHON) doc/sc_biquad/step.py collect build/signoff/sc_biquad/spec/trim/tt doc/sc_biquad/step.txt \
+	  --run "the trim bench of 'signoff run signoff/sc_biquad.toml' at tt, on $$(git describe --always --dirty)"
+
+doc/sc_biquad/step.png: doc/sc_biquad/step.txt doc/sc_biquad/step.py clinch/fit.py | $(INSTALLED)
+	$(PYTHON) doc/sc_biquad/step.py draw $< $@
+
+# The step bench at the slow and cold crossing, which the locked corners leave
+# out, around the extracted op amp, outside CI. The run takes a few minutes.
 FILTER_RUNS := build/sc_biquad/runs
 
-filter-runs: $(PREDICTION) $(FILTER_NET) $(COMPENSATED)
-	$(CLINCH) filter-step $(FILTER_DESIGN) --code 8 --corner tt --passives typ --temp 27 --out $(FILTER_RUNS)/tt_27
-	$(CLINCH) filter-step $(FILTER_DESIGN) --code 0 --corner tt --passives typ --temp 27 \
-	  --out $(FILTER_RUNS)/tt_27_code0
-	$(CLINCH) filter-step $(FILTER_DESIGN) --code 15 --corner tt --passives typ --temp 27 \
-	  --out $(FILTER_RUNS)/tt_27_code15
-	$(CLINCH) filter-step $(FILTER_DESIGN) --code 8 --corner ss --passives wcs --temp -40 \
-	  --out $(FILTER_RUNS)/ss_wcs_-40
+filter-runs: $(PREDICTION) $(FILTER_NET) $(LUMPED)
+	mkdir -p $(FILTER_RUNS)/ss_wcs_-40
+	set -o pipefail; $(CLINCH) filter-step $(FILTER_DESIGN) --code 8 --corner ss --passives wcs --temp -40 \
+	  --opamp $(LUMPED) --out $(FILTER_RUNS)/ss_wcs_-40 | tee $(FILTER_RUNS)/ss_wcs_-40.txt
+
+# A sine at the predicted f0 of code 8 against the phase of H(z), outside CI at
+# tt and 27 C, around the extracted op amp. The run takes several minutes.
+filter-sine: $(PREDICTION) $(FILTER_NET) $(LUMPED)
+	mkdir -p $(FILTER_RUNS)/sine_tt_27
+	set -o pipefail; $(CLINCH) filter-sine $(FILTER_DESIGN) --code 8 --corner tt --passives typ --temp 27 \
+	  --opamp $(LUMPED) --out $(FILTER_RUNS)/sine_tt_27 | tee $(FILTER_RUNS)/sine_tt_27.txt
 
 # The committed netlists are renewed from the built ones; sign-off holds the two equal.
 netlist: $(COMPENSATED) $(NETLISTS) $(VARIANTS) $(FILTER_NET)
@@ -286,7 +297,7 @@ build/gds/%.gds: layout/%.py build/layout/slices/%.json build/layout/%.pcells.gd
 
 # Views of the groups for the layout datasheet, committed in doc/layout
 views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png doc/trim/quiescent.png \
-       doc/trim/choice.rst doc/sc_biquad/response.png doc/sc_biquad/prediction.rst
+       doc/trim/choice.rst doc/sc_biquad/response.png doc/sc_biquad/prediction.rst doc/sc_biquad/step.png
 
 # Drawn with the klayout Python module in the kit's layer colours. The floor plan
 # shows the block's own wiring, and each group as a named frame.

@@ -117,10 +117,14 @@ def parser():
     filter_.add_argument("--out", default="build")
     filter_.add_argument("--netlists", default="build/netlist")
 
-    from . import filterbench, fit
+    from . import filterbench, fit, sine
     fit.add_arguments(commands.add_parser("fit", help="f0 and Q from the samples of a step response"))
     filterbench.add_arguments(commands.add_parser("filter-step", help="run the biquad's step bench at one corner "
                                                                       "and fit f0 and Q"))
+    sine.add_arguments(commands.add_parser("filter-sine", help="run the biquad with a sine at the predicted f0 and "
+                                                              "hold the phase of VOUT against H(z)"))
+    filterbench.bench_add_arguments(commands.add_parser("filter-bench", help="the biquad's sign-off benches step "
+                                                                            "and trim, run by signoff"))
 
     lumped = commands.add_parser("lumped", help="the schematic's devices with the extracted capacitance between nets")
     lumped.add_argument("extracted")
@@ -149,6 +153,8 @@ COMMANDS = {
     "filter":             ("network", "main"),
     "fit":                ("fit", "main"),
     "filter-step":        ("filterbench", "main"),
+    "filter-sine":        ("sine", "main"),
+    "filter-bench":       ("filterbench", "bench_main"),
 }
 
 

@@ -125,40 +125,92 @@ side.
 5 Measurement
 =============
 
-The step bench (``clinch filter-step``) runs the filter from ideal clocks at
-reltol 1e-4, steps VIN from VCM by 0.4 V in PH1 of period 30 (60.5 us), once
-both op amps have left the rails, and reads VOUT 10 ns before PH2 falls in
-each of the next 130 periods. V1 and VOUT must lie within 1.2 V of VCM in
-the four periods before the step, or the run prints no figure. The fit
-(``clinch fit``) takes the recursion y[n] = a1 y[n-1] + a2 y[n-2] + c by least
-squares over a window from the third sample after the step, prints its rms
-residual, and refuses a residual over 50 uV, a pole outside the unit circle
-or on its negative axis, and a transient that has not fallen to 1 % by the
-end of the window.
+The sign-off benches step and trim (``clinch filter-bench``, run by
+``signoff run signoff/sc_biquad.toml``) drive the network from ideal clocks
+and VCM at reltol 1e-4. The supply, VCM, VIN and the code bits rise from 0 V
+over 10 us and the transient starts from that state, because the filter's
+virtual grounds have no DC path and its operating point did not converge at
+tt and code 15. Gear integration, a 1 TOhm shunt on every node and a greatest
+time step of 20 ns are used. VIN steps from VCM by 0.4 V in PH1 of period 30
+(60.5 us), once both op amps have left the rails, and VOUT is read 10 ns
+before PH2 falls in each of the next 130 periods. V1 and VOUT must lie within
+1.2 V of VCM in the four periods before the step, or the run prints no figure.
+The fit (``clinch fit``) takes the recursion y[n] = a1 y[n-1] + a2 y[n-2] + c
+by least squares over a window from the third sample after the step, prints
+its rms residual, and refuses a residual over 50 uV, a pole outside the unit
+circle or on its negative axis, and a transient that has not fallen to 1 % by
+the end of the window.
 
-The first runs at transistor level were made by ``make filter-runs`` on this
-revision, with the network around two
-schematics of r2r_opamp (build/netlist/r2r_opamp.spice), outside CI. Their
-figures are given in the table below, against the prediction at the same
-code. Sign-off on the extracted op amp is not built yet.
+The two op amps in these runs are the extracted netlist that the op amp's own
+sign-off judges (build/extracted/r2r_opamp_lumped.spice, named by
+signoff/r2r_opamp.toml). While the filter has no layout, signoff hands the
+benches the op amp's schematic with the network, so the benches put the
+extraction in its place, print its path in their log, and refuse a netlist of
+the op amp that instantiates its group cells or holds no wiring capacitance.
+signoff therefore reports the rows as met on the schematic of the filter, and
+signoff/pending lists them until the filter's own layout exists.
 
-.. table:: Step runs around the op amp schematic
+6 Sign-off results
+==================
 
-   ===============  ====  =========  =========  ========  ========  ========  =====
-   Corner           Code  f0 (Hz)    f0 error   Q         Q error   Residual  Run
-   ===============  ====  =========  =========  ========  ========  ========  =====
-   tt, 27 C         8     10005.3    +0.087 %   0.71200   +0.012 %  21.2 uV   214 s
-   tt, 27 C         0     7875.1     -0.015 %   0.70621   +0.148 %  16.4 uV   208 s
-   tt, 27 C         15    13108.4    +0.195 %   0.72120   -0.077 %  26.6 uV   187 s
-   ss_wcs, -40 C    8     10015.5    +0.188 %   0.71129   -0.088 %  17.2 uV   227 s
-   ===============  ====  =========  =========  ========  ========  ========  =====
+The step bench runs code 8 at the three corners of the specification. Its
+figures in the sign-off run of this revision are given in the table below,
+against the prediction of f0 = 9996.7 Hz and Q = 0.71191 at code 8. The
+binding rows hold f0 and Q within 3 % at tt, and the stretch rows at every
+corner.
 
-Every run completed. The slow and cold run, with the complements of the code
-bits made by the inverters inside the filter, did not stop where the design
-review saw a run stop (finding F2). At tt and 27 C the trim moved f0 by
-+31.01 % at code 15 and by -21.29 % at code 0.
+.. table:: Step bench at code 8, sign-off run
 
-6 Second computations
+   ==================  =========  =========  ========  ========  ========  =====
+   Corner              f0 (Hz)    f0 error   Q         Q error   Residual  Run
+   ==================  =========  =========  ========  ========  ========  =====
+   tt, 27 C            10003.3    +0.067 %   0.71229   +0.053 %  3.5 uV    88 s
+   ss_wcs, 125 C       10000.1    +0.035 %   0.71218   +0.037 %  2.6 uV    86 s
+   ff_bcs, -40 C       10010.3    +0.137 %   0.71192   +0.002 %  5.6 uV    96 s
+   ss_wcs, -40 C       F2_F0      F2_F0E     F2_Q      F2_QE     F2_RES    F2_RUN
+   ==================  =========  =========  ========  ========  ========  =====
+
+The last line is the slow and cold crossing that the locked corners leave
+out (finding F2), run once outside CI by ``make filter-runs`` on the same
+network and extraction, with the complements of the code bits made by the
+inverters inside the filter. It completed.
+
+The trim bench runs codes 0, 8 and 15 side by side at tt. The table below
+gives its figures in the same sign-off run. f0 moves by +30.89 % at code 15
+and by -21.18 % at code 0 against code 8, where the specification asks for
+15 % each way and the prediction gives +30.87 % and -21.21 %.
+
+.. table:: Trim bench at tt, 27 C, sign-off run
+
+   ====  =========  ==========  =========  =========  ========  ========  ========
+   Code  f0 (Hz)    Predicted   f0 error   Q          Q error   Residual  Run
+   ====  =========  ==========  =========  =========  ========  ========  ========
+   0     7884.25    7876.3      +0.101 %   0.70522    +0.006 %  2.7 uV    92 s
+   8     10003.3    9996.7      +0.067 %   0.71229    +0.053 %  3.5 uV    88 s
+   15    13093.5    13082.9     +0.081 %   0.72197    +0.029 %  4.1 uV    90 s
+   ====  =========  ==========  =========  =========  ========  ========  ========
+
+The samples of that run and the fitted recursion of each code are drawn below
+by ``make doc/sc_biquad/step.png`` from doc/sc_biquad/step.txt, which
+``make step-samples`` copies from the trim bench's run folder and whose header
+names the run.
+
+.. image:: sc_biquad/step.png
+
+The second op amp takes its charge in PH1. In the period after the step with
+the greatest transfer (22.5 mV at code 8, tt), VOUT comes within 1 % of its
+value at the end of PH1 117 ns after PH1 rises, and moves by 4.0 uV in the
+last 100 ns of the phase, 0.018 % of the transfer. At ss_wcs and 125 C the
+same figures are 170 ns and 2.6 uV, and at ff_bcs and -40 C 126 ns and
+4.4 uV. The half period holds 945 ns of the phase.
+
+A planted fault writes the coupling capacitor CC with 15 units into the
+network while the prediction keeps 14 (tests/faults/coupling_unit_added.patch).
+The model puts f0 and Q 3.515 % high at code 8 before the fault is planted. In
+its sign-off run the step bench measured +3.591 % in f0 and +3.546 % in Q,
+and spec:f0_error failed, as the fault's entry expects.
+
+7 Second computations
 =====================
 
 Each figure of this datasheet that sign-off does not simulate is held against

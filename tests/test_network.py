@@ -98,7 +98,7 @@ def test_committed_netlist_is_written_from_the_design(design, prediction, cells)
 
 def test_ideal_network_gives_the_prediction(tmp_path, design, prediction):
     includes = [f'.include "{CASES / "biquad_ideal.spice"}"', f'.include "{NETLIST}"']
-    found, _ = filterbench.step(design, 8, includes, tmp_path, "sc_biquad with ideal switches and op amps")
+    found = filterbench.step(design, 8, includes, tmp_path, "sc_biquad with ideal switches and op amps").fit
     predicted = prediction["codes"]["8"]
     assert found.f0_hz == pytest.approx(predicted["f0_hz"], rel=1e-3)
     assert found.q == pytest.approx(predicted["q"], rel=1e-3)

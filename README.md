@@ -15,7 +15,7 @@ Two commands serve a fresh machine, run from the project's root.
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest, pytest-xdist and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them, in three stages that make reruns apart: the loop models of every point and code in build/r2r_opamp/compensate/models.json, the choice of form and Cc with the kick screen, and the writer of the netlists and the compensated sizing), `make layout` (each part from its own slice of the compensated sizing in build/layout/slices, so that only the parts whose devices changed are drawn again), `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, the quiescent current at every trim code with the table of the choice, doc/trim, and the biquad's predicted |H(z)| at codes 0, 8 and 15 with its tables of capacitors, codes and switches, doc/sc_biquad), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make filter` (the biquad's prediction in build/sc_biquad/prediction.json and its network in build/netlist/sc_biquad.spice), `make filter-runs` (the step bench of the biquad around two op amp schematics at tt 27 C at codes 8, 0 and 15 and at ss_wcs -40 C at code 8, fitted by `clinch fit`; a few minutes a run, outside CI), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`. Every step of the flow prints its wall and CPU time as a `time:` line and appends it to build/times.txt; `.ci/run` ends with those times, the time of each sign-off check and the build and judging time of each planted fault (`python3 -m clinch.times report`), and a bound for two cores.
+Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them, in three stages that make reruns apart: the loop models of every point and code in build/r2r_opamp/compensate/models.json, the choice of form and Cc with the kick screen, and the writer of the netlists and the compensated sizing), `make layout` (each part from its own slice of the compensated sizing in build/layout/slices, so that only the parts whose devices changed are drawn again), `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, the quiescent current at every trim code with the table of the choice, doc/trim, and the biquad's predicted |H(z)| at codes 0, 8 and 15 with its tables of capacitors, codes and switches, and its sampled step response with the fitted recursion, doc/sc_biquad), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make filter` (the biquad's prediction in build/sc_biquad/prediction.json and its network in build/netlist/sc_biquad.spice), `make filter-runs` (the step bench of the biquad around the extracted op amp at ss_wcs -40 C, the slow and cold crossing that the locked corners leave out; outside CI), `make filter-sine` (the biquad around the extracted op amp at tt 27 C with a sine at the predicted f0 of code 8, whose phase of VOUT against VIN is held within 3 deg of the phase of H(z); outside CI), `make step-samples` (copies the sampled step response of the trim bench's last sign-off run at tt into doc/sc_biquad/step.txt, from which `make views` draws doc/sc_biquad/step.png), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`. Every step of the flow prints its wall and CPU time as a `time:` line and appends it to build/times.txt; `.ci/run` ends with those times, the time of each sign-off check and the build and judging time of each planted fault (`python3 -m clinch.times report`), and a bound for two cores.
 
 ## Requirements
 
@@ -29,6 +29,8 @@ The project needs the tools below on PATH, with the kit installed under PDK_ROOT
 | Python 3.11 (`make` installs numpy, scipy, sympy, gdstk, pytest, pytest-xdist, klayout and matplotlib) | the tool, the layout placer, the tests and the plots |
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. The specification is locked in signoff/r2r_opamp.limits.toml and signoff/sc_biquad.limits.toml, and is never edited here.
+
+The biquad's benches, step and trim, are commands of the tool (`python3 -m clinch filter-bench step|trim`) that signoff runs at each corner. They run the network of netlist/sc_biquad.spice around the extracted op amp that signoff/r2r_opamp.toml names, fit f0 and Q from the sampled step response, and print them against build/sc_biquad/prediction.json. The filter has no layout of its own yet, so signoff holds its rows as met on the schematic, and signoff/pending lists them with their figures.
 
 ## Layout of the repository
 
