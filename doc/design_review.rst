@@ -949,8 +949,10 @@ on the revision that built the filter, around two schematics of the op amp.
        noise within 0.1 % (at the test's fixed seed), 150 uV refused, and
        windows 0 and 10 periods late within 0.5 % on synthetic samples and
        on the tt 27 C run (tests/cases/biquad_step_tt.txt, 10005.3 and
-       9984.6 Hz). That run left a residual of 21.2 uV. The residual of the
-       sign-off benches is planned with them.
+       9984.6 Hz). That run left a residual of 21.2 uV. The sign-off step
+       and trim benches integrate by gear after a power-up of both op amps
+       and left residuals of 2.6 to 5.6 uV at every corner and code of the
+       sign-off run (section 6 of the filter's datasheet).
    * - F2
      - At ss_wcs, -40 C and code 8, with the complements of the code bits
        made by inverters inside the filter, a run stopped at 15 us with
@@ -960,8 +962,12 @@ on the revision that built the filter, around two schematics of the op amp.
        ideal element in the filter.
      - The ss_wcs -40 C run at code 8, with the inverters inside the filter,
        completed (f0 +0.188 % and Q -0.088 % against the prediction, a
-       residual of 17.2 uV; section 5 of the filter's datasheet). The stretch rows at ss_wcs and
-       ff_bcs are planned with the sign-off step bench.
+       residual of 17.2 uV; section 5 of the filter's datasheet). Around
+       the extracted op amp, the sign-off step bench's deck run at ss_wcs
+       and -40 C by make filter-runs completed too (f0 +0.089 %, Q
+       -0.013 %, 3.5 uV). The stretch rows at ss_wcs and ff_bcs, 125 and
+       -40 C, completed in the sign-off run of section 6 of the filter's
+       datasheet.
    * - F3
      - The span rule C_lsb >= C_fixed / 38 came from the 1 / C estimate. On
        the exact mapping s = fs ln z, 38 fixed units with a 1-unit LSB span

@@ -167,7 +167,7 @@ corner.
    tt, 27 C            10003.3    +0.067 %   0.71229   +0.053 %  3.5 uV    88 s
    ss_wcs, 125 C       10000.1    +0.035 %   0.71218   +0.037 %  2.6 uV    86 s
    ff_bcs, -40 C       10010.3    +0.137 %   0.71192   +0.002 %  5.6 uV    96 s
-   ss_wcs, -40 C       F2_F0      F2_F0E     F2_Q      F2_QE     F2_RES    F2_RUN
+   ss_wcs, -40 C       10005.6    +0.089 %   0.71182   -0.013 %  3.5 uV    85 s
    ==================  =========  =========  ========  ========  ========  =====
 
 The last line is the slow and cold crossing that the locked corners leave
@@ -202,13 +202,23 @@ the greatest transfer (22.5 mV at code 8, tt), VOUT comes within 1 % of its
 value at the end of PH1 117 ns after PH1 rises, and moves by 4.0 uV in the
 last 100 ns of the phase, 0.018 % of the transfer. At ss_wcs and 125 C the
 same figures are 170 ns and 2.6 uV, and at ff_bcs and -40 C 126 ns and
-4.4 uV. The half period holds 945 ns of the phase.
+4.4 uV, in the step bench of the same sign-off run; at ss_wcs and -40 C
+(make filter-runs) they are 147 ns and 3.6 uV. The half period holds 945 ns
+of the phase.
 
 A planted fault writes the coupling capacitor CC with 15 units into the
 network while the prediction keeps 14 (tests/faults/coupling_unit_added.patch).
 The model puts f0 and Q 3.515 % high at code 8 before the fault is planted. In
 its sign-off run the step bench measured +3.591 % in f0 and +3.546 % in Q,
 and spec:f0_error failed, as the fault's entry expects.
+
+A sine of 0.2 V at the predicted f0 of code 8 (9996.65 Hz), run once at tt
+and 27 C around the extracted op amp by ``make filter-sine`` on b36c9ff,
+checks the fitted f0 without the fit. Over 5 periods after 3 periods of
+settling, the phase of VOUT against VIN was -89.996 deg against -90.106 deg
+for H(z) at that frequency, 0.110 deg apart where 3 deg is allowed, and the
+gain was 0.7148 against 0.7129. The least-squares sine left 30.8 uV rms on
+an amplitude of 143 mV, and the run took 195 s.
 
 7 Second computations
 =====================
@@ -228,5 +238,9 @@ a second computation by a unit test, as listed below.
   1-unit LSB (+21.9 % and -17.0 %), lies within 2 points of the exact span
   (+20.89 % and -16.48 %), and 38 fixed units with a 1-unit LSB span only
   -14.66 % (tests/test_biquad.py).
+- The phase of the sine run of section 6 at the predicted f0 lies within
+  3 deg of the phase of H(z) (make filter-sine, outside CI), and the fit of a
+  sine and the phase of H(z) are held by hand calculations in
+  tests/test_sine.py (-90.106 deg at code 8).
 - The worst on-resistance of the tables is held against a direct .op of the
   gate within 10 % (section 4).
