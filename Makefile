@@ -40,7 +40,7 @@ LUMPED      := build/extracted/r2r_opamp_lumped.spice
 INSTALLED   := build/.installed
 
 .PHONY: all tables sizing trim compensate layout extracted filter filter-runs filter-sine step-samples views netlist check-sizing check-gm-match check-compensation \
-        check-regions check-trim check-layout check-rules wiring test unit signoff lock clean FORCE
+        check-regions check-trim check-noise check-gmcm check-layout check-rules wiring test unit signoff lock clean FORCE
 .DELETE_ON_ERROR:
 
 all: tables sizing trim compensate layout extracted filter
@@ -204,6 +204,8 @@ check-gm-match: $(CHECKS)/check_gm_match.json
 check-compensation: $(CHECKS)/check_compensation.json
 check-regions: $(CHECKS)/check_regions.json
 check-trim: $(CHECKS)/check_trim.json
+check-noise: $(CHECKS)/check_noise.json
+check-gmcm: $(CHECKS)/check_gmcm.json
 
 # The .op does not see Cc, so the checks of the sizing run on whichever netlist of
 # the op amp was written last, the sizing's or the compensated one, and do not
@@ -226,6 +228,21 @@ $(CHECKS)/check_compensation.json: $(COMP) $(VARIANTS) clinch/compensate.py clin
 $(CHECKS)/check_trim.json: $(TRIM) clinch/trim.py clinch/op.py clinch/points.py
 	$(TIMED) check-trim -- $(CLINCH) check-trim --trim $(TRIM) --sizing $(SIZING) \
 	  --netlist build/r2r_opamp/trim/r2r_opamp.spice --out $(CHECKS) --cache $(CACHE)
+
+# The Gm of the sign-off bench gmcm, run on the schematic at tt and 27 C, against
+# half the sum of the gm of M1 to M4 from the follower's .op at 0.3, 1.65 and 3.0 V
+$(CHECKS)/check_gmcm.json: $(SIZING) clinch/gmcm.py clinch/op.py benches/follower_nodes.inc \
+                           signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(TIMED) check-gmcm -- $(CLINCH) check-gmcm --sizing $(SIZING) --netlist build/netlist/r2r_opamp.spice \
+	  --out $(CHECKS) --cache $(CACHE)
+
+# The noise bench at tt and 27 C against the prediction from the sizing and the
+# tables, at 1, 10 and 100 kHz. The noise sees Cc, so it runs on the compensated
+# netlist.
+$(CHECKS)/check_noise.json: $(SIZING) $(TABLES) $(COMPENSATED) benches/noise.sp benches/follower_nodes.inc \
+                            clinch/noise.py clinch/lut.py clinch/spice.py | $(INSTALLED)
+	$(TIMED) check-noise -- $(CLINCH) check-noise --sizing $(SIZING) --lut build/lut \
+	  --netlist build/netlist/r2r_opamp.spice --out $(CHECKS)
 
 # The margins at every point of the phase-margin row, on the netlist that clinch
 # trim wrote from the sizing. It differs from the compensated netlist only by the
@@ -297,7 +314,8 @@ build/gds/%.gds: layout/%.py build/layout/slices/%.json build/layout/%.pcells.gd
 
 # Views of the groups for the layout datasheet, committed in doc/layout
 views: $(LAID:%=doc/layout/%.png) doc/layout/r2r_opamp_floor.png doc/review/limit_cycle.png doc/trim/quiescent.png \
-       doc/trim/choice.rst doc/sc_biquad/response.png doc/sc_biquad/prediction.rst doc/sc_biquad/step.png
+       doc/trim/choice.rst doc/sc_biquad/response.png doc/sc_biquad/prediction.rst doc/sc_biquad/step.png \
+       doc/noise/density.png doc/gmcm/gm.png
 
 # Drawn with the klayout Python module in the kit's layer colours. The floor plan
 # shows the block's own wiring, and each group as a named frame.
@@ -320,6 +338,24 @@ doc/trim/quiescent.png: $(CHECKS)/check_trim.json doc/trim/quiescent.py | $(INST
 
 doc/trim/choice.rst: $(TRIM)
 	cp build/r2r_opamp/trim_table.rst $@
+
+# Gm over the common mode at each corner at 27 C on the extracted netlist, swept
+# by clinch gmcm-bench outside sign-off, with the transitions of both switches
+GMCM_RUNS    := build/r2r_opamp/gmcm
+GMCM_CORNERS := tt ss_wcs ff_bcs ss_bcs ff_wcs sf fs
+GMCM_SWEEPS  := $(GMCM_CORNERS:%=$(GMCM_RUNS)/%_27/gmcm.json)
+
+$(GMCM_SWEEPS): $(GMCM_RUNS)/%_27/gmcm.json: $(LUMPED) clinch/gmcm.py benches/follower_nodes.inc \
+                                             signoff/r2r_opamp.limits.toml | $(INSTALLED)
+	$(CLINCH) gmcm-bench --corner $* --temp 27 --netlist $(LUMPED) --out $(@D) \
+	  --revision "$$(git describe --always --dirty)"
+
+doc/gmcm/gm.png: $(GMCM_SWEEPS) doc/gmcm/gm.py | $(INSTALLED)
+	$(PYTHON) doc/gmcm/gm.py $(GMCM_SWEEPS) --out $@
+
+# The noise density of the bench from make check-noise, with the prediction
+doc/noise/density.png: $(CHECKS)/check_noise.json doc/noise/density.py | $(INSTALLED)
+	$(PYTHON) doc/noise/density.py $< $@
 
 # Wiring capacitance of the signal nets of the op amp, from the netlist that
 # Magic extracted in make extracted (build/magic); the fold nodes
@@ -354,7 +390,8 @@ $(CHECKS)/check_rules.json: $(LAYOUTS) clinch/rules.py clinch/gds.py signoff/pen
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit check-sizing check-gm-match check-compensation check-regions check-trim check-layout check-rules signoff
+test: unit check-sizing check-gm-match check-compensation check-regions check-trim check-noise check-gmcm check-layout \
+      check-rules signoff
 
 # The table tests read the full tables in build/lut, the layout tests the compensated sizing.
 # The test files are spread over the cores, each file in one worker, so that a file's

@@ -103,6 +103,17 @@ def parser():
     bench.add_argument("--lut", default="build/lut")
     bench.add_argument("--root", default=".")
 
+    from . import gmcm
+    gmcm.add_arguments(commands.add_parser("gmcm-bench", help="sweep the input stage's Gm over the common mode; "
+                                                              "the sign-off bench gmcm, or at a corner"))
+    check = commands.add_parser("check-gmcm", help="hold the bench's Gm on the schematic against the .op's gm")
+    check.add_argument("--sizing", default="build/r2r_opamp/sizing.json")
+    check.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
+    check.add_argument("--limits", default="signoff/r2r_opamp.limits.toml")
+    check.add_argument("--out", default="build/r2r_opamp/check")
+    check.add_argument("--cache", default=None, help=CACHE_HELP)
+    check.add_argument("--root", default=".")
+
     wiring = commands.add_parser("wiring", help="sum the extracted wiring capacitance of nets of a flat netlist")
     wiring.add_argument("netlist")
     wiring.add_argument("--cell", default="r2r_opamp")
@@ -126,6 +137,12 @@ def parser():
     filterbench.bench_add_arguments(commands.add_parser("filter-bench", help="the biquad's sign-off benches step "
                                                                             "and trim, run by signoff"))
 
+    from . import noise
+    noise.add_arguments(commands.add_parser("noise", help="predict the input-referred noise density from the sizing "
+                                                          "and the tables, with the share of each device group"))
+    noise.check_add_arguments(commands.add_parser("check-noise", help="hold the noise prediction against the noise "
+                                                                      "bench at tt and 27 C"))
+
     lumped = commands.add_parser("lumped", help="the schematic's devices with the extracted capacitance between nets")
     lumped.add_argument("extracted")
     lumped.add_argument("schematic")
@@ -148,6 +165,8 @@ COMMANDS = {
     "trim":               ("trim", "main"),
     "check-trim":         ("trim", "check_main"),
     "trim-bench":         ("trim", "bench_main"),
+    "gmcm-bench":         ("gmcm", "main"),
+    "check-gmcm":         ("gmcm", "check_main"),
     "wiring":             ("wiring", "main"),
     "lumped":             ("wiring", "lumped_main"),
     "filter":             ("network", "main"),
@@ -155,6 +174,8 @@ COMMANDS = {
     "filter-step":        ("filterbench", "main"),
     "filter-sine":        ("sine", "main"),
     "filter-bench":       ("filterbench", "bench_main"),
+    "noise":              ("noise", "main"),
+    "check-noise":        ("noise", "check_main"),
 }
 
 

@@ -997,3 +997,98 @@ first integrator's peak gain no higher than the output's. The least set
 without these two rules has a 2-unit input capacitor, and the review's set of
 51 units lets V1 peak 1.14 times higher than VOUT. The chosen set takes 179
 units against 163 for the review's.
+
+13 Review of the input noise
+============================
+
+The noise and gmcm benches measured the stretch rows input_noise and
+gm_spread for the first time. gm_spread is met at all 21 points (worst
+14.67 % at ss_bcs, -40 C; section 11 of the op amp's datasheet). input_noise
+misses at 13 of its 21 points, and three changes of the design were tried
+against it, each on a scratch copy of the revision with the noise bench, as
+the table gives. The noise figures at ss_wcs and 125 C, the row's worst
+point, come from ``signoff sim signoff/r2r_opamp.toml noise --corner ss_wcs
+--at temp=125`` on each copy (with ``--schematic`` where the copy has no
+layout); the predictions at tt and 27 C from ``clinch noise``; the margins
+from ``clinch check-regions`` at the 21 points and codes 0 to 7, against its
+bar of 50 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - The input-referred density at 100 kHz runs from 33.68 nV/rtHz
+       (ff_bcs, -40 C) to 53.20 nV/rtHz (ss_wcs, 125 C) on the extracted
+       netlist, against the specification's 40 nV/rtHz, and misses at every point at
+       125 C and at every point at 27 C except ff_bcs. The prediction at tt
+       and 27 C gives 78 % of the noise power to the summing sources M11,
+       M12 (37.6 %) and the summing mirror M17, M18 (40.9 %), which carry
+       2 tail + branch, 12 uA, six times the current of an input device,
+       and 90 % of the power to thermal noise.
+     - low
+     - Not fixed: none of attempts N2 to N4 meets the row without costing
+       another. The row stays listed in signoff/pending with its worst
+       point. The density falls as the square root of the current if the
+       whole first stage is scaled, and the supply current and the area
+       leave no room for that (N2); it falls with less gm in the summing
+       devices at the same current only if their headroom grows, which the
+       output cascodes and the output swing hold (N3).
+     - The noise bench at 21 points in every sign-off run; make
+       check-noise.
+   * - N2
+     - Attempt 1: the tail from 4 to 8 uA, the input devices at half the
+       tail and gm/ID 18, the summing devices with it (20 uA). Predicted
+       27.72 nV/rtHz at tt and 27 C; 35.33 nV/rtHz at ss_wcs and 125 C on
+       the extracted netlist of a full flow (make sizing compensate trim
+       layout extracted). The supply current at code 4 reached 145.81 uA
+       (ff_bcs, 125 C, 0.3 V; ``signoff sim ... supply``). The trim adds up
+       to 20.2 uA on this revision (116.8 to 137.0 uA), which would put the
+       copy near 166 uA at the trim, over the specification's 150 uA of the
+       binding row supply_current_at_trim; the rows at the trim were not run
+       on the copy. The layout's bounding box grew to 58158 um2
+       against the specification's 30000 um2 of the area row, which this
+       revision meets at 29416 um2.
+     - low
+     - Not taken.
+     - Recorded here; no test.
+   * - N3
+     - Attempt 2: the summing mirror M17 and M18 from gm/ID 9 to 6 at the
+       same current and L 5 um (W 40 to 14 um). Predicted 39.36 nV/rtHz at
+       tt and 27 C (the mirror's share falls from 40.9 to 32.7 %);
+       50.79 nV/rtHz at ss_wcs and 125 C on the schematic. check-regions
+       missed: M17B kept -59.3 mV over VDSAT (fs, 125 C, 0.3 V, code 2) and
+       M18B -57.0 mV (ss_wcs, 125 C, 0.3 V, code 2). At gm/ID 9 they keep
+       60.2 mV, and the top sources M11B and M12B 52.8 mV, so neither side
+       has headroom to give. Raising vds_bottom by the 0.11 V that the
+       mirror would need takes it from the NMOS cascode M15, which keeps
+       125.7 mV in the same run (ff_bcs, 125 C, 1.65 V, code 2), and from
+       the low swing of the output gate B; this was read from the margins
+       and not simulated.
+     - low
+     - Not taken.
+     - Recorded here; no test.
+   * - N4
+     - Attempt 3: both input pairs from gm/ID 18 to 24 at the same current
+       and lengths (M1, M2 W 24 to 80 um; M3, M4 W 56 to 240 um), with the
+       switch ratios the tables then give (k_n 1.873 to 1.489, k_p 1.776 to
+       1.333) and M10 on 1 um fingers to match M9. Predicted 32.20 nV/rtHz
+       at tt and 27 C; 41.21 nV/rtHz at ss_wcs and 125 C on the schematic,
+       still over the row. check-regions passed (least M11B 52.8 mV), but
+       make compensate found no form that settles at every point of its
+       screen (single_zero at tt, 27 C; zero_pair at ss_wcs, -40 C), so the
+       flow stopped before the layout.
+     - low
+     - Not taken.
+     - Recorded here; no test.
+
+The best figure of the design therefore stays that of this revision:
+53.20 nV/rtHz at ss_wcs and 125 C. Of the attempts, only the doubled first
+stage meets the row at its worst point, at twice the area and over the
+supply budget of the plan (section 3.4, Budgets, holds the typical total to
+80 uA so that the worst point stays near 140 uA).

@@ -1083,7 +1083,224 @@ worst at ss_bcs, -40 C, 3.0 V, and is listed in signoff/pending. It can be
 met only if the control-pair current is made independent of the state of the
 current switches.
 
-10 Open items
+10 Noise
+========
+
+The input-referred noise is set by the first stage. The drain noise currents
+of the input pairs M1 to M4, the summing sources M11 and M12 and the summing
+mirror M17 and M18 reach the output current with unit weight, and are
+referred to the input by the transconductance of both pairs, gm_n + gm_p
+(72.9 uS at tt and 27 C). The cascodes M13 to M16 and the floating source
+M21 add almost nothing, because the fold node at their source has a high
+impedance. The tails and the current switches split their noise alike
+between the two devices of a pair, and the summing mirror cancels that
+common-mode current, as it does the noise of VBP0 on M11 and M12.
+
+``clinch noise`` predicts the density from the sizing and the tables. Each
+device is looked up at the gm/ID of its predicted operating point, and a
+stacked device (M11, M12, M17, M18) is taken as one device of its whole
+length. The PSP model gives the thermal current density and the flicker
+current density at 1 Hz, and the flicker density is carried to other
+frequencies with the exponent of the kit's model card (1.0 for the NMOS,
+1.152 for the PMOS).
+
+The noise bench runs the unity follower at 1.65 V with CL 5 pF and trim
+code 4, and gives the density at 100 kHz for the stretch row input_noise
+(at most 40 nV/rtHz). At tt and 27 C it is 42.08 nV/rtHz on the extracted
+netlist (``signoff sim signoff/r2r_opamp.toml noise --corner tt``) and on
+the schematic (the same with ``--schematic``), both on revision
+cc0e6fd-dirty. Over the 21 points of the row (``signoff sim
+signoff/r2r_opamp.toml noise`` on the same revision) it lies between
+33.68 nV/rtHz (ff_bcs, -40 C) and 53.20 nV/rtHz (ss_wcs, 125 C), and the
+row misses at 13 points, at every point at 125 C and at every one at 27 C
+except ff_bcs. Thermal noise gives 90 % of the predicted noise power at
+100 kHz, and alone comes to 39.8 nV/rtHz at tt and 27 C, so the row can be
+met at 27 C and 125 C only with less gm in the summing sources and mirror,
+or more in the input pairs. Three such changes were tried (section 13 of the
+design review): a first stage on twice the current met the row at its worst
+point (35.33 nV/rtHz) but doubled the area and left no room in the supply
+current at the trim; the summing mirror at gm/ID 6 lost its saturation
+margin at 0.3 V; and both pairs at gm/ID 24 still gave 41.21 nV/rtHz at
+ss_wcs and 125 C and could not be compensated. The row stays listed in
+signoff/pending with its worst point.
+
+``make check-noise`` runs the bench at tt and 27 C on the schematic netlist
+and holds the prediction to it within 20 % at 1, 10 and 100 kHz. Its run on
+revision cc0e6fd-dirty gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Frequency
+     - Prediction
+     - Bench
+     - Error
+   * - 1 kHz
+     - 150.26 nV/rtHz
+     - 151.77 nV/rtHz
+     - -0.99 %
+   * - 10 kHz
+     - 59.36 nV/rtHz
+     - 59.45 nV/rtHz
+     - -0.14 %
+   * - 100 kHz
+     - 42.01 nV/rtHz
+     - 42.08 nV/rtHz
+     - -0.16 %
+
+The density of that run is drawn below from 10 Hz to 10 MHz with the
+prediction (``make doc/noise/density.png``). Above 1 MHz, as the loop gain
+falls towards the unity-gain frequency, the bench rises above the
+prediction, which holds the first stage alone.
+
+.. image:: noise/density.png
+   :width: 80 %
+
+The share of each device group in the predicted noise power at 100 kHz is
+given in the table below, from ``clinch noise`` on revision cc0e6fd-dirty.
+The summing sources and mirror carry six times the current of an input
+device, and give most of the noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Devices
+     - Share at 100 kHz
+   * - NMOS input pair
+     - M1, M2
+     - 10.9 %
+   * - PMOS input pair
+     - M3, M4
+     - 10.5 %
+   * - Summing sources
+     - M11, M12
+     - 37.6 %
+   * - Summing mirror
+     - M17, M18
+     - 40.9 %
+
+11 Input-stage gm over the common mode
+=====================================
+
+The stretch row gm_spread holds the transconductance of the input stage
+within 15 % over the common-mode range: 100 (Gm_max - Gm_min) / Gm_min over
+0 to 3.3 V. The bench gmcm (``clinch gmcm-bench``, which signoff runs as a
+command at each of the 21 points of the row) copies the netlist under
+sign-off with a 0 V source in series with the drain of each input device,
+M1 to M4, and reads Gm as the small-signal current that the two pairs
+deliver into the summing circuit for a differential input of 1 V,
+i1 - i2 - i3 + i4 in the sense of each device's conduction current. A DC
+servo on INN, through a pole at 1 uHz, holds OUT at mid-supply, and OUT
+carries 1 F, so that it stands still at AC and Cc returns no current to the
+fold nodes. The common mode runs from 0 to 3.3 V in 67 steps of 50 mV, each
+point starting from the solution of the one before; a point that is not in
+the normal state (OUT more than 50 mV from mid-supply, or both current
+switches conducting) is powered up again at its common mode, and a point
+that still is not fails the sweep.
+
+Gm is read at 1 MHz and checked a decade lower. Below the first stage's pole,
+near 3 kHz at tt, the output gates A and B move by thousands of volts for
+each volt of input, the cascodes pass a part of that back to the drains of
+the pairs, and the reading at 100 Hz lay 4 % under the .op's gm at 1.65 V
+and 25 % under it at 3.3 V. From 100 kHz up the gates are held by Cc and
+their own capacitance, and a point whose readings at 100 kHz and 1 MHz
+differ by more than 0.5 % fails the sweep. None did.
+
+The second computation, ``make check-gmcm``, runs the bench on the
+schematic at tt and 27 C and holds it against half the sum of the gm of M1
+to M4 from the follower's .op at 0.3, 1.65 and 3.0 V. On the working tree
+of this section (revision REVISION) it gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Common mode
+     - Bench
+     - .op
+     - Error
+   * - 0.3 V
+     - 75.093 uS
+     - 75.144 uS
+     - -0.07 %
+   * - 1.65 V
+     - 74.235 uS
+     - 74.289 uS
+     - -0.07 %
+   * - 3.0 V
+     - 75.383 uS
+     - 75.409 uS
+     - -0.03 %
+
+The sign-off run of revision REVISION (``signoff run
+signoff/r2r_opamp.toml``, extracted netlist) meets the row at all 21
+points. The table gives the spread at each point, with the common modes of
+the least and the greatest Gm. The worst is 14.67 % at ss_bcs, -40 C,
+between 81.63 uS at 2.45 V and 93.61 uS at 1.15 V. Over all points Gm lies
+between 62.86 uS (ss_wcs, 125 C) and 95.68 uS (ff_bcs, -40 C); each sweep
+took 7 to 14 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 11.34 % (2.50 / 1.05 V)
+     - 8.61 % (1.30 / 1.05 V)
+     - 9.09 % (1.45 / 1.10 V)
+   * - ss_wcs
+     - 11.72 % (2.50 / 1.10 V)
+     - 9.22 % (1.35 / 1.10 V)
+     - 9.27 % (1.45 / 1.10 V)
+   * - ff_bcs
+     - 11.59 % (2.55 / 1.05 V)
+     - 8.65 % (1.30 / 1.05 V)
+     - 8.70 % (1.45 / 1.10 V)
+   * - ss_bcs
+     - 14.67 % (2.45 / 1.15 V)
+     - 10.17 % (2.55 / 1.20 V)
+     - 9.81 % (2.65 / 1.25 V)
+   * - ff_wcs
+     - 9.46 % (1.20 / 1.00 V)
+     - 8.81 % (1.20 / 1.00 V)
+     - 9.39 % (1.30 / 1.00 V)
+   * - sf
+     - 13.97 % (2.55 / 1.10 V)
+     - 9.98 % (2.60 / 1.10 V)
+     - 9.73 % (1.50 / 1.15 V)
+   * - fs
+     - 9.44 % (2.50 / 1.05 V)
+     - 8.33 % (1.30 / 1.05 V)
+     - 8.29 % (1.40 / 1.10 V)
+
+The greatest Gm lies at every point just above the transition of M6, the
+switch that moves the NMOS tail into the PMOS tail as the common mode falls
+(1.01 to 1.21 V over the 21 points): there the PMOS pair already runs on
+part of the switched current while the NMOS pair still conducts, and with
+pairs at gm/ID 18 gm grows more slowly than the current, so the sum passes
+through a bump. M5, the switch that moves the PMOS tail into the NMOS tail,
+conducts from 2.18 to 2.41 V. At 27 and 125 C the least Gm lies between the
+transitions, where both pairs run on their own tails; at -40 C and at
+ss_bcs and sf it lies just above the transition of M5, where the NMOS pair
+alone at (1 + k_n) times the tail gives less than both pairs did. The
+ratio k_n is chosen from the tables at tt and 27 C.
+
+``make doc/gmcm/gm.png`` draws Gm over the common mode at the seven
+corners at 27 C on the extracted netlist, from ``clinch gmcm-bench --corner
+CORNER --temp 27`` on revision REVISION, with the transition of each
+switch marked.
+
+.. image:: gmcm/gm.png
+   :width: 80 %
+
+12 Open items
 =============
 
 The fault unscreened_form is not caught on the extracted netlist, because
@@ -1093,3 +1310,6 @@ ends (section 9). The smallest devices of the translinear loops (M32 at
 0.5 um2, M29 at 2 um2 and M26 at 3 um2) have not been enlarged, because the
 trim takes up their mismatch at 1.65 V (finding T4 of the design review),
 and the rows at the trim are not run with mismatch.
+
+The stretch row input_noise misses at 13 of its 21 points, worst at
+ss_wcs and 125 C (section 10), and is listed in signoff/pending.

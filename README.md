@@ -11,11 +11,11 @@ Two commands serve a fresh machine, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json, and the sizing with the chosen capacitors in build/r2r_opamp/compensated.json), netlists (build/netlist) and layouts (build/gds, the nine group cells and the whole op amp r2r_opamp) of the default design designs/r2r_opamp.toml, and the biquad's network and prediction from designs/sc_biquad.toml. The compensation signs off the first form, by worst-case UGBW, that settles after the burst of the kick bench at the screen points of the design file |
-| `make test` | the unit tests (spread over the cores by pytest-xdist), `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes, and the share of its branch current that each floating source carries at trim codes 0 to 7), `make check-trim` (the code that `make trim` chose at each of the 21 points against the best of all eight codes simulated at 1.65 V, and the prediction of `make trim` against its simulated current), `make check-layout` (every built layout against its groups file: a closed guard ring of the right type on the right net around each group, and a tied dummy of the same finger and gate length at each row end of a matched set), `make check-rules` (LU.b and the wide-metal spaces of every built layout, measured in the project's own KLayout Python), then `signoff run signoff/r2r_opamp.toml` and `signoff run signoff/sc_biquad.toml` on the views just built |
+| `make test` | the unit tests (spread over the cores by pytest-xdist), `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes, and the share of its branch current that each floating source carries at trim codes 0 to 7), `make check-trim` (the code that `make trim` chose at each of the 21 points against the best of all eight codes simulated at 1.65 V, and the prediction of `make trim` against its simulated current), `make check-noise` (the noise bench at tt and 27 C on the schematic against `clinch noise`, the density predicted from the tables' thermal and flicker densities of the input pairs and the summing sources and mirror, within 20 % at 1, 10 and 100 kHz), `make check-gmcm` (the input stage's Gm of the gmcm bench on the schematic at tt and 27 C against half the sum of the gm of M1 to M4 from the .op, within 5 % at 0.3, 1.65 and 3.0 V), `make check-layout` (every built layout against its groups file: a closed guard ring of the right type on the right net around each group, and a tied dummy of the same finger and gate length at each row end of a matched set), `make check-rules` (LU.b and the wide-metal spaces of every built layout, measured in the project's own KLayout Python), then `signoff run signoff/r2r_opamp.toml` and `signoff run signoff/sc_biquad.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest, pytest-xdist and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
-Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them, in three stages that make reruns apart: the loop models of every point and code in build/r2r_opamp/compensate/models.json, the choice of form and Cc with the kick screen, and the writer of the netlists and the compensated sizing), `make layout` (each part from its own slice of the compensated sizing in build/layout/slices, so that only the parts whose devices changed are drawn again), `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, the quiescent current at every trim code with the table of the choice, doc/trim, and the biquad's predicted |H(z)| at codes 0, 8 and 15 with its tables of capacitors, codes and switches, and its sampled step response with the fitted recursion, doc/sc_biquad), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make filter` (the biquad's prediction in build/sc_biquad/prediction.json and its network in build/netlist/sc_biquad.spice), `make filter-runs` (the step bench of the biquad around the extracted op amp at ss_wcs -40 C, the slow and cold crossing that the locked corners leave out; outside CI), `make filter-sine` (the biquad around the extracted op amp at tt 27 C with a sine at the predicted f0 of code 8, whose phase of VOUT against VIN is held within 3 deg of the phase of H(z); outside CI), `make step-samples` (copies the sampled step response of the trim bench's last sign-off run at tt into doc/sc_biquad/step.txt, from which `make views` draws doc/sc_biquad/step.png), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`. Every step of the flow prints its wall and CPU time as a `time:` line and appends it to build/times.txt; `.ci/run` ends with those times, the time of each sign-off check and the build and judging time of each planted fault (`python3 -m clinch.times report`), and a bound for two cores.
+Other targets are `make tables`, `make sizing`, `make trim` (the quiescent target and the trim code of every point, chosen from the operating point at 1.65 V and the tables, in build/r2r_opamp/trim.json), `make compensate` (Cc over code 4 and over the chosen codes and the codes beside them, in three stages that make reruns apart: the loop models of every point and code in build/r2r_opamp/compensate/models.json, the choice of form and Cc with the kick screen, and the writer of the netlists and the compensated sizing), `make layout` (each part from its own slice of the compensated sizing in build/layout/slices, so that only the parts whose devices changed are drawn again), `make extracted`, `make views` (PNG views of the layout cells and the floor plan of the op amp for the datasheet, committed in doc/layout, the limit cycle of the single-zero variant for the design review, doc/review/limit_cycle.png, the quiescent current at every trim code with the table of the choice, doc/trim, and the biquad's predicted |H(z)| at codes 0, 8 and 15 with its tables of capacitors, codes and switches, and its sampled step response with the fitted recursion, doc/sc_biquad, the noise density of make check-noise with the prediction, doc/noise/density.png, and the input stage's Gm over the common mode at the seven corners at 27 C on the extracted netlist, swept by `clinch gmcm-bench --corner`, doc/gmcm/gm.png), `make signoff`, `make wiring` (the extracted wiring capacitance of the op amp's signal nets, from Magic's netlist in build/magic, with the fold nodes and output gates compared in pairs), `make filter` (the biquad's prediction in build/sc_biquad/prediction.json and its network in build/netlist/sc_biquad.spice), `make filter-runs` (the step bench of the biquad around the extracted op amp at ss_wcs -40 C, the slow and cold crossing that the locked corners leave out; outside CI), `make filter-sine` (the biquad around the extracted op amp at tt 27 C with a sine at the predicted f0 of code 8, whose phase of VOUT against VIN is held within 3 deg of the phase of H(z); outside CI), `make step-samples` (copies the sampled step response of the trim bench's last sign-off run at tt into doc/sc_biquad/step.txt, from which `make views` draws doc/sc_biquad/step.png), `make netlist` (copies the built netlists over the committed ones in netlist/, which sign-off holds equal) `make sizing CLAMP=1` (a draft that takes each device the tables cannot serve at the nearest legal point, says so for each, and that check-sizing fails and every later step refuses) and `make lock` (copies the locked specification from ../shared/lock and keeps only the pending rows that the locked list holds or allows by a wildcard, or whose reason starts with 'tool:'). `.ci/run` checks the tools and the kit, installs through the same stamp, builds everything from source and runs `make test`. Every step of the flow prints its wall and CPU time as a `time:` line and appends it to build/times.txt; `.ci/run` ends with those times, the time of each sign-off check and the build and judging time of each planted fault (`python3 -m clinch.times report`), and a bound for two cores.
 
 ## Requirements
 
