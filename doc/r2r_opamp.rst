@@ -1106,12 +1106,11 @@ frequencies with the exponent of the kit's model card (1.0 for the NMOS,
 
 The noise bench runs the unity follower at 1.65 V with CL 5 pF and trim
 code 4, and gives the density at 100 kHz for the stretch row input_noise
-(at most 40 nV/rtHz). At tt and 27 C it is 42.08 nV/rtHz on the extracted
-netlist (``signoff sim signoff/r2r_opamp.toml noise --corner tt``) and on
-the schematic (the same with ``--schematic``), both on revision
-cc0e6fd-dirty. Over the 21 points of the row (``signoff sim
-signoff/r2r_opamp.toml noise`` on the same revision) it lies between
-33.68 nV/rtHz (ff_bcs, -40 C) and 53.20 nV/rtHz (ss_wcs, 125 C), and the
+(at most 40 nV/rtHz). At tt and 27 C it is 42.08 nV/rtHz both on the
+extracted netlist, in the sign-off run of revision f3819a7 (``signoff run
+signoff/r2r_opamp.toml``), and on the schematic, in ``make check-noise`` on
+the same revision. Over the 21 points of the row in that sign-off run it
+lies between 33.68 nV/rtHz (ff_bcs, -40 C) and 53.20 nV/rtHz (ss_wcs, 125 C), and the
 row misses at 13 points, at every point at 125 C and at every one at 27 C
 except ff_bcs. Thermal noise gives 90 % of the predicted noise power at
 100 kHz, and alone comes to 39.8 nV/rtHz at tt and 27 C, so the row can be
@@ -1126,7 +1125,7 @@ signoff/pending with its worst point.
 
 ``make check-noise`` runs the bench at tt and 27 C on the schematic netlist
 and holds the prediction to it within 20 % at 1, 10 and 100 kHz. Its run on
-revision cc0e6fd-dirty gave the figures in the table below.
+revision f3819a7 gave the figures in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1158,7 +1157,7 @@ prediction, which holds the first stage alone.
    :width: 80 %
 
 The share of each device group in the predicted noise power at 100 kHz is
-given in the table below, from ``clinch noise`` on revision cc0e6fd-dirty.
+given in the table below, from ``clinch noise`` on revision f3819a7.
 The summing sources and mirror carry six times the current of an input
 device, and give most of the noise.
 
@@ -1211,8 +1210,8 @@ differ by more than 0.5 % fails the sweep. None did.
 
 The second computation, ``make check-gmcm``, runs the bench on the
 schematic at tt and 27 C and holds it against half the sum of the gm of M1
-to M4 from the follower's .op at 0.3, 1.65 and 3.0 V. On the working tree
-of this section (revision REVISION) it gave:
+to M4 from the follower's .op at 0.3, 1.65 and 3.0 V. Its run on
+revision f3819a7 gave:
 
 .. list-table::
    :header-rows: 1
@@ -1235,7 +1234,7 @@ of this section (revision REVISION) it gave:
      - 75.409 uS
      - -0.03 %
 
-The sign-off run of revision REVISION (``signoff run
+The sign-off run of revision f3819a7 (``signoff run
 signoff/r2r_opamp.toml``, extracted netlist) meets the row at all 21
 points. The table gives the spread at each point, with the common modes of
 the least and the greatest Gm. The worst is 14.67 % at ss_bcs, -40 C,
@@ -1294,7 +1293,7 @@ ratio k_n is chosen from the tables at tt and 27 C.
 
 ``make doc/gmcm/gm.png`` draws Gm over the common mode at the seven
 corners at 27 C on the extracted netlist, from ``clinch gmcm-bench --corner
-CORNER --temp 27`` on revision REVISION, with the transition of each
+CORNER --temp 27`` on revision f3819a7, with the transition of each
 switch marked.
 
 .. image:: gmcm/gm.png
