@@ -244,7 +244,8 @@ $(CHECKS)/check_noise.json: $(SIZING) $(TABLES) $(COMPENSATED) benches/noise.sp 
 	$(TIMED) check-noise -- $(CLINCH) check-noise --sizing $(SIZING) --lut build/lut \
 	  --netlist build/netlist/r2r_opamp.spice --out $(CHECKS)
 
-# The margins at every point of the phase-margin row, on the netlist that clinch
+# The margins at every point of the phase-margin row, at codes 4 and 2 and at the
+# code that clinch trim chose there with the codes beside it, on the netlist that clinch
 # trim wrote from the sizing. It differs from the compensated netlist only by the
 # capacitors, which the .op does not see, and its power-ups are those of the
 # compensation models, taken from $(CACHE).
@@ -252,7 +253,7 @@ $(CHECKS)/check_regions.json: $(SIZING) $(TRIM) clinch/regions.py clinch/op.py c
                               signoff/r2r_opamp.limits.toml signoff/pending
 	$(TIMED) check-regions -- $(CLINCH) check-regions --sizing $(SIZING) \
 	  --netlist build/r2r_opamp/trim/r2r_opamp.spice --limits signoff/r2r_opamp.limits.toml --out $(CHECKS) \
-	  --pending signoff/pending --cache $(CACHE)
+	  --pending signoff/pending --trim $(TRIM) --cache $(CACHE)
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -73,6 +73,9 @@ def parser():
     regions.add_argument("--out", default="build/r2r_opamp/check")
     regions.add_argument("--pending", default=None,
                          help="a pending list whose miss:regions:DEVICE rows hold known misses")
+    regions.add_argument("--trim", default=None,
+                         help="the record of clinch trim; margins are then judged at each point's chosen code "
+                              "and the codes beside it too")
     regions.add_argument("--cache", default=None, help=CACHE_HELP)
 
     from . import intent, rules

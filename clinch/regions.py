@@ -2,6 +2,7 @@
 # regions.py   saturation margins of the marked devices
 # ============================================================================
 
+import json
 import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -142,6 +143,50 @@ def share_passes(row):
 
 # Every run of the check, margins at CODES and shares at every code.
 ALL_CODES = CODES + tuple(code for code in SHARE_CODES if code not in CODES)
+
+
+def point_label(run):
+    return f"{run['name']} {run['temp']:g} C"
+
+
+def chosen_codes(path):
+    """The code that clinch trim chose at each point, by point label, from its
+    record."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except OSError as error:
+        raise RegionsError(f"cannot read the trim record {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise RegionsError(f"the trim record {path} is no valid JSON ({error})") from None
+    if not isinstance(record, dict) or not isinstance(record.get("points"), list) or not record["points"]:
+        raise RegionsError(f"the trim record {path} holds no points")
+    codes = {}
+    for entry in record["points"]:
+        try:
+            label, code = str(entry["point"]), entry["code"]
+        except (KeyError, TypeError):
+            raise RegionsError(f"garbled point {entry!r} in the trim record {path}") from None
+        if isinstance(code, bool) or not isinstance(code, int) or code not in SHARE_CODES:
+            raise RegionsError(f"the trim record {path} gives {label} the code {code!r}, not one of "
+                               f"{SHARE_CODES[0]} to {SHARE_CODES[-1]}")
+        if label in codes:
+            raise RegionsError(f"the trim record {path} gives {label} twice")
+        codes[label] = code
+    return codes
+
+
+def margin_codes(run, trimmed=None):
+    """Codes at which a run's margins are judged: CODES, and where the trim's
+    choice is known, the chosen code and the codes beside it, which mismatch
+    can move a part to."""
+    if trimmed is None:
+        return set(CODES)
+    label = point_label(run)
+    if label not in trimmed:
+        raise RegionsError(f"the trim record gives no code at {label}")
+    chosen = trimmed[label]
+    return set(CODES) | {code for code in (chosen - 1, chosen, chosen + 1) if code in SHARE_CODES}
 
 
 def runs(points, modes=COMMON_MODES, codes=ALL_CODES):
@@ -329,14 +374,14 @@ def measure(sizing, netlist, chosen, folder, cache=None):
     return results
 
 
-def collect(marking, sharing, chosen, results, codes=CODES):
+def collect(marking, sharing, chosen, results, trimmed=None):
     """Margins at the runs of the margin codes, shares at every run, and failed runs."""
     rows, share_rows, failures = [], [], []
     for run, (figures, error) in zip(chosen, results):
         if error is not None:
             failures.append({"at": run, "error": error})
             continue
-        if run["code"] in codes:
+        if run["code"] in margin_codes(run, trimmed):
             rows += margins(marking, run, figures)
         share_rows += shares(sharing, run, figures)
     return rows, share_rows, failures
@@ -356,10 +401,14 @@ def main(args):
     if not netlist.is_file():
         raise RegionsError(f"missing netlist {netlist}")
     chosen = runs(row_points(args.limits, ROW))
+    trimmed = chosen_codes(args.trim) if args.trim else None
+    if trimmed is not None:
+        for run in chosen:
+            margin_codes(run, trimmed)
     out = Path(args.out)
 
     results = measure(sizing, netlist.resolve(), chosen, out / "check_regions", args.cache)
-    rows, share_rows, failures = collect(marking, sharing, chosen, results)
+    rows, share_rows, failures = collect(marking, sharing, chosen, results, trimmed)
     least = worst(rows)
     least_share = least_shares(share_rows)
     passed, lines, reasons = judge(least, failures, listed, marking)
@@ -367,6 +416,12 @@ def main(args):
     passed = passed and not share_reasons
     lines, reasons = lines + share_lines, reasons + share_reasons
 
+    where = f"margins at codes {' and '.join(str(code) for code in CODES)}"
+    if trimmed is not None:
+        chosen_set = sorted(set(trimmed.values()))
+        where += (f", and at the code that {args.trim} chose at each point ({', '.join(map(str, chosen_set))}) "
+                  f"with the codes beside it")
+    print(where + ":")
     print(report(least))
     if sharing:
         print(f"least share of each floating source at codes {SHARE_CODES[0]} to {SHARE_CODES[-1]}:")
@@ -377,7 +432,8 @@ def main(args):
 
     record = {"generator": f"clinch {args.command}", "sizing": str(args.sizing), "netlist": str(args.netlist),
               "limits": str(args.limits), "row": ROW, "bar_mv": BAR_MV, "common_modes": list(COMMON_MODES),
-              "codes": list(CODES), "share_codes": list(SHARE_CODES), "runs": len(chosen), "rows": least,
+              "codes": list(CODES), "trim": str(args.trim) if args.trim else None, "trim_codes": trimmed,
+              "share_codes": list(SHARE_CODES), "runs": len(chosen), "rows": least,
               "shares": least_share, "failures": failures, "lines": lines, "verdict": check.verdict(passed)}
     check.write(out / "check_regions.json", record)
     return 0 if passed else 1

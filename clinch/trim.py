@@ -178,6 +178,36 @@ def choose(currents, target):
     return min(currents, key=lambda code: (abs(currents[code] - target), -code))
 
 
+def toward(code, current_ua, target_ua):
+    """The code one step from code toward the target, by the current measured at
+    code, or None where the current is on the target or the step leaves 0 to 7."""
+    if not isinstance(current_ua, (int, float)) or not math.isfinite(current_ua) or current_ua <= 0:
+        raise TrimError(f"the current at code {code} is {current_ua!r}")
+    if current_ua == target_ua:
+        return None
+    step = code + (1 if current_ua < target_ua else -1)
+    return step if step in CODES else None
+
+
+def settle(code, measure, target_ua):
+    """The predicted code or its neighbour toward the target, whichever measured
+    current lies nearer the target, and the measured currents in uA by code.
+    measure gives the current in A at a code. The prediction errs by a few percent
+    of a step of about 20 %, so where two codes straddle the target nearly equally
+    it can name the farther one; one more operating point settles it."""
+    def measured(at):
+        value = measure(at)
+        if not isinstance(value, (int, float)):
+            raise TrimError(f"the current at code {at} is {value!r}")
+        return value * 1e6
+
+    found = {code: measured(code)}
+    step = toward(code, found[code], target_ua)
+    if step is not None:
+        found[step] = measured(step)
+    return choose(found, target_ua), found
+
+
 def choose_target(predictions):
     """The least target, on a TARGET_STEP_UA grid, at which every point chooses a
     code above 4. The rows at the trim hold at the code below the chosen one as
@@ -249,8 +279,8 @@ def predict_job(job):
 
 
 def simulate_job(job):
-    """The current at the chosen code, reached in steps from the power-up at code 4
-    that the prediction ran."""
+    """The current at a code, reached in steps from the power-up at code 4 that the
+    prediction ran."""
     sizing, netlist, point, code, folder, cache = job
     found = operating_point(sizing, netlist, point, Path(folder) / f"code{code}", codes=[code], cache=cache)
     return quiescent(found[code], sizing)
@@ -279,27 +309,43 @@ def run(sizing, netlist, limits, lut, folder, cache=None):
         found = list(pool.map(predict_job, jobs))
     predictions = [predicted for predicted, _ in found]
     target = choose_target(predictions)
-    chosen = [choose({code: predicted[code]["iq"] * 1e6 for code in CODES}, target) for predicted in predictions]
+    named = [choose({code: predicted[code]["iq"] * 1e6 for code in CODES}, target) for predicted in predictions]
 
-    # second simulation at the chosen code, and every code of the typical point
+    # the current at the predicted code, then at its neighbour toward the target
+    # (settle), and every code of the typical point
     jobs = [(sizing, str(netlist), point, code, str(point_folder(folder, point)), cache)
-            for point, code in zip(points, chosen)]
+            for point, code in zip(points, named)]
     with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
         simulated = list(pool.map(simulate_job, jobs))
+    steps = [toward(code, current * 1e6, target) for code, current in zip(named, simulated)]
+    jobs = [(sizing, str(netlist), point, step, str(point_folder(folder, point)), cache)
+            for point, step in zip(points, steps) if step is not None]
+    with ProcessPoolExecutor(max_workers=jobs_count(len(jobs))) as pool:
+        stepped = iter(list(pool.map(simulate_job, jobs)))
+    measured = []
+    for code, current, step in zip(named, simulated, steps):
+        currents = {code: current}
+        if step is not None:
+            currents[step] = next(stepped)
+        measured.append(currents)
+    chosen = [choose({at: value * 1e6 for at, value in currents.items()}, target) for currents in measured]
     base = typical(points, sizing)
     sweep = operating_point(sizing, netlist, base, point_folder(folder, base) / "codes", codes=CODES, cache=cache)
     base_prediction = predictions[points.index(base)]
 
     rows = []
-    for point, predicted, stack, code, current in zip(points, predictions, [s for _, s in found], chosen, simulated):
-        error = 100 * (predicted[code]["iq"] / current - 1)
+    for point, predicted, stack, name, code, found_at in zip(points, predictions, [s for _, s in found], named, chosen,
+                                                              measured):
+        error = 100 * (predicted[name]["iq"] / found_at[name] - 1)
+        current = found_at[code]
         reachable = [at for at in CODES if abs(error_pct(predicted[at]["iq"], target)) <= band]
         rows.append({"point": label(point), "process": point["process"], "res": point["res"], "cap": point["cap"],
                      "temp": point["temp"], "unit_ua": round(stack["unit_ua"], 4),
                      "iq_code4_ua": round(predicted[4]["iq"] * 1e6, 3),
                      "predicted_ua": {str(at): round(predicted[at]["iq"] * 1e6, 3) for at in CODES},
-                     "code": code, "predicted_at_code_ua": round(predicted[code]["iq"] * 1e6, 3),
-                     "simulated_at_code_ua": round(current * 1e6, 3), "prediction_error_pct": round(error, 3),
+                     "predicted_code": name, "predicted_at_code_ua": round(predicted[name]["iq"] * 1e6, 3),
+                     "measured_ua": {str(at): round(value * 1e6, 3) for at, value in sorted(found_at.items())},
+                     "code": code, "simulated_at_code_ua": round(current * 1e6, 3), "prediction_error_pct": round(error, 3),
                      "error_pct": round(error_pct(current, target), 3), "in_band": abs(error_pct(current, target)) <= band,
                      "codes_in_band": reachable, "passed": abs(error) <= PREDICTION_LIMIT_PCT})
     typical_rows = []
@@ -323,11 +369,15 @@ def run(sizing, netlist, limits, lut, folder, cache=None):
 def report(record):
     lines = [f"target {record['target_ua']:g} uA, band +/-{record['band_pct']:g} %, chosen at {record['choice_vcm']:g} V; "
              f"one code moves the current by {record['step_pct'][0]:g} to {record['step_pct'][1]:g} % about code 4",
-             f"{'point':<16} {'code 4':>8} {'code':>4} {'predicted':>9} {'simulated':>9} {'error':>7} {'to target':>9}"]
+             "predicted: the code nearest the target by the prediction, its current predicted and simulated, and the "
+             "prediction's error; code: the nearer of it and its neighbour toward the target by simulated current",
+             f"{'point':<16} {'code 4':>8} {'predicted':>9} {'at it':>9} {'simulated':>9} {'error':>7} {'code':>4} "
+             f"{'simulated':>9} {'to target':>9}"]
     for row in record["points"]:
-        lines.append(f"{row['point']:<16} {row['iq_code4_ua']:>6.2f}uA {row['code']:>4} {row['predicted_at_code_ua']:>7.2f}uA "
-                     f"{row['simulated_at_code_ua']:>7.2f}uA {row['prediction_error_pct']:>+6.2f}% {row['error_pct']:>+8.2f}%"
-                     f"{'' if row['passed'] else '  MISS'}")
+        lines.append(f"{row['point']:<16} {row['iq_code4_ua']:>6.2f}uA {row['predicted_code']:>9} "
+                     f"{row['predicted_at_code_ua']:>7.2f}uA {row['measured_ua'][str(row['predicted_code'])]:>7.2f}uA "
+                     f"{row['prediction_error_pct']:>+6.2f}% {row['code']:>4} {row['simulated_at_code_ua']:>7.2f}uA "
+                     f"{row['error_pct']:>+8.2f}%{'' if row['passed'] else '  MISS'}")
     if record["out_of_reach"]:
         lines.append(f"no code brings the predicted current into the band at {', '.join(record['out_of_reach'])}")
     else:
@@ -342,14 +392,16 @@ def report(record):
 
 def table_rst(record):
     """The datasheet's table of the choice."""
+    rule = "======================  ========  =========  =========  ====  =========  ========="
     lines = [".. generated by clinch trim (make trim) and copied by make views; edit neither",
-             "", "======================  ========  ====  =========  =========  =========",
-             "Point                   Code 4    Code  Predicted  Simulated  Error",
-             "======================  ========  ====  =========  =========  ========="]
+             "", rule,
+             "Point                   Code 4    Predicted  At it      Code  Simulated  Error",
+             rule]
     for row in record["points"]:
-        lines.append(f"{row['point']:<22}  {row['iq_code4_ua']:>5.2f} uA  {row['code']:>4}  {row['predicted_at_code_ua']:>6.2f} uA"
-                     f"  {row['simulated_at_code_ua']:>6.2f} uA  {row['error_pct']:>+7.2f} %")
-    lines.append("======================  ========  ====  =========  =========  =========")
+        lines.append(f"{row['point']:<22}  {row['iq_code4_ua']:>5.2f} uA  {row['predicted_code']:>9}  "
+                     f"{row['predicted_at_code_ua']:>6.2f} uA  {row['code']:>4}  {row['simulated_at_code_ua']:>6.2f} uA"
+                     f"  {row['error_pct']:>+7.2f} %")
+    lines.append(rule)
     return "\n".join(lines) + "\n"
 
 
@@ -481,7 +533,8 @@ def check_main(args):
 # ----------------------------------------------------------------------------
 # signoff runs each as a command at every point of its rows, with the point in
 # SIGNOFF_* variables. The code is chosen as clinch trim chooses it, from the
-# operating point at 1.65 V of the netlist under sign-off.
+# operating points at 1.65 V of the netlist under sign-off: at code 4 for the
+# prediction, then at the predicted code and its neighbour toward the target.
 
 CELL = "r2r_opamp"
 LOOP_BENCHES = {"loopgain": ("dc_gain_db", "ugbw_mhz", "pm_deg"), "supply": ("idd_ua",)}
@@ -558,7 +611,17 @@ def bench_main(args):
         figures = op.run(sizing, point["netlist"], folder / "choice", quantities=QUANTITIES, vcm=CHOICE_VCM,
                          code=4, **settings)
         predicted, _ = predict(figures, sizing, load_tables(args.lut, point["process"]), point["temp"])
-        code = choose({at: predicted[at]["iq"] * 1e6 for at in CODES}, target)
+        named = choose({at: predicted[at]["iq"] * 1e6 for at in CODES}, target)
+
+        def measure(at):
+            found = op.run(sizing, point["netlist"], folder / f"choice_code{at}", quantities=QUANTITIES,
+                           vcm=CHOICE_VCM, code=at, **settings)
+            return quiescent(found, sizing)
+
+        code, found = settle(named, measure, target)
+        print(f"predicted_code = {named}")
+        for at, value in sorted(found.items()):
+            print(f"choice_iq_code{at}_ua = {value:.6g}")
         print(f"trim_code = {code}")
 
         if args.bench == "trim":

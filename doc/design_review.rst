@@ -1092,3 +1092,173 @@ The best figure of the design therefore stays that of this revision:
 stage meets the row at its worst point, at twice the area and over the
 supply budget of the plan (section 3.4, Budgets, holds the typical total to
 80 uA so that the worst point stays near 140 uA).
+
+14 Review of the replica of the NMOS tail
+=========================================
+
+The trimmed quiescent current missed the stretch row trimmed_quiescent at
+40 of its 63 points, all at the common-mode ends (finding B8 of the first
+review). The top summing sources carried twice the tail plus the branch,
+and the NMOS pair drew from them a current that the switches move from
+nothing at 0.3 V to (1 + k_n) times the tail at 3.0 V. The output branch,
+and with it the class-AB control pair, therefore carried less current at
+3.0 V and more at 0.3 V, and the translinear loops moved the output current
+against it. Of the two remedies that the plan names, a copy of the switched
+current added to the top sources was chosen, because the control pair then
+keeps its place between the output gates and the loops keep their form. A
+replica of the NMOS tail at a fifth of its size (M57 for M7, M58 for M10,
+and M59 for the part of the tail that M6 diverts) runs the diode M60, and
+M61 and M62 return half of the pair's current to each fold node. The top
+sources drop to 1.5 tail plus the branch, 10 uA. A control pair biased from
+a current that never passes the fold nodes would have needed its own mirror
+and a new way to set the branch, and was not tried.
+
+The figures below come from the sign-off run ``signoff run
+signoff/r2r_opamp.toml`` of the revision before this review (9294339, in its
+CI run) and of this revision, the margins from ``make check-regions`` and
+the trim from ``make trim`` and ``make check-trim``, each on the copy that
+the finding names. The currents of the replica and the noise at 0.3 and
+3.0 V were read from operating-point and noise runs of the follower at code
+4, outside sign-off, on the schematic and the extracted netlist of this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - Q1
+     - Before the replica, the trimmed current lay 0.78 to 0.82 times its
+       value at 1.65 V at 0.3 V and 1.31 to 1.45 times at 3.0 V, -26.5 to
+       +45.2 % from the target of 42.5 uA (worst ss_bcs, -40 C, 3.0 V).
+     - medium
+     - The replica M57 to M62, the top sources at 1.5 tail plus the
+       branch. With the fixes Q2 to Q4 the row is met at all 63 points,
+       from -12.10 % (ff_bcs, -40 C, 0.3 V) to +8.67 % (ff_bcs, 125 C,
+       1.65 V), against the target of 41.5 uA. The current at 0.3 V is
+       0.933 to 0.959 times that at 1.65 V, and at 3.0 V 0.980 to 1.024
+       times. The control pair carries 10.31, 10.28 and 10.51 uA at 0.3,
+       1.65 and 3.0 V at tt and 27 C.
+     - The trim bench at 63 points in every sign-off run.
+   * - Q2
+     - Attempt 1, the replica alone, missed the row at 10 of 63 points
+       (-18.44 % at ff_bcs, -40 C, 0.3 V). M26 was 0.5 um long, and at
+       0.3 V its drain sits at 0.3 V, so channel-length modulation moved its
+       current against that at 1.65 V. Attempt 2, M26 at L 1 um with its
+       loop partner M32 left at 0.5 um, missed at 4 of 63 points (-22.20 %
+       at ff_wcs, -40 C, 0.3 V): the code-4 current then spread from 22.92
+       to 41.37 uA over the corners, against 24.75 to 38.42 uA before,
+       and no code brought ff_wcs at -40 C into the band even at 1.65 V
+       (-18.0 % at code 7).
+     - medium
+     - M32 is drawn at the length and gm/ID of M26 (L 1 um), so that the
+       process and the temperature move both alike. The code-4 current
+       spreads from 24.07 to 37.49 uA, and the target falls from 45.5 to
+       41.5 uA.
+     - The trim bench; make trim at 21 points.
+   * - Q3
+     - check-regions held the margins at codes 4 and 2 only. At the codes
+       the trim now chooses, with the codes beside them, M26 kept 14.7 mV
+       over VDSAT at 0.3 V (ss_bcs, 125 C, code 6) in attempt 2, and 27.8,
+       48.6 and 57.8 mV with M26 and M32 at gm/ID 11, 12.5 and 13. At
+       gm/ID 14, M15, whose drain is the gate B of M26, kept 40.0 mV at
+       code 2 (ff_bcs, 125 C, 3.0 V).
+     - medium
+     - check-regions also runs every point at the code that
+       build/r2r_opamp/trim.json chose and at the codes beside it, and
+       records them. M26 and M32 are drawn at gm/ID 13: M26 keeps 57.8 mV
+       and M15 58.5 mV.
+     - make check-regions; tests of the chosen and margin codes in
+       test_regions.py.
+   * - Q4
+     - check-trim missed at ss_bcs, -40 C: the prediction named code 5
+       (38.27 against 45.18 uA predicted for code 6, target 41.5 uA), but
+       the simulated currents, 37.90 and 44.44 uA, put code 6 nearer. The
+       prediction runs 0.6 % a code high above code 4 (-6.04 % at code 0 to
+       +2.07 % at code 7 at tt and 27 C), enough to swap two codes that
+       straddle the target nearly equally.
+     - low
+     - The trim simulates the predicted code and its neighbour toward the
+       target, and keeps the nearer of the two by simulated current, in
+       make trim and in the sign-off benches trim and trimloop. At
+       ss_bcs, -40 C this takes code 6; every other point keeps the
+       predicted code. The prediction is still held within 5 % of the
+       current at the code it names.
+     - Tests of the step toward the target, of the choice in both orders
+       and of a garbled current in test_trim.py; make check-trim.
+   * - Q5
+     - With M60 sized for (1 + k_n) tail / 5, check-sizing missed M60 to
+       M62 by -11.5 %, because M57 and M58 are drawn over a fifth (M58 3 um
+       for 14 / 5 um). The replica returns 1.06 to 1.14 times the pair's
+       current at 1.65 and 3.0 V (tt, 27 C; ss_wcs, 125 C; ff_bcs, -40 C)
+       and 0.42 to 0.60 uA at 0.3 V, where the pair is off, because M57 sits
+       at 2.4 V on its drain and M7 at 0.8 V.
+     - low
+     - M60 is sized at the current that M57 and M58 are drawn to carry, so
+       check-sizing holds it (-2.7 %). The surplus is not trimmed out of
+       the replica. The PMOS cascodes carry 1.4 to 5.0 % more than the top
+       sources because of it, and the row is met with 2.9 points of margin.
+     - make check-sizing.
+   * - Q6
+     - The noise bench runs at 1.65 V. At 3.0 V, M61 and M62 carry the
+       whole pair's current and give 18.4 % of the output noise power at
+       100 kHz. The density at 100 kHz is 44.5 nV/rtHz at tt and 27 C and
+       55.6 nV/rtHz at ss_wcs and 125 C, against 42.7 and 53.9 nV/rtHz at
+       1.65 V, and 42.6 and 52.8 nV/rtHz at 0.3 V. The prediction of
+       clinch noise leaves M61 and M62 out, and lies 5.0 % under the bench
+       at 100 kHz, against 1.0 % before.
+     - low
+     - Not fixed. The row input_noise is held at 1.65 V, where it misses
+       at 14 of 21 points (worst 53.94 nV/rtHz), and stays listed
+       (N1 to N4).
+     - The noise bench at 21 points; make check-noise within its 20 %.
+   * - Q7
+     - The offset sigma rises at every common mode, most at 3.0 V, where
+       M61 and M62 carry the most current: 1.732, 1.371 and 1.325 mV at
+       0.3, 1.65 and 3.0 V at tt, against 1.673, 1.279 and 1.177 mV
+       before (40 samples each). The 3-sigma figure is 5.441 mV (before
+       5.273 mV), against the specification's 6 mV.
+     - low
+     - Not fixed. M61 and M62 are drawn as single devices, not as a
+       matched group.
+     - The offset bench at 40 samples in every sign-off run.
+   * - Q8
+     - The rows at the trim, against the run before: DC gain 100.81 dB
+       (93.82), UGBW 4.871 MHz (4.613), phase margin 58.66 deg (59.79),
+       supply current 134.33 uA (137.04) at ff_bcs, 125 C, 3.0 V, against
+       the specification's 150 uA. At code 4 the supply current reaches
+       116.91 uA (ss_bcs, 125 C, 3.0 V).
+     - none
+     - None needed. M26 at L 1 um raises the DC gain.
+     - The trimloop bench at 177 runs.
+   * - Q9
+     - The six new devices left no free stub height on one column of the
+       summing cell for the greedy choice of the block router, which takes
+       the shortest column first and never undoes a choice.
+     - low
+     - The router searches the heights with forward checking: a choice
+       that leaves a later stub without a free height is undone, a gap of
+       exactly one pitch is offered even off the step grid, and the search
+       gives up with the stub's name after 200000 choices. The block's box
+       is 29934.4 um2, against the specification's 30000 um2.
+     - Tests of an off-grid gap, an undone choice and the give-up in
+       test_layout_block.py; the area row.
+   * - Q10
+     - The fault control_nmos_unadjusted keeps the first pass of the
+       control solve. On this revision that pass gives M20/M19 a gm ratio
+       of 0.948 at 11 fingers, within the 10 % of check-gm-match, so the
+       fault is not caught. The solve takes 12 fingers (1.041).
+     - low
+     - Not fixed: the check is not eased and the design is not moved to
+       catch the fault. Listed in signoff/pending.
+     - The faults check of every sign-off run.
+   * - Q11
+     - The new node NR has no entry in the nodesets of the benches'
+       follower (benches/follower_nodes.inc), as the other bias nodes do.
+     - low
+     - Not fixed: every bench of the sign-off run converged without it.
+     - The sign-off run.

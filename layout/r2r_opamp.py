@@ -186,23 +186,56 @@ def stubs_of(nets, placed):
     return stubs
 
 
+STUB_TRIES = 200000
+
+
+def stub_options(stub, target, taken):
+    """Free heights of a stub's column, nearest its target first. A gap of
+    exactly one pitch between two taken stubs can lie off the step grid, so the
+    heights one pitch from each taken stub are offered too."""
+    pitch = PLAN["stub_pitch"]
+    candidates = set(range(stub.low, stub.high + 1, PLAN["stub_step"]))
+    candidates |= {other + side * pitch for other in taken for side in (-1, 1)
+                   if stub.low <= other + side * pitch <= stub.high}
+    free = [y for y in candidates if all(abs(y - other) >= pitch for other in taken)]
+    return sorted(free, key=lambda y: (abs(y - target), y))
+
+
 def choose_heights(stubs):
     """A height for each stub within its column, at least a stub pitch from every
-    other stub, as near as it can to the middle of its net's columns. The shortest
-    columns choose first."""
+    other stub, as near as it can to the middle of its net's columns. The
+    shortest columns choose first. A choice that leaves a later stub without a
+    free height is undone, and the search gives up after STUB_TRIES choices."""
     middles = {}
     for stub in stubs:
         middles.setdefault(stub.net, []).append((stub.low + stub.high) / 2)
-    taken = []
-    for stub in sorted(stubs, key=lambda stub: (stub.high - stub.low, stub.net, stub.cell.name)):
-        target = snap(sum(middles[stub.net]) / len(middles[stub.net]))
-        candidates = range(stub.low, stub.high + 1, PLAN["stub_step"])
-        free = [y for y in candidates if all(abs(y - other) >= PLAN["stub_pitch"] for other in taken)]
-        if not free:
-            raise LayoutError(f"no room for a stub of {stub.net} on the column of {stub.cell.name} "
-                              f"({to_um(stub.low)} to {to_um(stub.high)} um)")
-        stub.y = min(free, key=lambda y: (abs(y - target), y))
-        taken.append(stub.y)
+    order = sorted(stubs, key=lambda stub: (stub.high - stub.low, stub.net, stub.cell.name))
+    targets = [snap(sum(middles[stub.net]) / len(middles[stub.net])) for stub in order]
+    taken, tries, blocked = [], 0, [order[0]] if order else []
+
+    def place(index):
+        nonlocal tries
+        if index == len(order):
+            return True
+        for y in stub_options(order[index], targets[index], taken):
+            tries += 1
+            if tries > STUB_TRIES:
+                raise LayoutError(f"no stub heights found within {STUB_TRIES} choices")
+            taken.append(y)
+            starved = next((order[other] for other in range(index + 1, len(order))
+                            if not stub_options(order[other], targets[other], taken)), None)
+            if starved is None and place(index + 1):
+                order[index].y = y
+                return True
+            if starved is not None:
+                blocked[0] = starved
+            taken.pop()
+        return False
+
+    if not place(0):
+        stub = blocked[0]
+        raise LayoutError(f"no room for a stub of {stub.net} on the column of {stub.cell.name} "
+                          f"({to_um(stub.low)} to {to_um(stub.high)} um)")
 
 
 def assign_trunks(stubs, ports):

@@ -21,11 +21,11 @@ XM23 SWP SWP VDD VDD sg13_hv_pmos w=30u l=2u ng=6
 XM24 TAILP SWP VDD VDD sg13_hv_pmos w=55u l=2u ng=11
 .ends
 
-.subckt r2r_summing DN1 VBP0 SN1 DN2 SN2 A VB2 L1 B VB3 DP1 L2 DP2 SP1 SP2 VDD VSS
-XM11A SN1 VBP0 VDD VDD sg13_hv_pmos w=85u l=1.5u ng=17
-XM11B DN1 VBP0 SN1 VDD sg13_hv_pmos w=85u l=1.5u ng=17
-XM12A SN2 VBP0 VDD VDD sg13_hv_pmos w=85u l=1.5u ng=17
-XM12B DN2 VBP0 SN2 VDD sg13_hv_pmos w=85u l=1.5u ng=17
+.subckt r2r_summing DN1 VBP0 SN1 DN2 SN2 A VB2 L1 B VB3 DP1 L2 DP2 SP1 SP2 NR VBN0 SWN SWP VDD VSS
+XM11A SN1 VBP0 VDD VDD sg13_hv_pmos w=70u l=1.5u ng=14
+XM11B DN1 VBP0 SN1 VDD sg13_hv_pmos w=70u l=1.5u ng=14
+XM12A SN2 VBP0 VDD VDD sg13_hv_pmos w=70u l=1.5u ng=14
+XM12B DN2 VBP0 SN2 VDD sg13_hv_pmos w=70u l=1.5u ng=14
 XM13 A VB2 DN1 VDD sg13_hv_pmos w=100u l=0.5u ng=20
 XM14 L1 VB2 DN2 VDD sg13_hv_pmos w=100u l=0.5u ng=20
 XM15 B VB3 DP1 VSS sg13_hv_nmos w=78u l=1u ng=78
@@ -34,11 +34,17 @@ XM17A SP1 L2 VSS VSS sg13_hv_nmos w=40u l=2.5u ng=4
 XM17B DP1 L2 SP1 VSS sg13_hv_nmos w=40u l=2.5u ng=4
 XM18A SP2 L2 VSS VSS sg13_hv_nmos w=40u l=2.5u ng=4
 XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=40u l=2.5u ng=4
+XM57 NR VBN0 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XM58 NR SWN VSS VSS sg13_hv_nmos w=3u l=2u ng=3
+XM59 NR SWP VDD VDD sg13_hv_pmos w=6u l=2u ng=3
+XM60 NR NR VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM61 DN1 NR VDD VDD sg13_hv_pmos w=25u l=2u ng=5
+XM62 DN2 NR VDD VDD sg13_hv_pmos w=25u l=2u ng=5
 .ends
 
 .subckt r2r_class_ab B VBP A VBN L2 L1 VDD VSS
 XM19 B VBP A VDD sg13_hv_pmos w=20u l=1u ng=2
-XM20 A VBN B VSS sg13_hv_nmos w=10u l=2u ng=10
+XM20 A VBN B VSS sg13_hv_nmos w=12u l=2u ng=12
 XM21 L2 VBP L1 VDD sg13_hv_pmos w=130u l=1u ng=13
 .ends
 
@@ -48,7 +54,7 @@ XM28 VBN P1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=4
 XM29 P1 P1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=4
 XM30 VBP VBP P1 VDD sg13_hv_pmos w=15u l=1u ng=3
 XM31 VBN VBN N1 VSS sg13_hv_nmos w=8u l=2u ng=8
-XM32 N1 N1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XM32 N1 N1 VSS VSS sg13_hv_nmos w=4u l=1u ng=4
 XM33 VBP T0 S0 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XM34 VBP T1 S1 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XM35 VBP T2 S2 VSS sg13_hv_nmos w=1u l=0.5u ng=1
@@ -84,18 +90,18 @@ XM56 VS3 SWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 
 .subckt r2r_output OUT A B VDD VSS
 XM25 OUT A VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15
-XM26 OUT B VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6
+XM26 OUT B VSS VSS sg13_hv_nmos w=21u l=1u ng=21
 .ends
 
 .subckt r2r_comp_caps OUT DN2 DP2
-XC1 OUT DN2 cap_cmim w=24.58u l=24.58u
-XC2 OUT DP2 cap_cmim w=24.58u l=24.58u
+XC1 OUT DN2 cap_cmim w=24.31u l=24.31u
+XC2 OUT DP2 cap_cmim w=24.31u l=24.31u
 .ends
 
 .subckt r2r_opamp_mirror_tap VDD VSS INP INN OUT T0 T1 T2
 Xr2r_input_pairs INP INN TAILN TAILP DN1 DN2 DP1 DP2 VDD VSS r2r_input_pairs
 Xr2r_tails SWN VB2 TAILP SWP VS3 TAILN VBN0 VBP0 VDD VSS r2r_tails
-Xr2r_summing DN1 VBP0 SN1 DN2 SN2 A VB2 L1 B VB3 DP1 L2 DP2 SP1 SP2 VDD VSS r2r_summing
+Xr2r_summing DN1 VBP0 SN1 DN2 SN2 A VB2 L1 B VB3 DP1 L2 DP2 SP1 SP2 NR VBN0 SWN SWP VDD VSS r2r_summing
 Xr2r_class_ab B VBP A VBN L2 L1 VDD VSS r2r_class_ab
 Xr2r_trim VBP VBN0 VBN P1 N1 T0 S0 T1 S1 T2 S2 VDD VSS r2r_trim
 Xr2r_reference VBN0 VBP0 VR SU SU1 SU2 VDD VSS r2r_reference

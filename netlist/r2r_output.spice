@@ -5,5 +5,5 @@
 
 .subckt r2r_output OUT A B VDD VSS
 XM25 OUT A VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15
-XM26 OUT B VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6
+XM26 OUT B VSS VSS sg13_hv_nmos w=21u l=1u ng=21
 .ends

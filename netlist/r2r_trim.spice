@@ -9,7 +9,7 @@ XM28 VBN P1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=4
 XM29 P1 P1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=4
 XM30 VBP VBP P1 VDD sg13_hv_pmos w=15u l=1u ng=3
 XM31 VBN VBN N1 VSS sg13_hv_nmos w=8u l=2u ng=8
-XM32 N1 N1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XM32 N1 N1 VSS VSS sg13_hv_nmos w=4u l=1u ng=4
 XM33 VBP T0 S0 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XM34 VBP T1 S1 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XM35 VBP T2 S2 VSS sg13_hv_nmos w=1u l=0.5u ng=1

@@ -193,6 +193,28 @@ def test_a_column_with_no_room_fails():
         block.choose_heights([first, second])
 
 
+def test_a_gap_of_exactly_one_pitch_off_the_step_grid_is_used():
+    pitch, step = block.PLAN["stub_pitch"], block.PLAN["stub_step"]
+    first, third = stub("A", 0, 0), stub("C", 2 * pitch, 2 * pitch)
+    second = stub("B", pitch - step // 2, pitch + step // 2)
+    block.choose_heights([first, second, third])
+    assert second.y == pitch
+
+
+def test_a_choice_that_starves_a_later_column_is_undone():
+    # A chooses first and aims at 500, which would leave B no height within its column
+    a, b = stub("A", 400, 600), stub("B", 0, 1000)
+    block.choose_heights([b, a])
+    assert (a.y, b.y) == (400, 1000)
+
+
+def test_the_search_gives_up_after_its_count_of_choices(monkeypatch):
+    monkeypatch.setattr(block, "STUB_TRIES", 1)
+    pitch = block.PLAN["stub_pitch"]
+    with pytest.raises(LayoutError, match="within 1 choices"):
+        block.choose_heights([stub("A", 0, pitch), stub("B", 0, 2 * pitch)])
+
+
 def placed_stub(net, y):
     found = stub(net, y, y)
     found.y = y

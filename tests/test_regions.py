@@ -110,6 +110,63 @@ def test_margins_only_at_their_codes_and_shares_at_every_code():
     assert [row["at"]["code"] for row in share_rows] == [4, 2, 0, 7] and not failures
 
 
+def trim_record(tmp_path, points):
+    path = tmp_path / "trim.json"
+    path.write_text(json.dumps({"generator": "clinch trim", "points": points}))
+    return path
+
+
+@pytest.mark.parametrize("code, expected", [(5, {4, 2, 5, 6}), (7, {4, 2, 6, 7}), (0, {4, 2, 0, 1}),
+                                            (3, {4, 2, 3})])
+def test_margins_at_the_chosen_code_and_the_codes_beside_it(tmp_path, code, expected):
+    trimmed = regions.chosen_codes(trim_record(tmp_path, [{"point": "tt 27 C", "code": code}]))
+    assert regions.margin_codes(at(), trimmed) == expected
+    assert regions.margin_codes(at()) == {4, 2}
+
+
+def test_collect_judges_margins_at_each_points_own_codes(tmp_path):
+    trimmed = regions.chosen_codes(trim_record(tmp_path, [{"point": "tt 27 C", "code": 7},
+                                                          {"point": "tt -40 C", "code": 5}]))
+    mark = marking(M1=(1.65,))
+    chosen = [at(code=code, temp=temp) for temp in (27, -40) for code in range(8)]
+    found = [({"M1": {"vds": 0.39, "vdss": 0.3, "ids": 1e-6}}, None) for _ in chosen]
+    rows, _, _ = regions.collect(mark, {}, chosen, found, trimmed)
+    judged = sorted((row["at"]["temp"], row["at"]["code"]) for row in rows)
+    assert judged == sorted([(27, code) for code in (2, 4, 6, 7)] + [(-40, code) for code in (2, 4, 5, 6)])
+
+
+@pytest.mark.parametrize("points, message", [
+    ([{"point": "tt 27 C", "code": 8}], "not one of 0 to 7"),
+    ([{"point": "tt 27 C", "code": "5"}], "not one of 0 to 7"),
+    ([{"point": "tt 27 C"}], "garbled point"),
+    ([{"point": "tt 27 C", "code": 5}, {"point": "tt 27 C", "code": 6}], "gives tt 27 C twice"),
+    ([], "holds no points"),
+])
+def test_a_garbled_trim_record_fails(tmp_path, points, message):
+    with pytest.raises(RegionsError, match=message):
+        regions.chosen_codes(trim_record(tmp_path, points))
+
+
+def test_a_missing_trim_record_or_point_fails(tmp_path):
+    with pytest.raises(RegionsError, match="cannot read the trim record"):
+        regions.chosen_codes(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(RegionsError, match="no valid JSON"):
+        regions.chosen_codes(tmp_path / "bad.json")
+    trimmed = regions.chosen_codes(trim_record(tmp_path, [{"point": "tt -40 C", "code": 5}]))
+    with pytest.raises(RegionsError, match="gives no code at tt 27 C"):
+        regions.margin_codes(at(), trimmed)
+
+
+def test_cli_fails_on_a_trim_record_without_the_point(tmp_path, capsys):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(marked_sizing(M2=["all"])))
+    record = trim_record(tmp_path, [{"point": "ss_wcs 125 C", "code": 6}])
+    assert cli.main(["check-regions", "--sizing", str(path), "--netlist", str(MIRROR), "--limits", str(LIMITS),
+                     "--out", str(tmp_path), "--trim", str(record)]) == 1
+    assert "the trim record gives no code at tt 27 C" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------------
 # Current shares of the floating sources
 # ----------------------------------------------------------------------------

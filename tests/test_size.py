@@ -211,7 +211,7 @@ OUTPUT = 'name    = "r2r_output"\ndevices = ["M25", "M26"]'
 @pytest.mark.parametrize("old, new, message", [
     (TAILS, TAILS.replace('"M24"]', '"M24", "M25"]'), "M25 lies in both parts r2r_tails and r2r_output"),
     (CASCODE_BIAS, CASCODE_BIAS.replace(', "M56"', ""), "cell r2r_opamp: M56 lies in none of its parts"),
-    ('"M55", "M56", "R1"', '"M55", "R1"', "part r2r_cascode_bias holds M56, which the cell does not list"),
+    ('"M55", "M56", "M57"', '"M55", "M57"', "part r2r_cascode_bias holds M56, which the cell does not list"),
     ('"r2r_output", "r2r_comp_caps"]', '"r2r_output", "r2r_comp_caps", "nokit_part"]', "unknown part nokit_part"),
     ('"r2r_output", "r2r_comp_caps"]', '"r2r_output", "r2r_output", "r2r_comp_caps"]',
      "part r2r_output is listed twice"),

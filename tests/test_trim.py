@@ -135,6 +135,46 @@ def test_target_lets_the_fastest_point_choose_a_code_above_4():
     assert trim.choose_target(predictions) == 42.5
 
 
+def test_step_toward_the_target_and_at_the_ends_of_the_range():
+    assert trim.toward(5, 37.9, 41.5) == 6
+    assert trim.toward(5, 45.0, 41.5) == 4
+    assert trim.toward(7, 37.9, 41.5) is None
+    assert trim.toward(0, 45.0, 41.5) is None
+    assert trim.toward(5, 41.5, 41.5) is None
+
+
+def test_settle_takes_the_nearer_of_the_predicted_code_and_its_neighbour():
+    # the prediction names code 5 (38.27 against 45.18 uA predicted for 6), but the
+    # simulated currents straddle 41.5 uA the other way: 6 lies 3.06 uA off, 5 3.60 uA
+    currents = {5: 37.90e-6, 6: 44.56e-6}
+    code, found = trim.settle(5, currents.__getitem__, 41.5)
+    assert code == 6 and found == pytest.approx({5: 37.90, 6: 44.56})
+    # the other way round: the neighbour is farther, so the predicted code stays
+    currents = {5: 39.50e-6, 6: 46.00e-6}
+    assert trim.settle(5, currents.__getitem__, 41.5)[0] == 5
+    # from above the target: the neighbour is the code below
+    currents = {6: 44.56e-6, 5: 38.90e-6}
+    code, found = trim.settle(6, currents.__getitem__, 41.5)
+    assert code == 5 and sorted(found) == [5, 6]
+
+
+def test_settle_measures_once_at_the_end_of_the_range():
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return 37.0e-6
+
+    assert trim.settle(7, measure, 41.5) == (7, {7: pytest.approx(37.0)})
+    assert calls == [7]
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1e-6, 0.0, None])
+def test_settle_refuses_a_garbled_measurement(value):
+    with pytest.raises(trim.TrimError):
+        trim.settle(5, lambda code: value, 41.5)
+
+
 # ----------------------------------------------------------------------------
 # Check of the choice
 # ----------------------------------------------------------------------------
