@@ -737,9 +737,10 @@ each finding with the fix taken and its cover.
        chosen at 1.65 V leaves the current outside the band at 40 of the 63
        points, all at the common-mode ends.
      - medium
-     - Not fixed. The control-pair current would have to be made
-       independent of the switch state, which changes the summing circuit.
-       The stretch row trimmed_quiescent lists the misses with its figures.
+     - Not fixed in this review. The control-pair current would have to be
+       made independent of the switch state, which changes the summing
+       circuit. The replica of the NMOS tail does so later (section 14, Q1),
+       and the row is met.
      - The trim bench at 63 points in every sign-off run.
    * - T4
      - The smallest devices of the translinear loops (M32 at 0.5 um2, M29
@@ -1192,11 +1193,12 @@ revision.
        and of a garbled current in test_trim.py; make check-trim.
    * - Q5
      - With M60 sized for (1 + k_n) tail / 5, check-sizing missed M60 to
-       M62 by -11.5 %, because M57 and M58 are drawn over a fifth (M58 3 um
-       for 14 / 5 um). The replica returns 1.06 to 1.14 times the pair's
-       current at 1.65 and 3.0 V (tt, 27 C; ss_wcs, 125 C; ff_bcs, -40 C)
-       and 0.42 to 0.60 uA at 0.3 V, where the pair is off, because M57 sits
-       at 2.4 V on its drain and M7 at 0.8 V.
+       M62 by -11.5 %. M58 is drawn over a fifth of M10 (3 um for
+       14 / 5 um), and M57 runs 3 to 20 % over a fifth of M7, whose drain
+       sits at 0.8 V or less where that of M57 sits at 2.4 V. The replica
+       returns 1.06 to 1.14 times the pair's current at 1.65 and 3.0 V (tt,
+       27 C; ss_wcs, 125 C; ff_bcs, -40 C) and 0.42 to 0.60 uA at 0.3 V,
+       where the pair is off.
      - low
      - M60 is sized at the current that M57 and M58 are drawn to carry, so
        check-sizing holds it (-2.7 %). The surplus is not trimmed out of
@@ -1236,9 +1238,9 @@ revision.
      - None needed. M26 at L 1 um raises the DC gain.
      - The trimloop bench at 177 runs.
    * - Q9
-     - The six new devices left no free stub height on one column of the
-       summing cell for the greedy choice of the block router, which takes
-       the shortest column first and never undoes a choice.
+     - With the six new devices, the greedy choice of the block router,
+       which takes the shortest column first and never undoes a choice,
+       finds no free stub height for VBP on the column of r2r_class_ab.
      - low
      - The router searches the heights with forward checking: a choice
        that leaves a later stub without a free height is undone, a gap of

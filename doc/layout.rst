@@ -42,12 +42,12 @@ this revision.
        M23, M24 in one-finger units (BABABBABBBABBABAB), both common centroid
      - 73.7 x 42.1 um, 3100 um2
    * - r2r_summing
-     - M11 to M18 (12 instances)
+     - M11 to M18 (12 instances), M57 to M62
      - sources_p and sources_n, the halves of M11 and M12 and of M17 and
        M18, each half one unit, AC over DB; cascodes_p M13, M14 in four
        units of five 5 um fingers each, ABABBABA; cascodes_n M15, M16 in six
        units each, ABA, BAB, BAB, ABA; all common centroid
-     - 82.8 x 82.5 um, 6832 um2
+     - 74.1 x 97.9 um, 7256 um2
    * - r2r_class_ab
      - M19 to M21
      - control_p M19, M21 in one-finger units (BBBABBBBBBBABBB, common
@@ -71,13 +71,13 @@ this revision.
    * - r2r_output
      - M25, M26
      - none
-     - 22.2 x 14.5 um, 322 um2
+     - 38.3 x 14.5 um, 555 um2
    * - r2r_comp_caps
      - C1, C2
      - none, two MIM capacitors side by side
-     - 56.7 x 30.8 um, 1747 um2
+     - 56.1 x 30.6 um, 1715 um2
 
-The nine cells hold 22686 um2 together. Section 9 places them in the whole op
+The nine cells hold 23310 um2 together. Section 9 places them in the whole op
 amp.
 
 .. image:: layout/r2r_summing.png
@@ -110,7 +110,8 @@ Metal1, from ring side to ring side in a gap of 1.7 um between two rows. The
 gap nearest the middle of the stretch that is out of reach is taken, until
 every unit's Activ lies within 19 um of the ring or a tie, 1 um inside the
 20 um of the kit's rule LU.b. Only the NMOS section of r2r_summing (two
-groups in six rows) needs one. The groups file gives the ties of each ring.
+groups and M57, M58 in seven rows) needs one. The groups file gives the ties
+of each ring.
 
 One ThickGateOx box covers each section with its ring. The NWell of a PMOS
 section encloses its ring by 0.62 um, and one pSD box covers all its rows and
@@ -255,14 +256,14 @@ Cell               Wiring capacitance
 =================  ==================
 r2r_input_pairs    332.4 fF
 r2r_tails          215.8 fF
-r2r_summing        775.9 fF
-r2r_class_ab       106.0 fF
-r2r_trim           170.4 fF
+r2r_summing        828.9 fF
+r2r_class_ab       108.8 fF
+r2r_trim           176.6 fF
 r2r_reference      201.5 fF
 r2r_cascode_bias   162.6 fF
-r2r_output         23.1 fF
-r2r_comp_caps      32.1 fF
-r2r_opamp          2253.1 fF (Magic), 2241.0 fF (lumped)
+r2r_output         40.4 fF
+r2r_comp_caps      31.9 fF
+r2r_opamp          2377.0 fF (Magic), 2364.9 fF (lumped)
 =================  ==================
 
 The areas of section 1 are those of the groups file, and sign-off measures
@@ -273,7 +274,7 @@ the same areas from the GDS on its own (CELL.area_um2 in its report).
 
 layout/r2r_opamp.py places the nine group cells and wires them into the cell
 r2r_opamp from the compensated sizing and the groups files alone. The cells
-stand in two columns, 1 um apart, with a routing channel of 7.8 um between
+stand in two columns, 1 um apart, with a routing channel of 9.0 um between
 the columns. The left column holds r2r_reference, r2r_summing and
 r2r_input_pairs from the bottom up, and is mirrored, so that the port columns
 of every cell face the channel. The right column holds r2r_cascode_bias,
@@ -290,10 +291,22 @@ Every net that joins two or more cells, and every signal port of the block
 (INP, INN, OUT, T0 to T2), leaves each of its cells on a Metal4 stub from its
 Metal3 port column to a Metal3 trunk in the channel. A stub lies at a height
 within its column at least 0.6 um from every other stub of the block, as near
-as it can to the middle of its net's columns, and the shortest columns
-choose first. The trunks are packed into eleven slots of 0.6 um by the
-left-edge rule. 24 nets are routed in this way, with 52 stubs. Every port of the block
-is labelled on its trunk, VSS on the Metal5 spine and VDD on the TopMetal1
+as it can to the middle of its net's columns.
+
+The heights are chosen by a depth-first search with forward checking, in
+which the shortest columns choose first. Each stub tries the free heights of
+its column in order of their distance from that middle, on a step of 0.1 um
+and also exactly 0.6 um from each stub already placed, because a gap of one
+pitch between two placed stubs can lie off the step. After each choice every
+later stub must still find a free height in its column. A choice that leaves
+one without is undone and the next height is tried, and a stub that runs out
+of heights undoes the choice before it. The search gives up after 200000
+choices, and when no heights fit it stops with the name of the stub that
+found no room.
+
+The trunks are packed into thirteen slots of 0.6 um by the left-edge rule.
+25 nets are routed in this way, with 56 stubs. Every port of the block is
+labelled on its trunk, VSS on the Metal5 spine and VDD on the TopMetal1
 spine.
 
 Every ring is fed from the top side of its far corner, away from the port
@@ -304,18 +317,19 @@ its layer down the middle of the channel. The two spines lie over the trunks
 on layers that the signal wiring does not use. The straps of one layer either
 touch or keep the layer's wide-metal space, which the generator checks.
 
-The block is 168.4 x 174.7 um (29416 um2), against the 30000 um2 of the
-specification's stretch row. The worst N+ area lies 12.75 um from a substrate
+The block is 169.6 x 176.5 um (29934 um2), against the 30000 um2 of the
+specification's stretch row. The worst N+ area lies 17.00 um from a substrate
 tie, in the NMOS section of r2r_summing (section 11).
 
 10 Extraction
 =============
 
 Sign-off extracts r2r_opamp with Magic, with the resistance of every wire
-(parasitics "rc"). That netlist holds 615 transistors, one for each finger,
-4048 resistors and 1276 capacitors, and a bench runs about ten times longer
-on it than on the schematic. Each operating point takes about 660 Newton
-iterations there, and each AC sweep solves its operating point again.
+(parasitics "rc"). That netlist holds 646 transistors (one for each finger
+of the units and 68 for dummies), 4428 resistors and 1364 capacitors, and a
+bench runs about ten times longer on it than on the schematic. Each operating
+point takes about 660 Newton iterations there, and each AC sweep solves its
+operating point again.
 
 The benches therefore run on the project's own netlist of the block, which
 ``make extracted`` writes to build/extracted/r2r_opamp_lumped.spice. ``signoff
@@ -323,13 +337,15 @@ extract`` writes Magic's netlist to build/magic, and ``clinch lumped`` sums
 its capacitors between each pair of nets, the pieces of a net taken as one,
 and adds them to the schematic's devices, flattened out of their parts. A capacitor to a
 piece of metal that meets no device is left out (12.1 fF to a poly piece at
-the head of the rppd R1). The lumped netlist holds 2241 fF of the 2253 fF
+the head of the rppd R1). The lumped netlist holds 2365 fF of the 2377 fF
 that Magic extracted, and sign-off matches it against the schematic in LVS
 and holds its capacitance to Magic's on every run.
 
 The lumped netlist leaves out the resistance of the wires. The loop bench was
 run on both netlists at ff_bcs and ss_wcs, each at the three temperatures and
-common modes, and the worst figures are given in the table below.
+common modes, and the worst figures are given in the table below. This
+comparison was written with commit e8dad4c and has not been repeated on this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -353,11 +369,16 @@ common modes, and the worst figures are given in the table below.
      - ff_bcs, 125 C, 0.3 V
 
 The lumped netlist reads the phase margin 1.8 deg low, because a coupling
-capacitor between the pieces of two nets is lumped to their ends. ``make
-wiring`` gives the wiring capacitance of each signal net from Magic's
-netlist. Its sum over all capacitors, each counted once, is 2253.1 fF, the
-wiring_fF that sign-off reported for the cell when it simulated Magic's
-netlist of this layout.
+capacitor between the pieces of two nets is lumped to their ends. On this
+revision, ``signoff run signoff/r2r_opamp.toml`` reads on the lumped netlist a
+worst phase margin of 58.66 deg (ff_bcs, 125 C, 1.65 V), a least UGBW of
+4.890 MHz (ss_wcs, 125 C, 1.65 V) and a least DC gain of 103.11 dB (ff_bcs,
+125 C, 0.3 V).
+
+``make wiring`` gives the wiring capacitance of each signal net from Magic's
+netlist. Its sum over all capacitors, each counted once, is 2377.0 fF on this
+revision. Sign-off simulates the lumped netlist for the cell and reports its
+2364.9 fF as wiring_fF.
 
 11 Own checks of the layout
 ===========================
@@ -387,8 +408,8 @@ every group and single of the groups file.
 
 It runs on the nine cells and on r2r_opamp, whose groups file carries every
 cell's groups in the block's coordinates. r2r_comp_caps holds no transistor
-and has no group. On this revision all 74 groups pass, 37 in the cells and
-37 in the block. The faults missing_guard_ring and missing_dummy leave the
+and has no group. On this revision all 86 groups pass, 43 in the cells and
+43 in the block. The faults missing_guard_ring and missing_dummy leave the
 n+ ring of the PMOS input pair out, or the left dummy of the first row of
 the NMOS input pair, and check-layout fails on each in sign-off.
 
@@ -423,18 +444,18 @@ Cell                LU.b, worst (place)       Metal1.e, least (place, run)
 ==================  ========================  ===================================
 r2r_input_pairs     4.45 um (-16.26, 4.95)    0.605 um (-37.90, 19.68), 1.95 um
 r2r_tails           7.05 um (1.92, 7.55)      0.605 um (-29.36, 22.57), 4.95 um
-r2r_summing         12.75 um (-6.11, 35.15)   0.605 um (-35.34, 58.77), 4.95 um
+r2r_summing         17.00 um (-6.11, 39.40)   0.605 um (-29.70, 64.38), 4.95 um
 r2r_class_ab        2.15 um (0.00, 2.65)      0.605 um (-17.78, 15.88), 9.95 um
-r2r_trim            4.85 um (-2.41, 11.15)    0.810 um (-4.93, 31.50), 3.94 um
+r2r_trim            4.85 um (-4.73, 11.15)    0.810 um (-4.93, 31.50), 3.94 um
 r2r_reference       12.05 um (-0.44, 12.75)   0.605 um (-12.42, 6.08), 4.95 um
 r2r_cascode_bias    5.45 um (-9.41, 5.95)     0.605 um (25.97, 6.17), 3.95 um
 r2r_output          2.15 um (0.00, 2.65)      0.605 um (-8.63, 10.68), 1.95 um
 r2r_comp_caps       no N+ area                no Metal1
-r2r_opamp           12.75 um (-52.17, 82.61)  0.605 um (13.12, 119.81), 9.95 um
+r2r_opamp           17.00 um (-49.02, 86.86)  0.605 um (14.32, 119.81), 9.95 um
 ==================  ========================  ===================================
 
-On r2r_opamp the least Metal2.e space is 2.12 um (28.38, 143.29) over a run
-of 2.0 um, and the least Metal5.e space 2.10 um (38.63, 146.00) over 1.4 um,
+On r2r_opamp the least Metal2.e space is 2.12 um (37.62, 143.29) over a run
+of 2.0 um, and the least Metal5.e space 2.10 um (39.56, 146.00) over 1.4 um,
 the same as in r2r_comp_caps. The worst LU.b place of the block is the N+
 area of r2r_summing in the mirrored left column. The 0.605 um figures of
 Metal1.e are notches, a ring's side facing a tie strap of its own polygon.

@@ -30,10 +30,21 @@ conducts. The two switches never conduct together, so no state with both
 tails starved of their pairs can hold itself.
 
 The pairs feed a folded-cascode summing circuit. The top sources M11 and M12
-and the bottom mirror M17 and M18 carry 12 uA, twice the tail plus the 4 uA
-branch current, so that no branch starves while one pair runs on the switched
-tail. The output branch (A, B) takes the drains DN1 and DP1, and the mirror
-branch (L1, L2) takes DN2 and DP2, with L2 as the gate of the bottom mirror.
+carry 10 uA, one and a half times the tail plus the 4 uA branch current. The
+NMOS pair draws its current from the fold nodes DN1 and DN2, and the switches
+move that current from nothing at 0.3 V to (1 + k_n) times the tail at 3.0 V.
+A replica of the NMOS tail at a fifth of its size (M57 for M7, M58 for M10,
+and M59, on the gate of M23, for the part of the tail that M6 diverts) runs
+the PMOS diode M60, and its copies M61 and M62 return half of the pair's
+current to each fold node. The output and mirror branches therefore carry
+the same 10 uA in every state of the switches, and with them the class-AB
+control pair, whose current sets the quiescent current through the
+translinear loops (section 9 and section 14 of the design review). The bottom
+mirror M17 and M18 carries the branch and half of the PMOS pair's current,
+which the mirror follows by itself. The output branch (A, B) takes the drains
+DN1 and DP1, and the mirror branch (L1, L2) takes DN2 and DP2, with L2 as the
+gate of the bottom mirror.
+
 Each summing source is drawn as two halves of half its length in series, and
 the node between the halves (SN1, SN2, SP1, SP2) carries the source current
 but no input signal. The cascodes M13 to M16 are biased by self-cascode
@@ -48,6 +59,10 @@ through M32, M31, M20, M26 set the quiescent current of the output pair M25
 and M26. The stacks are fed from the trim branches: a 2 uA base sink (M27)
 and sinks of 0.5, 1 and 2 uA (M36 to M38) switched by T0, T1 and T2 (M33 to
 M35), mirrored into the VBN stack by M28. Code 4 gives the 4 uA of the stacks.
+Each stack device is drawn at the length and gm/ID of the output or control
+device that it faces in its loop (M29 and M25 at L 0.5 um, M30 and M19 at
+L 1 um, M32 and M26 at L 1 um and gm/ID 13, M31 and M20 at L 2 um), so that
+the process and the temperature move both alike.
 The mirror branch holds the floating source M21, a PMOS on VBP like M19,
 which carries the whole branch from L1 to the mirror gate L2. It has no NMOS
 beside it, because one on VBN would take a current set by VBN over L2 and
@@ -59,11 +74,11 @@ A constant-gm reference sets every current. M39 and M40 run at gm/ID 12 and
 close the loop. The start-up chain M45 to M47 pulls SU up while the reference
 is off, so that M43 drives current from VBP0 into VBN0; once VBN0 rises, M44
 pulls SU low. Cascode compensation places C1 from the output to the folding
-node DN1 and C2 to DP1 (zero-pair form), 0.91 pF each (section 4).
+node DN1 and C2 to DP1 (zero-pair form), 0.89 pF each (section 4).
 
 Threshold mismatch of the summing sources reaches the input scaled by their
-gm over that of the input pair, and they carry six times the current of an
-input device. The bottom mirror M17 and M18 is therefore drawn at L 5 um and
+gm over that of the input pair, and the top sources carry five times the
+current of an input device, the bottom mirror six times at mid-supply. The bottom mirror M17 and M18 is therefore drawn at L 5 um and
 gm/ID 9, the top sources M11 and M12 at L 3 um, and the PMOS pair at L 2 um.
 With the earlier lengths (2 um for the summing sources, 1 um for the PMOS
 pair), the offset sigma was 4.65 mV at 0.3 V common mode in the sign-off run
@@ -94,7 +109,7 @@ below, with their matched groups.
      - M5 to M10, M23, M24
      - mirror_n (M9, M10), mirror_p (M23, M24)
    * - r2r_summing
-     - M11 to M18
+     - M11 to M18, M57 to M62
      - sources_p (halves of M11 and M12), cascodes_p (M13, M14), cascodes_n
        (M15, M16), sources_n (halves of M17 and M18)
    * - r2r_class_ab
@@ -155,26 +170,29 @@ The block's ports are given in the table below.
 from the device tables, at the terminal voltages that the design file gives.
 The switch ratios come from the tables at the tail current (k_n = 1.873,
 k_p = 1.776). R1 is drawn as rppd, 0.5 um by 81.25 um, for 41.40 kOhm. C1 and
-C2 take their value from the compensation (section 4). A device that shares its
-gate with a reference takes any error of its drawn width as an error of its
-current, so it is drawn within 2 % of the width that it needs where a swept
-finger allows, against 10 % for a device sized by gm/ID.
+C2 take their value from the compensation (section 4). A device that shares
+its gate with a reference takes any error of its drawn width as an error of
+its current, so it is drawn within 2 % of the width that it needs where a
+swept finger allows, against 10 % for a device sized by gm/ID. The replica of
+the NMOS tail does not meet these bounds in the sizing of this revision. M57
+to M59, M61 and M62 are drawn 3.0 % to 10.4 % over the width of their current,
+and M60 is drawn 16.8 % under the width that gm/ID 10 needs.
 
 The devices of a matched group are drawn on one finger width and, where the
 design file gives units, in units of one size, so that they can be
-interdigitated. The devices that were re-sized for this are given in the
-table below, from the sizing of this revision. M13 and M14 were first drawn on
-1 um fingers in six units, and are drawn on 5 um fingers for the wiring of
-the output gate A (section 8). M24 and the trim sinks share
-the gate of their reference, so their width error is a current error. M24
-carries 3.7 % more than k_p times the tail, and the sinks M27 and M38 carry
-6.7 % less than their 2 uA, as M36 and M37 already did, so that the four
-sinks keep their ratio of 1 to 2 to 4 to 4. The stacks, fed by M27 and M38,
-then carry 3.73 uA at code 4 in place of 4.18 uA. M29 is drawn 18.8 % under
-the width that gm/ID 11 needs, because two 1 um fingers a unit come nearest,
-and the translinear loops predict 27.7 uA in M25 and 28.5 uA in M26 at tt and
-27 C, against the quiescent current of 22.5 uA for which M25 and M26 are
-sized (30 um and 6 um).
+interdigitated. The devices that were re-sized for this are given in the table
+below, from the sizing of this revision. M13 and M14 were first drawn on 1 um
+fingers in six units, and are drawn on 5 um fingers for the wiring of the
+output gate A (section 8). M24 and the trim sinks share the gate of their
+reference, so their width error is a current error. M24 carries 3.7 % more
+than k_p times the tail, and the sinks M27 and M38 carry 6.7 % and 6.9 % less
+than their 2 uA, as M36 and M37 already did, so that the four sinks keep their
+ratio of 1 to 2 to 4 to 4. The stacks, fed by M27 and M38, then carry 3.73 uA
+at code 4 in place of 4.18 uA. M29 is drawn 18.8 % under the width that
+gm/ID 11 needs, because two 1 um fingers a unit come nearest, and the
+translinear loops predict 27.0 uA in M25 and 26.9 uA in M26 at tt and 27 C,
+against the quiescent current of 22.5 uA for which M25 and M26 are sized
+(30 um and 21 um).
 
 .. list-table::
    :header-rows: 1
@@ -233,18 +251,20 @@ drawn exactly as M18.
 The control pair is then solved for equal gm at the operating point that
 ngspice finds for the follower at 1.65 V. The solve steps the finger count of
 M20 and keeps M19. The first pass, with both devices at their table sizes,
-gives a gm ratio M20/M19 of 1.125 at 11 fingers. The solve ends at 10 fingers,
-at 1.016. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and
-M26 are then predicted at the VGS that their translinear loops leave, from
-the predicted VGS of the stack devices and of the solved control pair.
+gives a gm ratio M20/M19 of 0.948 at 11 fingers. The solve ends at 12 fingers,
+at 1.041. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and M26
+are then predicted at the VGS that their translinear loops leave, from the
+predicted VGS of the stack devices and of the solved control pair.
 
 The predictions are held against the ngspice operating point at tt by
 ``make check-sizing`` and ``make check-gm-match``. Each device is checked at
-its own common mode: the switches and their mirrors at the end of the range
-where they conduct, the trim sinks at the code that turns them on, and every
-other device at 1.65 V. Devices drawn at a fixed size (the start-up chain,
-the trim switches and the interlock) are printed, not judged. The worst
-errors of the run for this revision are given in the table below.
+its own common mode: the switches, their mirrors and the replicas of these
+(M58, M59) at the end of the range where they conduct, the replica diode M60
+and its copies M61 and M62 at 3.0 V, where they carry the most current, the
+trim sinks at the code that turns them on, and every other device at 1.65 V.
+Devices drawn at a fixed size (the start-up chain, the trim switches and the
+interlock) are printed, not judged. The worst errors of the run for this
+revision are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -260,11 +280,11 @@ errors of the run for this revision are given in the table below.
      - 10 %
    * - gm
      - M17
-     - -6.83 %
+     - -7.46 %
      - 15 %
    * - gm M20/M19
      - M20
-     - +1.59 %
+     - +4.14 %
      - 10 %
 
 4 Compensation
@@ -284,17 +304,19 @@ It is kept only as a test of the loop model, which must read it unstable.
 
 ``clinch compensate`` sizes Cc from a loop model of the follower. At each of
 the 63 points of the phase margin row (seven corners, -40, 27 and 125 C, and
-common modes of 0.3, 1.65 and 3.0 V), it takes the small-signal figures of
-every device from an ngspice operating point after a supply ramp, with the
-whole intrinsic charge matrix of each device and its overlap and junction
-capacitances, and solves the nodal equations of the signal nets with the
-loop opened at INN. The bias nets are taken as AC grounds. Cc is scaled at
-each point by the MIM corner, measured on the drawn square (0.900 at bcs,
-1.100 at wcs). Each form takes the least Cc, on a 10 fF grid, at which its
-worst point keeps 63 deg. The model is the schematic's, and the extracted
-block kept 3 deg less than the model at its worst point, because the wiring
-of the output gates lowers the output pole (section 8 and finding A1 of the
-design review), so the model is held 8 deg above the 55 deg row.
+common modes of 0.3, 1.65 and 3.0 V), at code 4 and at the code that
+``clinch trim`` chose for the point with the codes beside it (216 models in
+all), it takes the small-signal figures of every device from an ngspice
+operating point after a supply ramp, with the whole intrinsic charge matrix of
+each device and its overlap and junction capacitances, and solves the nodal
+equations of the signal nets with the loop opened at INN. The bias nets are
+taken as AC grounds. Cc is scaled at each point by the MIM corner, measured on
+the drawn square (0.900 at bcs, 1.100 at wcs). Each form takes the least Cc,
+on a 10 fF grid, at which its worst point keeps 63 deg. The model is the
+schematic's, and the extracted block kept 4.3 deg less than the model at
+its worst point (ff_bcs, 125 C, 1.65 V), because the wiring of the output gates lowers the output pole
+(section 8 and finding A1 of the design review), so the model is held 8 deg
+above the 55 deg row.
 
 A form that keeps its margin in small signal can still hold a limit cycle
 once a large disturbance has started one (section 7 and finding B5 of the
@@ -328,37 +350,36 @@ column gives the largest ring of the points that ran.
      - Kick screen
    * - zero_pair (signed off)
      - DN1, DP1
-     - 0.91 pF
-     - 63.0 deg (ff_bcs, 125 C, 3.0 V)
-     - 4.75 MHz (ss_wcs, 125 C, 3.0 V)
+     - 0.89 pF
+     - 63.0 deg (ff_bcs, 125 C, 1.65 V)
+     - 4.93 MHz (ss_wcs, 125 C, 1.65 V, code 7)
      - settles at 14 points, 0.001 mV or less
    * - single_zero
      - SN1, SP1
-     - 1.13 pF
-     - 63.0 deg (ff_bcs, 125 C, 1.65 V)
-     - 7.68 MHz (ss_wcs, 125 C, 3.0 V)
-     - rings at tt, 27 C, the first point, by 2248 mV
+     - 1.19 pF
+     - 63.2 deg (ff_bcs, 125 C, 1.65 V)
+     - 7.58 MHz (ss_wcs, 125 C, 1.65 V, code 7)
+     - rings at tt, 27 C, the first point, by 2052 mV
    * - mirror_tap
      - DN2, DP2
-     - 0.91 pF
-     - -77.5 deg (ss_wcs, 27 C, 0.3 V)
+     - 0.89 pF
+     - -77.0 deg (ss_wcs, 27 C, 0.3 V, code 7)
      - unstable
      - not run
 
-The single-zero form gives 62 % more UGBW at its worst point, but it rings
-on after the burst, so the zero-pair form is signed off and the single-zero
-form stays a variant. Section 7 gives both forms through the sign-off
-benches.
+The single-zero form gives 54 % more UGBW at its worst point, but it rings on
+after the burst, so the zero-pair form is signed off and the single-zero form
+stays a variant. Section 7 gives both forms through the sign-off benches.
 
 The zeros of each form at tt, 27 C and 1.65 V, from the loop model and from
-the hand expressions, are given in the table below. For the single-zero
-form, g_tap is the conductance looking into the tap (gm + gmb + gds of the
-drain-side half and gds of the source-side half, which runs in triode), and
-Cx the capacitance of the tap. The zero-pair expression leaves out the
-class-AB coupling of the output gates A and B, and is printed without a
-verdict. The loop model of the zero-pair form has its right-half-plane zero
-at +60.03 MHz, and its zeros in the left half plane nearest the origin at
--22.87, -37.78 and -45.04 MHz and -31.43 +/- 89.19j MHz.
+the hand expressions, are given in the table below. For the single-zero form,
+g_tap is the conductance looking into the tap (gm + gmb + gds of the
+drain-side half and gds of the source-side half, which runs in triode), and Cx
+the capacitance of the tap. The zero-pair expression leaves out the class-AB
+coupling of the output gates A and B, and is printed without a verdict. The
+loop model of the zero-pair form has its right-half-plane zero at +57.63 MHz,
+and its zeros in the left half plane nearest the origin at -22.96, -37.99 and
+-46.01 MHz and -30.11 +/- 86.58j MHz.
 
 .. list-table::
    :header-rows: 1
@@ -371,33 +392,33 @@ at +60.03 MHz, and its zeros in the left half plane nearest the origin at
      - Model
    * - single_zero
      - SN1
-     - g_tap 469.1 uS, Cc 1.13 pF, Cx 439.7 fF
-     - -47.57 MHz
-     - -47.50 MHz
+     - g_tap 386.3 uS, Cc 1.19 pF, Cx 362.4 fF
+     - -39.61 MHz
+     - -39.65 MHz
    * - single_zero
      - SP1
-     - g_tap 391.2 uS, Cc 1.13 pF, Cx 326.0 fF
-     - -42.77 MHz
-     - -45.16 MHz
+     - g_tap 394.1 uS, Cc 1.19 pF, Cx 326.5 fF
+     - -41.36 MHz
+     - -39.65 MHz
    * - zero_pair
      - DN1
-     - gmc 200.1 uS, gm2 294.9 uS, Cc 0.91 pF, C1 129.3 fF
-     - +/-112.70 MHz
+     - gmc 202.2 uS, gm2 289.7 uS, Cc 0.89 pF, C1 130.2 fF
+     - +/-113.10 MHz
      - see below
    * - zero_pair
      - DP1
-     - gmc 244.3 uS, gm2 290.3 uS, Cc 0.91 pF, C1 83.9 fF
-     - +/-153.36 MHz
+     - gmc 246.2 uS, gm2 339.4 uS, Cc 0.89 pF, C1 140.1 fF
+     - +/-130.27 MHz
      - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
 tt, 27 C and 1.65 V, seeded from one power-up of the sizing's netlist, and
-compares it with the model. Each stable form is probed again at the point
-where the model puts its worst UGBW, from a power-up at that point, because
-the bias of the floating source and of the summing branches there differs
-from that at tt. It also holds each single-zero hand zero against the nearest
-zero of the model within 10 %. Its run on this revision gave the figures in
-the table below, against limits of 20 % in UGBW and 10 deg in phase margin.
+compares it with the model. Each stable form is probed again at the point and
+code where the model puts its worst UGBW, from a power-up there, because the
+bias of the floating source and of the summing branches there differs from
+that at tt. It also holds each single-zero hand zero against the nearest zero
+of the model within 10 %. Its run on this revision gave the figures in the
+table below, against limits of 20 % in UGBW and 10 deg in phase margin.
 
 .. list-table::
    :header-rows: 1
@@ -412,38 +433,38 @@ the table below, against limits of 20 % in UGBW and 10 deg in phase margin.
      - Verdict
    * - single_zero
      - tt, 27 C, 1.65 V
-     - 10.029 MHz
-     - 10.332 MHz
-     - 69.4 deg
-     - 75.3 deg
+     - 9.657 MHz
+     - 9.926 MHz
+     - 70.2 deg
+     - 75.5 deg
      - pass
    * - zero_pair
      - tt, 27 C, 1.65 V
-     - 6.194 MHz
-     - 6.204 MHz
-     - 68.6 deg
-     - 69.6 deg
+     - 6.313 MHz
+     - 6.325 MHz
+     - 67.5 deg
+     - 68.5 deg
      - pass
    * - mirror_tap
      - tt, 27 C, 1.65 V
-     - 6.234 MHz
-     - 6.252 MHz
-     - -74.8 deg
-     - -77.2 deg
+     - 6.332 MHz
+     - 6.342 MHz
+     - -73.9 deg
+     - -76.2 deg
      - pass (unstable in both)
    * - single_zero
-     - ss_wcs, 125 C, 3.0 V
-     - 7.682 MHz
-     - 7.704 MHz
-     - 74.9 deg
-     - 79.1 deg
+     - ss_wcs, 125 C, 1.65 V, code 7
+     - 7.579 MHz
+     - 7.654 MHz
+     - 76.1 deg
+     - 80.8 deg
      - pass
    * - zero_pair
-     - ss_wcs, 125 C, 3.0 V
-     - 4.750 MHz
-     - 4.713 MHz
-     - 68.7 deg
-     - 69.5 deg
+     - ss_wcs, 125 C, 1.65 V, code 7
+     - 4.935 MHz
+     - 4.925 MHz
+     - 71.2 deg
+     - 72.0 deg
      - pass
 
 With the NMOS floating source M22 of the earlier sizing in the mirror branch,
@@ -451,12 +472,12 @@ the model gave 4.55 MHz at ss_wcs, 125 C and 3.0 V for the zero-pair form at
 0.87 pF and the quiescent current of 15 uA, and the sign-off probe 4.47 MHz
 (section 5).
 
-With Cc halved, the model predicts 43.4 deg for the signed-off zero-pair form
-at its worst point (ff_bcs, 125 C, 1.65 V), and 28.8 deg for the single-zero
+With Cc halved, the model predicts 40.3 deg for the signed-off zero-pair form
+at its worst point (ff_bcs, 125 C, 1.65 V), and 29.8 deg for the single-zero
 form (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants the halved zero-pair
-netlist and draws the layout with it, and the phase margin row of the
-sign-off run catches it on the extracted netlist at 32.8 deg (ff_bcs, 125 C,
-0.3 V), at every one of the 63 points under 55 deg.
+netlist and draws the layout with it, and the phase margin row of the sign-off
+run of this revision catches it on the extracted netlist at 30.5 deg (ff_bcs,
+125 C, 0.3 V), at every one of the 63 points under 55 deg.
 
 5 Common-mode range and saturation
 ==================================
@@ -477,32 +498,33 @@ current).
      - Device
      - Floor
    * - tt, 27 C
-     - 6.03 uA
+     - 10.24 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
-     - 6.57 uA
+     - 11.02 uA
      - M13
      - 2 uA
    * - ff_bcs, -40 C
-     - 6.08 uA
+     - 10.41 uA
      - M13
      - 2 uA
 
 Every device that must stay saturated is marked in the design file, for all
-three common modes or for those where it conducts (the input pairs, the
-tails and the switches). ``make check-regions`` takes VDS minus VDSAT of each
-marked device from the operating point at the 21 points of the phase margin
-row, at 0.3, 1.65 and 3.0 V and at trim codes 4 and 2, and fails any device
-under 50 mV that signoff/pending does not list. Of a split device, the
-drain-side half is judged, because the source-side half runs in triode by
-design. The output cascodes share the gate drive of the output devices with
-the summing sources: VSD of M13 is VSG of M25 less that of M11, and the
-fast hot corner at code 2, where the output pair carries the least current,
-leaves the least of it. The least margins of the run on this revision are
-given in the table below, with the margin of each device before the re-size
-of the summing branches (summing sources at 0.35 V, cascodes at gm/ID 12) for
-comparison.
+three common modes or for those where it conducts (the input pairs, the tails,
+the switches and the replica devices M58, M61 and M62). ``make check-regions``
+takes VDS minus VDSAT of each marked device from the operating point at the 21
+points of the phase margin row, at 0.3, 1.65 and 3.0 V, at trim codes 4 and 2
+and at the code that ``clinch trim`` chose at each point (5, 6 or 7) with the
+codes beside it, and fails any device under 50 mV that signoff/pending does
+not list. Of a split device, the drain-side half is judged, because the
+source-side half runs in triode by design. The output cascodes share the gate
+drive of the output devices with the summing sources: VSD of M13 is VSG of M25
+less that of M11, and the fast hot corner at code 2, where the output pair
+carries the least current, leaves the least of it. The least margins of the
+run on this revision are given in the table below, with the margin of each
+device before the re-size of the summing branches (summing sources at 0.35 V,
+cascodes at gm/ID 12) for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -512,64 +534,75 @@ comparison.
      - Least margin
      - Point
      - Before that re-size
-   * - M16
-     - 51.7 mV
+   * - M26
+     - 57.8 mV
+     - ss_bcs, 125 C, 0.3 V, code 6
+     - 69.1 mV
+   * - M15
+     - 58.5 mV
      - ff_bcs, 125 C, 3.0 V, code 2
-     - 24.1 mV
+     - -19.4 mV
    * - M11B
-     - 56.6 mV
-     - ss_wcs, 125 C, 0.3 V, code 2
+     - 60.1 mV
+     - ss_wcs, 125 C, 3.0 V, code 2
      - 124.8 mV
+   * - M12B
+     - 60.5 mV
+     - ss_wcs, 125 C, 3.0 V, code 2
+     - not recorded
+   * - M25
+     - 67.4 mV
+     - ss_bcs, 125 C, 3.0 V, code 6
+     - 76.8 mV
    * - M17B
-     - 56.7 mV
+     - 68.6 mV
      - ff_wcs, 27 C, 0.3 V, code 2
      - 30.0 mV
-   * - M12B
-     - 57.1 mV
-     - ss_wcs, 125 C, 0.3 V, code 2
-     - not recorded
    * - M18B
-     - 57.3 mV
+     - 69.3 mV
      - ff_wcs, 27 C, 0.3 V, code 2
      - not recorded
-   * - M26
-     - 59.5 mV
-     - ss_bcs, 125 C, 0.3 V, code 4
-     - 69.1 mV
-   * - M25
-     - 67.8 mV
-     - ss_bcs, 125 C, 3.0 V, code 4
-     - 76.8 mV
+   * - M61
+     - 70.5 mV
+     - ss_wcs, 27 C, 3.0 V, code 2
+     - not drawn
+   * - M62
+     - 70.7 mV
+     - ss_wcs, 27 C, 3.0 V, code 2
+     - not drawn
    * - M13
-     - 69.9 mV
+     - 90.5 mV
      - ff_bcs, 125 C, 0.3 V, code 2
      - -114.2 mV
-   * - M15
-     - 125.7 mV
-     - ff_bcs, 125 C, 1.65 V, code 2
-     - -19.4 mV
+   * - M16
+     - 130.9 mV
+     - ff_bcs, 125 C, 3.0 V, code 2
+     - 24.1 mV
    * - M14
-     - 162.5 mV
-     - ff_wcs, 125 C, 0.3 V, code 2
+     - 174.5 mV
+     - ff_wcs, 125 C, 3.0 V, code 2
      - -159.8 mV
 
-Every other marked device keeps more than 450 mV. M28 and M29 are drawn at
-4 um, 19 % under the width of gm/ID 11, because at that width (five 1 um
-units) M13 keeps only 48.4 mV at ff_bcs, 125 C, 0.3 V and code 2. VBP then
-rises, and M25 runs with less VSG, which M11 and M13 share.
+M26 and M25 keep their least margin at code 6, the code above the one that
+``clinch trim`` chose at ss_bcs and 125 C. Every other marked device keeps
+more than 450 mV. M28 and M29 are drawn at 4 um, 19 % under the width of
+gm/ID 11, because at that width (five 1 um units) M13 keeps only 48.4 mV at
+ff_bcs, 125 C, 0.3 V and code 2. VBP then rises, and M25 runs with less VSG,
+which M11 and M13 share.
 
-The floating source M21 must carry its share of the mirror branch, the
-current of the cascode M14, at every code the trim can choose, because the
-mirror half stops passing signal above a few hundred kHz once it is cut off.
-The design file gives it a least share of 0.3, and ``make check-regions`` also
-reads the current of M21 and M14 at trim codes 0 to 7 at each of the same 63
-points (504 operating points). One power-up at code 4 seeds each point, the
-other codes are reached from it one code at a time, and a point whose steps
-fail is solved again at each code from a power-up of its own. The shares
-before and after M22 was taken out are given in the table below at
-ss_wcs, 125 C and 3.0 V, where the branch carries the least current. The
-figures before come from an operating point of the netlist of revision
-a0c4b71, which still held M22.
+The floating source M21 must carry its share of the mirror branch, the current
+of the cascode M14, at every code the trim can choose, because the mirror half
+stops passing signal above a few hundred kHz once it is cut off. The design
+file gives it a least share of 0.3, and ``make check-regions`` also reads the
+current of M21 and M14 at trim codes 0 to 7 at each of the same 63 points (504
+operating points). One power-up at code 4 seeds each point, the other codes
+are reached from it one code at a time, and a point whose steps fail is solved
+again at each code from a power-up of its own. The shares before and after M22
+was taken out are given in the table below at ss_wcs, 125 C and 3.0 V, where
+the branch carried the least current before the replica of the NMOS tail was
+added. The figures before come from an operating point of the netlist of
+revision a0c4b71, which still held M22, and the figures after from the
+operating points of ``make check-regions`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -583,19 +616,20 @@ a0c4b71, which still held M22.
    * - 4
      - 0.80 uA (0.12)
      - 5.95 uA (0.88)
-     - 6.75 uA (1.00)
-     - 6.75 uA
+     - 11.29 uA (1.00)
+     - 11.29 uA
    * - 7
      - 0.00 uA (0.00)
      - 6.75 uA (1.00)
-     - 6.75 uA (1.00)
-     - 6.75 uA
+     - 11.29 uA (1.00)
+     - 11.29 uA
 
 The run of ``make check-regions`` on this revision gives M21 a least share of
-1.000 over the 504 operating points (10.69 of 10.69 uA at tt, -40 C, 0.3 V and
-code 4, the first of them), against the bar of 0.3. tests/test_regions.py
-holds the share that the check reads against the drain currents of a
-hand-written deck.
+1.000 over the 504 operating points (9.07 of 9.07 uA at tt, -40 C, 0.3 V and
+code 4, the first of them), against the bar of 0.3. The branch carries its
+least current in that run at ff_wcs, -40 C and 1.65 V (7.90 uA in M14 at every
+code). tests/test_regions.py holds the share that the check reads against the
+drain currents of a hand-written deck.
 
 6 Performance on the schematic
 ==============================
@@ -603,7 +637,7 @@ hand-written deck.
 Each binding row was measured on the schematic netlist by ``signoff sim
 signoff/r2r_opamp.toml BENCH --schematic`` for every bench on this revision,
 at the 21 points (the seven corners, each at -40, 27 and 125 C), with the
-zero-pair form at 0.91 pF. The loop and supply rows run once at each of the
+zero-pair form at 0.89 pF. The loop and supply rows run once at each of the
 three common modes, 63 points each, the offset row is taken from 40
 fixed-seed mismatch samples at tt at each of its three common modes, and the
 mismatch rows of the loop from 40 samples at each of their four points. The
@@ -622,78 +656,78 @@ sign-off.
      - Bench
    * - DC gain
      - min 80 dB
-     - 96.1 dB
+     - 103.1 dB
      - ff_bcs, 125 C, 0.3 V
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.72 MHz
-     - ss_wcs, 125 C, 3.0 V
+     - 4.95 MHz
+     - ss_wcs, 125 C, 1.65 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 64.2 deg
-     - ff_bcs, 125 C, 3.0 V
+     - 63.9 deg
+     - ff_bcs, 125 C, 1.65 V
      - loopgain
    * - Supply current
      - max 150 uA
-     - 116.8 uA
-     - ff_bcs, 125 C, 3.0 V
+     - 116.9 uA
+     - ss_bcs, 125 C, 3.0 V
      - supply
    * - Output swing
      - min 2.9 V
-     - 3.18 V
+     - 3.21 V
      - ss_bcs, 125 C
      - swing
    * - PSRR from VDD
      - min 60 dB
-     - 79.5 dB
+     - 79.1 dB
      - ff_wcs, 125 C
      - psrr
    * - PSRR from VSS
      - min 60 dB
-     - 79.9 dB
+     - 79.4 dB
      - ff_wcs, 125 C
      - psrr
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - 5.27 mV
+     - 5.44 mV
      - tt, 0.3 V
      - offset
    * - Start-up settling
      - max 50 us
      - 10.0 us
-     - ss_wcs, -40 C
+     - ff_wcs, -40 C
      - startup
    * - Ring after follower steps
      - max 1 mV
      - 0.001 mV
-     - ss_wcs, -40 C
+     - ss_wcs, 125 C
      - slew
    * - Settling after a 0.1 V step
      - max 500 ns
-     - 97.9 ns
+     - 103.1 ns
      - fs, 125 C
      - slew
    * - Ring after a burst on OUT
      - max 1 mV
      - 0.001 mV
-     - ss_wcs, 125 C
+     - ff_wcs, -40 C
      - kick
    * - Ring of the inverting stage
      - max 1 mV
-     - 0.285 mV
+     - 0.273 mV
      - ff_wcs, -40 C
      - invstep
    * - UGBW over mismatch
      - min 4 MHz
-     - 4.50 MHz
-     - ss_wcs, 125 C, 3.0 V sample 29
+     - 4.76 MHz
+     - ss_wcs, 125 C, 3.0 V sample 18
      - loopgain
    * - Phase margin over mismatch
      - min 55 deg
-     - 63.7 deg
-     - ff_bcs, 125 C, 3.0 V sample 31
+     - 63.5 deg
+     - ff_bcs, 125 C, 3.0 V sample 1
      - loopgain
 
 Both mismatch rows hold at every one of their 160 samples. With the NMOS
@@ -701,7 +735,7 @@ floating source M22 of revision a0c4b71 in the mirror branch, 8 samples fell
 under 4 MHz, the least at 1.70 MHz (ss_wcs, 125 C, 3.0 V, sample 34), where
 mismatch cut M21 off (section 5 and finding B6 of the design review). The
 supply current rose from 101.8 uA with the quiescent current of 15 uA to
-116.8 uA (finding A1).
+116.9 uA (finding A1).
 
 The worst figures of the loop and supply rows at each common mode of the same
 runs are given in the table below.
@@ -716,25 +750,29 @@ runs are given in the table below.
      - Phase margin
      - Supply current
    * - 0.3 V
-     - 96.1 dB (ff_bcs, 125 C)
-     - 5.07 MHz (ss_wcs, 125 C)
-     - 66.4 deg (ff_bcs, 125 C)
-     - 111.8 uA (ss_bcs, 125 C)
+     - 103.1 dB (ff_bcs, 125 C)
+     - 5.15 MHz (ss_wcs, 125 C)
+     - 65.1 deg (ff_bcs, 125 C)
+     - 112.9 uA (ss_bcs, 125 C)
    * - 1.65 V
-     - 112.6 dB (ff_bcs, 125 C)
-     - 4.85 MHz (ss_wcs, 125 C)
-     - 65.5 deg (ff_bcs, 125 C)
-     - 102.4 uA (ff_bcs, 125 C)
+     - 117.2 dB (ff_bcs, 125 C)
+     - 4.95 MHz (ss_wcs, 125 C)
+     - 63.9 deg (ff_bcs, 125 C)
+     - 103.4 uA (ss_bcs, 125 C)
    * - 3.0 V
-     - 107.9 dB (ff_bcs, 125 C)
-     - 4.72 MHz (ss_wcs, 125 C)
+     - 105.7 dB (ff_bcs, 125 C)
+     - 4.97 MHz (ss_wcs, 125 C)
      - 64.2 deg (ff_bcs, 125 C)
-     - 116.8 uA (ff_bcs, 125 C)
+     - 116.9 uA (ss_bcs, 125 C)
 
-On this sizing the loop model gave 63.0 deg and 4.75 MHz for the zero-pair
-form at its worst points, so it reads the phase margin 1.2 deg low and the
-UGBW 0.7 % high there. The offset sigma of the same runs is 1.67, 1.28 and
-1.18 mV at 0.3, 1.65 and 3.0 V common mode.
+Every bench runs at trim code 4. The loop model of ``make compensate`` on
+this revision runs each point at code 4 and also at the code that clinch trim
+chose and the codes beside it. At code 4 it gave 63.0 deg and 4.94 MHz for
+the zero-pair form at the worst points of the runs above (ff_bcs and ss_wcs,
+125 C, 1.65 V), so it reads the phase margin 0.9 deg low and the UGBW 0.1 %
+low there. Its worst UGBW over all codes is 4.93 MHz, at code 7 of the same
+ss_wcs point. The offset sigma of the same runs is 1.73, 1.37 and 1.33 mV
+at 0.3, 1.65 and 3.0 V common mode.
 
 7 Large-signal settling
 =======================
@@ -788,22 +826,22 @@ below, and section 8 gives them on the extracted netlist.
      - Ring
      - Settling
    * - slew
-     - 3.23 V/us (ff_wcs, -40 C)
-     - 0.001 mV (ss_wcs, -40 C)
-     - 97.9 ns (fs, 125 C)
+     - 3.26 V/us (ff_wcs, -40 C)
+     - 0.001 mV (ss_wcs, 125 C)
+     - 103.1 ns (fs, 125 C)
    * - kick
      - not measured
-     - 0.001 mV (ss_wcs, 125 C)
+     - 0.001 mV (ff_wcs, -40 C)
      - not measured
    * - invstep
      - not measured
-     - 0.285 mV (ff_wcs, -40 C)
+     - 0.273 mV (ff_wcs, -40 C)
      - not measured
 
 The two forms are compared in the table below. The zero-pair figures are
 those on the schematic of section 6. The single-zero figures of the loop
 are those of the loop model of ``make compensate`` on this revision, whose
-probe at the worst UGBW point reads 7.704 MHz and 79.1 deg (section 4), and
+probe at the worst UGBW point reads 7.654 MHz and 80.8 deg (section 4), and
 its ring is the largest of the kick screen of ``make compensate``, which ran
 on the schematic.
 
@@ -817,15 +855,15 @@ on the schematic.
      - Worst PM
      - Worst ring after the burst
    * - zero_pair (signed off)
-     - 0.91 pF
-     - 4.72 MHz (ss_wcs, 125 C, 3.0 V)
-     - 64.2 deg (ff_bcs, 125 C, 3.0 V)
-     - 0.001 mV (ss_wcs, 125 C)
+     - 0.89 pF
+     - 4.95 MHz (ss_wcs, 125 C, 1.65 V)
+     - 63.9 deg (ff_bcs, 125 C, 1.65 V)
+     - 0.001 mV (ff_wcs, -40 C)
    * - single_zero
-     - 1.13 pF
-     - 7.68 MHz (ss_wcs, 125 C, 3.0 V)
-     - 63.0 deg (ff_bcs, 125 C, 1.65 V)
-     - 2248 mV (tt, 27 C), the one point of the screen that ran
+     - 1.19 pF
+     - 7.58 MHz (ss_wcs, 125 C, 1.65 V, code 7)
+     - 63.2 deg (ff_bcs, 125 C, 1.65 V)
+     - 2052 mV (tt, 27 C), the one point of the screen that ran
 
 On the extracted netlist the single-zero form settles after the burst at all
 21 points (0 mV, the unscreened_form fault of the sign-off run of this
@@ -845,10 +883,10 @@ wiring.
 .. image:: layout/r2r_opamp_floor.png
    :width: 80 %
 
-The block is 168.4 x 174.7 um (29416 um2), and it passes the kit's DRC deck,
+The block is 169.6 x 176.5 um (29934 um2), and it passes the kit's DRC deck,
 LVS with sizes against its hierarchical schematic, and extraction with
 resistance and capacitance in ``signoff run signoff/r2r_opamp.toml`` on this
-revision. Magic extracts 2253 fF of wiring capacitance. The wiring
+revision. Magic extracts 2377 fF of wiring capacitance. The wiring
 capacitance of the signal nets, each coupling counted on both of its nets, is
 given in the table below, from ``make wiring`` on Magic's netlist of this
 revision.
@@ -860,39 +898,39 @@ revision.
    * - Net
      - Wiring capacitance
    * - DN1
-     - 136.3 fF
+     - 148.5 fF
    * - DN2
-     - 112.6 fF
+     - 125.6 fF
    * - DP1
-     - 214.6 fF
+     - 218.1 fF
    * - DP2
-     - 200.3 fF
+     - 196.7 fF
    * - A
-     - 80.3 fF
+     - 77.4 fF
    * - B
-     - 155.0 fF
+     - 159.4 fF
    * - L1
-     - 63.1 fF
+     - 64.0 fF
    * - L2
-     - 234.6 fF
+     - 230.9 fF
    * - SN1
-     - 63.7 fF
+     - 54.0 fF
    * - SN2
-     - 44.8 fF
+     - 38.1 fF
    * - SP1
-     - 48.6 fF
+     - 45.7 fF
    * - SP2
-     - 34.8 fF
+     - 32.3 fF
    * - OUT
-     - 31.7 fF
+     - 39.2 fF
    * - INP
-     - 114.9 fF
+     - 114.5 fF
    * - INN
      - 138.9 fF
 
-The fold nodes of a side differ by 19 % (DN1 against DN2) and 7 % (DP1
+The fold nodes of a side differ by 17 % (DN1 against DN2) and 10 % (DP1
 against DP2), because DN1 and DP1 also run to the compensation capacitors.
-B carries 75 fF more than A, because the NMOS cascodes M15 and M16 stay on
+B carries 82 fF more than A, because the NMOS cascodes M15 and M16 stay on
 1 um fingers.
 
 The benches run on the project's lumped netlist of that extraction, which
@@ -912,117 +950,123 @@ their points. Every binding row is met after extraction.
      - Extracted
    * - DC gain
      - min 80 dB
-     - 96.1 dB (ff_bcs, 125 C, 0.3 V)
-     - 96.1 dB (ff_bcs, 125 C, 0.3 V)
+     - 103.1 dB (ff_bcs, 125 C, 0.3 V)
+     - 103.1 dB (ff_bcs, 125 C, 0.3 V)
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.72 MHz (ss_wcs, 125 C, 3.0 V)
-     - 4.64 MHz (ss_wcs, 125 C, 3.0 V)
+     - 4.95 MHz (ss_wcs, 125 C, 1.65 V)
+     - 4.89 MHz (ss_wcs, 125 C, 1.65 V)
    * - Phase margin
      - min 55 deg
-     - 64.2 deg (ff_bcs, 125 C, 3.0 V)
-     - 59.8 deg (ff_bcs, 125 C, 3.0 V)
+     - 63.9 deg (ff_bcs, 125 C, 1.65 V)
+     - 58.7 deg (ff_bcs, 125 C, 1.65 V)
    * - Supply current
      - max 150 uA
-     - 116.8 uA (ff_bcs, 125 C, 3.0 V)
-     - 116.8 uA (ff_bcs, 125 C, 3.0 V)
+     - 116.9 uA (ss_bcs, 125 C, 3.0 V)
+     - 116.9 uA (ss_bcs, 125 C, 3.0 V)
    * - Output swing
      - min 2.9 V
-     - 3.18 V (ss_bcs, 125 C)
-     - 3.18 V (ss_bcs, 125 C)
+     - 3.21 V (ss_bcs, 125 C)
+     - 3.21 V (ss_bcs, 125 C)
    * - PSRR from VDD
      - min 60 dB
-     - 79.5 dB (ff_wcs, 125 C)
-     - 79.2 dB (ff_wcs, 125 C)
+     - 79.1 dB (ff_wcs, 125 C)
+     - 78.8 dB (ff_wcs, 125 C)
    * - PSRR from VSS
      - min 60 dB
-     - 79.9 dB (ff_wcs, 125 C)
-     - 79.9 dB (ff_wcs, 125 C)
+     - 79.4 dB (ff_wcs, 125 C)
+     - 79.5 dB (ff_wcs, 125 C)
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - 5.27 mV (tt, 0.3 V)
-     - 5.27 mV (tt, 0.3 V)
+     - 5.44 mV (tt, 0.3 V)
+     - 5.44 mV (tt, 0.3 V)
    * - Start-up settling
      - max 50 us
-     - 10.0 us (ss_wcs, -40 C)
-     - 10.4 us (ss_wcs, -40 C)
+     - 10.0 us (ff_wcs, -40 C)
+     - 10.3 us (ff_wcs, -40 C)
    * - Ring after follower steps
      - max 1 mV
-     - 0.001 mV (ss_wcs, -40 C)
-     - 0.001 mV (ff_bcs, 125 C)
+     - 0.001 mV (ss_wcs, 125 C)
+     - 0.001 mV (ss_bcs, 125 C)
    * - Settling after a 0.1 V step
      - max 500 ns
-     - 97.9 ns (fs, 125 C)
-     - 123.4 ns (ff_wcs, 125 C)
+     - 103.1 ns (fs, 125 C)
+     - 121.4 ns (ff_wcs, 125 C)
    * - Ring after a burst on OUT
      - max 1 mV
-     - 0.001 mV (ss_wcs, 125 C)
-     - 0.001 mV (ff_wcs, 125 C)
+     - 0.001 mV (ff_wcs, -40 C)
+     - 0.001 mV (sf, 125 C)
    * - Ring of the inverting stage
      - max 1 mV
-     - 0.285 mV (ff_wcs, -40 C)
-     - 0.426 mV (ff_wcs, -40 C)
+     - 0.273 mV (ff_wcs, -40 C)
+     - 0.408 mV (ff_wcs, -40 C)
    * - UGBW over mismatch
      - min 4 MHz
-     - 4.50 MHz (ss_wcs, 125 C, 3.0 V, sample 29)
-     - 4.43 MHz (ss_wcs, 125 C, 3.0 V, sample 29)
+     - 4.76 MHz (ss_wcs, 125 C, 3.0 V, sample 18)
+     - 4.68 MHz (ss_wcs, 125 C, 3.0 V, sample 18)
    * - Phase margin over mismatch
      - min 55 deg
-     - 63.7 deg (ff_bcs, 125 C, 3.0 V, sample 31)
-     - 58.8 deg (ff_bcs, 125 C, 3.0 V, sample 31)
+     - 63.5 deg (ff_bcs, 125 C, 3.0 V, sample 1)
+     - 58.3 deg (ff_bcs, 125 C, 0.3 V, sample 17)
    * - Slew rate (stretch)
      - min 3 V/us
-     - 3.23 V/us (ff_wcs, -40 C)
-     - 3.04 V/us (ff_wcs, -40 C)
+     - 3.26 V/us (ff_wcs, -40 C)
+     - 3.08 V/us (ff_wcs, -40 C)
    * - Area (stretch)
      - max 30000 um2
      - not drawn
-     - 29416 um2
+     - 29934 um2
 
-The extraction costs 4.4 deg of phase margin at the worst point and 1.7 % of
+The extraction costs 5.2 deg of phase margin at the worst point and 1.2 % of
 UGBW. The settling after the 0.1 V step and the ring of the inverting stage
 grow, and stay well within their limits.
 
 9 Trim
 ======
 
-The trim code is chosen once for each point, from the operating point of the
-follower at 1.65 V and code 4. ``make trim`` (``clinch trim``) runs that
-operating point at the 21 points and predicts the quiescent current of M25
-and M26 at every code from it and from the tables. A code adds its value, in
-units of a quarter of the current of the T2 switch, to the VBP stack, which
-M28 copies into the VBN stack. The VGS of each stack device is looked up at
-its new current, with its VSB raised by the VGS of the stack device below it,
-and the change of the stack's VGS moves the VGS of the output device. The
-control device (M19, M20), whose source is the output gate, sees its VSB
-move with it and takes back part of the change. The code whose predicted
-mean of the two output currents lies nearest the target is chosen, and of
-two equally near the higher one, which gives the output stage more gm. The
-sign-off benches trim and trimloop choose the code in the same way, from the
-operating point at 1.65 V of the netlist under sign-off.
+The trim code is chosen once for each point, from operating points of the
+follower at 1.65 V. ``make trim`` (``clinch trim``) runs the operating point
+at code 4 at the 21 points and predicts the quiescent current of M25 and M26
+at every code from it and from the tables. A code adds its value, in units of
+a quarter of the current of the T2 switch, to the VBP stack, which M28 copies
+into the VBN stack. The VGS of each stack device is looked up at its new
+current, with its VSB raised by the VGS of the stack device below it, and the
+change of the stack's VGS moves the VGS of the output device. The control
+device (M19, M20), whose source is the output gate, sees its VSB move with it
+and takes back part of the change. The code whose predicted mean of the two
+output currents lies nearest the target is named, and of two equally near
+the higher one, which gives the output stage more gm.
 
-The target is 42.5 uA. It is the least current, on a 0.5 uA grid, at which
-every point chooses a code above 4, so that the code below the chosen one,
+The prediction runs about 0.6 % a code high above code 4, so where two codes
+straddle the target nearly equally it can name the farther one. The trim
+therefore simulates the named code and its neighbour toward the target, and
+keeps the code whose simulated current lies nearer the target (finding Q4 of
+the design review). The sign-off benches trim and trimloop choose the code in
+the same way, from the operating points at 1.65 V of the netlist under
+sign-off.
+
+The target is 41.5 uA. It is the least current, on a 0.5 uA grid, at which
+every point names a code above 4, so that the code below the chosen one,
 at which the rows at the trim are also held, is never below code 4. At
-code 4 the current spreads from 24.75 uA (ss_wcs, -40 C) to 38.42 uA
+code 4 the current spreads from 24.07 uA (ss_wcs, -40 C) to 37.49 uA
 (ff_bcs, 125 C), and code 4 is the code at which Cc is sized and every
-binding row runs. The trim step of the sizing is kept. The sinks add 0.5, 1
-and 2 uA to the 2 uA base sink, and one code moves the current by 19.9 to
-20.6 % about code 4. Codes 5 to 7 then reach the band at every point. The
-point with the least current, ss_wcs at -40 C, reaches 39.34 uA (-7.4 %) at
-code 7.
+binding row runs. The sinks add 0.5, 1 and 2 uA to the 2 uA base sink, and
+one code moves the current by 20.65 to 21.94 % about code 4. Codes 5 to 7
+then reach the band at every point. The point with the least current at code
+7, ss_wcs at -40 C, reaches 39.02 uA (-5.97 %).
 
 Cc is sized over code 4 and over the chosen code and the codes one above and
 one below it at each of the 63 points of the phase-margin row (216 models).
-The phase margin rises with the code, so code 4 still sets Cc, which stays
-at 0.910 pF. The loop model's worst UGBW moves from code 4 to code 7 at
-ss_wcs, 125 C, 3.0 V (4.74 MHz, against 4.75 MHz at code 4).
+The phase margin rises with the code, so code 4 sets Cc, at 0.890 pF. The
+loop model's worst UGBW lies at code 7 at ss_wcs, 125 C, 1.65 V (4.93 MHz).
 
 The choice at each point is given in the table below, from ``make trim`` on
-this revision. The prediction lies 0.6 to 2.2 % above the current simulated
-at the chosen code, within the 5 % that ``make trim`` holds it to. At tt and
-27 C it lies -5.4 % (code 0) to +2.0 % (code 7) from the simulated current at
-every code, within 8 %.
+this revision. The prediction lies 0.39 to 2.49 % above the current
+simulated at the code it names, within the 5 % that ``make trim`` holds it
+to. At tt and 27 C it lies -6.04 % (code 0) to +2.07 % (code 7) from the
+simulated current at every code, within 8 %. The simulated neighbour moved
+the code at one point, ss_bcs at -40 C, from 5 (37.90 uA, -8.67 %) to 6
+(44.44 uA, +7.09 %).
 
 .. include:: trim/choice.rst
 
@@ -1036,9 +1080,8 @@ the chosen code circled and the band shaded.
    :width: 100 %
 
 The figures of the rows at the trim are given in the table below, from
-``signoff run signoff/r2r_opamp.toml --only spec`` on this revision, each at
-the worst of the chosen code and the codes beside it, against the same rows
-at code 4.
+``signoff run signoff/r2r_opamp.toml`` on this revision, each at the worst of
+the chosen code and the codes beside it, against the same rows at code 4.
 
 .. list-table::
    :header-rows: 1
@@ -1049,54 +1092,152 @@ at code 4.
      - At the trim
      - Point and code of the figure at the trim
    * - DC gain
-     - 96.09 dB
-     - 93.82 dB
-     - ff_bcs, 125 C, 0.3 V, code 6 (chosen 5)
+     - 103.11 dB
+     - 100.81 dB
+     - ss_bcs, 125 C, 0.3 V, code 6 (chosen 5)
    * - UGBW
-     - 4.644 MHz
-     - 4.613 MHz
+     - 4.890 MHz
+     - 4.871 MHz
      - ss_wcs, 125 C, 3.0 V, code 7 (chosen 6)
    * - Phase margin
-     - 59.79 deg
-     - 59.79 deg
-     - ff_bcs, 125 C, 3.0 V, code 4 (chosen 5)
+     - 58.66 deg
+     - 58.66 deg
+     - ff_bcs, 125 C, 1.65 V, code 4 (chosen 5)
    * - Supply current
-     - 116.8 uA
-     - 137.0 uA
+     - 116.9 uA
+     - 134.3 uA
      - ff_bcs, 125 C, 3.0 V, code 6 (chosen 5)
 
 All four rows at the trim hold at every one of their 177 runs (63 points,
 at three codes each except where the chosen code is 7). The phase margin at
 the trim is never below that at code 4, because no point runs under code 4.
 The higher current lowers the gain of the output stage and costs up to
-2.3 dB of DC gain and 20 uA of supply current.
+2.3 dB of DC gain and 17.4 uA of supply current.
 
-The current moves with the common mode more than with the corner (finding B8
-of the design review), so one code cannot hold the band at all three common
-modes. At the chosen code the current at 0.3 V is 0.78 to 0.82 times
-that at 1.65 V, and at 3.0 V 1.31 to 1.45 times. In the same run the error
-to the target lay within -7.4 and +8.1 % at 1.65 V at all 21 points, between
--26.5 and -13.2 % at 0.3 V, where only ff_bcs and ss_bcs at 125 C stay in
-the band, and between +25.4 and +45.2 % at 3.0 V, where no point does. The
-stretch row trimmed_quiescent therefore misses at 40 of its 63 points, the
-worst at ss_bcs, -40 C, 3.0 V, and is listed in signoff/pending. It can be
-met only if the control-pair current is made independent of the state of the
-current switches.
+The replica of the NMOS tail (section 1) holds the current of the class-AB
+control pair over the common mode, so one code holds the band at all three
+common modes. In the trim bench of the same run, the current at 0.3 V is
+0.933 to 0.959 times that at 1.65 V, and at 3.0 V 0.980 to 1.024 times. The
+error to the target lies within -6.2 and +8.7 % at 1.65 V, -12.1 and +3.7 %
+at 0.3 V, and -6.8 and +7.9 % at 3.0 V, so the stretch row trimmed_quiescent
+is met at all 63 points, worst at ff_bcs, -40 C, 0.3 V (-12.10 %). The
+revision before the replica (9294339) missed it at 40 of 63 points, from
+-26.5 % at 0.3 V to +45.2 % at 3.0 V (section 14 of the design review). The
+current at 0.3, 1.65 and 3.0 V at each corner at -40 and 125 C is given in
+the table below, against the target of 41.5 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 17 17 17 17
+
+   * - Point
+     - Code
+     - 0.3 V
+     - 1.65 V
+     - 3.0 V
+     - Error range
+   * - tt, -40 C
+     - 6
+     - 36.79 uA
+     - 39.13 uA
+     - 39.75 uA
+     - -11.4 to -4.2 %
+   * - tt, 125 C
+     - 5
+     - 37.53 uA
+     - 39.24 uA
+     - 38.67 uA
+     - -9.6 to -5.4 %
+   * - ss_wcs, -40 C
+     - 7
+     - 36.81 uA
+     - 39.02 uA
+     - 39.55 uA
+     - -11.3 to -4.7 %
+   * - ss_wcs, 125 C
+     - 6
+     - 38.87 uA
+     - 40.58 uA
+     - 39.92 uA
+     - -6.3 to -2.2 %
+   * - ff_bcs, -40 C
+     - 5
+     - 36.48 uA
+     - 38.94 uA
+     - 39.63 uA
+     - -12.1 to -4.5 %
+   * - ff_bcs, 125 C
+     - 5
+     - 43.03 uA
+     - 45.10 uA
+     - 44.44 uA
+     - +3.7 to +8.7 %
+   * - ss_bcs, -40 C
+     - 6
+     - 42.08 uA
+     - 44.44 uA
+     - 44.76 uA
+     - +1.4 to +7.9 %
+   * - ss_bcs, 125 C
+     - 5
+     - 42.78 uA
+     - 44.63 uA
+     - 43.73 uA
+     - +3.1 to +7.5 %
+   * - ff_wcs, -40 C
+     - 7
+     - 37.67 uA
+     - 40.38 uA
+     - 41.36 uA
+     - -9.2 to -0.3 %
+   * - ff_wcs, 125 C
+     - 6
+     - 39.27 uA
+     - 41.21 uA
+     - 40.77 uA
+     - -5.4 to -0.7 %
+   * - sf, -40 C
+     - 6
+     - 36.88 uA
+     - 39.19 uA
+     - 39.76 uA
+     - -11.1 to -4.2 %
+   * - sf, 125 C
+     - 5
+     - 37.57 uA
+     - 39.26 uA
+     - 38.67 uA
+     - -9.5 to -5.4 %
+   * - fs, -40 C
+     - 6
+     - 36.66 uA
+     - 39.04 uA
+     - 39.71 uA
+     - -11.7 to -4.3 %
+   * - fs, 125 C
+     - 5
+     - 37.48 uA
+     - 39.20 uA
+     - 38.66 uA
+     - -9.7 to -5.5 %
 
 10 Noise
 ========
 
 The input-referred noise is set by the first stage. The drain noise currents
-of the input pairs M1 to M4, the summing sources M11 and M12 and the summing
-mirror M17 and M18 reach the output current with unit weight, and are
-referred to the input by the transconductance of both pairs, gm_n + gm_p
-(72.9 uS at tt and 27 C). The cascodes M13 to M16 and the floating source
+of the input pairs M1 to M4, the summing sources M11 and M12, the summing
+mirror M17 and M18 and the replica's outputs M61 and M62 reach the output
+current with unit weight, and are referred to the input by the
+transconductance of both pairs, gm_n + gm_p (72.9 uS at tt and 27 C). The cascodes M13 to M16 and the floating source
 M21 add almost nothing, because the fold node at their source has a high
 impedance. The tails and the current switches split their noise alike
 between the two devices of a pair, and the summing mirror cancels that
-common-mode current, as it does the noise of VBP0 on M11 and M12.
+common-mode current, as it does the noise of VBP0 on M11 and M12 and the
+noise of the replica M57 to M60, which M61 and M62 copy alike.
 
-``clinch noise`` predicts the density from the sizing and the tables. Each
+``clinch noise`` predicts the density from the sizing and the tables. It
+leaves M61 and M62 out, because they are sized at 3.0 V, where they carry
+the whole NMOS pair's current, and carry only the tail at 1.65 V. Each
 device is looked up at the gm/ID of its predicted operating point, and a
 stacked device (M11, M12, M17, M18) is taken as one device of its whole
 length. The PSP model gives the thermal current density and the flicker
@@ -1106,26 +1247,34 @@ frequencies with the exponent of the kit's model card (1.0 for the NMOS,
 
 The noise bench runs the unity follower at 1.65 V with CL 5 pF and trim
 code 4, and gives the density at 100 kHz for the stretch row input_noise
-(at most 40 nV/rtHz). At tt and 27 C it is 42.08 nV/rtHz both on the
-extracted netlist, in the sign-off run of revision f3819a7 (``signoff run
-signoff/r2r_opamp.toml``), and on the schematic, in ``make check-noise`` on
-the same revision. Over the 21 points of the row in that sign-off run it
-lies between 33.68 nV/rtHz (ff_bcs, -40 C) and 53.20 nV/rtHz (ss_wcs, 125 C), and the
-row misses at 13 points, at every point at 125 C and at every one at 27 C
-except ff_bcs. Thermal noise gives 90 % of the predicted noise power at
-100 kHz, and alone comes to 39.8 nV/rtHz at tt and 27 C, so the row can be
-met at 27 C and 125 C only with less gm in the summing sources and mirror,
-or more in the input pairs. Three such changes were tried (section 13 of the
-design review): a first stage on twice the current met the row at its worst
-point (35.33 nV/rtHz) but doubled the area and left no room in the supply
-current at the trim; the summing mirror at gm/ID 6 lost its saturation
-margin at 0.3 V; and both pairs at gm/ID 24 still gave 41.21 nV/rtHz at
-ss_wcs and 125 C and could not be compensated. The row stays listed in
-signoff/pending with its worst point.
+(at most 40 nV/rtHz). At tt and 27 C it is 42.74 nV/rtHz on the extracted
+netlist, in the sign-off run of this revision (``signoff run
+signoff/r2r_opamp.toml``), and 42.73 nV/rtHz on the schematic, in ``make
+check-noise`` on this revision. Over the 21 points of the row in that
+sign-off run it lies between 34.26 nV/rtHz (ff_bcs, -40 C) and
+53.94 nV/rtHz (ss_wcs, 125 C), and the row misses at 14 points, at every
+point at 27 C and at 125 C. Thermal noise gives 89 % of the predicted noise
+power at 100 kHz, and alone comes to 38.3 nV/rtHz at tt and 27 C, so the
+row can be met at 27 C and 125 C only with less gm in the summing sources
+and mirror, or more in the input pairs. Three such changes were tried on
+revision f3819a7 (section 13 of the design review): a first stage on twice
+the current met the row at its worst point (35.33 nV/rtHz) but doubled the
+area and left no room in the supply current at the trim; the summing mirror
+at gm/ID 6 lost its saturation margin at 0.3 V; and both pairs at gm/ID 24
+still gave 41.21 nV/rtHz at ss_wcs and 125 C and could not be compensated.
+The row stays listed in signoff/pending with its worst point.
+
+The bench holds the common mode at 1.65 V. Copies of its deck at 0.3 and
+3.0 V, run with ngspice on the extracted netlist of this revision outside
+sign-off, gave 42.6 and 44.5 nV/rtHz at 100 kHz at tt and 27 C, and 52.8
+and 55.6 nV/rtHz at ss_wcs and 125 C. At 3.0 V, M61 and M62 give 18.4 % of
+the output noise power at 100 kHz (finding Q6 of the design review).
 
 ``make check-noise`` runs the bench at tt and 27 C on the schematic netlist
 and holds the prediction to it within 20 % at 1, 10 and 100 kHz. Its run on
-revision f3819a7 gave the figures in the table below.
+this revision gave the figures in the table below. The bench lies 4 to 5 %
+above the prediction, which leaves out M61 and M62 (against 0.2 to 1.0 %
+on revision f3819a7, before the replica).
 
 .. list-table::
    :header-rows: 1
@@ -1136,17 +1285,17 @@ revision f3819a7 gave the figures in the table below.
      - Bench
      - Error
    * - 1 kHz
-     - 150.26 nV/rtHz
-     - 151.77 nV/rtHz
-     - -0.99 %
+     - 147.20 nV/rtHz
+     - 153.85 nV/rtHz
+     - -4.32 %
    * - 10 kHz
-     - 59.36 nV/rtHz
-     - 59.45 nV/rtHz
-     - -0.14 %
+     - 57.92 nV/rtHz
+     - 60.26 nV/rtHz
+     - -3.89 %
    * - 100 kHz
-     - 42.01 nV/rtHz
-     - 42.08 nV/rtHz
-     - -0.16 %
+     - 40.60 nV/rtHz
+     - 42.73 nV/rtHz
+     - -5.00 %
 
 The density of that run is drawn below from 10 Hz to 10 MHz with the
 prediction (``make doc/noise/density.png``). Above 1 MHz, as the loop gain
@@ -1157,9 +1306,9 @@ prediction, which holds the first stage alone.
    :width: 80 %
 
 The share of each device group in the predicted noise power at 100 kHz is
-given in the table below, from ``clinch noise`` on revision f3819a7.
-The summing sources and mirror carry six times the current of an input
-device, and give most of the noise.
+given in the table below, from ``clinch noise`` on this revision. The
+summing sources and mirror carry five and up to six times the current of an
+input device, and give most of the noise.
 
 .. list-table::
    :header-rows: 1
@@ -1170,19 +1319,19 @@ device, and give most of the noise.
      - Share at 100 kHz
    * - NMOS input pair
      - M1, M2
-     - 10.9 %
+     - 11.7 %
    * - PMOS input pair
      - M3, M4
-     - 10.5 %
+     - 11.3 %
    * - Summing sources
      - M11, M12
-     - 37.6 %
+     - 33.2 %
    * - Summing mirror
      - M17, M18
-     - 40.9 %
+     - 43.9 %
 
 11 Input-stage gm over the common mode
-=====================================
+======================================
 
 The stretch row gm_spread holds the transconductance of the input stage
 within 15 % over the common-mode range: 100 (Gm_max - Gm_min) / Gm_min over
@@ -1211,7 +1360,7 @@ differ by more than 0.5 % fails the sweep. None did.
 The second computation, ``make check-gmcm``, runs the bench on the
 schematic at tt and 27 C and holds it against half the sum of the gm of M1
 to M4 from the follower's .op at 0.3, 1.65 and 3.0 V. Its run on
-revision f3819a7 gave:
+this revision gave:
 
 .. list-table::
    :header-rows: 1
@@ -1222,25 +1371,24 @@ revision f3819a7 gave:
      - .op
      - Error
    * - 0.3 V
-     - 75.093 uS
+     - 75.100 uS
      - 75.144 uS
-     - -0.07 %
+     - -0.06 %
    * - 1.65 V
-     - 74.235 uS
+     - 74.242 uS
      - 74.289 uS
-     - -0.07 %
+     - -0.06 %
    * - 3.0 V
-     - 75.383 uS
-     - 75.409 uS
-     - -0.03 %
+     - 75.433 uS
+     - 75.418 uS
+     - +0.02 %
 
-The sign-off run of revision f3819a7 (``signoff run
-signoff/r2r_opamp.toml``, extracted netlist) meets the row at all 21
-points. The table gives the spread at each point, with the common modes of
-the least and the greatest Gm. The worst is 14.67 % at ss_bcs, -40 C,
-between 81.63 uS at 2.45 V and 93.61 uS at 1.15 V. Over all points Gm lies
-between 62.86 uS (ss_wcs, 125 C) and 95.68 uS (ff_bcs, -40 C); each sweep
-took 7 to 14 s.
+The sign-off run of this revision (``signoff run signoff/r2r_opamp.toml``,
+extracted netlist) meets the row at all 21 points. The table gives the
+spread at each point, with the common modes of the least and the greatest
+Gm. The worst is 14.62 % at ss_bcs, -40 C, between 81.66 uS at 2.45 V and
+93.61 uS at 1.15 V. Over all points Gm lies between 62.86 uS (ss_wcs,
+125 C) and 95.68 uS (ff_bcs, -40 C); each sweep took 9.5 to 11.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -1251,38 +1399,39 @@ took 7 to 14 s.
      - 27 C
      - 125 C
    * - tt
-     - 11.34 % (2.50 / 1.05 V)
+     - 11.29 % (2.50 / 1.05 V)
      - 8.61 % (1.30 / 1.05 V)
      - 9.09 % (1.45 / 1.10 V)
    * - ss_wcs
-     - 11.72 % (2.50 / 1.10 V)
+     - 11.67 % (2.50 / 1.10 V)
      - 9.22 % (1.35 / 1.10 V)
-     - 9.27 % (1.45 / 1.10 V)
+     - 9.26 % (1.45 / 1.10 V)
    * - ff_bcs
-     - 11.59 % (2.55 / 1.05 V)
-     - 8.65 % (1.30 / 1.05 V)
+     - 11.54 % (2.55 / 1.05 V)
+     - 8.64 % (1.30 / 1.05 V)
      - 8.70 % (1.45 / 1.10 V)
    * - ss_bcs
-     - 14.67 % (2.45 / 1.15 V)
-     - 10.17 % (2.55 / 1.20 V)
-     - 9.81 % (2.65 / 1.25 V)
+     - 14.62 % (2.45 / 1.15 V)
+     - 10.12 % (2.55 / 1.20 V)
+     - 9.75 % (2.65 / 1.25 V)
    * - ff_wcs
      - 9.46 % (1.20 / 1.00 V)
-     - 8.81 % (1.20 / 1.00 V)
-     - 9.39 % (1.30 / 1.00 V)
+     - 8.83 % (1.20 / 2.45 V)
+     - 9.22 % (1.30 / 1.00 V)
    * - sf
-     - 13.97 % (2.55 / 1.10 V)
-     - 9.98 % (2.60 / 1.10 V)
+     - 13.92 % (2.55 / 1.10 V)
+     - 9.92 % (2.60 / 1.10 V)
      - 9.73 % (1.50 / 1.15 V)
    * - fs
-     - 9.44 % (2.50 / 1.05 V)
+     - 9.39 % (2.50 / 1.05 V)
      - 8.33 % (1.30 / 1.05 V)
      - 8.29 % (1.40 / 1.10 V)
 
-The greatest Gm lies at every point just above the transition of M6, the
-switch that moves the NMOS tail into the PMOS tail as the common mode falls
-(1.01 to 1.21 V over the 21 points): there the PMOS pair already runs on
-part of the switched current while the NMOS pair still conducts, and with
+The greatest Gm lies just above the transition of M6, the switch that moves
+the NMOS tail into the PMOS tail as the common mode falls (1.01 to 1.21 V
+over the 21 points), at every point but ff_wcs at 27 C, where it lies at
+2.45 V, just above the transition of M5. Above M6's transition the PMOS pair
+already runs on part of the switched current while the NMOS pair still conducts, and with
 pairs at gm/ID 18 gm grows more slowly than the current, so the sum passes
 through a bump. M5, the switch that moves the PMOS tail into the NMOS tail,
 conducts from 2.18 to 2.41 V. At 27 and 125 C the least Gm lies between the
@@ -1293,7 +1442,7 @@ ratio k_n is chosen from the tables at tt and 27 C.
 
 ``make doc/gmcm/gm.png`` draws Gm over the common mode at the seven
 corners at 27 C on the extracted netlist, from ``clinch gmcm-bench --corner
-CORNER --temp 27`` on revision f3819a7, with the transition of each
+CORNER --temp 27`` on this revision, with the transition of each
 switch marked.
 
 .. image:: gmcm/gm.png
@@ -1304,11 +1453,14 @@ switch marked.
 
 The fault unscreened_form is not caught on the extracted netlist, because
 the single-zero form settles there (section 7), and is listed in
-signoff/pending. The stretch row trimmed_quiescent misses at the common-mode
-ends (section 9). The smallest devices of the translinear loops (M32 at
-0.5 um2, M29 at 2 um2 and M26 at 3 um2) have not been enlarged, because the
-trim takes up their mismatch at 1.65 V (finding T4 of the design review),
-and the rows at the trim are not run with mismatch.
+signoff/pending. The fault control_nmos_unadjusted is not caught on this
+revision, because the first pass of the control solve already gives M20 and
+M19 gm within 5.2 % of each other, inside the 10 % of check-gm-match
+(finding Q10 of the design review), and is listed too. The smallest devices
+of the translinear loops (M29 at 2 um2 and M32 at 4 um2) have not been
+enlarged further, because the trim takes up their mismatch at 1.65 V
+(finding T4 of the design review), and the rows at the trim are not run with
+mismatch.
 
-The stretch row input_noise misses at 13 of its 21 points, worst at
+The stretch row input_noise misses at 14 of its 21 points, worst at
 ss_wcs and 125 C (section 10), and is listed in signoff/pending.

@@ -164,10 +164,10 @@ corner.
    ==================  =========  =========  ========  ========  ========  =====
    Corner              f0 (Hz)    f0 error   Q         Q error   Residual  Run
    ==================  =========  =========  ========  ========  ========  =====
-   tt, 27 C            10003.3    +0.067 %   0.71229   +0.053 %  3.5 uV    88 s
-   ss_wcs, 125 C       10000.1    +0.035 %   0.71218   +0.037 %  2.6 uV    86 s
-   ff_bcs, -40 C       10010.3    +0.137 %   0.71192   +0.002 %  5.6 uV    96 s
-   ss_wcs, -40 C       10005.6    +0.089 %   0.71182   -0.013 %  3.5 uV    85 s
+   tt, 27 C            10006.4    +0.097 %   0.71204   +0.017 %  2.9 uV    115 s
+   ss_wcs, 125 C       10000.1    +0.034 %   0.71218   +0.037 %  2.5 uV    107 s
+   ff_bcs, -40 C       10008.8    +0.121 %   0.71203   +0.017 %  4.4 uV    118 s
+   ss_wcs, -40 C       10005.9    +0.093 %   0.71179   -0.017 %  3.0 uV    190 s
    ==================  =========  =========  ========  ========  ========  =====
 
 The last line is the slow and cold crossing that the locked corners leave
@@ -176,8 +176,8 @@ network and extraction, with the complements of the code bits made by the
 inverters inside the filter. It completed.
 
 The trim bench runs codes 0, 8 and 15 side by side at tt. The table below
-gives its figures in the same sign-off run. f0 moves by +30.89 % at code 15
-and by -21.18 % at code 0 against code 8, where the specification asks for
+gives its figures in the same sign-off run. f0 moves by +30.82 % at code 15
+and by -21.23 % at code 0 against code 8, where the specification asks for
 15 % each way and the prediction gives +30.87 % and -21.21 %.
 
 .. table:: Trim bench at tt, 27 C, sign-off run
@@ -185,9 +185,9 @@ and by -21.18 % at code 0 against code 8, where the specification asks for
    ====  =========  ==========  =========  =========  ========  ========  ========
    Code  f0 (Hz)    Predicted   f0 error   Q          Q error   Residual  Run
    ====  =========  ==========  =========  =========  ========  ========  ========
-   0     7884.25    7876.3      +0.101 %   0.70522    +0.006 %  2.7 uV    92 s
-   8     10003.3    9996.7      +0.067 %   0.71229    +0.053 %  3.5 uV    88 s
-   15    13093.5    13082.9     +0.081 %   0.72197    +0.029 %  4.1 uV    90 s
+   0     7881.75    7876.3      +0.070 %   0.70531    +0.020 %  2.4 uV    112 s
+   8     10006.4    9996.7      +0.097 %   0.71204    +0.017 %  2.9 uV    113 s
+   15    13090.8    13082.9     +0.060 %   0.72205    +0.041 %  3.4 uV    112 s
    ====  =========  ==========  =========  =========  ========  ========  ========
 
 The samples of that run and the fitted recursion of each code are drawn below
@@ -198,27 +198,27 @@ names the run.
 .. image:: sc_biquad/step.png
 
 The second op amp takes its charge in PH1. In the period after the step with
-the greatest transfer (22.5 mV at code 8, tt), VOUT comes within 1 % of its
-value at the end of PH1 117 ns after PH1 rises, and moves by 4.0 uV in the
+the greatest transfer (22.6 mV at code 8, tt), VOUT comes within 1 % of its
+value at the end of PH1 113 ns after PH1 rises, and moves by 4.0 uV in the
 last 100 ns of the phase, 0.018 % of the transfer. At ss_wcs and 125 C the
-same figures are 170 ns and 2.6 uV, and at ff_bcs and -40 C 126 ns and
+same figures are 163 ns and 2.6 uV, and at ff_bcs and -40 C 125 ns and
 4.4 uV, in the step bench of the same sign-off run; at ss_wcs and -40 C
-(make filter-runs) they are 147 ns and 3.6 uV. The half period holds 945 ns
+(make filter-runs) they are 143 ns and 3.6 uV. The half period holds 945 ns
 of the phase.
 
 A planted fault writes the coupling capacitor CC with 15 units into the
 network while the prediction keeps 14 (tests/faults/coupling_unit_added.patch).
 The model puts f0 and Q 3.515 % high at code 8 before the fault is planted. In
-its sign-off run the step bench measured +3.591 % in f0 and +3.546 % in Q,
+its sign-off run the step bench measured +3.603 % in f0 and +3.530 % in Q,
 and spec:f0_error failed, as the fault's entry expects.
 
 A sine of 0.2 V at the predicted f0 of code 8 (9996.65 Hz), run once at tt
-and 27 C around the extracted op amp by ``make filter-sine`` on b36c9ff,
-checks the fitted f0 without the fit. Over 5 periods after 3 periods of
-settling, the phase of VOUT against VIN was -89.996 deg against -90.106 deg
-for H(z) at that frequency, 0.110 deg apart where 3 deg is allowed, and the
-gain was 0.7148 against 0.7129. The least-squares sine left 30.8 uV rms on
-an amplitude of 143 mV, and the run took 195 s.
+and 27 C around the extracted op amp by ``make filter-sine`` on this
+revision, checks the fitted f0 without the fit. Over 5 periods after 3
+periods of settling, the phase of VOUT against VIN was -89.996 deg against
+-90.106 deg for H(z) at that frequency, 0.110 deg apart where 3 deg is
+allowed, and the gain was 0.7149 against 0.7129. The least-squares sine left
+28.7 uV rms, and the run took 287 s beside other runs on the machine.
 
 7 Second computations
 =====================
