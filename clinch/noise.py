@@ -31,7 +31,8 @@ class NoiseError(RuntimeError):
 # flows back through their own channel. The tails and current switches are
 # left out, because they split their noise alike between the two devices of a
 # pair, and the summing mirror cancels that common-mode current. VBP0 moves
-# M11 and M12 alike and cancels in the same way. The class-AB control and the
+# M11 and M12 alike and cancels in the same way, as does the noise of the
+# replica M57 to M60, which M61 and M62 copy alike. The class-AB control and the
 # output stage follow the gain of the first stage. Each of these contributes
 # under 0.1 % in the bench at tt and 27 C.
 
@@ -40,7 +41,13 @@ GROUPS = {
     "PMOS input pair": ("M3", "M4"),
     "summing sources": ("M11", "M12"),
     "summing mirror":  ("M17", "M18"),
+    "replica returns": ("M61", "M62"),
 }
+
+# M61 and M62 are sized at 3.0 V, where their diode M60 carries the copies of
+# the tail (M57) and of the switch mirror (M58). At the bench's 1.65 V the
+# switch is off, so they are looked up at the share of M57 in M60.
+BENCH_SHARE = {"M61": ("M57", "M60"), "M62": ("M57", "M60")}
 
 # One device of each pair
 INPUTS = ("M1", "M3")
@@ -73,9 +80,10 @@ class Source:
         return self.thermal + self.flicker / hz ** self.exponent
 
 
-def device_source(name, group, entry, table, temp):
+def device_source(name, group, entry, table, temp, share=1.0):
     """Drain noise current of one device, at the gm/ID of its predicted operating
-    point, looked up on the strong side as the sizing does."""
+    point, looked up on the strong side as the sizing does, or at share times its
+    predicted current where that is not 1."""
     # figures of the sizing
     predicted = entry.get("predicted")
     if not isinstance(predicted, dict):
@@ -94,7 +102,13 @@ def device_source(name, group, entry, table, temp):
         raise NoiseError(f"device {name} has the type {kind!r}, not one of {', '.join(FLICKER_EXPONENT)}")
 
     # lookup
-    point = table.size(gm_id, temp, drawn["l_um"], bias["vds"], bias["vsb"], drawn["finger_w_um"])
+    if share == 1.0:
+        point = table.size(gm_id, temp, drawn["l_um"], bias["vds"], bias["vsb"], drawn["finger_w_um"])
+    else:
+        if not math.isfinite(share) or not 0 < share <= 1:
+            raise NoiseError(f"{name} is taken at {share!r} of its current, not a share in (0, 1]")
+        id_w = share * predicted["id_ua"] * 1e-6 / drawn["w_um"]
+        point = table.bias(id_w, temp, drawn["l_um"], bias["vds"], bias["vsb"], drawn["finger_w_um"])
     return Source(name, group, drawn["w_um"] * point.sid_w, drawn["w_um"] * point.sfl_w,
                   FLICKER_EXPONENT[kind])
 
@@ -136,13 +150,20 @@ def predict(sizing, tables):
             raise NoiseError(f"{name} is not a device of the sizing")
         return devices[name]
 
+    def current(name):
+        return positive(sized(name).get("predicted"), "id_ua", f"id_ua of {name}")
+
     sources = []
     for group, names in GROUPS.items():
         for name in names:
             entry = sized(name)
             if entry.get("type") not in tables:
                 raise NoiseError(f"no table of the type {entry.get('type')!r} of {name}")
-            sources.append(device_source(name, group, entry, tables[entry["type"]], temp))
+            share = 1.0
+            if name in BENCH_SHARE:
+                part, whole = BENCH_SHARE[name]
+                share = current(part) / current(whole)
+            sources.append(device_source(name, group, entry, tables[entry["type"]], temp, share))
     gm = sum(1e-6 * positive(sized(name).get("predicted"), "gm_us", f"gm_us of {name}") for name in INPUTS)
     return Prediction(sources, gm, sizing["corner"], temp)
 

@@ -1211,12 +1211,14 @@ revision.
        100 kHz. The density at 100 kHz is 44.5 nV/rtHz at tt and 27 C and
        55.6 nV/rtHz at ss_wcs and 125 C, against 42.7 and 53.9 nV/rtHz at
        1.65 V, and 42.6 and 52.8 nV/rtHz at 0.3 V. The prediction of
-       clinch noise leaves M61 and M62 out, and lies 5.0 % under the bench
-       at 100 kHz, against 1.0 % before.
+       clinch noise left M61 and M62 out at first and lay 5.0 % under the
+       bench at 100 kHz, against 1.0 % before.
      - low
-     - Not fixed. The row input_noise is held at 1.65 V, where it misses
-       at 14 of 21 points (worst 53.94 nV/rtHz), and stays listed
-       (N1 to N4).
+     - clinch noise takes M61 and M62 at the share of M57 in M60, the
+       current they carry at 1.65 V, and lies 0.09 % under the bench at
+       100 kHz (9.6 % of the power). The rise at 3.0 V is not fixed: the
+       row input_noise is held at 1.65 V, where it misses at 14 of 21
+       points (worst 53.94 nV/rtHz), and stays listed (N1 to N4).
      - The noise bench at 21 points; make check-noise within its 20 %.
    * - Q7
      - The offset sigma rises at every common mode, most at 3.0 V, where

@@ -1235,12 +1235,13 @@ between the two devices of a pair, and the summing mirror cancels that
 common-mode current, as it does the noise of VBP0 on M11 and M12 and the
 noise of the replica M57 to M60, which M61 and M62 copy alike.
 
-``clinch noise`` predicts the density from the sizing and the tables. It
-leaves M61 and M62 out, because they are sized at 3.0 V, where they carry
-the whole NMOS pair's current, and carry only the tail at 1.65 V. Each
+``clinch noise`` predicts the density from the sizing and the tables. Each
 device is looked up at the gm/ID of its predicted operating point, and a
 stacked device (M11, M12, M17, M18) is taken as one device of its whole
-length. The PSP model gives the thermal current density and the flicker
+length. M61 and M62 are sized at 3.0 V, where their diode M60 carries the
+copies of the tail and of the switch mirror, so they are looked up at the
+share of the tail's copy M57 in M60, the current they carry at the bench's
+1.65 V. The PSP model gives the thermal current density and the flicker
 current density at 1 Hz, and the flicker density is carried to other
 frequencies with the exponent of the kit's model card (1.0 for the NMOS,
 1.152 for the PMOS).
@@ -1253,8 +1254,8 @@ signoff/r2r_opamp.toml``), and 42.73 nV/rtHz on the schematic, in ``make
 check-noise`` on this revision. Over the 21 points of the row in that
 sign-off run it lies between 34.26 nV/rtHz (ff_bcs, -40 C) and
 53.94 nV/rtHz (ss_wcs, 125 C), and the row misses at 14 points, at every
-point at 27 C and at 125 C. Thermal noise gives 89 % of the predicted noise
-power at 100 kHz, and alone comes to 38.3 nV/rtHz at tt and 27 C, so the
+point at 27 C and at 125 C. Thermal noise gives 90 % of the predicted noise
+power at 100 kHz, and alone comes to 40.5 nV/rtHz at tt and 27 C, so the
 row can be met at 27 C and 125 C only with less gm in the summing sources
 and mirror, or more in the input pairs. Three such changes were tried on
 revision f3819a7 (section 13 of the design review): a first stage on twice
@@ -1272,9 +1273,7 @@ the output noise power at 100 kHz (finding Q6 of the design review).
 
 ``make check-noise`` runs the bench at tt and 27 C on the schematic netlist
 and holds the prediction to it within 20 % at 1, 10 and 100 kHz. Its run on
-this revision gave the figures in the table below. The bench lies 4 to 5 %
-above the prediction, which leaves out M61 and M62 (against 0.2 to 1.0 %
-on revision f3819a7, before the replica).
+this revision gave the figures in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1285,17 +1284,17 @@ on revision f3819a7, before the replica).
      - Bench
      - Error
    * - 1 kHz
-     - 147.20 nV/rtHz
+     - 152.48 nV/rtHz
      - 153.85 nV/rtHz
-     - -4.32 %
+     - -0.89 %
    * - 10 kHz
-     - 57.92 nV/rtHz
+     - 60.18 nV/rtHz
      - 60.26 nV/rtHz
-     - -3.89 %
+     - -0.13 %
    * - 100 kHz
-     - 40.60 nV/rtHz
+     - 42.70 nV/rtHz
      - 42.73 nV/rtHz
-     - -5.00 %
+     - -0.09 %
 
 The density of that run is drawn below from 10 Hz to 10 MHz with the
 prediction (``make doc/noise/density.png``). Above 1 MHz, as the loop gain
@@ -1319,16 +1318,19 @@ input device, and give most of the noise.
      - Share at 100 kHz
    * - NMOS input pair
      - M1, M2
-     - 11.7 %
+     - 10.6 %
    * - PMOS input pair
      - M3, M4
-     - 11.3 %
+     - 10.2 %
    * - Summing sources
      - M11, M12
-     - 33.2 %
+     - 30.0 %
    * - Summing mirror
      - M17, M18
-     - 43.9 %
+     - 39.6 %
+   * - Replica returns
+     - M61, M62
+     - 9.6 %
 
 11 Input-stage gm over the common mode
 ======================================

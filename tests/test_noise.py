@@ -34,6 +34,12 @@ class FixedTable:
         self.asked.append((gm_id, temp, l_um, vds, vsb, finger_w))
         return Point(0.8, 1e-6, gm_id, 100, 0.1, 0.5, 1e-15, SID_W[self.kind], SFL_W[self.kind])
 
+    def bias(self, id_w, temp, l_um, vds, vsb, finger_w):
+        """Densities in proportion to the current density, equal to the fixed ones at 0.1 uA/um."""
+        self.asked.append(("id_w", id_w, temp, l_um, vds, vsb, finger_w))
+        scale = id_w / 1e-7
+        return Point(0.8, id_w, 20, 100, 0.1, 0.5, 1e-15, scale * SID_W[self.kind], scale * SFL_W[self.kind])
+
 
 def device(kind, w_um, id_ua, gm_us, l_um=2.0):
     return {"type": kind, "model": kit.mos(kind).model, "l_um": l_um, "w_um": w_um, "finger_w_um": 1.0,
@@ -45,7 +51,9 @@ def small_sizing():
     for name, kind, w_um, id_ua, gm_us in (("M1", "nmos", 20, 2, 36), ("M2", "nmos", 20, 2, 36),
                                            ("M3", "pmos", 50, 2, 37), ("M4", "pmos", 50, 2, 37),
                                            ("M11", "pmos", 80, 12, 120), ("M12", "pmos", 80, 12, 120),
-                                           ("M17", "nmos", 40, 12, 108), ("M18", "nmos", 40, 12, 108)):
+                                           ("M17", "nmos", 40, 12, 108), ("M18", "nmos", 40, 12, 108),
+                                           ("M57", "nmos", 2, 0.4, 8), ("M60", "pmos", 10, 1.0, 15),
+                                           ("M61", "pmos", 25, 2.0, 30), ("M62", "pmos", 25, 2.0, 30)):
         devices[name] = device(kind, w_um, id_ua, gm_us)
     return {"corner": "tt", "temp": 27.0, "vdd": 3.3, "devices": devices}
 
@@ -72,6 +80,8 @@ def test_prediction_against_the_hand_calculation():
     hz = 1e4
     total = sum(widths[kind] * (SID_W[kind] + SFL_W[kind] / hz ** noise.FLICKER_EXPONENT[kind])
                 for kind in widths)
+    # M61 and M62 at 0.4 / 1.0 of 2 uA on 25 um: 0.032 uA/um, 0.32 of the fixed densities
+    total += 2 * 25 * 0.32 * (SID_W["pmos"] + SFL_W["pmos"] / hz ** noise.FLICKER_EXPONENT["pmos"])
     assert prediction.gm == pytest.approx(73e-6)
     assert prediction.en_nv(hz) == pytest.approx(1e9 * math.sqrt(total) / 73e-6, rel=1e-12)
 
@@ -151,6 +161,9 @@ def test_garbled_sizing_fails_clearly(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda devices: devices.pop("M11"), "M11 is not a device of the sizing"),
+    (lambda devices: devices.pop("M57"), "M57 is not a device of the sizing"),
+    (lambda devices: devices["M60"]["predicted"].update(id_ua=0), "id_ua of M60 is 0.0, not a positive number"),
+    (lambda devices: devices["M57"]["predicted"].update(id_ua=3.0), "not a share in"),
     (lambda devices: devices["M17"].update(predicted=None), "M17 of the sizing has no prediction"),
     (lambda devices: devices["M3"]["predicted"].update(gm_us="x"), "gm_us of M3 is not a number"),
     (lambda devices: devices["M1"].update(vsb=None), "vsb of M1 is None"),

@@ -11,7 +11,7 @@ Two commands serve a fresh machine, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | device tables (build/lut), sizing (build/r2r_opamp/sizing.json), compensation (build/r2r_opamp/compensation.json, and the sizing with the chosen capacitors in build/r2r_opamp/compensated.json), netlists (build/netlist) and layouts (build/gds, the nine group cells and the whole op amp r2r_opamp) of the default design designs/r2r_opamp.toml, and the biquad's network and prediction from designs/sc_biquad.toml. The compensation signs off the first form, by worst-case UGBW, that settles after the burst of the kick bench at the screen points of the design file |
-| `make test` | the unit tests (spread over the cores by pytest-xdist), `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes, and the share of its branch current that each floating source carries at trim codes 0 to 7), `make check-trim` (the code that `make trim` chose at each of the 21 points against the best of all eight codes simulated at 1.65 V, and the prediction of `make trim` against its simulated current), `make check-noise` (the noise bench at tt and 27 C on the schematic against `clinch noise`, the density predicted from the tables' thermal and flicker densities of the input pairs and the summing sources and mirror, within 20 % at 1, 10 and 100 kHz), `make check-gmcm` (the input stage's Gm of the gmcm bench on the schematic at tt and 27 C against half the sum of the gm of M1 to M4 from the .op, within 5 % at 0.3, 1.65 and 3.0 V), `make check-layout` (every built layout against its groups file: a closed guard ring of the right type on the right net around each group, and a tied dummy of the same finger and gate length at each row end of a matched set), `make check-rules` (LU.b and the wide-metal spaces of every built layout, measured in the project's own KLayout Python), then `signoff run signoff/r2r_opamp.toml` and `signoff run signoff/sc_biquad.toml` on the views just built |
+| `make test` | the unit tests (spread over the cores by pytest-xdist), `make check-sizing` and `make check-gm-match` (the sizing's predictions against the ngspice operating point), `make check-compensation` (the loop model of every compensation form against a loop-gain probe, and the single-zero hand zeros against the model's), `make check-regions` (VDS over VDSAT of every device marked saturated, at the phase-margin points and three common modes, and the share of its branch current that each floating source carries at trim codes 0 to 7), `make check-trim` (the code that `make trim` chose at each of the 21 points against the best of all eight codes simulated at 1.65 V, and the prediction of `make trim` against its simulated current), `make check-noise` (the noise bench at tt and 27 C on the schematic against `clinch noise`, the density predicted from the tables' thermal and flicker densities of the input pairs, the summing sources and mirror and the replica's outputs, within 20 % at 1, 10 and 100 kHz), `make check-gmcm` (the input stage's Gm of the gmcm bench on the schematic at tt and 27 C against half the sum of the gm of M1 to M4 from the .op, within 5 % at 0.3, 1.65 and 3.0 V), `make check-layout` (every built layout against its groups file: a closed guard ring of the right type on the right net around each group, and a tied dummy of the same finger and gate length at each row end of a matched set), `make check-rules` (LU.b and the wide-metal spaces of every built layout, measured in the project's own KLayout Python), then `signoff run signoff/r2r_opamp.toml` and `signoff run signoff/sc_biquad.toml` on the views just built |
 
 Before it builds anything, `make` installs the project with its Python dependencies, pytest, pytest-xdist and the klayout module of the tests into the Python that PYTHON names (default python3). This is done once and recorded in the stamp build/.installed, so a fresh virtual environment is enough.
 
