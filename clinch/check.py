@@ -294,6 +294,14 @@ def read_object(path, what, keys, error, hint=""):
     return found
 
 
+def read_points(path, what, error, hint=""):
+    """The object of read_object whose "points" is a list of at least one entry."""
+    found = read_object(path, what, ("points",), error, hint)
+    if not isinstance(found["points"], list) or not found["points"]:
+        raise error(f"{what} {Path(path)} holds no points")
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Listed misses
 # ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # filterbench.py   step bench of the biquad, sampled and fitted
 # ============================================================================
 
-import math
 import os
 import time
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import biquad, fit, kit, network, spice
+from .points import signoff_variables
 
 STEP_V = 0.4
 RELTOL = 1e-4
@@ -101,16 +101,13 @@ def code_lines(design, code):
     return [f"vd{bit} D{bit} 0 {ramp(design['vdd'] if code >> bit & 1 else 0)}" for bit in range(bits)]
 
 
-def step_deck(design, code, includes, title, options=None, max_step_s=None):
-    """The step bench: the filter from ideal clocks, VIN stepped by STEP_V from VCM
-    in PH1 after STEP_PERIOD periods, VOUT written for sampling."""
+def deck(design, code, includes, title, sources, stop, written, options=None, max_step_s=None):
+    """A deck of the filter from ideal clocks and supplies, with VIN from sources,
+    a transient to stop (as written in the deck) and the vectors written to
+    vout.txt."""
     timing = Timing.of(design)
-    vcm = design["vcm"]
-    stop = (STEP_PERIOD + PERIODS + 1) * timing.period_s
     lines = [f"* {title}", *includes, "",
-             *supply_lines(design),
-             f"vin VIN 0 pwl(0 0 {POWER_UP_S:g} {vcm:g} {timing.step_s:g} {vcm:g} "
-             f"{timing.step_s + timing.edge_s:g} {vcm + STEP_V:g})",
+             *supply_lines(design), *sources,
              *clock_lines(design, timing), *code_lines(design, code),
              f"xdut VDD VSS VCM VIN VOUT PH1 PH1B PH2 PH2B "
              f"{' '.join(f'D{bit}' for bit in range(design['trim']['bits']))} {network.CELL}",
@@ -118,10 +115,21 @@ def step_deck(design, code, includes, title, options=None, max_step_s=None):
              ".control",
              "set wr_vecnames",
              "set wr_singlescale",
-             f"tran {timing.edge_s:g} {stop:g}" + (f" 0 {max_step_s:g}" if max_step_s else "") + " uic",
-             "wrdata vout.txt v(VOUT) v(xdut.V1)",
+             f"tran {timing.edge_s:g} {stop}" + (f" 0 {max_step_s:g}" if max_step_s else "") + " uic",
+             f"wrdata vout.txt {written}",
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def step_deck(design, code, includes, title, options=None, max_step_s=None):
+    """The step bench: VIN stepped by STEP_V from VCM in PH1 after STEP_PERIOD
+    periods, VOUT and V1 written for sampling."""
+    timing = Timing.of(design)
+    vcm = design["vcm"]
+    stop = (STEP_PERIOD + PERIODS + 1) * timing.period_s
+    source = (f"vin VIN 0 pwl(0 0 {POWER_UP_S:g} {vcm:g} {timing.step_s:g} {vcm:g} "
+              f"{timing.step_s + timing.edge_s:g} {vcm + STEP_V:g})")
+    return deck(design, code, includes, title, [source], f"{stop:g}", "v(VOUT) v(xdut.V1)", options, max_step_s)
 
 
 def samples(table, design):
@@ -284,10 +292,7 @@ BENCH_KEYS = ("HEADER", "NETLIST", "DIR", "CORNER")
 
 
 def bench_point(environment):
-    missing = [f"SIGNOFF_{key}" for key in BENCH_KEYS if not environment.get(f"SIGNOFF_{key}")]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-    return {key.lower(): environment[f"SIGNOFF_{key}"] for key in BENCH_KEYS}
+    return signoff_variables(environment, BENCH_KEYS, error=BenchError)
 
 
 def signed_opamp(config, cell):

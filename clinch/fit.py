@@ -93,6 +93,16 @@ def checked(samples):
     return np.array(values, dtype=float)
 
 
+def least_squares(rows, values):
+    """The least-squares solution of rows against values and its rms residual, or
+    None where the rows are singular."""
+    singular = np.linalg.svd(rows, compute_uv=False)
+    if singular[-1] <= SINGULAR * singular[0]:
+        return None
+    solution = np.linalg.lstsq(rows, values, rcond=None)[0]
+    return solution, math.sqrt(np.mean((values - rows @ solution) ** 2))
+
+
 def fit(samples, fs_hz, skip=0, limit_v=RESIDUAL_LIMIT_V):
     """a1, a2 and c of y[n] = a1 y[n-1] + a2 y[n-2] + c by least squares over the
     samples from FIRST + skip to the end, and f0 and Q of the two poles."""
@@ -114,12 +124,11 @@ def fit(samples, fs_hz, skip=0, limit_v=RESIDUAL_LIMIT_V):
     y = values - middle
     now = y[start:]
     rows = np.column_stack([y[start - 1:-1], y[start - 2:-2], np.ones(count)])
-    singular = np.linalg.svd(rows, compute_uv=False)
-    if singular[-1] <= SINGULAR * singular[0]:
+    solved = least_squares(rows, now)
+    if solved is None:
         raise FitError("the regression is singular, because the samples hold no second-order transient")
-    solution = np.linalg.lstsq(rows, now, rcond=None)[0]
+    solution, residual = solved
     a1, a2, shift = (float(value) for value in solution)
-    residual = math.sqrt(np.mean((now - rows @ solution) ** 2))
 
     # acceptance
     if residual > limit_v:

@@ -11,7 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, op, spice
-from .points import PointsError, read_limits, row_spec
+from .check import read_points
+from .points import PointsError, read_limits, row_spec, signoff_variables
 
 CELL   = "r2r_opamp"
 ROW    = "gm_spread"
@@ -86,7 +87,7 @@ def instance_paths(found, cell):
 def locate(text, cell=CELL):
     """(subcircuit, path) of each input device under the cell, where path is its
     instance path inside the cell's instance (empty for a flat netlist)."""
-    found = subcircuits_of(text)
+    found = spice.subcircuits_of(text)
     if cell not in found:
         raise GmcmError(f"the netlist holds no subcircuit {cell}")
     paths = instance_paths(found, cell)
@@ -103,21 +104,6 @@ def locate(text, cell=CELL):
         raise GmcmError(f"the input devices must each be found exactly once under {cell}; found "
                         + ", ".join(wrong))
     return located
-
-
-def subcircuits_of(text):
-    found, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            current = found[words[1]] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
-    return found
 
 
 def polarity(words, name):
@@ -415,7 +401,7 @@ def sweep(netlist, includes, folder, vdd, title, root="."):
     except OSError as error:
         raise GmcmError(f"cannot read the netlist {netlist}: {error.strerror}") from None
     measured, probes = with_ammeters(text)
-    ports = subcircuits_of(text)[CELL]["ports"]
+    ports = spice.subcircuits_of(text)[CELL]["ports"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "ammeters.spice"
@@ -448,14 +434,7 @@ def write_record(path, entry):
 def read_record(path):
     """A sweep record of clinch gmcm-bench, checked."""
     path = Path(path)
-    try:
-        entry = json.loads(path.read_text())
-    except OSError as error:
-        raise GmcmError(f"cannot read the sweep {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise GmcmError(f"the sweep {path} is no valid JSON ({error})") from None
-    if not isinstance(entry, dict) or not isinstance(entry.get("points"), list) or not entry["points"]:
-        raise GmcmError(f"the sweep {path} holds no points")
+    entry = read_points(path, "sweep", GmcmError)
     for row in entry["points"]:
         try:
             values = [float(row[key]) for key in ("vcm", "gm_us", "switch_n_v", "switch_p_v")]
@@ -507,15 +486,7 @@ def add_arguments(parser):
 
 
 def signoff_point(environment):
-    missing = [f"SIGNOFF_{key}" for key in SIGNOFF_KEYS if not environment.get(f"SIGNOFF_{key}")]
-    if missing:
-        raise GmcmError(f"{', '.join(missing)} not set; signoff runs this bench, or give --corner")
-    point = {key.lower(): environment[f"SIGNOFF_{key}"] for key in SIGNOFF_KEYS}
-    try:
-        point["vdd"], point["temp"] = float(point["vdd"]), float(point["temp"])
-    except ValueError as error:
-        raise GmcmError(f"a SIGNOFF_ variable is no number ({error})") from None
-    return point
+    return signoff_variables(environment, SIGNOFF_KEYS, ("vdd", "temp"), GmcmError, ", or give --corner")
 
 
 def main(args):

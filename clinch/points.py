@@ -62,3 +62,18 @@ def jobs_count(count):
     except AttributeError:
         cores = os.cpu_count() or 1
     return max(1, min(cores, count))
+
+
+def signoff_variables(environment, keys, numbers=(), error=PointsError, hint=""):
+    """The point of a command that signoff runs, from its SIGNOFF_ variables: each
+    of keys by its name in lower case, with numbers read as floats."""
+    missing = [f"SIGNOFF_{key}" for key in keys if not environment.get(f"SIGNOFF_{key}")]
+    if missing:
+        raise error(f"{', '.join(missing)} not set; signoff runs this bench{hint}")
+    point = {key.lower(): environment[f"SIGNOFF_{key}"] for key in keys}
+    try:
+        for key in numbers:
+            point[key] = float(point[key])
+    except ValueError as failed:
+        raise error(f"a SIGNOFF_ variable is no number ({failed})") from None
+    return point

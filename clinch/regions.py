@@ -2,7 +2,6 @@
 # regions.py   saturation margins of the marked devices
 # ============================================================================
 
-import json
 import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -153,14 +152,7 @@ def chosen_codes(path):
     """The code that clinch trim chose at each point, by point label, from its
     record."""
     path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except OSError as error:
-        raise RegionsError(f"cannot read the trim record {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise RegionsError(f"the trim record {path} is no valid JSON ({error})") from None
-    if not isinstance(record, dict) or not isinstance(record.get("points"), list) or not record["points"]:
-        raise RegionsError(f"the trim record {path} holds no points")
+    record = check.read_points(path, "trim record", RegionsError, "; run make trim")
     codes = {}
     for entry in record["points"]:
         try:

@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import biquad, kit, network, spice
-from .filterbench import (MAX_STEP_S, POWER_UP_OPTIONS, RELTOL, BenchError, Timing, clock_lines, code_lines,
-                          load_prediction, ramp, supply_lines)
-from .fit import SINGULAR
+from . import biquad, kit, spice
+from .filterbench import MAX_STEP_S, BenchError, Timing, deck, load_prediction, ramp
+from .fit import least_squares
 
 AMPLITUDE_V = 0.2
 CYCLES = 8
@@ -57,21 +56,9 @@ def sine_deck(design, code, frequency_hz, includes, title, options=None, max_ste
     stop = start + CYCLES / frequency_hz + timing.period_s
 
     # The sine sits on a level of its own, because VIN rises with the supply.
-    lines = [f"* {title}", *includes, "",
-             *supply_lines(design),
-             f"vinlevel VINLEVEL 0 {ramp(design['vcm'])}",
-             f"vin VIN VINLEVEL sin(0 {AMPLITUDE_V:g} {frequency_hz:.10g} {start:.10g})",
-             *clock_lines(design, timing), *code_lines(design, code),
-             f"xdut VDD VSS VCM VIN VOUT PH1 PH1B PH2 PH2B "
-             f"{' '.join(f'D{bit}' for bit in range(design['trim']['bits']))} {network.CELL}",
-             "", f".options reltol={RELTOL:g} {POWER_UP_OPTIONS} {options or ''}".rstrip(),
-             ".control",
-             "set wr_vecnames",
-             "set wr_singlescale",
-             f"tran {timing.edge_s:g} {stop:.10g}" + (f" 0 {max_step_s:g}" if max_step_s else "") + " uic",
-             "wrdata vout.txt v(VOUT)",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
+    sources = [f"vinlevel VINLEVEL 0 {ramp(design['vcm'])}",
+               f"vin VIN VINLEVEL sin(0 {AMPLITUDE_V:g} {frequency_hz:.10g} {start:.10g})"]
+    return deck(design, code, includes, title, sources, f"{stop:.10g}", "v(VOUT)", options, max_step_s)
 
 
 # ----------------------------------------------------------------------------
@@ -155,12 +142,11 @@ def fit_sine(times, values, frequency_hz, start_s, amplitude_v=AMPLITUDE_V):
 
     angle = 2 * math.pi * frequency_hz * (times - start_s)
     rows = np.column_stack([np.sin(angle), np.cos(angle), np.ones(count)])
-    singular = np.linalg.svd(rows, compute_uv=False)
-    if singular[-1] <= SINGULAR * singular[0]:
+    solved = least_squares(rows, values)
+    if solved is None:
         raise BenchError("the regression is singular, because the samples see the sine at too few phases")
-    solution = np.linalg.lstsq(rows, values, rcond=None)[0]
+    solution, residual = solved
     p, q, offset = (float(value) for value in solution)
-    residual = math.sqrt(np.mean((values - rows @ solution) ** 2))
     amplitude = math.hypot(p, q)
     if residual > RESIDUAL_FRACTION * amplitude:
         raise BenchError(f"VOUT is no sine at {frequency_hz:g} Hz: the residual of {residual * 1e6:.4g} uV rms is "

@@ -172,8 +172,13 @@ def read_wrdata(path, columns, where=None):
 def subcircuits(netlist_path):
     """Ports and element lines, split into words, of every subcircuit of a netlist,
     by name."""
+    return subcircuits_of(Path(netlist_path).read_text())
+
+
+def subcircuits_of(text):
+    """The subcircuits of a netlist given as text."""
     found, current = {}, None
-    for line in Path(netlist_path).read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import op, spice
 from .lut import LutError, Table
-from .points import jobs_count, read_limits
+from .points import jobs_count, read_limits, signoff_variables
 from .points import points as row_points
 
 CHOICE_VCM  = 1.65
@@ -542,16 +542,7 @@ SIGNOFF_KEYS = ("HEADER", "NETLIST", "DIR", "PROCESS", "TEMP", "VDD", "VCM")
 
 
 def signoff_point(environment):
-    missing = [f"SIGNOFF_{key}" for key in SIGNOFF_KEYS if not environment.get(f"SIGNOFF_{key}")]
-    if missing:
-        raise TrimError(f"{', '.join(missing)} not set; signoff runs this bench")
-    point = {key.lower(): environment[f"SIGNOFF_{key}"] for key in SIGNOFF_KEYS}
-    try:
-        for key in ("temp", "vdd", "vcm"):
-            point[key] = float(point[key])
-    except ValueError as error:
-        raise TrimError(f"a SIGNOFF_ variable is no number ({error})") from None
-    return point
+    return signoff_variables(environment, SIGNOFF_KEYS, ("temp", "vdd", "vcm"), TrimError)
 
 
 def netlist_sizing(sizing, netlist, vdd):

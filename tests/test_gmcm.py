@@ -104,10 +104,10 @@ def test_ammeters_on_the_flat_netlist():
 
 def test_ammeters_inside_the_part_of_the_hierarchical_netlist():
     text, probes = gmcm.with_ammeters(HIERARCHICAL)
-    pairs = gmcm.subcircuits_of(text)["r2r_input_pairs"]["lines"]
+    pairs = spice.subcircuits_of(text)["r2r_input_pairs"]["lines"]
     assert ["vgmcm_m2", "DN2", "gmcm_m2", "0"] in pairs and ["vgmcm_m4", "gmcm_m4", "DP2", "0"] in pairs
     assert probes["M3"] == ("i(v.xdut.xr2r_input_pairs.vgmcm_m3)", -1)
-    assert len(gmcm.subcircuits_of(text)["r2r_opamp"]["lines"]) == 2
+    assert len(spice.subcircuits_of(text)["r2r_opamp"]["lines"]) == 2
 
 
 def test_ammeters_on_the_committed_schematic():
@@ -263,7 +263,7 @@ def test_sweep_record_round_trip_and_garbled_records(tmp_path):
     gmcm.write_record(path, gmcm.record(rows, gmcm.summary(rows), 6.0, corner="tt", temp=27.0))
     assert gmcm.read_record(path)["points"][1]["gm_us"] == 76.0
 
-    with pytest.raises(gmcm.GmcmError, match="cannot read"):
+    with pytest.raises(gmcm.GmcmError, match="missing sweep"):
         gmcm.read_record(tmp_path / "missing.json")
     path.write_text("{")
     with pytest.raises(gmcm.GmcmError, match="no valid JSON"):

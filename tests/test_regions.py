@@ -148,7 +148,7 @@ def test_a_garbled_trim_record_fails(tmp_path, points, message):
 
 
 def test_a_missing_trim_record_or_point_fails(tmp_path):
-    with pytest.raises(RegionsError, match="cannot read the trim record"):
+    with pytest.raises(RegionsError, match="missing trim record"):
         regions.chosen_codes(tmp_path / "none.json")
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(RegionsError, match="no valid JSON"):
