@@ -14,11 +14,13 @@ cl     out  0  5p
 
 * Gear integration is used because the trapezoidal rule stalls on the fold
 * nodes during power-up, and a shunt of 1 TOhm on every node keeps the power-up
-* from stalling on a fold node of the extracted netlist.
+* from stalling on a fold node of the extracted netlist. The step is held to
+* 50 ns, because the free step control stalled on DN1 near 1.9 V of the ramp
+* at tt and 27 C.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-tran 100n 100u uic
+tran 100n 100u 0 50n uic
 let idd = -i(vdd)
 
 * final state

@@ -11,8 +11,8 @@ XM4 DP2 INN TAILP VDD sg13_hv_pmos w=56u l=2u ng=28
 .ends
 
 .subckt r2r_tails SWN VB2 TAILP SWP VS3 TAILN VBN0 VBP0 VDD VSS
-XM5 SWN VB2 TAILP VDD sg13_hv_pmos w=30u l=1u ng=3
-XM6 SWP VS3 TAILN VSS sg13_hv_nmos w=6u l=1u ng=3
+XM5 SWN VB2 TAILP VDD sg13_hv_pmos w=15u l=1u ng=3
+XM6 SWP VS3 TAILN VSS sg13_hv_nmos w=2u l=1u ng=2
 XM7 TAILN VBN0 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 XM8 TAILP VBP0 VDD VDD sg13_hv_pmos w=20u l=2u ng=4
 XM9 SWN SWN VSS VSS sg13_hv_nmos w=8u l=2u ng=8
@@ -37,9 +37,9 @@ XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=40u l=2.5u ng=4
 XM57 NR VBN0 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XM58 NR SWN VSS VSS sg13_hv_nmos w=3u l=2u ng=3
 XM59 NR SWP VDD VDD sg13_hv_pmos w=6u l=2u ng=3
-XM60 NR NR VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM61 DN1 NR VDD VDD sg13_hv_pmos w=25u l=2u ng=5
-XM62 DN2 NR VDD VDD sg13_hv_pmos w=25u l=2u ng=5
+XM60 NR NR VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+XM61 DN1 NR VDD VDD sg13_hv_pmos w=25u l=1u ng=5
+XM62 DN2 NR VDD VDD sg13_hv_pmos w=25u l=1u ng=5
 .ends
 
 .subckt r2r_class_ab B VBP A VBN L2 L1 VDD VSS

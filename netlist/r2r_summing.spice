@@ -19,7 +19,7 @@ XM18B DP2 L2 SP2 VSS sg13_hv_nmos w=40u l=2.5u ng=4
 XM57 NR VBN0 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XM58 NR SWN VSS VSS sg13_hv_nmos w=3u l=2u ng=3
 XM59 NR SWP VDD VDD sg13_hv_pmos w=6u l=2u ng=3
-XM60 NR NR VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM61 DN1 NR VDD VDD sg13_hv_pmos w=25u l=2u ng=5
-XM62 DN2 NR VDD VDD sg13_hv_pmos w=25u l=2u ng=5
+XM60 NR NR VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+XM61 DN1 NR VDD VDD sg13_hv_pmos w=25u l=1u ng=5
+XM62 DN2 NR VDD VDD sg13_hv_pmos w=25u l=1u ng=5
 .ends
