@@ -1266,3 +1266,9 @@ revision.
      - low
      - Not fixed: every bench of the sign-off run converged without it.
      - The sign-off run.
+   * - Q12
+     - Through the switch transitions the follower kept 52.99 deg (ff_bcs,
+       125 C, 2.41 V).
+     - medium
+     - M60 to M62 at L 1 um, M5 and M6 at gm/ID 12 and 10.
+     - The row phase_margin_cm.

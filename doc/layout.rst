@@ -40,7 +40,7 @@ this revision.
      - M5 to M10, M23, M24
      - mirror_n M9, M10 in units of 2 fingers (BABABBBABAB), mirror_p
        M23, M24 in one-finger units (BABABBABBBABBABAB), both common centroid
-     - 73.7 x 42.1 um, 3100 um2
+     - 73.7 x 37.1 um, 2732 um2
    * - r2r_summing
      - M11 to M18 (12 instances), M57 to M62
      - sources_p and sources_n, the halves of M11 and M12 and of M17 and
@@ -77,7 +77,7 @@ this revision.
      - none, two MIM capacitors side by side
      - 56.1 x 30.6 um, 1715 um2
 
-The nine cells hold 23310 um2 together. Section 9 places them in the whole op
+The nine cells hold 22942 um2 together. Section 9 places them in the whole op
 amp.
 
 .. image:: layout/r2r_summing.png
@@ -255,15 +255,15 @@ capacitance of each cell is given in the table below.
 Cell               Wiring capacitance
 =================  ==================
 r2r_input_pairs    332.4 fF
-r2r_tails          215.8 fF
-r2r_summing        828.9 fF
+r2r_tails          209.5 fF
+r2r_summing        815.4 fF
 r2r_class_ab       108.8 fF
 r2r_trim           176.6 fF
 r2r_reference      201.5 fF
 r2r_cascode_bias   162.6 fF
 r2r_output         40.4 fF
 r2r_comp_caps      31.9 fF
-r2r_opamp          2377.0 fF (Magic), 2364.9 fF (lumped)
+r2r_opamp          2354.6 fF (Magic), 2342.5 fF (lumped)
 =================  ==================
 
 The areas of section 1 are those of the groups file, and sign-off measures
@@ -325,8 +325,8 @@ tie, in the NMOS section of r2r_summing (section 11).
 =============
 
 Sign-off extracts r2r_opamp with Magic, with the resistance of every wire
-(parasitics "rc"). That netlist holds 646 transistors (one for each finger
-of the units and 68 for dummies), 4428 resistors and 1364 capacitors, and a
+(parasitics "rc"). That netlist holds 645 transistors (one for each finger
+of the units and 68 for dummies), 4171 resistors and 1410 capacitors, and a
 bench runs about ten times longer on it than on the schematic. Each operating
 point takes about 660 Newton iterations there, and each AC sweep solves its
 operating point again.
@@ -337,7 +337,7 @@ extract`` writes Magic's netlist to build/magic, and ``clinch lumped`` sums
 its capacitors between each pair of nets, the pieces of a net taken as one,
 and adds them to the schematic's devices, flattened out of their parts. A capacitor to a
 piece of metal that meets no device is left out (12.1 fF to a poly piece at
-the head of the rppd R1). The lumped netlist holds 2365 fF of the 2377 fF
+the head of the rppd R1). The lumped netlist holds 2343 fF of the 2355 fF
 that Magic extracted, and sign-off matches it against the schematic in LVS
 and holds its capacitance to Magic's on every run.
 
@@ -371,14 +371,17 @@ revision.
 The lumped netlist reads the phase margin 1.8 deg low, because a coupling
 capacitor between the pieces of two nets is lumped to their ends. On this
 revision, ``signoff run signoff/r2r_opamp.toml`` reads on the lumped netlist a
-worst phase margin of 58.66 deg (ff_bcs, 125 C, 1.65 V), a least UGBW of
-4.890 MHz (ss_wcs, 125 C, 1.65 V) and a least DC gain of 103.11 dB (ff_bcs,
-125 C, 0.3 V).
+worst phase margin of 58.84 deg (ff_bcs, 125 C, 1.65 V), a least UGBW of
+4.855 MHz (ss_wcs, 125 C, 3.0 V) and a least DC gain of 103.07 dB (ff_bcs,
+125 C, 0.3 V). At ff_bcs and 125 C the loop bench on Magic's netlist of this
+revision (``signoff sim signoff/r2r_opamp.toml loopgain -D lumped=``) gave
+60.46 deg at 1.65 V, and 56.95 and 57.39 deg at 1.00 and 2.45 V in the switch
+transitions, where the lumped netlist reads 58.84, 55.50 and 55.39 deg.
 
 ``make wiring`` gives the wiring capacitance of each signal net from Magic's
-netlist. Its sum over all capacitors, each counted once, is 2377.0 fF on this
+netlist. Its sum over all capacitors, each counted once, is 2354.6 fF on this
 revision. Sign-off simulates the lumped netlist for the cell and reports its
-2364.9 fF as wiring_fF.
+2342.5 fF as wiring_fF.
 
 11 Own checks of the layout
 ===========================
@@ -443,7 +446,7 @@ search distance. No layout has TopMetal2.
 Cell                LU.b, worst (place)       Metal1.e, least (place, run)
 ==================  ========================  ===================================
 r2r_input_pairs     4.45 um (-16.26, 4.95)    0.605 um (-37.90, 19.68), 1.95 um
-r2r_tails           7.05 um (1.92, 7.55)      0.605 um (-29.36, 22.57), 4.95 um
+r2r_tails           7.05 um (1.23, 7.55)      0.605 um (-29.36, 22.57), 4.95 um
 r2r_summing         17.00 um (-6.11, 39.40)   0.605 um (-29.70, 64.38), 4.95 um
 r2r_class_ab        2.15 um (0.00, 2.65)      0.605 um (-17.78, 15.88), 9.95 um
 r2r_trim            4.85 um (-4.73, 11.15)    0.810 um (-4.93, 31.50), 3.94 um
@@ -451,11 +454,11 @@ r2r_reference       12.05 um (-0.44, 12.75)   0.605 um (-12.42, 6.08), 4.95 um
 r2r_cascode_bias    5.45 um (-9.41, 5.95)     0.605 um (25.97, 6.17), 3.95 um
 r2r_output          2.15 um (0.00, 2.65)      0.605 um (-8.63, 10.68), 1.95 um
 r2r_comp_caps       no N+ area                no Metal1
-r2r_opamp           17.00 um (-49.02, 86.86)  0.605 um (14.32, 119.81), 9.95 um
+r2r_opamp           17.00 um (-49.02, 86.86)  0.605 um (14.32, 114.81), 9.95 um
 ==================  ========================  ===================================
 
-On r2r_opamp the least Metal2.e space is 2.12 um (37.62, 143.29) over a run
-of 2.0 um, and the least Metal5.e space 2.10 um (39.56, 146.00) over 1.4 um,
+On r2r_opamp the least Metal2.e space is 2.12 um (37.62, 138.29) over a run
+of 2.0 um, and the least Metal5.e space 2.10 um (39.56, 141.00) over 1.4 um,
 the same as in r2r_comp_caps. The worst LU.b place of the block is the N+
 area of r2r_summing in the mirrored left column. The 0.605 um figures of
 Metal1.e are notches, a ring's side facing a tie strap of its own polygon.

@@ -45,6 +45,14 @@ which the mirror follows by itself. The output branch (A, B) takes the drains
 DN1 and DP1, and the mirror branch (L1, L2) takes DN2 and DP2, with L2 as the
 gate of the bottom mirror.
 
+In the follower the input is also the common mode, so through a transition
+the switches steer tail current with the signal. That current reaches both
+branches alike, and the long bottom mirror passes its share to the output
+late, which costs phase margin. The switches therefore run near moderate
+inversion (M5 at gm/ID 12, M6 at 10), so that they steer less current for
+each volt, and M60 to M62 are 1 um long, so that the current the replica
+returns follows the pair's within the loop's band.
+
 Each summing source is drawn as two halves of half its length in series, and
 the node between the halves (SN1, SN2, SP1, SP2) carries the source current
 but no input signal. The cascodes M13 to M16 are biased by self-cascode
@@ -174,9 +182,10 @@ C2 take their value from the compensation (section 4). A device that shares
 its gate with a reference takes any error of its drawn width as an error of
 its current, so it is drawn within 2 % of the width that it needs where a
 swept finger allows, against 10 % for a device sized by gm/ID. The replica of
-the NMOS tail does not meet these bounds in the sizing of this revision. M57
+the NMOS tail does not meet the 2 % bound in the sizing of this revision. M57
 to M59, M61 and M62 are drawn 3.0 % to 10.4 % over the width of their current,
-and M60 is drawn 16.8 % under the width that gm/ID 10 needs.
+and M60 is drawn 7.1 % over the width that gm/ID 12 needs, within the 10 %
+bound.
 
 The devices of a matched group are drawn on one finger width and, where the
 design file gives units, in units of one size, so that they can be
@@ -252,7 +261,7 @@ The control pair is then solved for equal gm at the operating point that
 ngspice finds for the follower at 1.65 V. The solve steps the finger count of
 M20 and keeps M19. The first pass, with both devices at their table sizes,
 gives a gm ratio M20/M19 of 0.948 at 11 fingers. The solve ends at 12 fingers,
-at 1.041. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and M26
+at 1.042. Both ratios are recorded in build/r2r_opamp/sizing.json. M25 and M26
 are then predicted at the VGS that their translinear loops leave, from the
 predicted VGS of the stack devices and of the solved control pair.
 
@@ -280,11 +289,11 @@ revision are given in the table below.
      - 10 %
    * - gm
      - M17
-     - -7.46 %
+     - -7.43 %
      - 15 %
    * - gm M20/M19
      - M20
-     - +4.14 %
+     - +4.15 %
      - 10 %
 
 4 Compensation
@@ -313,7 +322,7 @@ equations of the signal nets with the loop opened at INN. The bias nets are
 taken as AC grounds. Cc is scaled at each point by the MIM corner, measured on
 the drawn square (0.900 at bcs, 1.100 at wcs). Each form takes the least Cc,
 on a 10 fF grid, at which its worst point keeps 63 deg. The model is the
-schematic's, and the extracted block kept 4.3 deg less than the model at
+schematic's, and the extracted block kept 4.2 deg less than the model at
 its worst point (ff_bcs, 125 C, 1.65 V), because the wiring of the output gates lowers the output pole
 (section 8 and finding A1 of the design review), so the model is held 8 deg
 above the 55 deg row.
@@ -353,13 +362,13 @@ column gives the largest ring of the points that ran.
      - 0.89 pF
      - 63.0 deg (ff_bcs, 125 C, 1.65 V)
      - 4.93 MHz (ss_wcs, 125 C, 1.65 V, code 7)
-     - settles at 14 points, 0.001 mV or less
+     - settles at 14 points, 0 mV
    * - single_zero
      - SN1, SP1
      - 1.19 pF
      - 63.2 deg (ff_bcs, 125 C, 1.65 V)
      - 7.58 MHz (ss_wcs, 125 C, 1.65 V, code 7)
-     - rings at tt, 27 C, the first point, by 2052 mV
+     - rings at tt, 27 C, the first point, by 2062 mV
    * - mirror_tap
      - DN2, DP2
      - 0.89 pF
@@ -377,9 +386,9 @@ g_tap is the conductance looking into the tap (gm + gmb + gds of the
 drain-side half and gds of the source-side half, which runs in triode), and Cx
 the capacitance of the tap. The zero-pair expression leaves out the class-AB
 coupling of the output gates A and B, and is printed without a verdict. The
-loop model of the zero-pair form has its right-half-plane zero at +57.63 MHz,
-and its zeros in the left half plane nearest the origin at -22.96, -37.99 and
--46.01 MHz and -30.11 +/- 86.58j MHz.
+loop model of the zero-pair form has its right-half-plane zero at +57.61 MHz,
+and its zeros in the left half plane nearest the origin at -23.17, -38.23 and
+-46.03 MHz and -30.46 +/- 86.33j MHz.
 
 .. list-table::
    :header-rows: 1
@@ -394,21 +403,21 @@ and its zeros in the left half plane nearest the origin at -22.96, -37.99 and
      - SN1
      - g_tap 386.3 uS, Cc 1.19 pF, Cx 362.4 fF
      - -39.61 MHz
-     - -39.65 MHz
+     - -39.70 MHz
    * - single_zero
      - SP1
-     - g_tap 394.1 uS, Cc 1.19 pF, Cx 326.5 fF
-     - -41.36 MHz
-     - -39.65 MHz
+     - g_tap 393.9 uS, Cc 1.19 pF, Cx 326.5 fF
+     - -41.35 MHz
+     - -39.70 MHz
    * - zero_pair
      - DN1
-     - gmc 202.2 uS, gm2 289.7 uS, Cc 0.89 pF, C1 130.2 fF
-     - +/-113.10 MHz
+     - gmc 202.1 uS, gm2 289.7 uS, Cc 0.89 pF, C1 130.2 fF
+     - +/-113.09 MHz
      - see below
    * - zero_pair
      - DP1
-     - gmc 246.2 uS, gm2 339.4 uS, Cc 0.89 pF, C1 140.1 fF
-     - +/-130.27 MHz
+     - gmc 246.1 uS, gm2 339.5 uS, Cc 0.89 pF, C1 140.1 fF
+     - +/-130.26 MHz
      - see below
 
 ``make check-compensation`` runs a loop-gain probe (Tian) on each variant at
@@ -433,38 +442,38 @@ table below, against limits of 20 % in UGBW and 10 deg in phase margin.
      - Verdict
    * - single_zero
      - tt, 27 C, 1.65 V
-     - 9.657 MHz
-     - 9.926 MHz
+     - 9.652 MHz
+     - 9.945 MHz
      - 70.2 deg
-     - 75.5 deg
+     - 75.6 deg
      - pass
    * - zero_pair
      - tt, 27 C, 1.65 V
-     - 6.313 MHz
-     - 6.325 MHz
+     - 6.311 MHz
+     - 6.315 MHz
      - 67.5 deg
-     - 68.5 deg
+     - 68.6 deg
      - pass
    * - mirror_tap
      - tt, 27 C, 1.65 V
-     - 6.332 MHz
-     - 6.342 MHz
+     - 6.330 MHz
+     - 6.340 MHz
      - -73.9 deg
-     - -76.2 deg
+     - -76.3 deg
      - pass (unstable in both)
    * - single_zero
      - ss_wcs, 125 C, 1.65 V, code 7
-     - 7.579 MHz
-     - 7.654 MHz
+     - 7.576 MHz
+     - 7.663 MHz
      - 76.1 deg
-     - 80.8 deg
+     - 80.9 deg
      - pass
    * - zero_pair
      - ss_wcs, 125 C, 1.65 V, code 7
-     - 4.935 MHz
-     - 4.925 MHz
+     - 4.934 MHz
+     - 4.917 MHz
      - 71.2 deg
-     - 72.0 deg
+     - 72.1 deg
      - pass
 
 With the NMOS floating source M22 of the earlier sizing in the mirror branch,
@@ -472,12 +481,12 @@ the model gave 4.55 MHz at ss_wcs, 125 C and 3.0 V for the zero-pair form at
 0.87 pF and the quiescent current of 15 uA, and the sign-off probe 4.47 MHz
 (section 5).
 
-With Cc halved, the model predicts 40.3 deg for the signed-off zero-pair form
-at its worst point (ff_bcs, 125 C, 1.65 V), and 29.8 deg for the single-zero
+With Cc halved, the model predicts 40.4 deg for the signed-off zero-pair form
+at its worst point (ff_bcs, 125 C, 1.65 V), and 29.9 deg for the single-zero
 form (ff_bcs, 125 C, 0.3 V). The cc_halved fault plants the halved zero-pair
 netlist and draws the layout with it, and the phase margin row of the sign-off
-run of this revision catches it on the extracted netlist at 30.5 deg (ff_bcs,
-125 C, 0.3 V), at every one of the 63 points under 55 deg.
+run of this revision catches it on the extracted netlist at 30.8 deg (ff_bcs,
+125 C, 1.65 V), at every one of the 63 points under 55 deg.
 
 5 Common-mode range and saturation
 ==================================
@@ -498,23 +507,23 @@ current).
      - Device
      - Floor
    * - tt, 27 C
-     - 10.24 uA
+     - 10.23 uA
      - M13
      - 2 uA
    * - ss_wcs, 125 C
-     - 11.02 uA
+     - 11.01 uA
      - M13
      - 2 uA
    * - ff_bcs, -40 C
-     - 10.41 uA
+     - 10.40 uA
      - M13
      - 2 uA
 
 Every device that must stay saturated is marked in the design file, for all
 three common modes or for those where it conducts (the input pairs, the tails,
-the switches and the replica devices M58, M61 and M62). ``make check-regions``
-takes VDS minus VDSAT of each marked device from the operating point at the 21
-points of the phase margin row, at 0.3, 1.65 and 3.0 V, at trim codes 4 and 2
+the outputs M10 and M24 of the switch mirrors and the replica devices M57,
+M58, M61 and M62). ``make check-regions`` takes VDS minus VDSAT of each marked
+device from the operating point at the 21 points of the phase margin row, at 0.3, 1.65 and 3.0 V, at trim codes 4 and 2
 and at the code that ``clinch trim`` chose at each point (5, 6 or 7) with the
 codes beside it, and fails any device under 50 mV that signoff/pending does
 not list. Of a split device, the drain-side half is judged, because the
@@ -535,7 +544,7 @@ cascodes at gm/ID 12) for comparison.
      - Point
      - Before that re-size
    * - M26
-     - 57.8 mV
+     - 57.9 mV
      - ss_bcs, 125 C, 0.3 V, code 6
      - 69.1 mV
    * - M15
@@ -543,7 +552,7 @@ cascodes at gm/ID 12) for comparison.
      - ff_bcs, 125 C, 3.0 V, code 2
      - -19.4 mV
    * - M11B
-     - 60.1 mV
+     - 60.2 mV
      - ss_wcs, 125 C, 3.0 V, code 2
      - 124.8 mV
    * - M12B
@@ -559,27 +568,27 @@ cascodes at gm/ID 12) for comparison.
      - ff_wcs, 27 C, 0.3 V, code 2
      - 30.0 mV
    * - M18B
-     - 69.3 mV
+     - 69.2 mV
      - ff_wcs, 27 C, 0.3 V, code 2
      - not recorded
-   * - M61
-     - 70.5 mV
-     - ss_wcs, 27 C, 3.0 V, code 2
-     - not drawn
-   * - M62
-     - 70.7 mV
-     - ss_wcs, 27 C, 3.0 V, code 2
-     - not drawn
    * - M13
-     - 90.5 mV
+     - 90.4 mV
      - ff_bcs, 125 C, 0.3 V, code 2
      - -114.2 mV
+   * - M61
+     - 92.9 mV
+     - ss_wcs, -40 C, 3.0 V, code 2
+     - not drawn
+   * - M62
+     - 93.1 mV
+     - ss_wcs, -40 C, 3.0 V, code 2
+     - not drawn
    * - M16
-     - 130.9 mV
+     - 131.0 mV
      - ff_bcs, 125 C, 3.0 V, code 2
      - 24.1 mV
    * - M14
-     - 174.5 mV
+     - 174.4 mV
      - ff_wcs, 125 C, 3.0 V, code 2
      - -159.8 mV
 
@@ -616,18 +625,18 @@ operating points of ``make check-regions`` on this revision.
    * - 4
      - 0.80 uA (0.12)
      - 5.95 uA (0.88)
-     - 11.29 uA (1.00)
-     - 11.29 uA
+     - 11.28 uA (1.00)
+     - 11.28 uA
    * - 7
      - 0.00 uA (0.00)
      - 6.75 uA (1.00)
      - 11.29 uA (1.00)
-     - 11.29 uA
+     - 11.28 uA
 
 The run of ``make check-regions`` on this revision gives M21 a least share of
-1.000 over the 504 operating points (9.07 of 9.07 uA at tt, -40 C, 0.3 V and
+1.000 over the 504 operating points (9.08 of 9.08 uA at tt, -40 C, 0.3 V and
 code 4, the first of them), against the bar of 0.3. The branch carries its
-least current in that run at ff_wcs, -40 C and 1.65 V (7.90 uA in M14 at every
+least current in that run at ff_wcs, -40 C and 1.65 V (7.89 uA in M14 at every
 code). tests/test_regions.py holds the share that the check reads against the
 drain currents of a hand-written deck.
 
@@ -641,8 +650,10 @@ zero-pair form at 0.89 pF. The loop and supply rows run once at each of the
 three common modes, 63 points each, the offset row is taken from 40
 fixed-seed mismatch samples at tt at each of its three common modes, and the
 mismatch rows of the loop from 40 samples at each of their four points. The
-worst value of each row and the point that gave it are given in the table
-below. Section 8 gives the same rows on the extracted netlist, which is the
+row phase_margin_cm runs the loop bench at code 4 through the transitions of
+both switches, at 0.05 V steps from 0.90 to 1.30 V and from 2.15 to 2.60 V
+and at 2.41 V (420 points). The worst value of each row and the point that
+gave it are given in the table below. Section 8 gives the same rows on the extracted netlist, which is the
 sign-off.
 
 .. list-table::
@@ -661,17 +672,22 @@ sign-off.
      - loopgain
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.95 MHz
-     - ss_wcs, 125 C, 1.65 V
+     - 4.93 MHz
+     - ss_wcs, 125 C, 3.0 V
      - loopgain
    * - Phase margin
      - min 55 deg
-     - 63.9 deg
+     - 64.0 deg
      - ff_bcs, 125 C, 1.65 V
+     - loopgain
+   * - Phase margin through the transitions
+     - min 55 deg
+     - 60.4 deg
+     - ff_bcs, 125 C, 2.45 V
      - loopgain
    * - Supply current
      - max 150 uA
-     - 116.9 uA
+     - 116.6 uA
      - ss_bcs, 125 C, 3.0 V
      - supply
    * - Output swing
@@ -691,42 +707,42 @@ sign-off.
      - psrr
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - 5.44 mV
+     - 5.46 mV
      - tt, 0.3 V
      - offset
    * - Start-up settling
      - max 50 us
      - 10.0 us
-     - ff_wcs, -40 C
+     - ss_wcs, -40 C
      - startup
    * - Ring after follower steps
      - max 1 mV
      - 0.001 mV
-     - ss_wcs, 125 C
+     - tt, 125 C
      - slew
    * - Settling after a 0.1 V step
      - max 500 ns
-     - 103.1 ns
+     - 104.1 ns
      - fs, 125 C
      - slew
    * - Ring after a burst on OUT
      - max 1 mV
-     - 0.001 mV
-     - ff_wcs, -40 C
+     - 0 mV
+     - tt, -40 C
      - kick
    * - Ring of the inverting stage
      - max 1 mV
-     - 0.273 mV
+     - 0.272 mV
      - ff_wcs, -40 C
      - invstep
    * - UGBW over mismatch
      - min 4 MHz
-     - 4.76 MHz
+     - 4.71 MHz
      - ss_wcs, 125 C, 3.0 V sample 18
      - loopgain
    * - Phase margin over mismatch
      - min 55 deg
-     - 63.5 deg
+     - 63.6 deg
      - ff_bcs, 125 C, 3.0 V sample 1
      - loopgain
 
@@ -735,10 +751,11 @@ floating source M22 of revision a0c4b71 in the mirror branch, 8 samples fell
 under 4 MHz, the least at 1.70 MHz (ss_wcs, 125 C, 3.0 V, sample 34), where
 mismatch cut M21 off (section 5 and finding B6 of the design review). The
 supply current rose from 101.8 uA with the quiescent current of 15 uA to
-116.9 uA (finding A1).
+116.6 uA (finding A1).
 
 The worst figures of the loop and supply rows at each common mode of the same
-runs are given in the table below.
+runs are given in the table below, and those of the loop bench over the two
+transition grids of phase_margin_cm, where the supply bench does not run.
 
 .. list-table::
    :header-rows: 1
@@ -751,28 +768,40 @@ runs are given in the table below.
      - Supply current
    * - 0.3 V
      - 103.1 dB (ff_bcs, 125 C)
-     - 5.15 MHz (ss_wcs, 125 C)
-     - 65.1 deg (ff_bcs, 125 C)
-     - 112.9 uA (ss_bcs, 125 C)
+     - 5.13 MHz (ss_wcs, 125 C)
+     - 65.3 deg (ff_bcs, 125 C)
+     - 112.8 uA (ss_bcs, 125 C)
    * - 1.65 V
-     - 117.2 dB (ff_bcs, 125 C)
-     - 4.95 MHz (ss_wcs, 125 C)
-     - 63.9 deg (ff_bcs, 125 C)
+     - 117.0 dB (ff_bcs, 125 C)
+     - 4.94 MHz (ss_wcs, 125 C)
+     - 64.0 deg (ff_bcs, 125 C)
      - 103.4 uA (ss_bcs, 125 C)
    * - 3.0 V
-     - 105.7 dB (ff_bcs, 125 C)
-     - 4.97 MHz (ss_wcs, 125 C)
-     - 64.2 deg (ff_bcs, 125 C)
-     - 116.9 uA (ss_bcs, 125 C)
+     - 105.4 dB (ff_bcs, 125 C)
+     - 4.93 MHz (ss_wcs, 125 C)
+     - 64.3 deg (ff_bcs, 125 C)
+     - 116.6 uA (ss_bcs, 125 C)
+   * - 0.90 to 1.30 V
+     - 113.4 dB (ss_bcs, 125 C, 0.9 V)
+     - 4.96 MHz (ss_wcs, 125 C, 1.3 V)
+     - 61.0 deg (ff_bcs, 125 C, 1.05 V)
+     - not run
+   * - 2.15 to 2.60 V
+     - 115.0 dB (ff_bcs, 125 C, 2.6 V)
+     - 4.96 MHz (ss_wcs, 125 C, 2.15 V)
+     - 60.4 deg (ff_bcs, 125 C, 2.45 V)
+     - not run
 
 Every bench runs at trim code 4. The loop model of ``make compensate`` on
 this revision runs each point at code 4 and also at the code that clinch trim
-chose and the codes beside it. At code 4 it gave 63.0 deg and 4.94 MHz for
-the zero-pair form at the worst points of the runs above (ff_bcs and ss_wcs,
-125 C, 1.65 V), so it reads the phase margin 0.9 deg low and the UGBW 0.1 %
-low there. Its worst UGBW over all codes is 4.93 MHz, at code 7 of the same
-ss_wcs point. The offset sigma of the same runs is 1.73, 1.37 and 1.33 mV
-at 0.3, 1.65 and 3.0 V common mode.
+chose and the codes beside it. At code 4 it gave 63.0 deg for the zero-pair
+form at the worst point of the phase margin above (ff_bcs, 125 C, 1.65 V)
+and 4.96 MHz at the worst point of the UGBW (ss_wcs, 125 C, 3.0 V), so it
+reads the phase margin 1.0 deg low and the UGBW 0.5 % high there. Its worst
+UGBW over all codes is 4.93 MHz, at code 7 of ss_wcs, 125 C and 1.65 V. The
+loop model runs at the three common modes only, so the transitions are held
+by the loop bench alone. The offset sigma of the same runs is 1.74, 1.43 and
+1.63 mV at 0.3, 1.65 and 3.0 V common mode.
 
 7 Large-signal settling
 =======================
@@ -827,21 +856,21 @@ below, and section 8 gives them on the extracted netlist.
      - Settling
    * - slew
      - 3.26 V/us (ff_wcs, -40 C)
-     - 0.001 mV (ss_wcs, 125 C)
-     - 103.1 ns (fs, 125 C)
+     - 0.001 mV (tt, 125 C)
+     - 104.1 ns (fs, 125 C)
    * - kick
      - not measured
-     - 0.001 mV (ff_wcs, -40 C)
+     - 0 mV (tt, -40 C)
      - not measured
    * - invstep
      - not measured
-     - 0.273 mV (ff_wcs, -40 C)
+     - 0.272 mV (ff_wcs, -40 C)
      - not measured
 
 The two forms are compared in the table below. The zero-pair figures are
 those on the schematic of section 6. The single-zero figures of the loop
 are those of the loop model of ``make compensate`` on this revision, whose
-probe at the worst UGBW point reads 7.654 MHz and 80.8 deg (section 4), and
+probe at the worst UGBW point reads 7.663 MHz and 80.9 deg (section 4), and
 its ring is the largest of the kick screen of ``make compensate``, which ran
 on the schematic.
 
@@ -856,14 +885,14 @@ on the schematic.
      - Worst ring after the burst
    * - zero_pair (signed off)
      - 0.89 pF
-     - 4.95 MHz (ss_wcs, 125 C, 1.65 V)
-     - 63.9 deg (ff_bcs, 125 C, 1.65 V)
-     - 0.001 mV (ff_wcs, -40 C)
+     - 4.93 MHz (ss_wcs, 125 C, 3.0 V)
+     - 64.0 deg (ff_bcs, 125 C, 1.65 V)
+     - 0 mV (tt, -40 C)
    * - single_zero
      - 1.19 pF
      - 7.58 MHz (ss_wcs, 125 C, 1.65 V, code 7)
      - 63.2 deg (ff_bcs, 125 C, 1.65 V)
-     - 2052 mV (tt, 27 C), the one point of the screen that ran
+     - 2062 mV (tt, 27 C), the one point of the screen that ran
 
 On the extracted netlist the single-zero form settles after the burst at all
 21 points (0 mV, the unscreened_form fault of the sign-off run of this
@@ -886,7 +915,7 @@ wiring.
 The block is 169.6 x 176.5 um (29934 um2), and it passes the kit's DRC deck,
 LVS with sizes against its hierarchical schematic, and extraction with
 resistance and capacitance in ``signoff run signoff/r2r_opamp.toml`` on this
-revision. Magic extracts 2377 fF of wiring capacitance. The wiring
+revision. Magic extracts 2355 fF of wiring capacitance. The wiring
 capacitance of the signal nets, each coupling counted on both of its nets, is
 given in the table below, from ``make wiring`` on Magic's netlist of this
 revision.
@@ -898,21 +927,21 @@ revision.
    * - Net
      - Wiring capacitance
    * - DN1
-     - 148.5 fF
+     - 148.4 fF
    * - DN2
-     - 125.6 fF
+     - 124.9 fF
    * - DP1
-     - 218.1 fF
+     - 211.6 fF
    * - DP2
-     - 196.7 fF
+     - 191.2 fF
    * - A
-     - 77.4 fF
+     - 77.7 fF
    * - B
-     - 159.4 fF
+     - 157.5 fF
    * - L1
-     - 64.0 fF
+     - 65.4 fF
    * - L2
-     - 230.9 fF
+     - 231.0 fF
    * - SN1
      - 54.0 fF
    * - SN2
@@ -922,7 +951,7 @@ revision.
    * - SP2
      - 32.3 fF
    * - OUT
-     - 39.2 fF
+     - 39.5 fF
    * - INP
      - 114.5 fF
    * - INN
@@ -930,15 +959,18 @@ revision.
 
 The fold nodes of a side differ by 17 % (DN1 against DN2) and 10 % (DP1
 against DP2), because DN1 and DP1 also run to the compensation capacitors.
-B carries 82 fF more than A, because the NMOS cascodes M15 and M16 stay on
+B carries 80 fF more than A, because the NMOS cascodes M15 and M16 stay on
 1 um fingers.
 
 The benches run on the project's lumped netlist of that extraction, which
-reads the phase margin 1.8 deg lower than Magic's netlist at its worst point
-(doc/layout.rst, section 10). The worst figure of every binding row on the
+reads the phase margin 1.4 to 2.0 deg lower than Magic's netlist at the
+worst points of the loop rows (doc/layout.rst, section 10). The worst figure of every binding row on the
 schematic (section 6) and on the extracted netlist, from ``signoff run
 signoff/r2r_opamp.toml`` on this revision, are given in the table below with
-their points. Every binding row is met after extraction.
+their points. Every binding row is met after extraction, and the phase
+margin keeps at least 55.39 deg (ff_bcs, 125 C, 2.45 V) at all 420 points of
+phase_margin_cm through the switch transitions, where the UGBW rises to
+7.77 MHz against 7.24 MHz at 1.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -954,16 +986,20 @@ their points. Every binding row is met after extraction.
      - 103.1 dB (ff_bcs, 125 C, 0.3 V)
    * - Unity-gain bandwidth
      - min 4 MHz
-     - 4.95 MHz (ss_wcs, 125 C, 1.65 V)
-     - 4.89 MHz (ss_wcs, 125 C, 1.65 V)
+     - 4.93 MHz (ss_wcs, 125 C, 3.0 V)
+     - 4.86 MHz (ss_wcs, 125 C, 3.0 V)
    * - Phase margin
      - min 55 deg
-     - 63.9 deg (ff_bcs, 125 C, 1.65 V)
-     - 58.7 deg (ff_bcs, 125 C, 1.65 V)
+     - 64.0 deg (ff_bcs, 125 C, 1.65 V)
+     - 58.8 deg (ff_bcs, 125 C, 1.65 V)
+   * - Phase margin through the transitions
+     - min 55 deg
+     - 60.4 deg (ff_bcs, 125 C, 2.45 V)
+     - 55.4 deg (ff_bcs, 125 C, 2.45 V)
    * - Supply current
      - max 150 uA
-     - 116.9 uA (ss_bcs, 125 C, 3.0 V)
-     - 116.9 uA (ss_bcs, 125 C, 3.0 V)
+     - 116.6 uA (ss_bcs, 125 C, 3.0 V)
+     - 116.6 uA (ss_bcs, 125 C, 3.0 V)
    * - Output swing
      - min 2.9 V
      - 3.21 V (ss_bcs, 125 C)
@@ -978,36 +1014,36 @@ their points. Every binding row is met after extraction.
      - 79.5 dB (ff_wcs, 125 C)
    * - Offset, mean +/- 3 sigma
      - +/- 6 mV
-     - 5.44 mV (tt, 0.3 V)
-     - 5.44 mV (tt, 0.3 V)
+     - 5.46 mV (tt, 0.3 V)
+     - 5.46 mV (tt, 0.3 V)
    * - Start-up settling
      - max 50 us
-     - 10.0 us (ff_wcs, -40 C)
-     - 10.3 us (ff_wcs, -40 C)
+     - 10.0 us (ss_wcs, -40 C)
+     - 10.3 us (ss_wcs, -40 C)
    * - Ring after follower steps
      - max 1 mV
-     - 0.001 mV (ss_wcs, 125 C)
-     - 0.001 mV (ss_bcs, 125 C)
+     - 0.001 mV (tt, 125 C)
+     - 0.0001 mV (ss_wcs, 125 C)
    * - Settling after a 0.1 V step
      - max 500 ns
-     - 103.1 ns (fs, 125 C)
-     - 121.4 ns (ff_wcs, 125 C)
+     - 104.1 ns (fs, 125 C)
+     - 122.4 ns (ff_wcs, 125 C)
    * - Ring after a burst on OUT
      - max 1 mV
-     - 0.001 mV (ff_wcs, -40 C)
-     - 0.001 mV (sf, 125 C)
+     - 0 mV (tt, -40 C)
+     - 0 mV (tt, -40 C)
    * - Ring of the inverting stage
      - max 1 mV
-     - 0.273 mV (ff_wcs, -40 C)
-     - 0.408 mV (ff_wcs, -40 C)
+     - 0.272 mV (ff_wcs, -40 C)
+     - 0.410 mV (ff_wcs, -40 C)
    * - UGBW over mismatch
      - min 4 MHz
-     - 4.76 MHz (ss_wcs, 125 C, 3.0 V, sample 18)
-     - 4.68 MHz (ss_wcs, 125 C, 3.0 V, sample 18)
+     - 4.71 MHz (ss_wcs, 125 C, 3.0 V, sample 18)
+     - 4.64 MHz (ss_wcs, 125 C, 3.0 V, sample 18)
    * - Phase margin over mismatch
      - min 55 deg
-     - 63.5 deg (ff_bcs, 125 C, 3.0 V, sample 1)
-     - 58.3 deg (ff_bcs, 125 C, 0.3 V, sample 17)
+     - 63.6 deg (ff_bcs, 125 C, 3.0 V, sample 1)
+     - 58.6 deg (ff_bcs, 125 C, 0.3 V, sample 17)
    * - Slew rate (stretch)
      - min 3 V/us
      - 3.26 V/us (ff_wcs, -40 C)
@@ -1017,9 +1053,10 @@ their points. Every binding row is met after extraction.
      - not drawn
      - 29934 um2
 
-The extraction costs 5.2 deg of phase margin at the worst point and 1.2 % of
-UGBW. The settling after the 0.1 V step and the ring of the inverting stage
-grow, and stay well within their limits.
+The extraction costs 5.2 deg of phase margin at the worst point at the three
+common modes, 5.0 deg through the transitions, and 1.6 % of UGBW. The
+settling after the 0.1 V step and the ring of the inverting stage grow, and
+stay well within their limits.
 
 9 Trim
 ======
@@ -1048,12 +1085,12 @@ sign-off.
 The target is 41.5 uA. It is the least current, on a 0.5 uA grid, at which
 every point names a code above 4, so that the code below the chosen one,
 at which the rows at the trim are also held, is never below code 4. At
-code 4 the current spreads from 24.07 uA (ss_wcs, -40 C) to 37.49 uA
+code 4 the current spreads from 24.09 uA (ss_wcs, -40 C) to 37.49 uA
 (ff_bcs, 125 C), and code 4 is the code at which Cc is sized and every
 binding row runs. The sinks add 0.5, 1 and 2 uA to the 2 uA base sink, and
 one code moves the current by 20.65 to 21.94 % about code 4. Codes 5 to 7
 then reach the band at every point. The point with the least current at code
-7, ss_wcs at -40 C, reaches 39.02 uA (-5.97 %).
+7, ss_wcs at -40 C, reaches 39.05 uA (-5.90 %).
 
 Cc is sized over code 4 and over the chosen code and the codes one above and
 one below it at each of the 63 points of the phase-margin row (216 models).
@@ -1065,8 +1102,8 @@ this revision. The prediction lies 0.39 to 2.49 % above the current
 simulated at the code it names, within the 5 % that ``make trim`` holds it
 to. At tt and 27 C it lies -6.04 % (code 0) to +2.07 % (code 7) from the
 simulated current at every code, within 8 %. The simulated neighbour moved
-the code at one point, ss_bcs at -40 C, from 5 (37.90 uA, -8.67 %) to 6
-(44.44 uA, +7.09 %).
+the code at one point, ss_bcs at -40 C, from 5 (37.93 uA, -8.60 %) to 6
+(44.48 uA, +7.17 %).
 
 .. include:: trim/choice.rst
 
@@ -1092,35 +1129,35 @@ the chosen code and the codes beside it, against the same rows at code 4.
      - At the trim
      - Point and code of the figure at the trim
    * - DC gain
-     - 103.11 dB
-     - 100.81 dB
+     - 103.07 dB
+     - 100.78 dB
      - ss_bcs, 125 C, 0.3 V, code 6 (chosen 5)
    * - UGBW
-     - 4.890 MHz
-     - 4.871 MHz
+     - 4.855 MHz
+     - 4.832 MHz
      - ss_wcs, 125 C, 3.0 V, code 7 (chosen 6)
    * - Phase margin
-     - 58.66 deg
-     - 58.66 deg
+     - 58.84 deg
+     - 58.84 deg
      - ff_bcs, 125 C, 1.65 V, code 4 (chosen 5)
    * - Supply current
-     - 116.9 uA
-     - 134.3 uA
+     - 116.6 uA
+     - 134.0 uA
      - ff_bcs, 125 C, 3.0 V, code 6 (chosen 5)
 
 All four rows at the trim hold at every one of their 177 runs (63 points,
 at three codes each except where the chosen code is 7). The phase margin at
 the trim is never below that at code 4, because no point runs under code 4.
 The higher current lowers the gain of the output stage and costs up to
-2.3 dB of DC gain and 17.4 uA of supply current.
+2.3 dB of DC gain and 17.5 uA of supply current.
 
 The replica of the NMOS tail (section 1) holds the current of the class-AB
 control pair over the common mode, so one code holds the band at all three
 common modes. In the trim bench of the same run, the current at 0.3 V is
-0.933 to 0.959 times that at 1.65 V, and at 3.0 V 0.980 to 1.024 times. The
-error to the target lies within -6.2 and +8.7 % at 1.65 V, -12.1 and +3.7 %
-at 0.3 V, and -6.8 and +7.9 % at 3.0 V, so the stretch row trimmed_quiescent
-is met at all 63 points, worst at ff_bcs, -40 C, 0.3 V (-12.10 %). The
+0.932 to 0.957 times that at 1.65 V, and at 3.0 V 0.980 to 1.025 times. The
+error to the target lies within -6.1 and +8.7 % at 1.65 V, -12.2 and +3.6 %
+at 0.3 V, and -6.8 and +8.0 % at 3.0 V, so the stretch row trimmed_quiescent
+is met at all 63 points, worst at ff_bcs, -40 C, 0.3 V (-12.17 %). The
 revision before the replica (9294339) missed it at 40 of 63 points, from
 -26.5 % at 0.3 V to +45.2 % at 3.0 V (section 14 of the design review). The
 current at 0.3, 1.65 and 3.0 V at each corner at -40 and 125 C is given in
@@ -1138,88 +1175,88 @@ the table below, against the target of 41.5 uA.
      - Error range
    * - tt, -40 C
      - 6
-     - 36.79 uA
-     - 39.13 uA
-     - 39.75 uA
-     - -11.4 to -4.2 %
+     - 36.76 uA
+     - 39.16 uA
+     - 39.80 uA
+     - -11.4 to -4.1 %
    * - tt, 125 C
      - 5
-     - 37.53 uA
+     - 37.49 uA
      - 39.24 uA
-     - 38.67 uA
-     - -9.6 to -5.4 %
+     - 38.68 uA
+     - -9.7 to -5.4 %
    * - ss_wcs, -40 C
      - 7
-     - 36.81 uA
-     - 39.02 uA
-     - 39.55 uA
-     - -11.3 to -4.7 %
+     - 36.79 uA
+     - 39.05 uA
+     - 39.61 uA
+     - -11.4 to -4.5 %
    * - ss_wcs, 125 C
      - 6
-     - 38.87 uA
+     - 38.83 uA
      - 40.58 uA
-     - 39.92 uA
-     - -6.3 to -2.2 %
+     - 39.93 uA
+     - -6.4 to -2.2 %
    * - ff_bcs, -40 C
      - 5
-     - 36.48 uA
-     - 38.94 uA
-     - 39.63 uA
-     - -12.1 to -4.5 %
+     - 36.45 uA
+     - 38.96 uA
+     - 39.67 uA
+     - -12.2 to -4.4 %
    * - ff_bcs, 125 C
      - 5
-     - 43.03 uA
-     - 45.10 uA
-     - 44.44 uA
-     - +3.7 to +8.7 %
+     - 42.97 uA
+     - 45.09 uA
+     - 44.42 uA
+     - +3.6 to +8.7 %
    * - ss_bcs, -40 C
      - 6
-     - 42.08 uA
-     - 44.44 uA
-     - 44.76 uA
-     - +1.4 to +7.9 %
+     - 42.05 uA
+     - 44.48 uA
+     - 44.83 uA
+     - +1.3 to +8.0 %
    * - ss_bcs, 125 C
      - 5
-     - 42.78 uA
+     - 42.72 uA
      - 44.63 uA
-     - 43.73 uA
-     - +3.1 to +7.5 %
+     - 43.74 uA
+     - +3.0 to +7.5 %
    * - ff_wcs, -40 C
      - 7
-     - 37.67 uA
-     - 40.38 uA
-     - 41.36 uA
-     - -9.2 to -0.3 %
+     - 37.65 uA
+     - 40.40 uA
+     - 41.40 uA
+     - -9.3 to -0.2 %
    * - ff_wcs, 125 C
      - 6
-     - 39.27 uA
-     - 41.21 uA
+     - 39.22 uA
+     - 41.20 uA
      - 40.77 uA
-     - -5.4 to -0.7 %
+     - -5.5 to -0.7 %
    * - sf, -40 C
      - 6
-     - 36.88 uA
-     - 39.19 uA
-     - 39.76 uA
-     - -11.1 to -4.2 %
+     - 36.86 uA
+     - 39.21 uA
+     - 39.81 uA
+     - -11.2 to -4.1 %
    * - sf, 125 C
      - 5
-     - 37.57 uA
+     - 37.52 uA
      - 39.26 uA
      - 38.67 uA
-     - -9.5 to -5.4 %
+     - -9.6 to -5.4 %
    * - fs, -40 C
      - 6
-     - 36.66 uA
-     - 39.04 uA
-     - 39.71 uA
-     - -11.7 to -4.3 %
+     - 36.63 uA
+     - 39.07 uA
+     - 39.77 uA
+     - -11.7 to -4.2 %
    * - fs, 125 C
      - 5
-     - 37.48 uA
+     - 37.43 uA
      - 39.20 uA
      - 38.66 uA
-     - -9.7 to -5.5 %
+     - -9.8 to -5.5 %
 
 10 Noise
 ========
@@ -1248,14 +1285,14 @@ frequencies with the exponent of the kit's model card (1.0 for the NMOS,
 
 The noise bench runs the unity follower at 1.65 V with CL 5 pF and trim
 code 4, and gives the density at 100 kHz for the stretch row input_noise
-(at most 40 nV/rtHz). At tt and 27 C it is 42.74 nV/rtHz on the extracted
+(at most 40 nV/rtHz). At tt and 27 C it is 43.28 nV/rtHz on the extracted
 netlist, in the sign-off run of this revision (``signoff run
-signoff/r2r_opamp.toml``), and 42.73 nV/rtHz on the schematic, in ``make
+signoff/r2r_opamp.toml``), and 43.28 nV/rtHz on the schematic, in ``make
 check-noise`` on this revision. Over the 21 points of the row in that
-sign-off run it lies between 34.26 nV/rtHz (ff_bcs, -40 C) and
-53.94 nV/rtHz (ss_wcs, 125 C), and the row misses at 14 points, at every
-point at 27 C and at 125 C. Thermal noise gives 90 % of the predicted noise
-power at 100 kHz, and alone comes to 40.5 nV/rtHz at tt and 27 C, so the
+sign-off run it lies between 34.76 nV/rtHz (ff_bcs, -40 C) and
+54.58 nV/rtHz (ss_wcs, 125 C), and the row misses at 14 points, at every
+point at 27 C and at 125 C. Thermal noise gives 89 % of the predicted noise
+power at 100 kHz, and alone comes to 40.8 nV/rtHz at tt and 27 C, so the
 row can be met at 27 C and 125 C only with less gm in the summing sources
 and mirror, or more in the input pairs. Three such changes were tried on
 revision f3819a7 (section 13 of the design review): a first stage on twice
@@ -1267,9 +1304,9 @@ The row stays listed in signoff/pending with its worst point.
 
 The bench holds the common mode at 1.65 V. Copies of its deck at 0.3 and
 3.0 V, run with ngspice on the extracted netlist of this revision outside
-sign-off, gave 42.6 and 44.5 nV/rtHz at 100 kHz at tt and 27 C, and 52.8
-and 55.6 nV/rtHz at ss_wcs and 125 C. At 3.0 V, M61 and M62 give 18.4 % of
-the output noise power at 100 kHz (finding Q6 of the design review).
+sign-off, gave 42.7 and 46.5 nV/rtHz at 100 kHz at tt and 27 C, and 53.0
+and 58.1 nV/rtHz at ss_wcs and 125 C. The rise at 3.0 V comes from M61 and
+M62, which carry the most current there (finding Q6 of the design review).
 
 ``make check-noise`` runs the bench at tt and 27 C on the schematic netlist
 and holds the prediction to it within 20 % at 1, 10 and 100 kHz. Its run on
@@ -1284,17 +1321,17 @@ this revision gave the figures in the table below.
      - Bench
      - Error
    * - 1 kHz
-     - 152.48 nV/rtHz
-     - 153.85 nV/rtHz
-     - -0.89 %
+     - 161.07 nV/rtHz
+     - 162.80 nV/rtHz
+     - -1.06 %
    * - 10 kHz
-     - 60.18 nV/rtHz
-     - 60.26 nV/rtHz
-     - -0.13 %
+     - 61.98 nV/rtHz
+     - 62.14 nV/rtHz
+     - -0.27 %
    * - 100 kHz
-     - 42.70 nV/rtHz
-     - 42.73 nV/rtHz
-     - -0.09 %
+     - 43.22 nV/rtHz
+     - 43.28 nV/rtHz
+     - -0.15 %
 
 The density of that run is drawn below from 10 Hz to 10 MHz with the
 prediction (``make doc/noise/density.png``). Above 1 MHz, as the loop gain
@@ -1318,19 +1355,19 @@ input device, and give most of the noise.
      - Share at 100 kHz
    * - NMOS input pair
      - M1, M2
-     - 10.6 %
+     - 10.3 %
    * - PMOS input pair
      - M3, M4
-     - 10.2 %
+     - 10.0 %
    * - Summing sources
      - M11, M12
-     - 30.0 %
+     - 29.3 %
    * - Summing mirror
      - M17, M18
-     - 39.6 %
+     - 38.7 %
    * - Replica returns
      - M61, M62
-     - 9.6 %
+     - 11.8 %
 
 11 Input-stage gm over the common mode
 ======================================
@@ -1373,24 +1410,24 @@ this revision gave:
      - .op
      - Error
    * - 0.3 V
-     - 75.100 uS
-     - 75.144 uS
+     - 74.900 uS
+     - 74.943 uS
      - -0.06 %
    * - 1.65 V
      - 74.242 uS
      - 74.289 uS
      - -0.06 %
    * - 3.0 V
-     - 75.433 uS
-     - 75.418 uS
+     - 75.049 uS
+     - 75.032 uS
      - +0.02 %
 
 The sign-off run of this revision (``signoff run signoff/r2r_opamp.toml``,
 extracted netlist) meets the row at all 21 points. The table gives the
 spread at each point, with the common modes of the least and the greatest
-Gm. The worst is 14.62 % at ss_bcs, -40 C, between 81.66 uS at 2.45 V and
-93.61 uS at 1.15 V. Over all points Gm lies between 62.86 uS (ss_wcs,
-125 C) and 95.68 uS (ff_bcs, -40 C); each sweep took 9.5 to 11.3 s.
+Gm. The worst is 14.39 % at ss_bcs, -40 C, between 81.51 uS at 2.50 V and
+93.24 uS at 1.15 V. Over all points Gm lies between 62.81 uS (ss_wcs,
+125 C) and 95.35 uS (ff_bcs, -40 C); each sweep took 12.5 to 17.5 s.
 
 .. list-table::
    :header-rows: 1
@@ -1401,44 +1438,43 @@ Gm. The worst is 14.62 % at ss_bcs, -40 C, between 81.66 uS at 2.45 V and
      - 27 C
      - 125 C
    * - tt
-     - 11.29 % (2.50 / 1.05 V)
-     - 8.61 % (1.30 / 1.05 V)
-     - 9.09 % (1.45 / 1.10 V)
+     - 11.64 % (2.55 / 1.05 V)
+     - 8.58 % (1.30 / 1.00 V)
+     - 8.62 % (1.40 / 1.00 V)
    * - ss_wcs
-     - 11.67 % (2.50 / 1.10 V)
-     - 9.22 % (1.35 / 1.10 V)
-     - 9.26 % (1.45 / 1.10 V)
+     - 11.56 % (2.50 / 1.05 V)
+     - 9.01 % (1.30 / 1.05 V)
+     - 9.00 % (1.45 / 1.05 V)
    * - ff_bcs
-     - 11.54 % (2.55 / 1.05 V)
-     - 8.64 % (1.30 / 1.05 V)
-     - 8.70 % (1.45 / 1.10 V)
+     - 11.32 % (2.60 / 1.00 V)
+     - 8.42 % (1.25 / 1.00 V)
+     - 8.31 % (1.40 / 1.00 V)
    * - ss_bcs
-     - 14.62 % (2.45 / 1.15 V)
-     - 10.12 % (2.55 / 1.20 V)
-     - 9.75 % (2.65 / 1.25 V)
+     - 14.39 % (2.50 / 1.15 V)
+     - 10.45 % (2.60 / 1.10 V)
+     - 10.01 % (2.70 / 1.15 V)
    * - ff_wcs
-     - 9.46 % (1.20 / 1.00 V)
-     - 8.83 % (1.20 / 2.45 V)
-     - 9.22 % (1.30 / 1.00 V)
+     - 9.72 % (1.15 / 0.95 V)
+     - 8.70 % (1.20 / 0.95 V)
+     - 8.90 % (1.30 / 0.90 V)
    * - sf
-     - 13.92 % (2.55 / 1.10 V)
-     - 9.92 % (2.60 / 1.10 V)
-     - 9.73 % (1.50 / 1.15 V)
+     - 13.62 % (2.60 / 1.05 V)
+     - 10.02 % (2.65 / 1.05 V)
+     - 9.50 % (2.80 / 1.05 V)
    * - fs
-     - 9.39 % (2.50 / 1.05 V)
-     - 8.33 % (1.30 / 1.05 V)
-     - 8.29 % (1.40 / 1.10 V)
+     - 9.42 % (2.55 / 1.00 V)
+     - 8.14 % (1.25 / 1.00 V)
+     - 8.10 % (1.35 / 1.00 V)
 
 The greatest Gm lies just above the transition of M6, the switch that moves
-the NMOS tail into the PMOS tail as the common mode falls (1.01 to 1.21 V
-over the 21 points), at every point but ff_wcs at 27 C, where it lies at
-2.45 V, just above the transition of M5. Above M6's transition the PMOS pair
+the NMOS tail into the PMOS tail as the common mode falls (0.92 to 1.18 V
+over the 21 points), at every point. Above M6's transition the PMOS pair
 already runs on part of the switched current while the NMOS pair still conducts, and with
 pairs at gm/ID 18 gm grows more slowly than the current, so the sum passes
 through a bump. M5, the switch that moves the PMOS tail into the NMOS tail,
-conducts from 2.18 to 2.41 V. At 27 and 125 C the least Gm lies between the
-transitions, where both pairs run on their own tails; at -40 C and at
-ss_bcs and sf it lies just above the transition of M5, where the NMOS pair
+conducts from 2.21 to 2.45 V. At 27 and 125 C the least Gm lies between the
+transitions, where both pairs run on their own tails; at -40 C (except at
+ff_wcs) and at ss_bcs and sf it lies just above the transition of M5, where the NMOS pair
 alone at (1 + k_n) times the tail gives less than both pairs did. The
 ratio k_n is chosen from the tables at tt and 27 C.
 

@@ -164,10 +164,10 @@ corner.
    ==================  =========  =========  ========  ========  ========  =====
    Corner              f0 (Hz)    f0 error   Q         Q error   Residual  Run
    ==================  =========  =========  ========  ========  ========  =====
-   tt, 27 C            10006.4    +0.097 %   0.71204   +0.017 %  2.9 uV    115 s
-   ss_wcs, 125 C       10000.1    +0.034 %   0.71218   +0.037 %  2.5 uV    107 s
-   ff_bcs, -40 C       10008.8    +0.121 %   0.71203   +0.017 %  4.4 uV    118 s
-   ss_wcs, -40 C       10005.9    +0.093 %   0.71179   -0.017 %  3.0 uV    190 s
+   tt, 27 C            10003.6    +0.070 %   0.71214   +0.033 %  3.6 uV    242 s
+   ss_wcs, 125 C       10000.7    +0.040 %   0.71212   +0.029 %  2.4 uV    249 s
+   ff_bcs, -40 C       10009.6    +0.129 %   0.71198   +0.009 %  4.1 uV    267 s
+   ss_wcs, -40 C       10005.7    +0.091 %   0.71184   -0.010 %  3.3 uV    315 s
    ==================  =========  =========  ========  ========  ========  =====
 
 The last line is the slow and cold crossing that the locked corners leave
@@ -176,8 +176,8 @@ network and extraction, with the complements of the code bits made by the
 inverters inside the filter. It completed.
 
 The trim bench runs codes 0, 8 and 15 side by side at tt. The table below
-gives its figures in the same sign-off run. f0 moves by +30.82 % at code 15
-and by -21.23 % at code 0 against code 8, where the specification asks for
+gives its figures in the same sign-off run. f0 moves by +30.89 % at code 15
+and by -21.22 % at code 0 against code 8, where the specification asks for
 15 % each way and the prediction gives +30.87 % and -21.21 %.
 
 .. table:: Trim bench at tt, 27 C, sign-off run
@@ -185,9 +185,9 @@ and by -21.23 % at code 0 against code 8, where the specification asks for
    ====  =========  ==========  =========  =========  ========  ========  ========
    Code  f0 (Hz)    Predicted   f0 error   Q          Q error   Residual  Run
    ====  =========  ==========  =========  =========  ========  ========  ========
-   0     7881.75    7876.3      +0.070 %   0.70531    +0.020 %  2.4 uV    112 s
-   8     10006.4    9996.7      +0.097 %   0.71204    +0.017 %  2.9 uV    113 s
-   15    13090.8    13082.9     +0.060 %   0.72205    +0.041 %  3.4 uV    112 s
+   0     7881.27    7876.3      +0.063 %   0.70540    +0.033 %  2.4 uV    249 s
+   8     10003.6    9996.7      +0.070 %   0.71214    +0.033 %  3.6 uV    266 s
+   15    13094.0    13082.9     +0.085 %   0.72189    +0.018 %  3.5 uV    259 s
    ====  =========  ==========  =========  =========  ========  ========  ========
 
 The samples of that run and the fitted recursion of each code are drawn below
@@ -209,16 +209,16 @@ of the phase.
 A planted fault writes the coupling capacitor CC with 15 units into the
 network while the prediction keeps 14 (tests/faults/coupling_unit_added.patch).
 The model puts f0 and Q 3.515 % high at code 8 before the fault is planted. In
-its sign-off run the step bench measured +3.603 % in f0 and +3.530 % in Q,
+its sign-off run the step bench measured +3.604 % in f0 and +3.529 % in Q,
 and spec:f0_error failed, as the fault's entry expects.
 
 A sine of 0.2 V at the predicted f0 of code 8 (9996.65 Hz), run once at tt
 and 27 C around the extracted op amp by ``make filter-sine`` on this
 revision, checks the fitted f0 without the fit. Over 5 periods after 3
-periods of settling, the phase of VOUT against VIN was -89.996 deg against
--90.106 deg for H(z) at that frequency, 0.110 deg apart where 3 deg is
-allowed, and the gain was 0.7149 against 0.7129. The least-squares sine left
-28.7 uV rms, and the run took 287 s beside other runs on the machine.
+periods of settling, the phase of VOUT against VIN was -89.995 deg against
+-90.106 deg for H(z) at that frequency, 0.111 deg apart where 3 deg is
+allowed, and the gain was 0.71485 against 0.71285. The least-squares sine left
+28.1 uV rms, and the run took 814 s beside other runs on the machine.
 
 7 Second computations
 =====================
