@@ -169,7 +169,9 @@ The block's ports are given in the table below.
      - rail-to-rail output
    * - T0, T1, T2
      - input
-     - class-AB quiescent trim, 3.3 V logic, code 4 (T2 high) untrimmed
+     - class-AB quiescent trim, 3.3 V logic, code 4 (T2 high) untrimmed; the
+       loop and supply rows are held at codes 4 to 7, and at codes 0 to 2 the
+       phase margin falls under 55 deg at ff_bcs, 125 C (section 9)
 
 3 Sizing
 ========
@@ -1084,8 +1086,12 @@ sign-off.
 
 The target is 41.5 uA. It is the least current, on a 0.5 uA grid, at which
 every point names a code above 4, so that the code below the chosen one,
-at which the rows at the trim are also held, is never below code 4. At
-code 4 the current spreads from 24.09 uA (ss_wcs, -40 C) to 37.49 uA
+at which the rows at the trim are also held, is never below code 4. Under
+code 4 the output pair carries too little current for the loop. The loop
+bench at ff_bcs, 125 C and 1.65 V on the extracted netlist of this revision,
+run outside sign-off at that point only, gave 45.2, 51.2 and 54.8 deg at
+codes 0, 1 and 2, under the row's 55 deg, and 57.2 and 58.8 deg at codes 3
+and 4. At code 4 the current spreads from 24.09 uA (ss_wcs, -40 C) to 37.49 uA
 (ff_bcs, 125 C), and code 4 is the code at which Cc is sized and every
 binding row runs. The sinks add 0.5, 1 and 2 uA to the 2 uA base sink, and
 one code moves the current by 20.65 to 21.94 % about code 4. Codes 5 to 7
